@@ -1,0 +1,42 @@
+* ------------------------------------------------------------------------------
+* sense_amp.sp   StrongARM matchline comparator with SR latch
+* ------------------------------------------------------------------------------
+
+.subckt sense_amp INP INN CLK OUT OUTB VDD VSS
+
+* tail and input pair
+XMTAIL tail   CLK VSS   VSS sg13_lv_nmos w=4u   l=0.13u  $ keeps the larger pair fast
+XMINP  dinp   INP tail  VSS sg13_lv_nmos w=8u   l=0.5u   $ area sets offset, 4 um2 a device
+XMINN  dinn   INN tail  VSS sg13_lv_nmos w=8u   l=0.5u   $ matched to XMINP
+
+* regenerative latch
+XMLN1  outn   outp dinp VSS sg13_lv_nmos w=2u   l=0.26u  $ latch offset is divided by the pair gain, still sized up
+XMLN2  outp   outn dinn VSS sg13_lv_nmos w=2u   l=0.26u
+XMLP1  outn   outp VDD  VDD sg13_lv_pmos w=2u   l=0.26u
+XMLP2  outp   outn VDD  VDD sg13_lv_pmos w=2u   l=0.26u
+
+* reset
+XMRP1  outn   CLK  VDD  VDD sg13_lv_pmos w=0.5u l=0.13u
+XMRP2  outp   CLK  VDD  VDD sg13_lv_pmos w=0.5u l=0.13u
+XMRP3  dinp   CLK  VDD  VDD sg13_lv_pmos w=0.5u l=0.13u  $ resets the inner nodes to cut memory between searches
+XMRP4  dinn   CLK  VDD  VDD sg13_lv_pmos w=0.5u l=0.13u
+
+* latch buffers
+* Each latch node drives exactly one inverter, so that its load does not
+* depend on the state held in the SR latch, which would add hysteresis.
+XMSP   set    outn VDD  VDD sg13_lv_pmos w=0.6u l=0.13u
+XMSN   set    outn VSS  VSS sg13_lv_nmos w=0.4u l=0.13u
+XMRP   reset  outp VDD  VDD sg13_lv_pmos w=0.6u l=0.13u
+XMRN   reset  outp VSS  VSS sg13_lv_nmos w=0.4u l=0.13u
+
+* SR output latch, holds MATCH until the next SAE
+XMA1   OUT    reset pa  VDD sg13_lv_pmos w=1.2u l=0.13u  $ NOR pull-up stack, twice the NMOS
+XMA2   pa     OUTB VDD  VDD sg13_lv_pmos w=1.2u l=0.13u
+XMA3   OUT    reset VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMA4   OUT    OUTB VSS  VSS sg13_lv_nmos w=0.4u l=0.13u
+XMB1   OUTB   set  pb   VDD sg13_lv_pmos w=1.2u l=0.13u
+XMB2   pb     OUT  VDD  VDD sg13_lv_pmos w=1.2u l=0.13u
+XMB3   OUTB   set  VSS  VSS sg13_lv_nmos w=0.4u l=0.13u
+XMB4   OUTB   OUT  VSS  VSS sg13_lv_nmos w=0.4u l=0.13u
+
+.ends sense_amp

@@ -1,0 +1,67 @@
+# ------------------------------------------------------------------------------
+# schedule.py   operation schedules of the whole-macro benches
+# ------------------------------------------------------------------------------
+
+from dataclasses import dataclass
+
+from islqcam.pattern import WORDS
+
+CYCLE = 1.25e-9
+FAST150_CYCLE = 0.78125e-9
+EDGE = 50e-12
+
+# Frame lengths of the sequencer, in clock cycles
+FRAME = {"write": 8, "fast": 8, "low": 32}
+
+# Reset is released before this edge, and the first operation starts here
+FIRST_EDGE = 4
+
+
+@dataclass(frozen=True)
+class Operation:
+    kind: str              # write, fast or low
+    edge: int              # clock edge that starts cycle 0
+    index: int             # word for a write, key for a search
+    measured: bool = True  # warm-up searches are not measured
+
+    @property
+    def cycles(self):
+        return FRAME[self.kind]
+
+
+def _sequence(items, cycle_edge=FIRST_EDGE):
+    operations = []
+    edge = cycle_edge
+    for kind, index, measured in items:
+        operations.append(Operation(kind, edge, index, measured))
+        edge += FRAME[kind]
+    return operations
+
+
+def bench_schedule(bench, keys):
+    """Operations of a bench, in order, for a pattern with the given number of keys."""
+    writes = [("write", word, True) for word in range(WORDS)]
+    fast = [("fast", key, True) for key in range(keys)]
+    warm = [("low", key, False) for key in range(2)]
+    low = [("low", key, True) for key in range(keys)]
+    items = {
+        "macro": writes + fast + warm + low,
+        "fast": writes + fast,
+        "lowe": warm + low,
+        "fast150": [("fast", key, False) for key in range(2)] + fast,
+        "leakage": [],
+    }
+    if bench not in items:
+        raise ValueError(f"no schedule for bench '{bench}'")
+    return _sequence(items[bench])
+
+
+def cycle_time(bench):
+    return FAST150_CYCLE if bench == "fast150" else CYCLE
+
+
+def stop_edge(operations):
+    if not operations:
+        return FIRST_EDGE + 8
+    last = operations[-1]
+    return last.edge + last.cycles + 2
