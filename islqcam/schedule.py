@@ -10,8 +10,9 @@ CYCLE = 1.25e-9
 FAST150_CYCLE = 0.78125e-9
 EDGE = 50e-12
 
-# Frame lengths of the sequencer, in clock cycles
-FRAME = {"write": 8, "fast": 8, "low": 32}
+# Frame lengths of rtl/seq.sv, in clock cycles (a fast search right after a
+# low-energy one takes one more cycle, which no schedule here needs)
+FRAME = {"write": 9, "fast": 8, "low": 32}
 
 # Reset is released before this edge, and the first operation starts here
 FIRST_EDGE = 4
