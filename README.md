@@ -32,7 +32,7 @@ search lines are worth carrying into the next classifier.
 ## 1. Results
 
 The figures measured so far are listed below. All come from the schematic with
-estimated wire loads, at the typical corner only (tt, 1.20 V, 25 C), from the
+estimated wire loads, at the typical corner (tt, 1.20 V, 25 C) unless the row names others, from the
 `signoff sim` run named in the last column. Every other row of the
 specification is still open and is listed in `signoff/pending`.
 
@@ -41,6 +41,7 @@ specification is still open and is listed in `signoff/pending`.
 | sense-amplifier offset, 3 sigma of 30 seeds | 30 mV | 25.3 mV | schematic | `signoff sim signoff/islqcam.toml sa_offset --corner typ` |
 | the same at slow_cold, sf_cold, fs_hot (unmet) | 30 mV | about 90 mV | schematic | `signoff run` in CI, 30 seeds a corner |
 | tank settling from discharged tanks | 100 cycles | 18 cycles | schematic | `signoff sim signoff/islqcam.toml tanks --corner typ` |
+| the same, worst of slow_cold, fast_hot, sf_cold, fs_hot | 100 cycles | 21 cycles (slow_cold) | schematic | `signoff run` in CI |
 | tank step voltages T1, T2, T3 | none | 0.520, 0.718, 0.954 V | schematic | same tanks run |
 | ECRL buffer power-clock energy per cycle, legal pair / (1, 1) | none | 5.8 fJ / 896 fJ | schematic | `signoff sim signoff/islqcam.toml ecrl_states --corner typ` |
 
