@@ -1,21 +1,12 @@
 * ------------------------------------------------------------------------------
-* ecrl_buf.sp   dual-rail ECRL search-line buffer
+* ecrl_buf.sp   dual-rail ECRL buffer on a power clock
 * ------------------------------------------------------------------------------
 
+* An input pair of (1, 1) shorts PC to VSS through both sides, so it is
+* allowed only while PC sits at VSS.
 .subckt ecrl_buf PC A AB OUT OUTB VSS
-
-* ------------------------------------------------------------------------------
-* Cross-coupled pull-ups
-* ------------------------------------------------------------------------------
-* 2 um keeps OUT within 30 mV of PC on a 2.5 ns step into 20 fF at slow_cold
-XMPT  OUT   OUTB  PC   PC   sg13_lv_pmos  w=2u    l=0.13u  ng=2
-XMPB  OUTB  OUT   PC   PC   sg13_lv_pmos  w=2u    l=0.13u  ng=2
-
-* ------------------------------------------------------------------------------
-* Input pull-downs
-* ------------------------------------------------------------------------------
-* 1.5 um clears the low rail below the PMOS threshold before PC leaves VSS
-XMNT  OUTB  A     VSS  VSS  sg13_lv_nmos  w=1.5u  l=0.13u  ng=1
-XMNB  OUT   AB    VSS  VSS  sg13_lv_nmos  w=1.5u  l=0.13u  ng=1
-
+XMP1 OUT  OUTB PC  PC  sg13_lv_pmos w=1u   l=0.13u  $ tracks a 1.25 ns step into a 20 fF rail
+XMP2 OUTB OUT  PC  PC  sg13_lv_pmos w=1u   l=0.13u
+XMN1 OUTB A    VSS VSS sg13_lv_nmos w=0.6u l=0.13u  $ holds the low rail against the cross-coupled pull-up
+XMN2 OUT  AB   VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 .ends ecrl_buf
