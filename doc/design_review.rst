@@ -88,4 +88,4 @@ the run that covers it, with what that run has shown so far.
      - The sequence rules contradict the fast-mode table, and following the rules misses 5 ns.
      - major
      - The fast-mode table is binding, and the rules are restated by clock edge.
-     - ``rtl/seq.sv`` follows the table. Not simulated yet.
+     - ``rtl/seq.sv`` is written to the table. It has not been simulated or checked against the table yet.

@@ -39,11 +39,11 @@ specification is still open and is listed in `signoff/pending`.
 | figure | limit | value | source | run |
 |---|---|---|---|---|
 | sense-amplifier offset, 3 sigma of 30 seeds | 30 mV | 25.3 mV | schematic | `signoff sim signoff/islqcam.toml sa_offset --corner typ` |
-| the same at slow_cold, sf_cold, fs_hot (unmet) | 30 mV | about 90 mV | schematic | `signoff run` in CI, 30 seeds a corner |
+| the same at slow_cold, sf_cold, fs_hot (unmet) | 30 mV | about 90 mV (mean plus 3 sigma, read from the run logs) | schematic | `.ci/run` on a clean clone of commit 4c0beab, 30 seeds a corner |
 | tank settling from discharged tanks | 100 cycles | 18 cycles | schematic | `signoff sim signoff/islqcam.toml tanks --corner typ` |
-| the same, worst of slow_cold, fast_hot, sf_cold, fs_hot | 100 cycles | 21 cycles (slow_cold) | schematic | `signoff run` in CI |
+| the same, worst of slow_cold, fast_hot, sf_cold, fs_hot | 100 cycles | 21 cycles (slow_cold) | schematic | `.ci/run` on a clean clone of commit 4c0beab |
 | tank step voltages T1, T2, T3 | none | 0.520, 0.718, 0.954 V | schematic | same tanks run |
-| ECRL buffer power-clock energy per cycle, legal pair / (1, 1) | none | 5.8 fJ / 896 fJ | schematic | `signoff sim signoff/islqcam.toml ecrl_states --corner typ` |
+| ECRL buffer power-clock energy per cycle, legal pair / (1, 1) | none | 5.8 fJ / 896 fJ (power clock from a source with no series resistance) | schematic | `signoff sim signoff/islqcam.toml ecrl_states --corner typ` |
 
 The whole macro (search, energy, search time, sense margin, power) has not
 been simulated yet, so no search or energy figure is given.
