@@ -4,17 +4,22 @@
 
 PYTHON  ?= python3
 CONFIG  := signoff/islqcam.toml
+SEQ_VVP := build/seq/seq_cosim.vvp
 
-.PHONY: all core stimulus macro test signoff clean
+.PHONY: all core seq macro test signoff clean
 
-all: core stimulus
+all: core seq
 
-# generated sources
+# generated core netlist
 core:
 	$(PYTHON) scripts/make_core.py cells/islqcam_core.sp
 
-stimulus:
-	$(PYTHON) -m islqcam.stimulus --out benches/stimulus
+# sequencer for d_cosim
+seq: $(SEQ_VVP)
+
+$(SEQ_VVP): rtl/seq.sv rtl/seq_cosim.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ rtl/seq_cosim.sv rtl/seq.sv
 
 # main job: the whole macro at typical
 macro: all

@@ -29,81 +29,97 @@ Xsearch0 PCS sla0 slab0 sl0 slb0 VSS ecrl_buf
 Xcompare0 PCC pca0 pcab0 pcc0 pccb0 VSS pcc_gate
 Xdata0 PCW dla0 dlab0 dl0 dlb0 VSS ecrl_buf
 Xcare0 PCW cla0 clab0 cl0 clb0 VSS ecrl_buf
+Xwires0 sl0 slb0 pcc0 pccb0 dl0 dlb0 cl0 clb0 VSS column_wires
 Xcolumn1 KEY1 KMASK1 WDATA1 WCARE1 SL_EN WR_EN sla1 slab1 pca1 pcab1 dla1 dlab1 cla1 clab1 VDD VSS col_in
 Xsearch1 PCS sla1 slab1 sl1 slb1 VSS ecrl_buf
 Xcompare1 PCC pca1 pcab1 pcc1 pccb1 VSS pcc_gate
 Xdata1 PCW dla1 dlab1 dl1 dlb1 VSS ecrl_buf
 Xcare1 PCW cla1 clab1 cl1 clb1 VSS ecrl_buf
+Xwires1 sl1 slb1 pcc1 pccb1 dl1 dlb1 cl1 clb1 VSS column_wires
 Xcolumn2 KEY2 KMASK2 WDATA2 WCARE2 SL_EN WR_EN sla2 slab2 pca2 pcab2 dla2 dlab2 cla2 clab2 VDD VSS col_in
 Xsearch2 PCS sla2 slab2 sl2 slb2 VSS ecrl_buf
 Xcompare2 PCC pca2 pcab2 pcc2 pccb2 VSS pcc_gate
 Xdata2 PCW dla2 dlab2 dl2 dlb2 VSS ecrl_buf
 Xcare2 PCW cla2 clab2 cl2 clb2 VSS ecrl_buf
+Xwires2 sl2 slb2 pcc2 pccb2 dl2 dlb2 cl2 clb2 VSS column_wires
 Xcolumn3 KEY3 KMASK3 WDATA3 WCARE3 SL_EN WR_EN sla3 slab3 pca3 pcab3 dla3 dlab3 cla3 clab3 VDD VSS col_in
 Xsearch3 PCS sla3 slab3 sl3 slb3 VSS ecrl_buf
 Xcompare3 PCC pca3 pcab3 pcc3 pccb3 VSS pcc_gate
 Xdata3 PCW dla3 dlab3 dl3 dlb3 VSS ecrl_buf
 Xcare3 PCW cla3 clab3 cl3 clb3 VSS ecrl_buf
+Xwires3 sl3 slb3 pcc3 pccb3 dl3 dlb3 cl3 clb3 VSS column_wires
 Xcolumn4 KEY4 KMASK4 WDATA4 WCARE4 SL_EN WR_EN sla4 slab4 pca4 pcab4 dla4 dlab4 cla4 clab4 VDD VSS col_in
 Xsearch4 PCS sla4 slab4 sl4 slb4 VSS ecrl_buf
 Xcompare4 PCC pca4 pcab4 pcc4 pccb4 VSS pcc_gate
 Xdata4 PCW dla4 dlab4 dl4 dlb4 VSS ecrl_buf
 Xcare4 PCW cla4 clab4 cl4 clb4 VSS ecrl_buf
+Xwires4 sl4 slb4 pcc4 pccb4 dl4 dlb4 cl4 clb4 VSS column_wires
 Xcolumn5 KEY5 KMASK5 WDATA5 WCARE5 SL_EN WR_EN sla5 slab5 pca5 pcab5 dla5 dlab5 cla5 clab5 VDD VSS col_in
 Xsearch5 PCS sla5 slab5 sl5 slb5 VSS ecrl_buf
 Xcompare5 PCC pca5 pcab5 pcc5 pccb5 VSS pcc_gate
 Xdata5 PCW dla5 dlab5 dl5 dlb5 VSS ecrl_buf
 Xcare5 PCW cla5 clab5 cl5 clb5 VSS ecrl_buf
+Xwires5 sl5 slb5 pcc5 pccb5 dl5 dlb5 cl5 clb5 VSS column_wires
 Xcolumn6 KEY6 KMASK6 WDATA6 WCARE6 SL_EN WR_EN sla6 slab6 pca6 pcab6 dla6 dlab6 cla6 clab6 VDD VSS col_in
 Xsearch6 PCS sla6 slab6 sl6 slb6 VSS ecrl_buf
 Xcompare6 PCC pca6 pcab6 pcc6 pccb6 VSS pcc_gate
 Xdata6 PCW dla6 dlab6 dl6 dlb6 VSS ecrl_buf
 Xcare6 PCW cla6 clab6 cl6 clb6 VSS ecrl_buf
+Xwires6 sl6 slb6 pcc6 pccb6 dl6 dlb6 cl6 clb6 VSS column_wires
 Xcolumn7 KEY7 KMASK7 WDATA7 WCARE7 SL_EN WR_EN sla7 slab7 pca7 pcab7 dla7 dlab7 cla7 clab7 VDD VSS col_in
 Xsearch7 PCS sla7 slab7 sl7 slb7 VSS ecrl_buf
 Xcompare7 PCC pca7 pcab7 pcc7 pccb7 VSS pcc_gate
 Xdata7 PCW dla7 dlab7 dl7 dlb7 VSS ecrl_buf
 Xcare7 PCW cla7 clab7 cl7 clb7 VSS ecrl_buf
+Xwires7 sl7 slb7 pcc7 pccb7 dl7 dlb7 cl7 clb7 VSS column_wires
 Xcolumn8 KEY8 KMASK8 WDATA8 WCARE8 SL_EN WR_EN sla8 slab8 pca8 pcab8 dla8 dlab8 cla8 clab8 VDD VSS col_in
 Xsearch8 PCS sla8 slab8 sl8 slb8 VSS ecrl_buf
 Xcompare8 PCC pca8 pcab8 pcc8 pccb8 VSS pcc_gate
 Xdata8 PCW dla8 dlab8 dl8 dlb8 VSS ecrl_buf
 Xcare8 PCW cla8 clab8 cl8 clb8 VSS ecrl_buf
+Xwires8 sl8 slb8 pcc8 pccb8 dl8 dlb8 cl8 clb8 VSS column_wires
 Xcolumn9 KEY9 KMASK9 WDATA9 WCARE9 SL_EN WR_EN sla9 slab9 pca9 pcab9 dla9 dlab9 cla9 clab9 VDD VSS col_in
 Xsearch9 PCS sla9 slab9 sl9 slb9 VSS ecrl_buf
 Xcompare9 PCC pca9 pcab9 pcc9 pccb9 VSS pcc_gate
 Xdata9 PCW dla9 dlab9 dl9 dlb9 VSS ecrl_buf
 Xcare9 PCW cla9 clab9 cl9 clb9 VSS ecrl_buf
+Xwires9 sl9 slb9 pcc9 pccb9 dl9 dlb9 cl9 clb9 VSS column_wires
 Xcolumn10 KEY10 KMASK10 WDATA10 WCARE10 SL_EN WR_EN sla10 slab10 pca10 pcab10 dla10 dlab10 cla10 clab10 VDD VSS col_in
 Xsearch10 PCS sla10 slab10 sl10 slb10 VSS ecrl_buf
 Xcompare10 PCC pca10 pcab10 pcc10 pccb10 VSS pcc_gate
 Xdata10 PCW dla10 dlab10 dl10 dlb10 VSS ecrl_buf
 Xcare10 PCW cla10 clab10 cl10 clb10 VSS ecrl_buf
+Xwires10 sl10 slb10 pcc10 pccb10 dl10 dlb10 cl10 clb10 VSS column_wires
 Xcolumn11 KEY11 KMASK11 WDATA11 WCARE11 SL_EN WR_EN sla11 slab11 pca11 pcab11 dla11 dlab11 cla11 clab11 VDD VSS col_in
 Xsearch11 PCS sla11 slab11 sl11 slb11 VSS ecrl_buf
 Xcompare11 PCC pca11 pcab11 pcc11 pccb11 VSS pcc_gate
 Xdata11 PCW dla11 dlab11 dl11 dlb11 VSS ecrl_buf
 Xcare11 PCW cla11 clab11 cl11 clb11 VSS ecrl_buf
+Xwires11 sl11 slb11 pcc11 pccb11 dl11 dlb11 cl11 clb11 VSS column_wires
 Xcolumn12 KEY12 KMASK12 WDATA12 WCARE12 SL_EN WR_EN sla12 slab12 pca12 pcab12 dla12 dlab12 cla12 clab12 VDD VSS col_in
 Xsearch12 PCS sla12 slab12 sl12 slb12 VSS ecrl_buf
 Xcompare12 PCC pca12 pcab12 pcc12 pccb12 VSS pcc_gate
 Xdata12 PCW dla12 dlab12 dl12 dlb12 VSS ecrl_buf
 Xcare12 PCW cla12 clab12 cl12 clb12 VSS ecrl_buf
+Xwires12 sl12 slb12 pcc12 pccb12 dl12 dlb12 cl12 clb12 VSS column_wires
 Xcolumn13 KEY13 KMASK13 WDATA13 WCARE13 SL_EN WR_EN sla13 slab13 pca13 pcab13 dla13 dlab13 cla13 clab13 VDD VSS col_in
 Xsearch13 PCS sla13 slab13 sl13 slb13 VSS ecrl_buf
 Xcompare13 PCC pca13 pcab13 pcc13 pccb13 VSS pcc_gate
 Xdata13 PCW dla13 dlab13 dl13 dlb13 VSS ecrl_buf
 Xcare13 PCW cla13 clab13 cl13 clb13 VSS ecrl_buf
+Xwires13 sl13 slb13 pcc13 pccb13 dl13 dlb13 cl13 clb13 VSS column_wires
 Xcolumn14 KEY14 KMASK14 WDATA14 WCARE14 SL_EN WR_EN sla14 slab14 pca14 pcab14 dla14 dlab14 cla14 clab14 VDD VSS col_in
 Xsearch14 PCS sla14 slab14 sl14 slb14 VSS ecrl_buf
 Xcompare14 PCC pca14 pcab14 pcc14 pccb14 VSS pcc_gate
 Xdata14 PCW dla14 dlab14 dl14 dlb14 VSS ecrl_buf
 Xcare14 PCW cla14 clab14 cl14 clb14 VSS ecrl_buf
+Xwires14 sl14 slb14 pcc14 pccb14 dl14 dlb14 cl14 clb14 VSS column_wires
 Xcolumn15 KEY15 KMASK15 WDATA15 WCARE15 SL_EN WR_EN sla15 slab15 pca15 pcab15 dla15 dlab15 cla15 clab15 VDD VSS col_in
 Xsearch15 PCS sla15 slab15 sl15 slb15 VSS ecrl_buf
 Xcompare15 PCC pca15 pcab15 pcc15 pccb15 VSS pcc_gate
 Xdata15 PCW dla15 dlab15 dl15 dlb15 VSS ecrl_buf
 Xcare15 PCW cla15 clab15 cl15 clb15 VSS ecrl_buf
+Xwires15 sl15 slb15 pcc15 pccb15 dl15 dlb15 cl15 clb15 VSS column_wires
 
 * words
 Xwordline0 waddrb0 waddrb1 waddrb2 waddrb3 WL_EN wl0 VDD VSS wl_driver

@@ -35,6 +35,26 @@ def read_wrdata(path, names):
     return {"time": time} | {name: table[:, 2 * k + 1] for k, name in enumerate(names)}
 
 
+def read_table(path, names):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+        table = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasurementError(f"{path}: {error}") from error
+    expected = ["time"] + list(names)
+    if header != expected:
+        raise MeasurementError(f"{path}: columns {header}, expected {expected}")
+    if table.shape[0] < 2 or table.shape[1] != len(expected):
+        raise MeasurementError(f"{path}: table of shape {table.shape} for {len(expected)} columns")
+    if not np.all(np.isfinite(table)):
+        raise MeasurementError(f"{path}: non-finite values")
+    if np.any(np.diff(table[:, 0]) < 0):
+        raise MeasurementError(f"{path}: time runs backwards")
+    return {name: table[:, k] for k, name in enumerate(expected)}
+
+
 # ------------------------------------------------------------------------------
 # Energy
 # ------------------------------------------------------------------------------
@@ -82,6 +102,38 @@ def energy_per_operation(supply_joules, tank_joules, operations):
     if operations <= 0:
         raise MeasurementError("no operations in the window")
     return (supply_joules - tank_joules) / operations
+
+
+# ------------------------------------------------------------------------------
+# Waveform instants
+# ------------------------------------------------------------------------------
+
+def sample(time, volts, instant):
+    if not time[0] <= instant <= time[-1]:
+        raise MeasurementError(f"sample at {instant} lies outside the data {time[0]}..{time[-1]}")
+    return float(np.interp(instant, time, volts))
+
+
+def crossing(time, volts, level, start, stop, direction):
+    """First time in start..stop at which volts crosses level.
+
+    direction is +1 for a rising crossing, -1 for a falling one and 0 for
+    either. Returns None when there is no crossing in the window.
+    """
+    if direction not in (-1, 0, 1):
+        raise MeasurementError(f"direction {direction} is not -1, 0 or 1")
+    points = _window(time, start, stop)
+    values = np.interp(points, time, volts) - level
+    below = values[:-1] < 0
+    above = values[1:] >= 0
+    rising = np.nonzero(below & above)[0]
+    falling = np.nonzero(~below & ~above)[0]
+    candidates = {1: rising, -1: falling, 0: np.union1d(rising, falling)}[direction]
+    if len(candidates) == 0:
+        return None
+    k = int(candidates[0])
+    v0, v1 = values[k], values[k + 1]
+    return float(points[k] + (points[k + 1] - points[k]) * (-v0) / (v1 - v0))
 
 
 # ------------------------------------------------------------------------------

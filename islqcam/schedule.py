@@ -10,12 +10,15 @@ CYCLE = 1.25e-9
 FAST150_CYCLE = 0.78125e-9
 EDGE = 50e-12
 
-# Frame lengths of rtl/seq.sv, in clock cycles (a fast search right after a
-# low-energy one takes one more cycle, which no schedule here needs)
+# Frame lengths of rtl/seq.sv in clock cycles. A fast search right after a
+# low-energy one takes one more cycle, which no schedule here needs.
 FRAME = {"write": 9, "fast": 8, "low": 32}
 
 # Reset is released before this edge, and the first operation starts here
 FIRST_EDGE = 4
+
+# Cycles of each frame in which SAE rises, counted from cycle 0
+SAE_CYCLE = {"fast": 3, "low": 14}
 
 
 @dataclass(frozen=True)
@@ -30,9 +33,9 @@ class Operation:
         return FRAME[self.kind]
 
 
-def _sequence(items, cycle_edge=FIRST_EDGE):
+def _sequence(items, first_edge=FIRST_EDGE):
     operations = []
-    edge = cycle_edge
+    edge = first_edge
     for kind, index, measured in items:
         operations.append(Operation(kind, edge, index, measured))
         edge += FRAME[kind]
@@ -57,8 +60,18 @@ def bench_schedule(bench, keys):
     return _sequence(items[bench])
 
 
+def prerun_schedule(kind, frames):
+    """Back-to-back searches of one mode that charge the tanks before a bench."""
+    return _sequence([(kind, 0, False)] * frames)
+
+
 def cycle_time(bench):
     return FAST150_CYCLE if bench == "fast150" else CYCLE
+
+
+def edge_time(edge, period):
+    """Rising clock edge number edge; the bench clock rises half a period late."""
+    return (edge + 0.5) * period
 
 
 def stop_edge(operations):

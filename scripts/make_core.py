@@ -3,7 +3,7 @@
 # make_core.py   writes cells/islqcam_core.sp, the analog top level
 # ------------------------------------------------------------------------------
 
-import sys
+import argparse
 from pathlib import Path
 
 WORDS = 16
@@ -14,11 +14,11 @@ def bus(name, width):
     return [f"{name}{index}" for index in range(width)]
 
 
-def ports():
+def ports(words):
     return (bus("KEY", BITS) + bus("KMASK", BITS) + bus("WDATA", BITS) + bus("WCARE", BITS)
             + bus("WADDR", 4) + bus("PCS_S", 5) + bus("PCC_S", 5)
             + ["FAST", "WR_EN", "WL_EN", "PRE_N", "EVAL", "SAE", "SL_EN", "VREF"]
-            + bus("MATCH", WORDS) + ["PCS", "PCC", "PCW", "T1", "T2", "T3", "VDD", "VDDPC", "VSS"])
+            + bus("MATCH", words) + ["PCS", "PCC", "PCW", "T1", "T2", "T3", "VDD", "VDDPC", "VSS"])
 
 
 def wrap(words, indent="+ "):
@@ -32,7 +32,7 @@ def wrap(words, indent="+ "):
     return [indent + text for text in lines]
 
 
-def core():
+def core(words):
     lines = [
         "* ------------------------------------------------------------------------------",
         "* islqcam_core.sp   16 x 16 ternary CAM core, analog top level",
@@ -40,7 +40,7 @@ def core():
         "* Written by scripts/make_core.py; regenerate with 'make core', do not edit.",
         "",
         ".subckt islqcam_core",
-        *wrap(ports()),
+        *wrap(ports(words)),
         "",
         "* power clock and reference",
         "Xpower " + " ".join(bus("PCS_S", 5) + bus("PCC_S", 5))
@@ -61,12 +61,13 @@ def core():
             f"Xcompare{c} PCC pca{c} pcab{c} pcc{c} pccb{c} VSS pcc_gate",
             f"Xdata{c} PCW dla{c} dlab{c} dl{c} dlb{c} VSS ecrl_buf",
             f"Xcare{c} PCW cla{c} clab{c} cl{c} clb{c} VSS ecrl_buf",
+            f"Xwires{c} sl{c} slb{c} pcc{c} pccb{c} dl{c} dlb{c} cl{c} clb{c} VSS column_wires",
         ]
     lines += ["", "* words"]
     columns = []
     for c in range(BITS):
         columns += [f"sl{c}", f"slb{c}", f"pcc{c}", f"pccb{c}", f"dl{c}", f"dlb{c}", f"cl{c}", f"clb{c}"]
-    for word in range(WORDS):
+    for word in range(words):
         literals = [f"WADDR{i}" if (word >> i) & 1 else f"waddrb{i}" for i in range(4)]
         lines.append(f"Xwordline{word} {' '.join(literals)} WL_EN wl{word} VDD VSS wl_driver")
         lines.append(f"Xrow{word} wl{word}")
@@ -76,8 +77,14 @@ def core():
 
 
 def main():
-    target = Path(sys.argv[1] if len(sys.argv) > 1 else "cells/islqcam_core.sp")
-    target.write_text("\n".join(core()) + "\n")
+    parser = argparse.ArgumentParser(description="write the islqcam core netlist")
+    parser.add_argument("target", nargs="?", default="cells/islqcam_core.sp")
+    parser.add_argument("--words", type=int, default=WORDS,
+                        help="fewer words for debugging a bench")
+    args = parser.parse_args()
+    if not 1 <= args.words <= WORDS:
+        parser.error(f"--words must lie in 1..{WORDS}")
+    Path(args.target).write_text("\n".join(core(args.words)) + "\n")
 
 
 if __name__ == "__main__":

@@ -159,3 +159,48 @@ wrdata ramp.txt v(src) i(vs)
     data = energy.read_wrdata(tmp_path / "ramp.txt", ["v", "i"])
     measured = energy.supply_energy(data["time"], data["v"], data["i"], 0.0, 2 * RAMP)
     assert measured == pytest.approx(ramp_energy(), rel=0.01)
+
+
+# ------------------------------------------------------------------------------
+# Tables and instants
+# ------------------------------------------------------------------------------
+
+def test_read_table(tmp_path):
+    path = tmp_path / "table.txt"
+    path.write_text(" time i(vdd) v(a)\n 0 -1e-3 0\n 1e-9 -2e-3 1.2\n")
+    data = energy.read_table(path, ["i(vdd)", "v(a)"])
+    assert data["v(a)"][1] == pytest.approx(1.2)
+    assert data["time"][1] == pytest.approx(1e-9)
+
+
+@pytest.mark.parametrize("text", ["", " time v(a)\n", " time v(b)\n 0 1\n 1 2\n",
+                                  " time v(a)\n 0 1\n 1 x\n", " time v(a)\n 1 1\n 0 1\n",
+                                  " time v(a)\n 0 1\n 1 inf\n"])
+def test_garbled_table_fails(tmp_path, text):
+    path = tmp_path / "table.txt"
+    path.write_text(text)
+    with pytest.raises(MeasurementError):
+        energy.read_table(path, ["v(a)"])
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        energy.read_table(tmp_path / "absent.txt", ["v(a)"])
+
+
+def test_crossing_direction_and_interpolation():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    volts = np.array([0.0, 1.0, 1.0, 0.0, 0.0])
+    assert energy.crossing(time, volts, 0.25, 0.0, 4.0, 1) == pytest.approx(0.25)
+    assert energy.crossing(time, volts, 0.25, 0.0, 4.0, -1) == pytest.approx(2.75)
+    assert energy.crossing(time, volts, 0.25, 1.0, 4.0, 0) == pytest.approx(2.75)
+    assert energy.crossing(time, volts, 0.25, 3.1, 4.0, 0) is None
+    with pytest.raises(MeasurementError):
+        energy.crossing(time, volts, 0.25, 0.0, 4.0, 2)
+
+
+def test_sample_outside_data_fails():
+    time = np.array([0.0, 1.0])
+    assert energy.sample(time, np.array([0.0, 2.0]), 0.25) == pytest.approx(0.5)
+    with pytest.raises(MeasurementError):
+        energy.sample(time, np.array([0.0, 2.0]), 1.5)

@@ -1,0 +1,453 @@
+# ------------------------------------------------------------------------------
+# macro.py   whole-macro benches on transistors
+# ------------------------------------------------------------------------------
+
+import argparse
+import os
+import re
+import resource
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from islqcam import energy
+from islqcam.energy import MeasurementError
+from islqcam.pattern import BITS, WORDS, bit, read_pattern
+from islqcam.schedule import (SAE_CYCLE, bench_schedule, cycle_time, edge_time,
+                              prerun_schedule)
+from islqcam.stimulus import source_lines
+
+ROOT = Path.cwd()
+PATTERN = ROOT / "tests/cases/search_pattern.txt"
+SEQUENCER = ROOT / "benches/sequencer.inc"
+
+VREF_BELOW = 0.18                    # VREF source, volts below vdd
+VREF_OHMS = 1000
+TANK_GUESS = (0.433, 0.598, 0.795)   # step voltages over vddpc, tanks bench at typ
+PRERUN_FRAMES = {"low": 24, "fast": 40}
+
+# Column loads of the pre-run: wire and cells of 16 rows
+LOAD_SL = "23f"
+LOAD_PCC = "45f"
+LOAD_PCCB = "19f"
+TSTEP = 25e-12
+TMAX = 100e-12
+
+# Cycles of each frame, counted from cycle 0, that make up its phases
+PHASES = {
+    "fast": {"rise": (0, 2), "evaluate": (2, 5), "fall": (5, 8)},
+    "low": {"rise": (0, 13), "evaluate": (13, 16), "fall": (16, 32)},
+}
+
+SEQUENCER_PINS = ("clk rstn mode srch we pcs_s0 pcs_s1 pcs_s2 pcs_s3 pcs_s4 pcc_s0 pcc_s1 "
+                  "pcc_s2 pcc_s3 pcc_s4 fast wr_en wl_en pre_n eval sae sl_en valid vdd 0")
+
+
+@dataclass(frozen=True)
+class Bench:
+    prerun: str = None      # mode of the tank pre-run, None for no pre-run
+    preload: bool = False   # words set by initial condition instead of writes
+    clock: bool = True
+
+
+BENCHES = {
+    "macro": Bench(prerun="low"),
+    "fast": Bench(prerun="fast"),
+    "lowe": Bench(prerun="low", preload=True),
+    "fast150": Bench(prerun="fast", preload=True),
+    "leakage": Bench(preload=True, clock=False),
+}
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Environment
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Corner:
+    folder: Path
+    header: Path
+    netlist: Path
+    vdd: float
+    vddpc: float
+    name: str
+
+
+def corner_from_environment():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        vddpc = float(os.environ["SIGNOFF_VDDPC"])
+    except (KeyError, ValueError) as error:
+        raise BenchError(f"signoff environment incomplete: {error}") from error
+    for path in (folder, header, netlist):
+        if not path.exists():
+            raise BenchError(f"{path} does not exist")
+    return Corner(folder, header, netlist, vdd, vddpc, os.environ.get("SIGNOFF_CORNER", "?"))
+
+
+def tank_capacitors(netlist):
+    """Instance names of the cap_cmim units on T1, T2 and T3 inside pc_driver."""
+    text = Path(netlist).read_text()
+    body = re.search(r"^\.subckt\s+pc_driver\b(.*?)^\.ends", text, re.S | re.M | re.I)
+    if body is None:
+        raise BenchError("pc_driver is not in the netlist")
+    tanks = {name: [] for name in ("t1", "t2", "t3")}
+    for line in body.group(1).splitlines():
+        fields = line.split()
+        if len(fields) >= 4 and fields[0][0] in "xX" and fields[3].lower() == "cap_cmim":
+            node = fields[1].lower()
+            if node in tanks and fields[2].lower() == "vss":
+                tanks[node].append(fields[0].lower())
+    if not all(tanks.values()):
+        raise BenchError(f"a tank has no cap_cmim in pc_driver: {tanks}")
+    return tanks
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+def core_netlist(words, folder):
+    if words == WORDS:
+        return ROOT / "cells/islqcam_core.sp"
+    target = folder / f"islqcam_core_{words}.sp"
+    subprocess.run([sys.executable, str(ROOT / "scripts/make_core.py"), str(target),
+                    "--words", str(words)], check=True)
+    return target
+
+
+def sequencer_include(folder):
+    if not SEQUENCER.exists():
+        raise BenchError(f"{SEQUENCER} is missing")
+    target = folder / "sequencer.inc"
+    target.write_text(SEQUENCER.read_text().replace("$ROOT", str(ROOT)))
+    return target
+
+
+def header_lines(title, corner, includes):
+    lines = [title, f".include {corner.header}", f".include {corner.netlist}"]
+    lines += [f".include {path}" for path in includes]
+    lines += [".options klu", "", "* supplies", "VDD vdd 0 {vdd}", "VDDPC vddpc 0 {vddpc}"]
+    return lines
+
+
+def core_instance(words):
+    ports = ([f"key{i}" for i in range(BITS)] + [f"kmask{i}" for i in range(BITS)]
+             + [f"wdata{i}" for i in range(BITS)] + [f"wcare{i}" for i in range(BITS)]
+             + [f"waddr{i}" for i in range(4)]
+             + [f"pcs_s{i}" for i in range(5)] + [f"pcc_s{i}" for i in range(5)]
+             + ["fast", "wr_en", "wl_en", "pre_n", "eval", "sae", "sl_en", "vref"]
+             + [f"match{w}" for w in range(words)]
+             + ["pcs", "pcc", "pcw", "t1", "t2", "t3", "vdd", "vddpc", "0"])
+    lines, line = [], "Xcore"
+    for port in ports + ["islqcam_core"]:
+        if len(line) + len(port) > 100:
+            lines.append(line)
+            line = "+"
+        line += " " + port
+    return lines + [line]
+
+
+def preload_lines(pattern, words, vdd):
+    lines = []
+    for word in range(words):
+        stored = pattern.words[word]
+        for column in range(BITS):
+            value = bit(stored, column)
+            data = vdd if value == "1" else 0.0
+            care = 0.0 if value == "X" else vdd
+            node = f"xcore.xrow{word}.xcell{column}"
+            lines.append(f".ic v({node}.q)={data:g} v({node}.qb)={vdd - data:g} "
+                         f"v({node}.c)={care:g} v({node}.cb)={vdd - care:g}")
+    return lines
+
+
+def prerun_deck(kind, corner, folder, guess):
+    """pc_driver under a column-like load, driven by the sequencer in one mode."""
+    operations = prerun_schedule(kind, PRERUN_FRAMES[kind])
+    sources, stop = source_lines(operations, read_pattern(PATTERN), cycle_time(kind))
+    lines = header_lines(f"islqcam tank pre-run, {kind} frames", corner,
+                         [sequencer_include(folder)])
+    lines += [""] + sources + ["", "* sequencer and power clock", f"Xseq {SEQUENCER_PINS} sequencer",
+              "Xpower pcs_s0 pcs_s1 pcs_s2 pcs_s3 pcs_s4 pcc_s0 pcc_s1 pcc_s2 pcc_s3 pcc_s4",
+              "+ fast wr_en pcs pcc pcw t1 t2 t3 vddpc 0 pc_driver", "", "* column load"]
+    for column in range(BITS):
+        key, keyb = ("key_one", "key_zero") if column % 2 else ("key_zero", "key_one")
+        lines += [f"Xsearch{column} pcs {key} {keyb} sl{column} slb{column} 0 ecrl_buf",
+                  f"Xcompare{column} pcc {key} {keyb} pcc{column} pccb{column} 0 pcc_gate",
+                  f"CSL{column} sl{column} 0 {LOAD_SL}",
+                  f"CSLB{column} slb{column} 0 {LOAD_SL}",
+                  f"CPCC{column} pcc{column} 0 {LOAD_PCC}",
+                  f"CPCCB{column} pccb{column} 0 {LOAD_PCCB}"]
+    lines += ["VKEY key_src 0 {vdd}", f"RKEY key_src key_one 500",
+              "VKEYB keyb_src 0 0", f"RKEYB keyb_src key_zero 500", "",
+              ".ic " + " ".join(f"v(t{k + 1})={guess[k]:.4f}" for k in range(3)),
+              "", ".control", "set num_threads=1", "save v(t1) v(t2) v(t3)",
+              f"tran {TSTEP:.3g} {stop:.4g} 0 {TMAX:.3g}",
+              "set wr_singlescale", "set wr_vecnames",
+              f"wrdata prerun.txt v(t1) v(t2) v(t3)", ".endc", ".end"]
+    return lines, stop
+
+
+def main_deck(name, bench, corner, folder, pattern, words, tanks, capacitors):
+    period = cycle_time(name)
+    operations = bench_schedule(name, len(pattern.keys))
+    sources, stop = source_lines(operations, pattern, period, clock=bench.clock)
+    lines = header_lines(f"islqcam {name} bench", corner,
+                         [ROOT / "cells/column_wires.sp", ROOT / "cells/qat_row.sp",
+                          core_netlist(words, folder), sequencer_include(folder)])
+    lines += [f"VREF vref_src 0 {{vdd-{VREF_BELOW}}}", f"RVREF vref_src vref {VREF_OHMS}", ""]
+    lines += sources + ["", "* sequencer and core", f"Xseq {SEQUENCER_PINS} sequencer"]
+    lines += core_instance(words)
+    lines += ["", "* output loads"]
+    lines += [f"XLOAD{w} match_load{w} match{w} vdd 0 sg13g2_inv_1" for w in range(words)]
+    lines += ["XLOADVALID valid_load valid vdd 0 sg13g2_inv_1", "", "* initial state"]
+    lines.append(".ic " + " ".join(f"v(t{k + 1})={tanks[k]:.4f}" for k in range(3)))
+    if bench.preload:
+        lines += preload_lines(pattern, words, corner.vdd)
+    vectors = (["i(vdd)", "i(vddpc)", "v(clk)", "v(sae)", "v(valid)", "v(t1)", "v(t2)", "v(t3)"]
+               + [f"v(match{w})" for w in range(words)]
+               + [f"v(xcore.xrow{w}.ml)" for w in range(words)])
+    lines += ["", ".control", "set num_threads=1", "save " + " ".join(vectors),
+              f"tran {TSTEP:.3g} {stop:.4g} 0 {TMAX:.3g}",
+              "set wr_singlescale", "set wr_vecnames",
+              f"wrdata {name}.txt " + " ".join(vectors)]
+    for tank, names in capacitors.items():
+        total = " + ".join(f"@c.xcore.xpower.{instance}.c1[capacitance]" for instance in names)
+        lines += [f"let tank_{tank} = {total}", f'echo "tank_capacitance_{tank} $&tank_{tank}"']
+    lines += [".endc", ".end"]
+    return lines, operations, vectors, stop
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+FAILURE = re.compile(r"^\s*(error|fatal)|simulation\(s\) aborted|timestep too small"
+                     r"|singular matrix|no such vector", re.I | re.M)
+
+
+def run_ngspice(deck, folder, stem):
+    path = folder / f"{stem}.sp"
+    path.write_text("\n".join(deck) + "\n")
+    log = folder / f"{stem}.log"
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    log.write_text(result.stdout + result.stderr)
+    text = log.read_text()
+    found = FAILURE.search(text)
+    if result.returncode != 0 or found:
+        reason = found.group(0).strip() if found else f"exit code {result.returncode}"
+        raise BenchError(f"ngspice failed on {path.name} ({reason}), see {log}")
+    return text
+
+
+def prerun(kind, corner, folder):
+    guess = [fraction * corner.vddpc for fraction in TANK_GUESS]
+    if kind is None:
+        return guess
+    deck, stop = prerun_deck(kind, corner, folder, guess)
+    run_ngspice(deck, folder, "prerun")
+    data = energy.read_table(folder / "prerun.txt", ["v(t1)", "v(t2)", "v(t3)"])
+    if data["time"][-1] < stop * 0.999:
+        raise BenchError(f"pre-run stopped at {data['time'][-1]:.3e} s of {stop:.3e} s")
+    return [float(data[f"v(t{k})"][-1]) for k in (1, 2, 3)]
+
+
+def tank_values(log):
+    values = {}
+    for tank in ("t1", "t2", "t3"):
+        found = re.search(rf"^tank_capacitance_{tank}\s+(\S+)", log, re.M)
+        if found is None:
+            raise BenchError(f"tank capacitance of {tank} was not printed")
+        values[tank] = float(found.group(1))
+        if not values[tank] > 0:
+            raise BenchError(f"tank capacitance of {tank} is {values[tank]}")
+    return values
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def search_figures(data, operations, pattern, words, period, vdd):
+    """Errors, sense margin and search time over the measured searches."""
+    half = vdd / 2
+    errors, matches, singles, delays = 0, [], [], []
+    for operation in operations:
+        if operation.kind == "write" or not operation.measured:
+            continue
+        start = edge_time(operation.edge, period)
+        end = edge_time(operation.edge + operation.cycles, period)
+        expected = pattern.expected(operation.index)[:words]
+        latched = [energy.sample(data["time"], data[f"v(match{w})"], end - 0.1 * period)
+                   for w in range(words)]
+        errors += energy.match_errors(expected, latched, half)
+
+        window = edge_time(operation.edge + SAE_CYCLE[operation.kind], period)
+        sampling = energy.crossing(data["time"], data["v(sae)"], half,
+                                   window - 0.5 * period, window + 0.5 * period, 1)
+        if sampling is None:
+            raise MeasurementError(f"SAE did not rise in the search at edge {operation.edge}")
+        for w in range(words):
+            kind = pattern.kind(w, operation.index)
+            level = energy.sample(data["time"], data[f"v(xcore.xrow{w}.ml)"], sampling)
+            if kind == "match":
+                matches.append(level)
+            elif kind == "single":
+                singles.append(level)
+
+        clock = energy.crossing(data["time"], data["v(clk)"], half,
+                                start - 0.25 * period, start + 0.25 * period, 1)
+        if clock is None:
+            raise MeasurementError(f"CLK did not rise at edge {operation.edge}")
+        for w in range(words):
+            settled = energy.crossing(data["time"], data[f"v(match{w})"], half, clock, end, 0)
+            if settled is not None:
+                delays.append(settled - clock)
+    return errors, matches, singles, delays
+
+
+def window_energy(data, start, stop, vdd, vddpc):
+    return {
+        "vdd": energy.supply_energy(data["time"], np.full_like(data["time"], vdd),
+                                    data["i(vdd)"], start, stop),
+        "vddpc": energy.supply_energy(data["time"], np.full_like(data["time"], vddpc),
+                                      data["i(vddpc)"], start, stop),
+    }
+
+
+def tank_change(data, capacitance, start, stop):
+    names = ("t1", "t2", "t3")
+    before = [energy.sample(data["time"], data[f"v({t})"], start) for t in names]
+    after = [energy.sample(data["time"], data[f"v({t})"], stop) for t in names]
+    return energy.tank_energy_change([capacitance[t] for t in names], before, after), before, after
+
+
+def mode_energy(data, operations, kind, period, corner, capacitance):
+    """Supply energies of the measured searches of one mode, by supply and phase."""
+    measured = [op for op in operations if op.kind == kind and op.measured]
+    if not measured:
+        raise MeasurementError(f"no measured {kind} searches")
+    start = edge_time(measured[0].edge, period)
+    stop = edge_time(measured[-1].edge + measured[-1].cycles, period)
+    if any(b.edge != a.edge + a.cycles for a, b in zip(measured, measured[1:])):
+        raise MeasurementError(f"measured {kind} searches are not back to back")
+    total = window_energy(data, start, stop, corner.vdd, corner.vddpc)
+    tanks, before, after = tank_change(data, capacitance, start, stop)
+    phases = {}
+    for phase, (first, last) in PHASES[kind].items():
+        sums = {"vdd": 0.0, "vddpc": 0.0}
+        for op in measured:
+            part = window_energy(data, edge_time(op.edge + first, period),
+                                 edge_time(op.edge + last, period), corner.vdd, corner.vddpc)
+            for supply in sums:
+                sums[supply] += part[supply]
+        phases[phase] = sums
+    return {"searches": len(measured), "seconds": stop - start, "supply": total,
+            "tanks": tanks, "before": before, "after": after, "phases": phases}
+
+
+def report(name, value, unit=""):
+    print(f"{name} = {value:.6g}")
+
+
+def energy_report(kind, split):
+    count = split["searches"]
+    for supply, joules in split["supply"].items():
+        report(f"energy_{kind}_{supply}_pj", joules / count * 1e12)
+    report(f"energy_{kind}_tanks_pj", split["tanks"] / count * 1e12)
+    for phase, sums in split["phases"].items():
+        for supply, joules in sums.items():
+            report(f"energy_{kind}_{phase}_{supply}_pj", joules / count * 1e12)
+    for k, (before, after) in enumerate(zip(split["before"], split["after"]), start=1):
+        report(f"tank_{kind}_t{k}_before_v", before)
+        report(f"tank_{kind}_t{k}_after_v", after)
+
+
+def figures(name, data, operations, pattern, words, corner, capacitance):
+    period = cycle_time(name)
+    if name == "leakage":
+        stop = data["time"][-1]
+        joules = window_energy(data, stop / 2, stop, corner.vdd, corner.vddpc)
+        report("standby_ua", sum(joules.values()) / (stop / 2) / corner.vdd * 1e6)
+        return
+
+    errors, matches, singles, delays = search_figures(data, operations, pattern, words,
+                                                      period, corner.vdd)
+    report("errors", errors)
+    if matches and singles:
+        report("sense_margin_mv", energy.sense_margin(matches, singles) * 1e3)
+        report("full_match_min_v", min(matches))
+        report("single_mismatch_max_v", max(singles))
+    elif name in ("fast", "lowe"):
+        raise MeasurementError("the pattern gave no full match or no single mismatch")
+    if name in ("fast", "fast150"):
+        if not delays:
+            raise MeasurementError("no MATCH output changed in the fast searches")
+        report("search_time_ns", max(delays) * 1e9)
+
+    if name == "macro":
+        fast = mode_energy(data, operations, "fast", period, corner, capacitance)
+        low = mode_energy(data, operations, "low", period, corner, capacitance)
+        energy_report("fast", fast)
+        energy_report("le", low)
+
+        def per_search(split, supplies=("vdd", "vddpc")):
+            return (sum(split["supply"][s] for s in supplies) - split["tanks"]) / split["searches"]
+
+        report("energy_le_pj", per_search(low) * 1e12)
+        report("energy_fast_pj", per_search(fast) * 1e12)
+        report("pc_energy_ratio", per_search(low, ("vddpc",)) / per_search(fast, ("vddpc",)))
+        report("power_fast_mw", per_search(fast) * fast["searches"] / fast["seconds"] * 1e3)
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+
+def run(name, words):
+    bench = BENCHES[name]
+    corner = corner_from_environment()
+    folder = corner.folder
+    pattern = read_pattern(PATTERN)
+    capacitors = tank_capacitors(corner.netlist)
+
+    tanks = prerun(bench.prerun, corner, folder)
+    for k, volts in enumerate(tanks, start=1):
+        report(f"tank_start_t{k}_v", volts)
+
+    deck, operations, vectors, stop = main_deck(name, bench, corner, folder, pattern, words,
+                                                tanks, capacitors)
+    log = run_ngspice(deck, folder, name)
+    capacitance = tank_values(log)
+    data = energy.read_table(folder / f"{name}.txt", vectors)
+    if data["time"][-1] < stop * 0.999:
+        raise BenchError(f"{name} stopped at {data['time'][-1]:.3e} s of {stop:.3e} s")
+    figures(name, data, operations, pattern, words, corner, capacitance)
+    report("cpu_s", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="run a whole-macro bench under signoff")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--words", type=int, default=WORDS, help="fewer words, for debugging")
+    args = parser.parse_args()
+    try:
+        run(args.bench, args.words)
+    except (BenchError, MeasurementError, OSError, subprocess.CalledProcessError) as error:
+        print(f"{args.bench}: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()
