@@ -4,18 +4,21 @@
 
 .subckt col_in KEY KMASK WDATA WCARE SL_EN WR_EN SLA SLAB PCA PCAB DLA DLAB CLA CLAB VDD VSS
 
-* key latch, closed while SL_EN is high
-XKEYLATCH  SLA  KEY   SL_EN VDD  VDD VSS sg13g2_dllrq_1
-XMASKLATCH PCAB KMASK SL_EN VDD  VDD VSS sg13g2_dllrq_1
-XSLB       SLAB SLA   VDD   VSS          sg13g2_inv_1
-XPCA       PCA  PCAB  VDD   VSS          sg13g2_inv_1
+* key and mask latches, closed while SL_EN is high
+XKEYLATCH  SLA    KEY    SL_EN  VDD   VDD VSS sg13g2_dllrq_1
+XMASKLATCH PCAB   KMASK  SL_EN  VDD   VDD VSS sg13g2_dllrq_1
+XSLB       SLAB   SLA    VDD    VSS           sg13g2_inv_1    $ one ECRL input gate of 0.6 um
+XPCA       PCA    PCAB   VDD    VSS           sg13g2_inv_1    $ one pcc_gate input gate of 0.6 um
 
-* write pairs, (1, 1) outside writes while PCW is clamped to VSS
-XDATAB     wdatab WDATA VDD VSS          sg13g2_inv_1
-XCAREB     wcareb WCARE VDD VSS          sg13g2_inv_1
-XDLA       DLA  WR_EN wdatab VDD VSS     sg13g2_nand2_1
-XDLAB      DLAB WR_EN WDATA  VDD VSS     sg13g2_nand2_1
-XCLA       CLA  WR_EN wcareb VDD VSS     sg13g2_nand2_1
-XCLAB      CLAB WR_EN WCARE  VDD VSS     sg13g2_nand2_1
+* write pairs
+* Each NAND also takes the other output of its pair, so an output falls only
+* once its partner is high. A data change inside a write frame then cannot
+* give (0, 0) to a buffer on a live PCW. Outside writes both are 1.
+XDATAB     wdatab WDATA  VDD    VSS           sg13g2_inv_1
+XCAREB     wcareb WCARE  VDD    VSS           sg13g2_inv_1
+XDLA       DLA    DLAB   wdatab WR_EN VDD VSS sg13g2_nand3_1
+XDLAB      DLAB   DLA    WDATA  WR_EN VDD VSS sg13g2_nand3_1
+XCLA       CLA    CLAB   wcareb WR_EN VDD VSS sg13g2_nand3_1
+XCLAB      CLAB   CLA    WCARE  WR_EN VDD VSS sg13g2_nand3_1
 
 .ends col_in

@@ -23,18 +23,28 @@ from islqcam.stimulus import source_lines
 ROOT = Path.cwd()
 PATTERN = ROOT / "tests/cases/search_pattern.txt"
 SEQUENCER = ROOT / "benches/sequencer.inc"
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
+    "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 VREF_BELOW = 0.18                    # VREF source, volts below vdd
 VREF_OHMS = 1000
 TANK_GUESS = (0.433, 0.598, 0.795)   # step voltages over vddpc, tanks bench at typ
-PRERUN_FRAMES = {"low": 24, "fast": 40}
+PRERUN_FRAMES = {"low": 8, "fast": 16}
 
 # Column loads of the pre-run: wire and cells of 16 rows
 LOAD_SL = "23f"
 LOAD_PCC = "45f"
 LOAD_PCCB = "19f"
 TSTEP = 25e-12
-TMAX = 100e-12
+TMAX = 250e-12
+
+# The whole core costs about 0.045 s a Newton iteration, so these runs trade
+# the sign-off default (gear, reltol 1e-4) for trap at reltol 1e-3. ngspice
+# also cuts trtol to 1 whenever XSPICE devices are present, which tripled the
+# time points, so xtrtol sets it back. On the tank pre-run the two settings
+# moved T2 by 1.9 mV after 40 fast frames.
+SOLVER_OPTIONS = ".options klu reltol=1e-3 method=trap"
+TRTOL = 15
 
 # Cycles of each frame, counted from cycle 0, that make up its phases
 PHASES = {
@@ -127,17 +137,46 @@ def core_netlist(words, folder):
 
 
 def sequencer_include(folder):
+    """The bench-side sequencer, with its cells left to the signoff netlist."""
     if not SEQUENCER.exists():
         raise BenchError(f"{SEQUENCER} is missing")
+    lines = [line for line in SEQUENCER.read_text().replace("$ROOT", str(ROOT)).splitlines()
+             if not re.match(r"\s*\.include\s+cells/", line, re.I)]
     target = folder / "sequencer.inc"
-    target.write_text(SEQUENCER.read_text().replace("$ROOT", str(ROOT)))
+    target.write_text("\n".join(lines) + "\n")
     return target
 
 
-def header_lines(title, corner, includes):
+def defined_subcircuits(text):
+    return {name.lower() for name in re.findall(r"^\.subckt\s+(\S+)", text, re.M | re.I)}
+
+
+def kit_cells(corner, includes, folder):
+    """Kit standard cells used above the listed blocks, which the netlist lacks."""
+    used = set()
+    for path in includes:
+        used |= {name.lower() for name in re.findall(r"\b(sg13g2_\w+)\s*$",
+                                                      Path(path).read_text(), re.M)}
+    used.add("sg13g2_inv_1")
+    missing = used - defined_subcircuits(corner.netlist.read_text())
+    library = KIT_CELLS.read_text()
+    blocks = []
+    for name in sorted(missing):
+        found = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends", library, re.M | re.S | re.I)
+        if found is None:
+            raise BenchError(f"kit cell {name} is not in {KIT_CELLS}")
+        blocks.append(found.group(0))
+    target = folder / "kit_cells.spice"
+    target.write_text("\n".join(blocks) + "\n")
+    return target
+
+
+def header_lines(title, corner, includes, folder):
+    includes = list(includes)
+    includes.append(kit_cells(corner, includes, folder))
     lines = [title, f".include {corner.header}", f".include {corner.netlist}"]
     lines += [f".include {path}" for path in includes]
-    lines += [".options klu", "", "* supplies", "VDD vdd 0 {vdd}", "VDDPC vddpc 0 {vddpc}"]
+    lines += [SOLVER_OPTIONS, "", "* supplies", "VDD vdd 0 {vdd}", "VDDPC vddpc 0 {vddpc}"]
     return lines
 
 
@@ -177,7 +216,7 @@ def prerun_deck(kind, corner, folder, guess):
     operations = prerun_schedule(kind, PRERUN_FRAMES[kind])
     sources, stop = source_lines(operations, read_pattern(PATTERN), cycle_time(kind))
     lines = header_lines(f"islqcam tank pre-run, {kind} frames", corner,
-                         [sequencer_include(folder)])
+                         [sequencer_include(folder)], folder)
     lines += [""] + sources + ["", "* sequencer and power clock", f"Xseq {SEQUENCER_PINS} sequencer",
               "Xpower pcs_s0 pcs_s1 pcs_s2 pcs_s3 pcs_s4 pcc_s0 pcc_s1 pcc_s2 pcc_s3 pcc_s4",
               "+ fast wr_en pcs pcc pcw t1 t2 t3 vddpc 0 pc_driver", "", "* column load"]
@@ -192,7 +231,7 @@ def prerun_deck(kind, corner, folder, guess):
     lines += ["VKEY key_src 0 {vdd}", f"RKEY key_src key_one 500",
               "VKEYB keyb_src 0 0", f"RKEYB keyb_src key_zero 500", "",
               ".ic " + " ".join(f"v(t{k + 1})={guess[k]:.4f}" for k in range(3)),
-              "", ".control", "set num_threads=1", "save v(t1) v(t2) v(t3)",
+              "", ".control", "set num_threads=1", f"set xtrtol={TRTOL}", "save v(t1) v(t2) v(t3)",
               f"tran {TSTEP:.3g} {stop:.4g} 0 {TMAX:.3g}",
               "set wr_singlescale", "set wr_vecnames",
               f"wrdata prerun.txt v(t1) v(t2) v(t3)", ".endc", ".end"]
@@ -204,8 +243,8 @@ def main_deck(name, bench, corner, folder, pattern, words, tanks, capacitors):
     operations = bench_schedule(name, len(pattern.keys))
     sources, stop = source_lines(operations, pattern, period, clock=bench.clock)
     lines = header_lines(f"islqcam {name} bench", corner,
-                         [ROOT / "cells/column_wires.sp", ROOT / "cells/qat_row.sp",
-                          core_netlist(words, folder), sequencer_include(folder)])
+                         [ROOT / "cells/qat_row.sp", core_netlist(words, folder),
+                          sequencer_include(folder)], folder)
     lines += [f"VREF vref_src 0 {{vdd-{VREF_BELOW}}}", f"RVREF vref_src vref {VREF_OHMS}", ""]
     lines += sources + ["", "* sequencer and core", f"Xseq {SEQUENCER_PINS} sequencer"]
     lines += core_instance(words)
@@ -218,7 +257,8 @@ def main_deck(name, bench, corner, folder, pattern, words, tanks, capacitors):
     vectors = (["i(vdd)", "i(vddpc)", "v(clk)", "v(sae)", "v(valid)", "v(t1)", "v(t2)", "v(t3)"]
                + [f"v(match{w})" for w in range(words)]
                + [f"v(xcore.xrow{w}.ml)" for w in range(words)])
-    lines += ["", ".control", "set num_threads=1", "save " + " ".join(vectors),
+    lines += ["", ".control", "set num_threads=1", f"set xtrtol={TRTOL}",
+              "save " + " ".join(vectors),
               f"tran {TSTEP:.3g} {stop:.4g} 0 {TMAX:.3g}",
               "set wr_singlescale", "set wr_vecnames",
               f"wrdata {name}.txt " + " ".join(vectors)]
