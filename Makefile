@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/islqcam.toml
 SEQ_VVP := build/seq/seq_cosim.vvp
 
-.PHONY: all core seq macro test signoff clean
+.PHONY: all core seq macro test signoff clean row-bench
 
 all: core seq
 
@@ -35,3 +35,7 @@ signoff: all
 
 clean:
 	rm -rf build
+
+# generated bench deck
+row-bench:
+	$(PYTHON) scripts/make_row_bench.py

@@ -4,43 +4,54 @@
 
 .subckt qat_cell WL DL DLB CL CLB SL SLB PCC PCCB ML VGW PRE_N VDD VSS
 
-* data latch
-XMDP1 q    qb  VDD VDD sg13_lv_pmos w=0.3u  l=0.13u  $ weak against the access device for writes
-XMDP2 qb   q   VDD VDD sg13_lv_pmos w=0.3u  l=0.13u
-XMDN1 q    qb  VSS VSS sg13_lv_nmos w=0.5u  l=0.13u
-XMDN2 qb   q   VSS VSS sg13_lv_nmos w=0.5u  l=0.13u
-XMDA1 q    WL  DL  VSS sg13_lv_nmos w=0.6u  l=0.13u  $ overpowers the PMOS while DL is at VSS
-XMDA2 qb   WL  DLB VSS sg13_lv_nmos w=0.6u  l=0.13u
+* ------------------------------------------------------------------------------
+* Data latch
+* ------------------------------------------------------------------------------
 
-* care latch
-XMCP1 c    cb  VDD VDD sg13_lv_pmos w=0.3u  l=0.13u
-XMCP2 cb   c   VDD VDD sg13_lv_pmos w=0.3u  l=0.13u
-XMCN1 c    cb  VSS VSS sg13_lv_nmos w=0.5u  l=0.13u
-XMCN2 cb   c   VSS VSS sg13_lv_nmos w=0.5u  l=0.13u
-XMCA1 c    WL  CL  VSS sg13_lv_nmos w=0.6u  l=0.13u
-XMCA2 cb   WL  CLB VSS sg13_lv_nmos w=0.6u  l=0.13u
+XMD1 Q   QB  VSS VSS sg13_lv_nmos w=0.30u l=0.13u  $ pull-down, twice the pull-up for a clean 0
+XMD2 QB  Q   VSS VSS sg13_lv_nmos w=0.30u l=0.13u  $ pull-down, twice the pull-up for a clean 0
+XMD3 Q   QB  VDD VDD sg13_lv_pmos w=0.15u l=0.13u  $ weak pull-up, loses to the access device
+XMD4 QB  Q   VDD VDD sg13_lv_pmos w=0.15u l=0.13u  $ weak pull-up, loses to the access device
+XMD5 Q   WL  DL  VSS sg13_lv_nmos w=0.30u l=0.13u  $ access, wins over the pull-up with DLB at VSS
+XMD6 QB  WL  DLB VSS sg13_lv_nmos w=0.30u l=0.13u  $ access, wins over the pull-up with DL at VSS
 
-* ECRL compare gate on PCC
-XMP1  mis  mat PCC PCC sg13_lv_pmos w=0.3u  l=0.13u  $ small, since PCCj carries 16 cells
-XMP2  mat  mis PCC PCC sg13_lv_pmos w=0.3u  l=0.13u
-XMN1  na   SL  VSS VSS sg13_lv_nmos w=0.4u  l=0.13u
-XMN2  nb   SLB VSS VSS sg13_lv_nmos w=0.4u  l=0.13u
-XMN3  mis  q   na  VSS sg13_lv_nmos w=0.4u  l=0.13u  $ MIS low when SL and Q agree
-XMN4  mis  qb  nb  VSS sg13_lv_nmos w=0.4u  l=0.13u
-XMN5  mat  qb  na  VSS sg13_lv_nmos w=0.4u  l=0.13u  $ MAT low when SL and Q differ
-XMN6  mat  q   nb  VSS sg13_lv_nmos w=0.4u  l=0.13u
+* ------------------------------------------------------------------------------
+* Care latch
+* ------------------------------------------------------------------------------
 
-* masked-column clamp
-* A masked key column leaves PCC at VSS while PCCB rises, and this device then
-* clears the residue that an earlier mismatch left on MIS, which would
-* otherwise bias N8 near threshold and leak the matchline.
-XMN9  mis  PCCB VSS VSS sg13_lv_nmos w=0.2u l=0.13u
+XMC1 C   CB  VSS VSS sg13_lv_nmos w=0.30u l=0.13u  $ pull-down, twice the pull-up for a clean 0
+XMC2 CB  C   VSS VSS sg13_lv_nmos w=0.30u l=0.13u  $ pull-down, twice the pull-up for a clean 0
+XMC3 C   CB  VDD VDD sg13_lv_pmos w=0.15u l=0.13u  $ weak pull-up, loses to the access device
+XMC4 CB  C   VDD VDD sg13_lv_pmos w=0.15u l=0.13u  $ weak pull-up, loses to the access device
+XMC5 C   WL  CL  VSS sg13_lv_nmos w=0.30u l=0.13u  $ access, wins over the pull-up with CLB at VSS
+XMC6 CB  WL  CLB VSS sg13_lv_nmos w=0.30u l=0.13u  $ access, wins over the pull-up with CL at VSS
 
-* matchline pull-down and mask
-XMN8  ML   mis nm  VSS sg13_lv_nmos w=0.6u  l=0.13u  $ one mismatch pulls ML 350 mV in the window
-XMN7  nm   c   VGW VSS sg13_lv_nmos w=0.6u  l=0.13u  $ C = 0 stores X
+* ------------------------------------------------------------------------------
+* Compare gate
+* ------------------------------------------------------------------------------
 
-* precharge
-XMP3  ML   PRE_N VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ 16 in parallel restore 55 fF in one cycle
+* cross-coupled pair
+XP1  MIS MAT PCC PCC sg13_lv_pmos w=0.15u l=0.13u  $ minimum, sixteen per column on the 45 fF PCCj line
+XP2  MAT MIS PCC PCC sg13_lv_pmos w=0.15u l=0.13u  $ minimum, sixteen per column on the 45 fF PCCj line
+
+* key and data stacks
+XN1  KT  SL  VSS VSS sg13_lv_nmos w=0.30u l=0.13u  $ twice P1 so the low rail wins the ramp
+XN2  KC  SLB VSS VSS sg13_lv_nmos w=0.30u l=0.13u  $ twice P1 so the low rail wins the ramp
+XN3  MIS Q   KT  VSS sg13_lv_nmos w=0.30u l=0.13u  $ matches N1
+XN4  MAT QB  KT  VSS sg13_lv_nmos w=0.30u l=0.13u  $ matches N1
+XN5  MIS QB  KC  VSS sg13_lv_nmos w=0.30u l=0.13u  $ matches N2
+XN6  MAT Q   KC  VSS sg13_lv_nmos w=0.30u l=0.13u  $ matches N2
+
+* Keep N9 minimum. It only has to bleed the residue left on MIS near the PMOS
+* threshold while PCCB of a masked column is high.
+XN9  MIS PCCB VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ minimum, clears MIS residue
+
+* ------------------------------------------------------------------------------
+* Matchline
+* ------------------------------------------------------------------------------
+
+XN8  ML  MIS MD  VSS sg13_lv_nmos w=0.30u l=0.13u  $ stays well above the footer current, small for PCCj
+XN7  MD  C   VGW VSS sg13_lv_nmos w=0.30u l=0.13u  $ as N8, series stack
+XP3  ML  PRE_N VDD VDD sg13_lv_pmos w=0.15u l=0.13u $ restores under 50 fF within one cycle
 
 .ends qat_cell

@@ -2,15 +2,17 @@
 * qat_row.sp   one word: 16 cells, matchline, footer, sense amplifier
 * ------------------------------------------------------------------------------
 
-.subckt qat_row WL
-+ SL0 SLB0 PCC0 PCCB0 DL0 DLB0 CL0 CLB0 SL1 SLB1 PCC1 PCCB1 DL1 DLB1 CL1 CLB1 SL2 SLB2 PCC2 PCCB2
-+ DL2 DLB2 CL2 CLB2 SL3 SLB3 PCC3 PCCB3 DL3 DLB3 CL3 CLB3 SL4 SLB4 PCC4 PCCB4 DL4 DLB4 CL4 CLB4
-+ SL5 SLB5 PCC5 PCCB5 DL5 DLB5 CL5 CLB5 SL6 SLB6 PCC6 PCCB6 DL6 DLB6 CL6 CLB6 SL7 SLB7 PCC7 PCCB7
-+ DL7 DLB7 CL7 CLB7 SL8 SLB8 PCC8 PCCB8 DL8 DLB8 CL8 CLB8 SL9 SLB9 PCC9 PCCB9 DL9 DLB9 CL9 CLB9
-+ SL10 SLB10 PCC10 PCCB10 DL10 DLB10 CL10 CLB10 SL11 SLB11 PCC11 PCCB11 DL11 DLB11 CL11 CLB11 SL12
-+ SLB12 PCC12 PCCB12 DL12 DLB12 CL12 CLB12 SL13 SLB13 PCC13 PCCB13 DL13 DLB13 CL13 CLB13 SL14
-+ SLB14 PCC14 PCCB14 DL14 DLB14 CL14 CLB14 SL15 SLB15 PCC15 PCCB15 DL15 DLB15 CL15 CLB15 PRE_N
-+ EVAL SAE VREFI MATCH VDD VSS
+* ngspice replaces a node name that equals a .param (vdd, vddpc) when it
+* stands beyond the 100th node of an instance line, so the supplies come
+* ahead of the 128 column nodes.
+.subckt qat_row WL PRE_N EVAL SAE VREFI MATCH VDD VSS SL0 SLB0 PCC0 PCCB0 DL0 DLB0 CL0 CLB0 SL1 SLB1
++ PCC1 PCCB1 DL1 DLB1 CL1 CLB1 SL2 SLB2 PCC2 PCCB2 DL2 DLB2 CL2 CLB2 SL3 SLB3 PCC3 PCCB3 DL3 DLB3 CL3
++ CLB3 SL4 SLB4 PCC4 PCCB4 DL4 DLB4 CL4 CLB4 SL5 SLB5 PCC5 PCCB5 DL5 DLB5 CL5 CLB5 SL6 SLB6 PCC6
++ PCCB6 DL6 DLB6 CL6 CLB6 SL7 SLB7 PCC7 PCCB7 DL7 DLB7 CL7 CLB7 SL8 SLB8 PCC8 PCCB8 DL8 DLB8 CL8 CLB8
++ SL9 SLB9 PCC9 PCCB9 DL9 DLB9 CL9 CLB9 SL10 SLB10 PCC10 PCCB10 DL10 DLB10 CL10 CLB10 SL11 SLB11
++ PCC11 PCCB11 DL11 DLB11 CL11 CLB11 SL12 SLB12 PCC12 PCCB12 DL12 DLB12 CL12 CLB12 SL13 SLB13 PCC13
++ PCCB13 DL13 DLB13 CL13 CLB13 SL14 SLB14 PCC14 PCCB14 DL14 DLB14 CL14 CLB14 SL15 SLB15 PCC15 PCCB15
++ DL15 DLB15 CL15 CLB15
 
 * cells
 XCELL0 WL DL0 DLB0 CL0 CLB0 SL0 SLB0 PCC0 PCCB0 ML VGW PRE_N VDD VSS qat_cell
@@ -31,7 +33,7 @@ XCELL14 WL DL14 DLB14 CL14 CLB14 SL14 SLB14 PCC14 PCCB14 ML VGW PRE_N VDD VSS qa
 XCELL15 WL DL15 DLB15 CL15 CLB15 SL15 SLB15 PCC15 PCCB15 ML VGW PRE_N VDD VSS qat_cell
 
 * footer and sense
-XMFOOT VGW EVAL VSS VSS sg13_lv_nmos w=2u l=0.13u  $ passes one mismatch fully, limits the swing of many
+XMFOOT VGW EVAL VSS VSS sg13_lv_nmos w=0.3u l=1u  $ long channel sets the pull-down current, so one or sixteen mismatches move ML alike
 XSENSE ML VREFI SAE MATCH matchb VDD VSS sense_amp
 
 * estimated wires

@@ -26,7 +26,7 @@ SEQUENCER = ROOT / "benches/sequencer.inc"
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
     "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
-VREF_BELOW = 0.18                    # VREF source, volts below vdd
+VREF_BELOW = 0.25                    # VREF source, volts below vdd
 VREF_OHMS = 1000
 TANK_GUESS = (0.433, 0.598, 0.795)   # step voltages over vddpc, tanks bench at typ
 PRERUN_FRAMES = {"low": 8, "fast": 16}
@@ -181,13 +181,13 @@ def header_lines(title, corner, includes, folder):
 
 
 def core_instance(words):
-    ports = ([f"key{i}" for i in range(BITS)] + [f"kmask{i}" for i in range(BITS)]
+    ports = (["vdd", "vddpc", "0"] + [f"key{i}" for i in range(BITS)] + [f"kmask{i}" for i in range(BITS)]
              + [f"wdata{i}" for i in range(BITS)] + [f"wcare{i}" for i in range(BITS)]
              + [f"waddr{i}" for i in range(4)]
              + [f"pcs_s{i}" for i in range(5)] + [f"pcc_s{i}" for i in range(5)]
              + ["fast", "wr_en", "wl_en", "pre_n", "eval", "sae", "sl_en", "vref"]
              + [f"match{w}" for w in range(words)]
-             + ["pcs", "pcc", "pcw", "t1", "t2", "t3", "vdd", "vddpc", "0"])
+             + ["pcs", "pcc", "pcw", "t1", "t2", "t3"])
     lines, line = [], "Xcore"
     for port in ports + ["islqcam_core"]:
         if len(line) + len(port) > 100:

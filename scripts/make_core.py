@@ -14,11 +14,13 @@ def bus(name, width):
     return [f"{name}{index}" for index in range(width)]
 
 
+# Supplies lead every long instance line, because ngspice replaces a node name
+# that equals a .param (vdd, vddpc) when it stands beyond the 100th node.
 def ports(words):
-    return (bus("KEY", BITS) + bus("KMASK", BITS) + bus("WDATA", BITS) + bus("WCARE", BITS)
+    return (["VDD", "VDDPC", "VSS"] + bus("KEY", BITS) + bus("KMASK", BITS) + bus("WDATA", BITS) + bus("WCARE", BITS)
             + bus("WADDR", 4) + bus("PCS_S", 5) + bus("PCC_S", 5)
             + ["FAST", "WR_EN", "WL_EN", "PRE_N", "EVAL", "SAE", "SL_EN", "VREF"]
-            + bus("MATCH", words) + ["PCS", "PCC", "PCW", "T1", "T2", "T3", "VDD", "VDDPC", "VSS"])
+            + bus("MATCH", words) + ["PCS", "PCC", "PCW", "T1", "T2", "T3"])
 
 
 def wrap(words, indent="+ "):
@@ -70,8 +72,8 @@ def core(words):
     for word in range(words):
         literals = [f"WADDR{i}" if (word >> i) & 1 else f"waddrb{i}" for i in range(4)]
         lines.append(f"Xwordline{word} {' '.join(literals)} WL_EN wl{word} VDD VSS wl_driver")
-        lines.append(f"Xrow{word} wl{word}")
-        lines += wrap(columns + ["PRE_N", "EVAL", "SAE", "VREFI", f"MATCH{word}", "VDD", "VSS", "qat_row"])
+        lines.append(f"Xrow{word} wl{word} PRE_N EVAL SAE VREFI MATCH{word} VDD VSS")
+        lines += wrap(columns + ["qat_row"])
     lines += ["", ".ends islqcam_core"]
     return lines
 
