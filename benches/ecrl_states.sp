@@ -6,9 +6,11 @@ islqcam ECRL buffer power-clock charge in every input state
 .lib cornerMOSlv.lib mos_tt
 .include cells/ecrl_buf.sp
 
-* The power clock is a 10 ns trapezoid standing in for the ladder, so that
-* only the input state differs between the four buffers.
-VPC10 pc10 0 pulse(0 {vdd} 1n 1.25n 1.25n 2.5n 10n)
+* Each power clock is a 10 ns trapezoid behind 100 ohm standing in for the
+* ladder, so that only the input state differs between the four buffers.
+* Energy is taken at the buffer side of the resistor.
+VPC10 pc10_src 0 pulse(0 {vdd} 1n 1.25n 1.25n 2.5n 10n)
+RPC10 pc10_src pc10 100
 VA10 a10_src 0 {vdd}
 RA10 a10_src a10 500
 VB10 b10_src 0 0
@@ -17,7 +19,8 @@ XBUF10 pc10 a10 b10 out10 outb10 0 ecrl_buf
 CO10 out10 0 20f
 COB10 outb10 0 20f
 
-VPC01 pc01 0 pulse(0 {vdd} 1n 1.25n 1.25n 2.5n 10n)
+VPC01 pc01_src 0 pulse(0 {vdd} 1n 1.25n 1.25n 2.5n 10n)
+RPC01 pc01_src pc01 100
 VA01 a01_src 0 0
 RA01 a01_src a01 500
 VB01 b01_src 0 {vdd}
@@ -26,7 +29,8 @@ XBUF01 pc01 a01 b01 out01 outb01 0 ecrl_buf
 CO01 out01 0 20f
 COB01 outb01 0 20f
 
-VPC11 pc11 0 pulse(0 {vdd} 1n 1.25n 1.25n 2.5n 10n)
+VPC11 pc11_src 0 pulse(0 {vdd} 1n 1.25n 1.25n 2.5n 10n)
+RPC11 pc11_src pc11 100
 VA11 a11_src 0 {vdd}
 RA11 a11_src a11 500
 VB11 b11_src 0 {vdd}
@@ -35,7 +39,8 @@ XBUF11 pc11 a11 b11 out11 outb11 0 ecrl_buf
 CO11 out11 0 20f
 COB11 outb11 0 20f
 
-VPC00 pc00 0 pulse(0 {vdd} 1n 1.25n 1.25n 2.5n 10n)
+VPC00 pc00_src 0 pulse(0 {vdd} 1n 1.25n 1.25n 2.5n 10n)
+RPC00 pc00_src pc00 100
 VA00 a00_src 0 0
 RA00 a00_src a00 500
 VB00 b00_src 0 0

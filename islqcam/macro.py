@@ -28,7 +28,7 @@ KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
 
 VREF_BELOW = 0.25                    # VREF source, volts below vdd
 VREF_OHMS = 1000
-TANK_GUESS = (0.433, 0.598, 0.795)   # step voltages over vddpc, tanks bench at typ
+TANK_GUESS = (0.440, 0.624, 0.820)   # step voltages over vddpc, tanks bench at typ
 PRERUN_FRAMES = {"low": 8, "fast": 16}
 
 # Column loads of the pre-run: wire and cells of 16 rows

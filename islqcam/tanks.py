@@ -11,48 +11,61 @@ import numpy as np
 from islqcam.energy import MeasurementError, read_wrdata, supply_energy
 
 FRAME = 40e-9          # one low-energy search, 32 cycles of 1.25 ns
-SAMPLE_PHASE = 39e-9   # both clocks idle at VSS here
-CYCLES = 300
+SAMPLE_PHASE = 38.5e-9  # cycle 30, both clocks at VSS, before any mode change
+FRAMES = 150
 TAIL = 20
 BAND = 0.05
+TANKS = ("t1", "t2", "t3")
 
 
-def samples(time, volts, frames=CYCLES, frame=FRAME, phase=SAMPLE_PHASE):
-    """One sample a power-clock cycle, at a fixed phase."""
+def samples(time, volts, frames=FRAMES, frame=FRAME, phase=SAMPLE_PHASE):
+    """One sample a frame, at a fixed phase."""
     instants = np.arange(frames) * frame + phase
-    if instants[-1] > time[-1]:
-        raise MeasurementError(f"data end at {time[-1]:.3e} s, before cycle {frames}")
+    if len(time) < 2 or instants[-1] > time[-1]:
+        raise MeasurementError(f"data end before the sample of frame {frames}")
     return np.interp(instants, time, volts)
 
 
 def step_voltage(sampled, tail=TAIL):
     if len(sampled) < tail:
         raise MeasurementError("fewer samples than the averaging tail")
-    return float(np.mean(sampled[-tail:]))
+    step = float(np.mean(sampled[-tail:]))
+    if not step > 0:
+        raise MeasurementError(f"tank step voltage {step} is not positive")
+    return step
 
 
-def settle_cycle(sampled, step, band=BAND):
-    """First cycle after which every sample stays within the band around step."""
-    outside = np.nonzero(np.abs(np.asarray(sampled) - step) > band * abs(step))[0]
-    return 0 if len(outside) == 0 else int(outside[-1]) + 1
+def settle_frame(sampled, step, band=BAND):
+    """Frames run when the sample enters the band around step for good."""
+    outside = np.nonzero(np.abs(np.asarray(sampled) - step) > band * step)[0]
+    return 1 if len(outside) == 0 else int(outside[-1]) + 2
+
+
+def tank_figures(data, tanks=TANKS):
+    """Step voltage of each tank and the settling of the slowest one."""
+    steps = {}
+    settle = 0
+    for name in tanks:
+        sampled = samples(data["time"], data[name])
+        steps[name] = step_voltage(sampled)
+        settle = max(settle, settle_frame(sampled, steps[name]))
+    return steps, settle
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    data = read_wrdata(folder / "tanks.txt", ["t1", "t2", "t3", "i_vddpc"])
-    settle = 0
-    for name in ("t1", "t2", "t3"):
-        sampled = samples(data["time"], data[name])
-        step = step_voltage(sampled)
-        settle = max(settle, settle_cycle(sampled, step))
+    data = read_wrdata(folder / "tanks.txt", list(TANKS) + ["i_vddpc"])
+    steps, settle = tank_figures(data)
+    for name, step in steps.items():
         print(f"{name}_v = {step:.4f}")
+
     vddpc = float(os.environ.get("SIGNOFF_VDDPC", os.environ.get("SIGNOFF_VDD", "nan")))
     if not np.isfinite(vddpc):
         raise MeasurementError("SIGNOFF_VDDPC is not set")
-    start = (CYCLES - TAIL) * FRAME
+    stop = (FRAMES - 1) * FRAME + SAMPLE_PHASE
     joules = supply_energy(data["time"], np.full_like(data["time"], vddpc), data["i_vddpc"],
-                           start, CYCLES * FRAME)
-    print(f"pc_energy_per_cycle_pj = {joules / TAIL * 1e12:.4f}")
+                           stop - TAIL * FRAME, stop)
+    print(f"pc_energy_per_frame_pj = {joules / TAIL * 1e12:.4f}")
     print(f"settle_cycles = {settle}")
 
 

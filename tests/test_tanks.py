@@ -9,35 +9,71 @@ from islqcam import tanks
 from islqcam.energy import MeasurementError
 
 
-def charging(tau_cycles, final=0.7):
-    time = np.linspace(0.0, tanks.CYCLES * tanks.FRAME, 30001)
-    return time, final * (1 - np.exp(-time / (tau_cycles * tanks.FRAME)))
+def charging(tau_frames, final=0.7, frames=tanks.FRAMES):
+    time = np.linspace(0.0, frames * tanks.FRAME, 30001)
+    return time, final * (1 - np.exp(-time / (tau_frames * tanks.FRAME)))
 
 
-def test_exponential_settles_at_three_time_constants():
+def wrdata_text(time, columns):
+    rows = [" ".join(f"{t:.9e} {v:.9e}" for v in values) for t, values in zip(time, zip(*columns))]
+    return "\n".join(rows) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Sampling and settling
+# ------------------------------------------------------------------------------
+
+def test_exponential_settles_in_thirty_frames():
     time, volts = charging(10.0)
     sampled = tanks.samples(time, volts)
     step = tanks.step_voltage(sampled)
     assert step == pytest.approx(0.7, rel=1e-3)
-    # within 5% once exp(-(k + 0.975) / 10) < 0.05, i.e. from cycle 29
-    assert tanks.settle_cycle(sampled, step) == 29
+    # The sample of frame k (from 1) lies at (k - 0.0375) frames and is
+    # within 5% once exp(-(k - 0.0375) / 10) < 0.05, so from frame 30.
+    assert tanks.settle_frame(sampled, step) == 30
 
 
-def test_slower_tank_sets_the_figure_in_either_order():
+def test_sample_phase_is_late_in_the_frame():
+    # a tank that jumps at mid-frame is seen in the sample of that same frame
+    time = np.linspace(0.0, tanks.FRAMES * tanks.FRAME, 60001)
+    volts = np.where(time > 40.5 * tanks.FRAME, 0.5, 0.0)
+    sampled = tanks.samples(time, volts)
+    assert sampled[39] == pytest.approx(0.0)
+    assert sampled[40] == pytest.approx(0.5)
+    assert tanks.settle_frame(sampled, 0.5) == 41
+
+
+def test_band_is_relative_to_the_step():
+    sampled = np.full(tanks.FRAMES, 0.7)
+    sampled[80] = 0.7 * 1.049
+    assert tanks.settle_frame(sampled, 0.7) == 1
+    sampled[80] = 0.7 * 1.051
+    assert tanks.settle_frame(sampled, 0.7) == 82
+    sampled[80] = 0.7 * 0.949
+    assert tanks.settle_frame(sampled, 0.7) == 82
+
+
+def test_slowest_tank_sets_the_figure_in_either_order():
     time, fast = charging(5.0)
     _, slow = charging(20.0)
-    cycles = [tanks.settle_cycle(tanks.samples(time, v), 0.7) for v in (fast, slow)]
-    assert cycles[1] > 2 * cycles[0]
-    assert max(cycles) == max(reversed(cycles))
+    slow_alone = tanks.settle_frame(tanks.samples(time, slow), tanks.step_voltage(tanks.samples(time, slow)))
+    fast_alone = tanks.settle_frame(tanks.samples(time, fast), tanks.step_voltage(tanks.samples(time, fast)))
+    assert slow_alone > 2 * fast_alone
+    for first, second in ((fast, slow), (slow, fast)):
+        data = {"time": time, "t1": first, "t2": second, "t3": first}
+        steps, settle = tanks.tank_figures(data)
+        assert settle == slow_alone
+        assert steps["t1"] == pytest.approx(steps["t3"])
 
 
-def test_late_excursion_resets_settling():
-    sampled = np.full(tanks.CYCLES, 0.7)
-    sampled[150] = 0.6
-    assert tanks.settle_cycle(sampled, 0.7) == 151
-    sampled[150] = 0.8
-    assert tanks.settle_cycle(sampled, 0.7) == 151
+def test_step_voltage_is_the_tail_mean():
+    sampled = np.concatenate((np.zeros(tanks.FRAMES - tanks.TAIL), np.linspace(0.6, 0.8, tanks.TAIL)))
+    assert tanks.step_voltage(sampled) == pytest.approx(0.7)
 
+
+# ------------------------------------------------------------------------------
+# Bad input
+# ------------------------------------------------------------------------------
 
 def test_short_data_fails():
     time = np.linspace(0.0, 100 * tanks.FRAME, 1001)
@@ -45,3 +81,49 @@ def test_short_data_fails():
         tanks.samples(time, np.zeros_like(time))
     with pytest.raises(MeasurementError):
         tanks.step_voltage(np.zeros(5))
+
+
+def test_discharged_tank_fails():
+    with pytest.raises(MeasurementError):
+        tanks.step_voltage(np.zeros(tanks.FRAMES))
+
+
+def test_missing_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDDPC", "1.2")
+    with pytest.raises(MeasurementError):
+        tanks.main()
+
+
+def test_garbled_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDDPC", "1.2")
+    (tmp_path / "tanks.txt").write_text("0 0.1 0 0.2\n1e-9 nonsense 1e-9 0.3\n")
+    with pytest.raises(MeasurementError):
+        tanks.main()
+    (tmp_path / "tanks.txt").write_text("0 0.1 0 0.2\n1e-9 0.1 1e-9 0.3\n")
+    with pytest.raises(MeasurementError):
+        tanks.main()
+
+
+# ------------------------------------------------------------------------------
+# Whole script
+# ------------------------------------------------------------------------------
+
+def test_main_prints_known_figures(tmp_path, monkeypatch, capsys):
+    time, t2 = charging(10.0, final=0.7)
+    _, t1 = charging(5.0, final=0.5)
+    _, t3 = charging(5.0, final=0.95)
+    # 1 mA drawn from a 1.2 V supply over 20 frames of 40 ns is 48 pJ a frame
+    current = np.full_like(time, -1e-3)
+    text = wrdata_text(time, [t1, t2, t3, current])
+    (tmp_path / "tanks.txt").write_text(text)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDDPC", "1.2")
+    tanks.main()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    assert float(printed["t1_v"]) == pytest.approx(0.5, rel=1e-3)
+    assert float(printed["t2_v"]) == pytest.approx(0.7, rel=1e-3)
+    assert float(printed["t3_v"]) == pytest.approx(0.95, rel=1e-3)
+    assert float(printed["pc_energy_per_frame_pj"]) == pytest.approx(48.0, rel=1e-3)
+    assert int(printed["settle_cycles"]) == 30
