@@ -4,6 +4,7 @@
 
 import argparse
 import os
+import random
 import re
 import resource
 import subprocess
@@ -30,6 +31,7 @@ VREF_BELOW = 0.25                    # VREF source, volts below vdd
 VREF_OHMS = 1000
 TANK_GUESS = (0.440, 0.624, 0.820)   # step voltages over vddpc, tanks bench at typ
 PRERUN_FRAMES = {"low": 8, "fast": 16}
+POWER_UP_SEED = 1
 
 # Column loads of the pre-run: wire and cells of 16 rows
 LOAD_SL = "23f"
@@ -197,16 +199,31 @@ def core_instance(words):
     return lines + [line]
 
 
-def preload_lines(pattern, words, vdd):
+def power_up_words(words, seed=POWER_UP_SEED):
+    """Fixed pseudo-random ternary content for a bench that writes its words."""
+    draw = random.Random(seed)
+    return ["".join(draw.choice("01X") for _ in range(BITS)) for _ in range(words)]
+
+
+def latch_lines(contents, words, vdd):
+    """Initial state of every cell latch and every sense-amplifier output latch.
+
+    A symmetric latch left to the operating point sits at its metastable point,
+    and 512 of them resolving together stopped the transient with a time step
+    too small, so every latch starts from a defined state. A nodeset lets each
+    latch settle into that state, where .ic held 1,100 nodes by force and made
+    the initial solution cost 2.5 minutes.
+    """
     lines = []
     for word in range(words):
-        stored = pattern.words[word]
+        lines.append(f".nodeset v(match{word})=0 v(xcore.xrow{word}.matchb)={vdd:g}")
+        stored = contents[word]
         for column in range(BITS):
             value = bit(stored, column)
             data = vdd if value == "1" else 0.0
             care = 0.0 if value == "X" else vdd
             node = f"xcore.xrow{word}.xcell{column}"
-            lines.append(f".ic v({node}.q)={data:g} v({node}.qb)={vdd - data:g} "
+            lines.append(f".nodeset v({node}.q)={data:g} v({node}.qb)={vdd - data:g} "
                          f"v({node}.c)={care:g} v({node}.cb)={vdd - care:g}")
     return lines
 
@@ -252,8 +269,8 @@ def main_deck(name, bench, corner, folder, pattern, words, tanks, capacitors):
     lines += [f"XLOAD{w} match_load{w} match{w} vdd 0 sg13g2_inv_1" for w in range(words)]
     lines += ["XLOADVALID valid_load valid vdd 0 sg13g2_inv_1", "", "* initial state"]
     lines.append(".ic " + " ".join(f"v(t{k + 1})={tanks[k]:.4f}" for k in range(3)))
-    if bench.preload:
-        lines += preload_lines(pattern, words, corner.vdd)
+    contents = pattern.words if bench.preload else power_up_words(WORDS)
+    lines += latch_lines(contents, words, corner.vdd)
     vectors = (["i(vdd)", "i(vddpc)", "v(clk)", "v(sae)", "v(valid)", "v(t1)", "v(t2)", "v(t3)"]
                + [f"v(match{w})" for w in range(words)]
                + [f"v(xcore.xrow{w}.ml)" for w in range(words)])
