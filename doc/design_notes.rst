@@ -71,3 +71,75 @@ nanosecond and about 5 s a simulated nanosecond on the whole core at
 typical. The same change moved T2 by 1.9 mV after 40 fast frames of the
 pre-run against gear at reltol 1e-4, which is 0.1% of the charge that T2
 moves in those frames.
+
+8. Metastable latches at the start of a whole-core run
+------------------------------------------------------
+
+The first 16-word fast bench stopped 0.86 ns into the transient with a time
+step too small. The operating point had put all 512 cell latches and the
+sense-amplifier output latches at their metastable points, and they resolved
+together in the first nanosecond. A bench that writes its words now starts
+its cells from a fixed pseudo-random content (seed 1), a bench with preloaded
+words from the stored pattern, and the output latches at 0, all as nodesets.
+
+9. Clock breakpoints
+--------------------
+
+A pulse clock puts four breakpoints in every 1.25 ns cycle, and after each
+one ngspice restarts the time step of the whole core at a tenth of the gap.
+With a tanh-squared sine of the same period and 73 ps edges, 15 ns of the
+16-word fast bench took 49 s of transient time instead of 86 s, at 11 time
+points a nanosecond instead of 23.
+
+10. Wide PMOS fingers
+---------------------
+
+The kit's PSP model loses most of the PMOS current above about 12 um a
+finger, so a 24 um single-finger device gave 4% of the expected current a
+micrometre and the fast switch set showed 629 ohm at T2 instead of 287 ohm
+(``switches`` bench, typical). The switches now use ``ng`` fingers of 6 um
+or less.
+
+11. Mid-tap switches at slow_cold
+---------------------------------
+
+With plain transmission gates both thresholds sit near the tap, and the
+``switches`` bench gave 5.6 kohm at T1 and 3.2 kohm at T2 at slow_cold. A
+low-energy step then ended 152 mV short of its tap and a fast step 325 mV
+short. Each switch now has a bootstrapped NMOS gate, precharged to VDDPC and
+lifted by a cap_cmim through a delayed kick. The precharge PMOS clamps the
+boost near VDDPC plus a PMOS threshold, so the largest voltage across any
+pc_driver device is 1.604 V at fast_hot against the 1.65 V that the SG13G2
+process specification allows for VGS of the LV MOS at 125 C. A first version
+lost its boost because the precharge window was too short, and an unclamped
+one reached 1.77 V at fast_hot. Every switch is boosted, because a per-switch
+choice would need ``.if`` in the subcircuit, which signoff moves to its top.
+
+The fast-mode T2 step still ends 77 mV short at slow_cold, because the
+select, precharge and kick take 0.6 to 0.8 ns of the 1.25 ns cycle. The
+bootstrap also raised the power-clock energy of a low-energy frame at
+typical from 1.33 pJ to 2.43 pJ (``tanks`` bench). Both are open.
+
+12. Operating point of a boosted switch
+---------------------------------------
+
+A switch selected at time zero has a floating boosted gate at DC, and the
+operating point failed at slow_cold. The block benches start every select low
+for 50 ps. In the whole-macro benches the sequencer is in reset at time zero.
+
+13. Tank size
+-------------
+
+The first tanks were 4.8 pF, 13.7 times the lightest PCS and PCC load of
+0.35 pF. They are now two 36 um by 36 um cap_cmim units (3.9 pF, about 11
+times), inside the 10 to 12 times of the architecture plan.
+
+14. Sense-amplifier kickback on VREFI
+-------------------------------------
+
+When SAE rises the tail node falls about 1.15 V and pulls each input down
+through the 8 um by 0.5 um pair. With 16 amplifiers VREFI drops 356 mV at
+typical (``row`` bench), against a budget of 10 mV, and the matchline of a
+full match drops about 0.55 V. Decisions stay correct, because both inputs
+are kicked alike, but the 0.6 pF of ``vref_filter`` cannot hold 16 kickbacks.
+This is open.

@@ -2,9 +2,12 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had no part in it
-and worked from the requirements and the plan alone. A second review added
-six cases. The table below gives each failing case, its severity, the fix and
-the run that covers it, with what that run has shown so far.
+and worked from the requirements and the plan alone. A second review of the
+plan added six cases (S1 to S6). The table below gives each failing case, its
+severity, the fix and the run that covers it, with what that run showed. All
+figures are from the schematic with estimated wire loads, at typical unless
+the row names another corner, from ``signoff sim signoff/islqcam.toml BENCH
+--corner CORNER``.
 
 .. list-table::
    :header-rows: 1
@@ -17,75 +20,75 @@ the run that covers it, with what that run has shown so far.
    * - R1
      - An ECRL buffer held at (1, 1) with a live power clock conducts from PC to VSS.
      - critical
-     - (1, 1) only while the buffer's clock is at VSS, DL and CL buffers on the write-only PCW, key X carried by PCCj.
-     - ``ecrl_states`` at typical: 5.8 fJ a cycle for a legal pair, 896 fJ for (1, 1). The macro energy rows are not built yet.
+     - (1, 1) only while the buffer's clock is at VSS. The DL and CL buffers run on the write-only PCW, and key X is carried by PCCj.
+     - ``ecrl_states`` with a 100 ohm power-clock source: 5.75 fJ a 10 ns cycle for a legal pair, 843 fJ at (1, 1). In ``macro`` the supply energy of a low-energy search is 7.50 pJ in all, so no buffer idles at (1, 1).
    * - R2
      - At slow_cold the mid-tap transmission gates hardly conduct near T2.
      - critical
-     - Bootstrapped NMOS gate on each mid-tap switch, limited by case S3 below.
-     - Not built: the switches are plain transmission gates, and the on-resistance deck is not written.
+     - Bootstrapped NMOS gate on every step switch, clamped below 1.65 V (case S3).
+     - ``switches``: with plain gates 5.6 kohm at T1 and 3.2 kohm at T2 at slow_cold, and a low-energy step 152 mV short. With the bootstrap 326 and 669 ohm, a low-energy step 7.3 mV short, and a fast-mode T2 step still 77 mV short at slow_cold (open).
    * - R3
      - PRE_N low while PCC raises MIS makes P3 fight N8, and MIS residue leaks the matchline.
      - critical
-     - Word footer on EVAL, PRE_N low only while EVAL is low and PCC at VSS.
-     - Footer is in ``qat_row``. The energy split of the macro bench is not built yet.
+     - Word footer on EVAL. PRE_N is low only while EVAL is low and PCC is at VSS.
+     - ``seq_reset`` checks rule 3 at every edge (0 failures). ``macro`` splits the energy by phase: in a low-energy search the evaluate phase (cycles 13 to 15) takes 1.30 pJ from VDD and 0.61 pJ from VDDPC.
    * - R4
      - ECRL loads make the tanks settle above VDDPC/4 multiples.
      - major
-     - Step voltage defined as the tank's own steady state over the last 20 of 300 cycles.
-     - ``tanks`` at typical: 0.520, 0.718 and 0.954 V.
+     - Step voltage defined as the tank's own steady state over the last 20 of 150 frames.
+     - ``tanks``: 0.528, 0.749 and 0.984 V.
    * - R5
      - Tank ripple forbids an instantaneous 5% band.
      - major
-     - Once-per-cycle sample, tanks about 10 times the lightest load.
-     - ``tanks`` at typical: settled after 18 cycles.
+     - Once-per-frame sample, tanks about 11 times the lightest load.
+     - ``tanks``: settled after 18 frames at typical, 15 to 24 at the five corners.
    * - R6
      - The whole-macro deck reached its low-energy searches with T1 and T3 discharged.
      - major
      - Tanks preset from a pre-run inside the bench, two warm-up searches, tank energy subtracted.
-     - Not built: the macro bench does not exist yet. The subtraction is in ``islqcam/energy.py`` with tests.
+     - ``macro`` starts from 0.523, 0.744 and 0.982 V found by its own 8-frame pre-run and prints the tanks around the measured searches (T2 0.707 V before and 0.653 V after the eight low-energy searches, 0.050 pJ a search taken from the tanks and subtracted).
    * - R7
      - One switch set sized for fast mode makes the power-clock ratio 0.64 to 0.78.
      - major
      - A small low-energy switch set per output.
-     - Both sets are in ``pc_driver``. The ratio row is not built yet.
+     - ``macro``: ratio 1.02 against the 0.75 limit, because the bootstrapped gate drive is paid in both modes (open).
    * - R8
      - The whole-macro transient takes too long for CI at every corner.
      - critical
-     - Full deck at typical only, split fast and lowe decks at the corners.
-     - Not measured yet. The tanks bench takes about 18 minutes at typical on one thread.
+     - Full deck at typical only, split fast and lowe decks at the corners, KLU, trap at reltol 1e-3, ``xtrtol``, a breakpoint-free clock.
+     - CPU time at typical on one thread: ``macro`` 41 min, ``fast`` 24 min, ``lowe`` RUN_LOWE, ``tanks`` 10.8 min, ``row`` 4.4 min. The CPU time of every bench is printed as ``cpu_s``.
    * - R9
      - The energy budget left out the matchline, PRE_N and SAE loads.
      - major
-     - Budget recomputed, footer limits matchline swing.
-     - Not built: the macro energy split does not exist yet.
+     - Budget recomputed, footer limits the matchline swing.
+     - ``macro``: 7.50 pJ a low-energy search (4.85 pJ from VDD, 2.61 pJ from VDDPC), against 3.5 pJ (open). The fall phase takes 2.84 pJ from VDD, because EVAL stays high a cycle after SAE and the matchline swings about 1.1 V.
    * - S1
      - A masked key column after a full mismatch leaves MIS residue, and 16 N8 devices leak a word that must match.
      - major
-     - Clamp NMOS from MIS to VSS in each cell, gated by the column's PCCB. The pattern follows a full mismatch of word 0 with an all-X key.
-     - Clamp in ``qat_cell``, case in ``tests/cases/search_pattern.txt``. Not simulated yet.
+     - Clamp NMOS (N9) from MIS to VSS in each cell, gated by the column's PCCB. The pattern follows a full mismatch of word 0 with the same key fully masked.
+     - ``row``: the masked search after a 0xFFFF full mismatch of word 0x0000 keeps the matchline at 1.20 V and latches a match. ``macro`` and ``fast``: 0 errors on the pattern that contains the case.
    * - S2
      - The 3.5 pJ figure leaves out the 800 MHz sequencer.
      - major
-     - The sequencer's energy from its routed netlist must be added to energy_le and power_fast.
-     - Not built yet, listed in the pending list under the energy rows.
+     - The sequencer's energy from its synthesised netlist must be added to energy_le and power_fast.
+     - Not built. The sequencer is RTL in d_cosim and draws no supply current, and the pending list says so.
    * - S3
      - A boost to tap plus VDDPC puts over 2 V across thin-oxide devices.
      - major
-     - Limit the boost so that no device sees more than 1.65 V (the process specification's VGS limit for the 1.2 V MOS at 125 C).
-     - Not built: no bootstrap yet, so no device sees more than VDDPC.
+     - The precharge PMOS clamps each boosted gate near VDDPC plus a PMOS threshold.
+     - ``tanks`` prints the largest voltage across any pc_driver device in both modes: 1.604 V at fast_hot, held to 1.65 V by an own row.
    * - S4
      - No bench uses the extracted critical row.
      - major
-     - The extracted row replaces one word in the macro, fast and lowe benches.
-     - Not built yet, listed in the pending list.
+     - The extracted row replaces the schematic row in every word of every bench.
+     - Not built. The row is not drawn yet, and the pending list says so.
    * - S5
      - One WR_EN cannot be both the frame-long header enable and the two-cycle word-line pulse.
      - major
      - A separate WL_EN output of the sequencer drives wl_driver.
-     - ``rtl/seq.sv`` and ``wl_driver`` have WL_EN. Not simulated yet.
+     - ``seq_reset`` checks the write frame at every edge (0 failures). ``macro`` and ``fast`` write all 16 words and read them back with 0 errors.
    * - S6
      - The sequence rules contradict the fast-mode table, and following the rules misses 5 ns.
      - major
-     - The fast-mode table is binding, and the rules are restated by clock edge.
-     - ``rtl/seq.sv`` is written to the table. It has not been simulated or checked against the table yet.
+     - Both frame tables are binding, and the rules are stated by clock edge.
+     - ``seq_reset`` checks both tables and the six rules (0 failures over 324 frames). ``fast``: search time 4.58 ns at typical.

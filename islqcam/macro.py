@@ -210,21 +210,22 @@ def latch_lines(contents, words, vdd):
 
     A symmetric latch left to the operating point sits at its metastable point,
     and 512 of them resolving together stopped the transient with a time step
-    too small, so every latch starts from a defined state. A nodeset lets each
-    latch settle into that state, where .ic held 1,100 nodes by force and made
-    the initial solution cost 2.5 minutes.
+    too small, so every latch starts from a defined state. A nodeset alone was
+    lost in the operating point's gmin stepping, so one node of each cell
+    latch is held by .ic and its partner is only a nodeset.
     """
     lines = []
     for word in range(words):
-        lines.append(f".nodeset v(match{word})=0 v(xcore.xrow{word}.matchb)={vdd:g}")
+        lines.append(f".ic v(match{word})=0")
+        lines.append(f".nodeset v(xcore.xrow{word}.matchb)={vdd:g}")
         stored = contents[word]
         for column in range(BITS):
             value = bit(stored, column)
             data = vdd if value == "1" else 0.0
             care = 0.0 if value == "X" else vdd
             node = f"xcore.xrow{word}.xcell{column}"
-            lines.append(f".nodeset v({node}.q)={data:g} v({node}.qb)={vdd - data:g} "
-                         f"v({node}.c)={care:g} v({node}.cb)={vdd - care:g}")
+            lines.append(f".ic v({node}.q)={data:g} v({node}.c)={care:g}")
+            lines.append(f".nodeset v({node}.qb)={vdd - data:g} v({node}.cb)={vdd - care:g}")
     return lines
 
 
@@ -290,8 +291,11 @@ def main_deck(name, bench, corner, folder, pattern, words, tanks, capacitors):
 # Runs
 # ------------------------------------------------------------------------------
 
+# A singular matrix during the operating point's gmin stepping is only a
+# warning (a boosted switch gate floats at DC), so it is not matched here. A
+# run that stops early is caught by its data ending before the stop time.
 FAILURE = re.compile(r"^\s*(error|fatal)|simulation\(s\) aborted|timestep too small"
-                     r"|singular matrix|no such vector", re.I | re.M)
+                     r"|no such vector", re.I | re.M)
 
 
 def run_ngspice(deck, folder, stem):
@@ -350,9 +354,9 @@ def search_figures(data, operations, pattern, words, period, vdd):
                    for w in range(words)]
         errors += energy.match_errors(expected, latched, half)
 
-        window = edge_time(operation.edge + SAE_CYCLE[operation.kind], period)
+        launch = edge_time(operation.edge + SAE_CYCLE[operation.kind], period)
         sampling = energy.crossing(data["time"], data["v(sae)"], half,
-                                   window - 0.5 * period, window + 0.5 * period, 1)
+                                   launch, launch + period, 1)
         if sampling is None:
             raise MeasurementError(f"SAE did not rise in the search at edge {operation.edge}")
         for w in range(words):
