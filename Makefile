@@ -2,16 +2,27 @@
 # Makefile   build, main job and tests of the islqcam macro
 # ------------------------------------------------------------------------------
 
-PYTHON  ?= python3
 CONFIG  := signoff/islqcam.toml
 SEQ_VVP := build/seq/seq_cosim.vvp
+VENV    := build/venv
+PYTHON  := $(VENV)/bin/python3
+STAMP   := $(VENV)/installed
+
+# the benches call python3, which must be the environment's
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all core seq macro test signoff clean row-bench
 
-all: core seq
+all: $(STAMP) core seq
+
+# python environment, independent of HOME
+$(STAMP): requirements.txt
+	/usr/bin/python3 -m venv $(VENV)
+	PIP_NO_CACHE_DIR=1 $(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
 
 # generated core netlist
-core:
+core: $(STAMP)
 	$(PYTHON) scripts/make_core.py cells/islqcam_core.sp
 
 # sequencer for d_cosim
@@ -37,5 +48,5 @@ clean:
 	rm -rf build
 
 # generated bench deck
-row-bench:
+row-bench: $(STAMP)
 	$(PYTHON) scripts/make_row_bench.py

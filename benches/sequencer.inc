@@ -32,9 +32,13 @@ ADRIVE  [pcs0_d pcs1_d pcs2_d pcs3_d pcs4_d pcc0_d pcc1_d pcc2_d pcc3_d pcc4_d
 + [pcs0_q pcs1_q pcs2_q pcs3_q pcs4_q pcc0_q pcc1_q pcc2_q pcc3_q pcc4_q
 +  fast_q wr_en_q wl_en_q pre_n_q eval_q sae_q sl_en_q valid_q] seq_output
 
+* An output is undefined until reset reaches it, and an undefined output is
+* driven low so that no step switch is selected in the operating point. A select
+* at half VDD left boosted gates floating and failed the operating point at
+* slow_cold.
 .model seq_input  adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 .model seq_logic  d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/seq_cosim.vvp"] delay=223p
-.model seq_output dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p
+.model seq_output dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=50p t_fall=50p
 
 * output buffers
 XIO pcs0_q pcs1_q pcs2_q pcs3_q pcs4_q pcc0_q pcc1_q pcc2_q pcc3_q pcc4_q

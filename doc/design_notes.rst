@@ -143,3 +143,16 @@ typical (``row`` bench), against a budget of 10 mV, and the matchline of a
 full match drops about 0.55 V. Decisions stay correct, because both inputs
 are kicked alike, but the 0.6 pF of ``vref_filter`` cannot hold 16 kickbacks.
 This is open.
+
+15. Operating point of the whole core at slow_cold
+--------------------------------------------------
+
+The fast and lowe benches failed at slow_cold in the first CI run, because
+the operating point of the whole core failed in gmin and source stepping and
+then in ngspice's transient fallback. Two changes were made. The sequencer's
+output bridges now drive an undefined output low, so that no step switch is
+selected before reset reaches it, where a select at half VDD had left boosted
+gates floating. That alone did not converge. ``rshunt=1e12`` in the
+whole-core benches, 1 Tohm from every node to ground, made the operating point
+converge in dynamic gmin stepping, because at -40 C many nodes are held only by
+off devices.

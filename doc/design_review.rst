@@ -56,7 +56,7 @@ the row names another corner, from ``signoff sim signoff/islqcam.toml BENCH
      - The whole-macro transient takes too long for CI at every corner.
      - critical
      - Full deck at typical only, split fast and lowe decks at the corners, KLU, trap at reltol 1e-3, ``xtrtol``, a breakpoint-free clock.
-     - CPU time at typical on one thread: ``macro`` 41 min, ``fast`` 24 min, ``lowe`` RUN_LOWE, ``tanks`` 10.8 min, ``row`` 4.4 min. The CPU time of every bench is printed as ``cpu_s``.
+     - CPU time at typical on one thread: ``macro`` 41 min, ``fast`` 24 min, ``lowe`` 23 min, ``fast150`` 11 min, ``tanks`` 10.8 min, ``row`` 4.4 min. The CPU time of every bench is printed as ``cpu_s``.
    * - R9
      - The energy budget left out the matchline, PRE_N and SAE loads.
      - major

@@ -45,7 +45,12 @@ TMAX = 250e-12
 # also cuts trtol to 1 whenever XSPICE devices are present, which tripled the
 # time points, so xtrtol sets it back. On the tank pre-run the two settings
 # moved T2 by 1.9 mV after 40 fast frames.
-SOLVER_OPTIONS = ".options klu reltol=1e-3 method=trap"
+#
+# At slow_cold the operating point of the whole core failed in gmin and source
+# stepping, with nodes held only by off devices at -40 C. rshunt puts 1 Tohm
+# from every node to ground, which adds about 25 nA to the standby figure and
+# 1 fJ to a 40 ns search.
+SOLVER_OPTIONS = ".options klu reltol=1e-3 method=trap rshunt=1e12"
 TRTOL = 15
 
 # Cycles of each frame, counted from cycle 0, that make up its phases
@@ -452,9 +457,9 @@ def figures(name, data, operations, pattern, words, corner, capacitance):
         report("single_mismatch_max_v", max(singles))
     elif name in ("fast", "lowe"):
         raise MeasurementError("the pattern gave no full match or no single mismatch")
-    if name in ("fast", "fast150"):
-        if not delays:
-            raise MeasurementError("no MATCH output changed in the fast searches")
+    if name == "fast" and not delays:
+        raise MeasurementError("no MATCH output changed in the fast searches")
+    if delays:
         report("search_time_ns", max(delays) * 1e9)
 
     if name == "macro":

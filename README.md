@@ -31,22 +31,47 @@ search lines are worth carrying into the next classifier.
 
 ## 1. Results
 
-The figures measured so far are listed below. All come from the schematic with
-estimated wire loads, at the typical corner (tt, 1.20 V, 25 C) unless the row names others, from the
-`signoff sim` run named in the last column. Every other row of the
-specification is still open and is listed in `signoff/pending`.
+The whole macro, with all 256 cells and every analog block as transistors and
+the sequencer acting in d_cosim, writes its 16 words and reads them back in
+both modes at typical. The table below gives every figure measured so far. All
+come from the schematic with estimated wire loads, none from a model or an
+extracted layout. A row names its corner, and the run is
+`signoff sim signoff/islqcam.toml BENCH --corner CORNER` unless it names the CI
+run. Every row of the specification not met is listed in `signoff/pending`.
 
-| figure | limit | value | source | run |
+| figure | limit | value | corner | bench |
 |---|---|---|---|---|
-| sense-amplifier offset, 3 sigma of 30 seeds | 30 mV | 25.3 mV | schematic | `signoff sim signoff/islqcam.toml sa_offset --corner typ` |
-| the same at slow_cold, sf_cold, fs_hot (unmet) | 30 mV | about 90 mV (mean plus 3 sigma, read from the run logs) | schematic | `.ci/run` on a clean clone of commit 4c0beab, 30 seeds a corner |
-| tank settling from discharged tanks | 100 cycles | 18 cycles | schematic | `signoff sim signoff/islqcam.toml tanks --corner typ` |
-| the same, worst of slow_cold, fast_hot, sf_cold, fs_hot | 100 cycles | 21 cycles (slow_cold) | schematic | `.ci/run` on a clean clone of commit 4c0beab |
-| tank step voltages T1, T2, T3 | none | 0.520, 0.718, 0.954 V | schematic | same tanks run |
-| ECRL buffer power-clock energy per cycle, legal pair / (1, 1) | none | 5.8 fJ / 896 fJ (power clock from a source with no series resistance) | schematic | `signoff sim signoff/islqcam.toml ecrl_states --corner typ` |
+| wrong words, 16 writes then 8 fast and 8 low-energy searches | 0 | 0 | typ | macro |
+| low-energy energy per search, sequencer registers not counted (unmet) | 3.5 pJ | 7.50 pJ (VDD 4.85, VDDPC 2.61) | typ | macro |
+| power-clock energy, low-energy over fast (unmet) | 0.75 | 1.02 | typ | macro |
+| fast-mode power at 100 MS/s, sequencer registers not counted | 1.0 mW | 0.71 mW | typ | macro |
+| wrong words, 16 writes then 8 fast searches | 0 | 0 | typ | fast |
+| fast-mode search time, cycle-0 CLK edge to MATCH | 5 ns | 4.58 ns | typ | fast |
+| fast-mode sense margin | 200 mV | 255 mV | typ | fast |
+| wrong words, 8 low-energy searches on preloaded words | 0 | 0 | typ | lowe |
+| low-energy sense margin | 200 mV | 552 mV | typ | lowe |
+| sense-amplifier offset, 3 sigma of 30 seeds | 30 mV | 25.3 mV | typ | sa_offset |
+| tank settling from discharged tanks | 100 frames | 18 frames | typ | tanks |
+| tank step voltages T1, T2, T3 | none | 0.528, 0.749, 0.984 V | typ | tanks |
+| largest voltage across a pc_driver device (own row) | 1.65 V | 1.604 V | fast_hot | tanks |
+| standby leakage, stretch (unmet) | 3 uA | 7.1 uA | fast_hot | leakage |
+| wrong words at 160 MS/s, stretch (unmet) | 0 | 56 | typ | fast150 |
+| one-word bench: wrong words, sense margin, VREFI kickback | none | 0, 734 mV, 356 mV | typ | row |
+| ECRL buffer power-clock energy a cycle, legal pair and (1, 1) | none | 5.75 fJ, 843 fJ | typ | ecrl_states |
+| step switch on-resistance at T1, T2, T3 (small set) | none | 309, 432, 349 ohm | typ | switches |
+| break-before-make dead time, smallest | none | 59 ps | typ | switches |
 
-The whole macro (search, energy, search time, sense margin, power) has not
-been simulated yet, so no search or energy figure is given.
+CORNER_RESULTS
+
+The energy figures leave out the sequencer's registers, which run as RTL in
+d_cosim and draw no supply current. The output buffers of the sequencer are
+transistors on VDD and are counted. The macro, fast and lowe benches start
+their tanks from a pre-run of the power-clock driver inside the same bench and
+count energy as supply energy less the change of tank energy.
+
+The CPU time of one run at typical on one thread was 41 min for macro, 24 min
+for fast, 23 min for lowe, 11 min for fast150, 10.8 min for tanks and 1 min for
+leakage (fast_hot). Each bench prints its own as `cpu_s`.
 
 ## 2. Use
 
@@ -54,24 +79,28 @@ Two commands do all set-up and work:
 
 | command | what it does |
 |---|---|
-| `make macro` | the main job, the whole-macro bench at typical (its bench is not built yet, so it stops with an error) |
+| `make macro` | the main job, the whole-macro bench at typical |
 | `make test` | the measurement tests (pytest) and `signoff run signoff/islqcam.toml`, whole |
 
-`signoff` is the project's sign-off tool and must be installed. Its last line
-is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-everything that failed is on the pending list. ngspice 45 with the IHP SG13G2
-PDK under `$PDK_ROOT`, Icarus Verilog and Python 3 with numpy, scipy and pytest
-are needed too. CI (`.ci/run`) installs the Python packages in a virtual
-environment and runs `make test`.
+Both build the Python environment in `build/venv` (numpy, scipy and pytest
+from PyPI), the core netlist and the sequencer for d_cosim first. `signoff` is
+the project's sign-off tool and must be installed. Its last line is the
+verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed is on the pending list. ngspice 45 with d_cosim and
+Icarus Verilog's libvvp, the IHP SG13G2 PDK under `$PDK_ROOT` and Icarus
+Verilog are needed too. CI (`.ci/run`) installs the system packages and runs
+`make test`.
 
 ## 3. Layout of the repository
+
+The folders are listed below.
 
 | folder | content |
 |---|---|
 | cells | one hand-written SPICE subcircuit per block; `islqcam_core.sp` is written by `scripts/make_core.py` |
-| benches | ngspice decks run by signoff |
-| rtl | the sequencer in SystemVerilog |
-| islqcam | energy, tank and stimulus code in Python |
+| benches | ngspice decks run by signoff, and the bench-side sequencer in d_cosim; `row.sp` is written by `scripts/make_row_bench.py` |
+| rtl | the sequencer, its d_cosim wrapper and its testbench in SystemVerilog |
+| islqcam | whole-macro benches, stimulus, energy and tank measurement in Python |
 | tests | tests of that code; `tests/cases` holds the search pattern |
 | signoff | sign-off configuration, the locked limits and the pending list |
 | doc | design review table and design notes |
