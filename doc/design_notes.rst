@@ -155,4 +155,5 @@ selected before reset reaches it, where a select at half VDD had left boosted
 gates floating. That alone did not converge. ``rshunt=1e12`` in the
 whole-core benches, 1 Tohm from every node to ground, made the operating point
 converge in dynamic gmin stepping, because at -40 C many nodes are held only by
-off devices.
+off devices. The shunts raised the standby current at fast_hot from 7.1231 uA
+to 7.1286 uA (``leakage`` bench).

@@ -48,8 +48,8 @@ TMAX = 250e-12
 #
 # At slow_cold the operating point of the whole core failed in gmin and source
 # stepping, with nodes held only by off devices at -40 C. rshunt puts 1 Tohm
-# from every node to ground, which adds about 25 nA to the standby figure and
-# 1 fJ to a 40 ns search.
+# from every node to ground. It raised the standby figure at fast_hot by 5.5 nA
+# (7.1231 to 7.1286 uA), which is 0.2 fJ over a 40 ns search.
 SOLVER_OPTIONS = ".options klu reltol=1e-3 method=trap rshunt=1e12"
 TRTOL = 15
 
