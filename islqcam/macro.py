@@ -94,7 +94,6 @@ class Corner:
     netlist: Path
     vdd: float
     vddpc: float
-    name: str
 
 
 def corner_from_environment():
@@ -109,7 +108,7 @@ def corner_from_environment():
     for path in (folder, header, netlist):
         if not path.exists():
             raise BenchError(f"{path} does not exist")
-    return Corner(folder, header, netlist, vdd, vddpc, os.environ.get("SIGNOFF_CORNER", "?"))
+    return Corner(folder, header, netlist, vdd, vddpc)
 
 
 def tank_capacitors(netlist):
@@ -251,13 +250,13 @@ def prerun_deck(kind, corner, folder, guess):
                   f"CSLB{column} slb{column} 0 {LOAD_SL}",
                   f"CPCC{column} pcc{column} 0 {LOAD_PCC}",
                   f"CPCCB{column} pccb{column} 0 {LOAD_PCCB}"]
-    lines += ["VKEY key_src 0 {vdd}", f"RKEY key_src key_one 500",
-              "VKEYB keyb_src 0 0", f"RKEYB keyb_src key_zero 500", "",
+    lines += ["VKEY key_src 0 {vdd}", "RKEY key_src key_one 500",
+              "VKEYB keyb_src 0 0", "RKEYB keyb_src key_zero 500", "",
               ".ic " + " ".join(f"v(t{k + 1})={guess[k]:.4f}" for k in range(3)),
               "", ".control", "set num_threads=1", f"set xtrtol={TRTOL}", "save v(t1) v(t2) v(t3)",
               f"tran {TSTEP:.3g} {stop:.4g} 0 {TMAX:.3g}",
               "set wr_singlescale", "set wr_vecnames",
-              f"wrdata prerun.txt v(t1) v(t2) v(t3)", ".endc", ".end"]
+              "wrdata prerun.txt v(t1) v(t2) v(t3)", ".endc", ".end"]
     return lines, stop
 
 
@@ -346,7 +345,7 @@ def tank_values(log):
 # ------------------------------------------------------------------------------
 
 def search_figures(data, operations, pattern, words, period, vdd):
-    """Errors, sense margin and search time over the measured searches."""
+    """Errors, sense margin, and the search time of the fast searches."""
     half = vdd / 2
     errors, matches, singles, delays = 0, [], [], []
     for operation in operations:
@@ -372,6 +371,8 @@ def search_figures(data, operations, pattern, words, period, vdd):
             elif kind == "single":
                 singles.append(level)
 
+        if operation.kind != "fast":
+            continue
         clock = energy.crossing(data["time"], data["v(clk)"], half,
                                 start - 0.25 * period, start + 0.25 * period, 1)
         if clock is None:
@@ -423,7 +424,7 @@ def mode_energy(data, operations, kind, period, corner, capacitance):
             "tanks": tanks, "before": before, "after": after, "phases": phases}
 
 
-def report(name, value, unit=""):
+def report(name, value):
     print(f"{name} = {value:.6g}")
 
 
@@ -445,7 +446,8 @@ def figures(name, data, operations, pattern, words, corner, capacitance):
     if name == "leakage":
         stop = data["time"][-1]
         joules = window_energy(data, stop / 2, stop, corner.vdd, corner.vddpc)
-        report("standby_ua", sum(joules.values()) / (stop / 2) / corner.vdd * 1e6)
+        amperes = joules["vdd"] / corner.vdd + joules["vddpc"] / corner.vddpc
+        report("standby_ua", amperes / (stop / 2) * 1e6)
         return
 
     errors, matches, singles, delays = search_figures(data, operations, pattern, words,

@@ -1,0 +1,74 @@
+# ------------------------------------------------------------------------------
+# test_macro.py   known answers of the whole-macro search figures
+# ------------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from islqcam import macro
+from islqcam.energy import MeasurementError
+from islqcam.pattern import read_pattern
+from islqcam.schedule import CYCLE, bench_schedule, edge_time
+
+VDD = 1.2
+PATTERN = read_pattern("tests/cases/search_pattern.txt")
+OPERATIONS = [op for op in bench_schedule("fast", len(PATTERN.keys)) if op.kind == "fast"][:2]
+
+
+def step(time, at, before, after):
+    return np.where(time < at, before, after)
+
+
+def waveforms(match_delay, swapped=False):
+    """Word 0 through the first two fast searches: a full mismatch, then a match."""
+    first, second = OPERATIONS
+    time = np.linspace(edge_time(first.edge, CYCLE) - CYCLE,
+                       edge_time(second.edge + second.cycles, CYCLE) + CYCLE, 20001)
+    clock = np.zeros_like(time)
+    sae = np.zeros_like(time)
+    for op in OPERATIONS:
+        rise = edge_time(op.edge, CYCLE)
+        clock = np.maximum(clock, step(time, rise, 0, VDD) * step(time, rise + CYCLE / 2, 1, 0))
+        launch = edge_time(op.edge + 3, CYCLE) + 0.3e-9
+        sae = np.maximum(sae, step(time, launch, 0, VDD) * step(time, launch + CYCLE, 1, 0))
+    # key 0 mismatches word 0 in every bit, key 1 masks every bit
+    settle = edge_time(second.edge, CYCLE) + match_delay
+    match = step(time, settle, 0.0, VDD)
+    if swapped:
+        match = VDD - match
+    levels = {0: 0.3, 1: 1.1}
+    ml = np.full_like(time, VDD)
+    for index, op in enumerate(OPERATIONS):
+        launch = edge_time(op.edge + 3, CYCLE) + 0.3e-9
+        window = (time > launch - 0.2e-9) & (time < launch + 0.2e-9)
+        ml[window] = levels[index]
+    return {"time": time, "v(clk)": clock, "v(sae)": sae, "v(match0)": match,
+            "v(xcore.xrow0.ml)": ml}
+
+
+def test_match_after_mismatch_is_timed_from_its_own_clock_edge():
+    errors, matches, singles, delays = macro.search_figures(
+        waveforms(4.0e-9), OPERATIONS, PATTERN, 1, CYCLE, VDD)
+    assert errors == 0
+    assert matches == [pytest.approx(1.1)]
+    assert singles == []
+    assert max(delays) == pytest.approx(4.0e-9, abs=20e-12)
+
+
+def test_a_slower_output_sets_the_search_time():
+    fast = macro.search_figures(waveforms(2.0e-9), OPERATIONS, PATTERN, 1, CYCLE, VDD)[3]
+    slow = macro.search_figures(waveforms(4.5e-9), OPERATIONS, PATTERN, 1, CYCLE, VDD)[3]
+    assert max(slow) > 2 * max(fast) * 1.1
+
+
+def test_swapped_outputs_are_errors():
+    errors = macro.search_figures(waveforms(2.0e-9, swapped=True), OPERATIONS, PATTERN, 1,
+                                  CYCLE, VDD)[0]
+    assert errors == 2
+
+
+def test_missing_sampling_edge_fails():
+    data = waveforms(2.0e-9)
+    data["v(sae)"] = np.zeros_like(data["time"])
+    with pytest.raises(MeasurementError):
+        macro.search_figures(data, OPERATIONS, PATTERN, 1, CYCLE, VDD)
