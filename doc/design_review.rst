@@ -66,7 +66,7 @@ the row names another corner, from ``signoff sim signoff/islqcam.toml BENCH
      - A masked key column after a full mismatch leaves MIS residue, and 16 N8 devices leak a word that must match.
      - major
      - Clamp NMOS (N9) from MIS to VSS in each cell, gated by the column's PCCB. The pattern follows a full mismatch of word 0 with the same key fully masked.
-     - ``row``: the masked search after a 0xFFFF full mismatch of word 0x0000 keeps the matchline at 1.20 V and latches a match. ``macro`` and ``fast``: 0 errors on the pattern that contains the case.
+     - ``row``: the masked search after a 0xFFFF full mismatch of word 0x0000 keeps the matchline at 1.20 V and latches a match. ``macro``, ``fast`` and ``lowe``: 0 errors at typical on the pattern that contains the case. At 1.08 V the fast bench has 4 to 35 wrong words and the low-energy bench 20 at slow_cold, from too little matchline swing (open).
    * - S2
      - The 3.5 pJ figure leaves out the 800 MHz sequencer.
      - major
@@ -91,4 +91,4 @@ the row names another corner, from ``signoff sim signoff/islqcam.toml BENCH
      - The sequence rules contradict the fast-mode table, and following the rules misses 5 ns.
      - major
      - Both frame tables are binding, and the rules are stated by clock edge.
-     - ``seq_reset`` checks both tables and the six rules (0 failures over 324 frames). ``fast``: search time 4.58 ns at typical.
+     - ``seq_reset`` checks both tables and the six rules (0 failures over 324 frames). ``fast``: search time 4.58 ns at typical and 5.21 ns at slow_cold against 5 ns (open).
