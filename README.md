@@ -47,7 +47,7 @@ run. Every row of the specification not met is listed in `signoff/pending`.
 | fast-mode power at 100 MS/s, sequencer registers not counted | 1.0 mW | 0.71 mW | typ | macro |
 | wrong words, 16 writes then 8 fast searches | 0 | 0 | typ | fast |
 | fast-mode search time, cycle-0 CLK edge to MATCH | 5 ns | 4.58 ns | typ | fast |
-| fast-mode sense margin | 200 mV | 255 mV | typ | fast |
+| fast-mode sense margin | 200 mV | 238 mV | typ | fast (CI run) |
 | wrong words, 8 low-energy searches on preloaded words | 0 | 0 | typ | lowe |
 | low-energy sense margin | 200 mV | 552 mV | typ | lowe |
 | sense-amplifier offset, 3 sigma of 30 seeds | 30 mV | 25.3 mV | typ | sa_offset |
@@ -61,7 +61,27 @@ run. Every row of the specification not met is listed in `signoff/pending`.
 | step switch on-resistance at T1, T2, T3 (small set) | none | 309, 432, 349 ohm | typ | switches |
 | break-before-make dead time, smallest | none | 59 ps | typ | switches |
 
-CORNER_RESULTS
+Corner results of the clean-clone CI run (`.ci/run` on commit a3519e1,
+2026-12-22, `signoff run signoff/islqcam.toml`, schematic with estimated wire
+loads). Where a typical figure above differs, this run is the later one.
+
+| figure | limit | typ | fast_hot | sf_cold | fs_hot | slow_cold | bench |
+|---|---|---|---|---|---|---|---|
+| wrong words, fast | 0 | 0 | 0 | 5 | 5 | 35 | fast |
+| search time, fast | 5 ns | 4.58 | 4.54 | 4.78 | 4.95 | 5.21 | fast |
+| sense margin, fast | 200 mV | 238 | 570 | 86 | 74 | -23 | fast |
+| wrong words, low-energy | 0 | 0 | 0 | 0 | 0 | 20 | lowe |
+| sense margin, low-energy | 200 mV | 552 | 819 | 334 | 320 | -30 | lowe |
+| tank settling | 100 frames | 18 | 15 | 19 | 18 | 24 | tanks |
+| largest pc_driver device voltage | 1.65 V | 1.568 | 1.604 | 1.452 | 1.402 | 1.508 | tanks |
+| wrong words at 160 MS/s, stretch | 0 | 45 | 0 | 93 | 93 | 93 | fast150 |
+| one-word bench, column drivers, sequencer through its buffers: failures | 0 | 0 | 0 | 0 | 0 | 0 | row, periphery, seq_cosim |
+| CPU time of one run, fast | | 23.2 min | 21.1 | 22.5 | 21.4 | 22.3 | fast |
+| CPU time of one run, low-energy | | 22.0 min | 20.6 | 21.7 | 20.3 | 21.9 | lowe |
+| CPU time of one run, fast150 | | 11.0 min | 9.8 | 10.6 | 10.2 | 11.0 | fast150 |
+
+The macro bench at typical took 41.8 min of CPU in this run, and the whole CI
+56 min of wall time on 8 cores.
 
 The energy figures leave out the sequencer's registers, which run as RTL in
 d_cosim and draw no supply current. The output buffers of the sequencer are
