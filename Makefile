@@ -11,7 +11,7 @@ STAMP   := $(VENV)/installed
 # the benches call python3, which must be the environment's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all core seq macro test signoff clean row-bench
+.PHONY: all core seq macro test signoff clean row-bench crossings
 
 all: $(STAMP) core seq
 
@@ -43,6 +43,15 @@ test: all
 
 signoff: all
 	signoff run $(CONFIG)
+
+# block benches at the crossings of the supply, temperature and passive ranges,
+# outside CI, recorded in doc/crossings.rst
+CROSSINGS := slow_cold,ff_hot_low,ff_passive_wcs,ss_passive_bcs
+BLOCK_BENCHES := sa_offset row periphery key_setup seq_cosim switches ecrl_states tanks
+
+crossings: all
+	signoff sim scripts/crossings.toml $(BLOCK_BENCHES) --corner $(CROSSINGS) \
+		--samples 5 --out build/crossings
 
 clean:
 	rm -rf build

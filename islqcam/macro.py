@@ -60,8 +60,13 @@ PHASES = {
 }
 
 SEQUENCER_PINS = ("clk rstn mode srch we pcs_s0 pcs_s1 pcs_s2 pcs_s3 pcs_s4 pcc_s0 pcc_s1 "
-                  "pcc_s2 pcc_s3 pcc_s4 fast wr_en wl_en pre_n eval sae sl_en valid vdd 0")
+                  "pcc_s2 pcc_s3 pcc_s4 fast wr_en wl_en pre_n eval sae sl_en valid vddseq 0")
 
+# Energy split by block. The core's column and word-line supplies and the
+# sequencer's buffers each have their own bench source at VDD, and the bench's
+# own output loads run from vload, so they are not counted.
+BLOCK_SOURCES = {"array": "vdd", "columns": "vddcol", "wordlines": "vddwl",
+                 "sequencer_buffers": "vddseq", "power_clock": "vddpc"}
 
 @dataclass(frozen=True)
 class Bench:
@@ -182,12 +187,15 @@ def header_lines(title, corner, includes, folder):
     includes.append(kit_cells(corner, includes, folder))
     lines = [title, f".include {corner.header}", f".include {corner.netlist}"]
     lines += [f".include {path}" for path in includes]
-    lines += [SOLVER_OPTIONS, "", "* supplies", "VDD vdd 0 {vdd}", "VDDPC vddpc 0 {vddpc}"]
+    lines += [SOLVER_OPTIONS, "", "* supplies"]
+    # every source is named as its net, so that i(net) is its current
+    lines += [f"{net.upper()} {net} 0 {{{'vddpc' if net == 'vddpc' else 'vdd'}}}"
+              for net in BLOCK_SOURCES.values()]
     return lines
 
 
 def core_instance(words):
-    ports = (["vdd", "vddpc", "0"] + [f"key{i}" for i in range(BITS)] + [f"kmask{i}" for i in range(BITS)]
+    ports = (["vdd", "vddcol", "vddwl", "vddpc", "0"] + [f"key{i}" for i in range(BITS)] + [f"kmask{i}" for i in range(BITS)]
              + [f"wdata{i}" for i in range(BITS)] + [f"wcare{i}" for i in range(BITS)]
              + [f"waddr{i}" for i in range(4)]
              + [f"pcs_s{i}" for i in range(5)] + [f"pcc_s{i}" for i in range(5)]
@@ -271,12 +279,14 @@ def main_deck(name, bench, corner, folder, pattern, words, tanks, capacitors):
     lines += sources + ["", "* sequencer and core", f"Xseq {SEQUENCER_PINS} sequencer"]
     lines += core_instance(words)
     lines += ["", "* output loads"]
-    lines += [f"XLOAD{w} match_load{w} match{w} vdd 0 sg13g2_inv_1" for w in range(words)]
-    lines += ["XLOADVALID valid_load valid vdd 0 sg13g2_inv_1", "", "* initial state"]
+    lines += ["VLOAD vload 0 {vdd}"]
+    lines += [f"XLOAD{w} match_load{w} match{w} vload 0 sg13g2_inv_1" for w in range(words)]
+    lines += ["XLOADVALID valid_load valid vload 0 sg13g2_inv_1", "", "* initial state"]
     lines.append(".ic " + " ".join(f"v(t{k + 1})={tanks[k]:.4f}" for k in range(3)))
     contents = pattern.words if bench.preload else power_up_words(WORDS)
     lines += latch_lines(contents, words, corner.vdd)
-    vectors = (["i(vdd)", "i(vddpc)", "v(clk)", "v(sae)", "v(valid)", "v(t1)", "v(t2)", "v(t3)"]
+    vectors = ([f"i({net})" for net in BLOCK_SOURCES.values()]
+               + ["v(clk)", "v(sae)", "v(valid)", "v(t1)", "v(t2)", "v(t3)"]
                + [f"v(match{w})" for w in range(words)]
                + [f"v(xcore.xrow{w}.ml)" for w in range(words)])
     lines += ["", ".control", "set num_threads=1", f"set xtrtol={TRTOL}",
@@ -384,13 +394,19 @@ def search_figures(data, operations, pattern, words, period, vdd):
     return errors, matches, singles, delays
 
 
+def block_energy(data, start, stop, vdd, vddpc):
+    """Energy drawn from each block's bench source."""
+    time = data["time"]
+    return {block: energy.supply_energy(time, np.full_like(time, vddpc if net == "vddpc" else vdd),
+                                        data[f"i({net})"], start, stop)
+            for block, net in BLOCK_SOURCES.items()}
+
+
 def window_energy(data, start, stop, vdd, vddpc):
-    return {
-        "vdd": energy.supply_energy(data["time"], np.full_like(data["time"], vdd),
-                                    data["i(vdd)"], start, stop),
-        "vddpc": energy.supply_energy(data["time"], np.full_like(data["time"], vddpc),
-                                      data["i(vddpc)"], start, stop),
-    }
+    """Energy drawn from the VDD pin and from the VDDPC pin."""
+    blocks = block_energy(data, start, stop, vdd, vddpc)
+    return {"vdd": sum(joules for block, joules in blocks.items() if block != "power_clock"),
+            "vddpc": blocks["power_clock"]}
 
 
 def tank_change(data, capacitance, start, stop):
@@ -410,6 +426,7 @@ def mode_energy(data, operations, kind, period, corner, capacitance):
     if any(b.edge != a.edge + a.cycles for a, b in zip(measured, measured[1:])):
         raise MeasurementError(f"measured {kind} searches are not back to back")
     total = window_energy(data, start, stop, corner.vdd, corner.vddpc)
+    blocks = block_energy(data, start, stop, corner.vdd, corner.vddpc)
     tanks, before, after = tank_change(data, capacitance, start, stop)
     phases = {}
     for phase, (first, last) in PHASES[kind].items():
@@ -421,6 +438,7 @@ def mode_energy(data, operations, kind, period, corner, capacitance):
                 sums[supply] += part[supply]
         phases[phase] = sums
     return {"searches": len(measured), "seconds": stop - start, "supply": total,
+            "blocks": blocks,
             "tanks": tanks, "before": before, "after": after, "phases": phases}
 
 
@@ -433,6 +451,8 @@ def energy_report(kind, split):
     for supply, joules in split["supply"].items():
         report(f"energy_{kind}_{supply}_pj", joules / count * 1e12)
     report(f"energy_{kind}_tanks_pj", split["tanks"] / count * 1e12)
+    for block, joules in split["blocks"].items():
+        report(f"energy_{kind}_{block}_pj", joules / count * 1e12)
     for phase, sums in split["phases"].items():
         for supply, joules in sums.items():
             report(f"energy_{kind}_{phase}_{supply}_pj", joules / count * 1e12)
@@ -464,16 +484,17 @@ def figures(name, data, operations, pattern, words, corner, capacitance):
     if delays:
         report("search_time_ns", max(delays) * 1e9)
 
+    def per_search(split, supplies=("vdd", "vddpc")):
+        return (sum(split["supply"][s] for s in supplies) - split["tanks"]) / split["searches"]
+
+    # The low-energy bench prints its energy too, as a figure that no row binds.
+    if name in ("macro", "lowe"):
+        low = mode_energy(data, operations, "low", period, corner, capacitance)
+        energy_report("le", low)
+        report("energy_le_pj", per_search(low) * 1e12)
     if name == "macro":
         fast = mode_energy(data, operations, "fast", period, corner, capacitance)
-        low = mode_energy(data, operations, "low", period, corner, capacitance)
         energy_report("fast", fast)
-        energy_report("le", low)
-
-        def per_search(split, supplies=("vdd", "vddpc")):
-            return (sum(split["supply"][s] for s in supplies) - split["tanks"]) / split["searches"]
-
-        report("energy_le_pj", per_search(low) * 1e12)
         report("energy_fast_pj", per_search(fast) * 1e12)
         report("pc_energy_ratio", per_search(low, ("vddpc",)) / per_search(fast, ("vddpc",)))
         report("power_fast_mw", per_search(fast) * fast["searches"] / fast["seconds"] * 1e3)

@@ -16,8 +16,11 @@ def bus(name, width):
 
 # Supplies lead every long instance line, because ngspice replaces a node name
 # that equals a .param (vdd, vddpc) when it stands beyond the 100th node.
+# VDDCOL and VDDWL are VDD at the macro pin. They are separate ports so that a
+# bench can measure the energy of the column and word-line drivers apart from
+# the array.
 def ports(words):
-    return (["VDD", "VDDPC", "VSS"] + bus("KEY", BITS) + bus("KMASK", BITS) + bus("WDATA", BITS) + bus("WCARE", BITS)
+    return (["VDD", "VDDCOL", "VDDWL", "VDDPC", "VSS"] + bus("KEY", BITS) + bus("KMASK", BITS) + bus("WDATA", BITS) + bus("WCARE", BITS)
             + bus("WADDR", 4) + bus("PCS_S", 5) + bus("PCC_S", 5)
             + ["FAST", "WR_EN", "WL_EN", "PRE_N", "EVAL", "SAE", "SL_EN", "VREF"]
             + bus("MATCH", words) + ["PCS", "PCC", "PCW", "T1", "T2", "T3"])
@@ -52,13 +55,13 @@ def core(words):
         "* address literals",
     ]
     for index in range(4):
-        lines.append(f"Xaddress{index} waddrb{index} WADDR{index} VDD VSS sg13g2_inv_2")
+        lines.append(f"Xaddress{index} waddrb{index} WADDR{index} VDDWL VSS sg13g2_inv_2")
     lines += ["", "* column periphery"]
     for column in range(BITS):
         c = column
         lines += [
             f"Xcolumn{c} KEY{c} KMASK{c} WDATA{c} WCARE{c} SL_EN WR_EN sla{c} slab{c} pca{c} pcab{c}"
-            f" dla{c} dlab{c} cla{c} clab{c} VDD VSS col_in",
+            f" dla{c} dlab{c} cla{c} clab{c} VDDCOL VSS col_in",
             f"Xsearch{c} PCS sla{c} slab{c} sl{c} slb{c} VSS ecrl_buf",
             f"Xcompare{c} PCC pca{c} pcab{c} pcc{c} pccb{c} VSS pcc_gate",
             f"Xdata{c} PCW dla{c} dlab{c} dl{c} dlb{c} VSS ecrl_buf",
@@ -71,7 +74,7 @@ def core(words):
         columns += [f"sl{c}", f"slb{c}", f"pcc{c}", f"pccb{c}", f"dl{c}", f"dlb{c}", f"cl{c}", f"clb{c}"]
     for word in range(words):
         literals = [f"WADDR{i}" if (word >> i) & 1 else f"waddrb{i}" for i in range(4)]
-        lines.append(f"Xwordline{word} {' '.join(literals)} WL_EN wl{word} VDD VSS wl_driver")
+        lines.append(f"Xwordline{word} {' '.join(literals)} WL_EN wl{word} VDDWL VSS wl_driver")
         lines.append(f"Xrow{word} wl{word} PRE_N EVAL SAE VREFI MATCH{word} VDD VSS")
         lines += wrap(columns + ["qat_row"])
     lines += ["", ".ends islqcam_core"]
