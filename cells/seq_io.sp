@@ -26,10 +26,10 @@ XWREN  WR_EN  WR_EN_IN  VDD VSS sg13g2_buf_16  $ 64 write NAND inputs, header an
 XWLEN  WL_EN  WL_EN_IN  VDD VSS sg13g2_buf_4   $ 16 word-line NAND inputs and wire, 60 fF
 
 * array controls
-XPREN  PRE_N  PRE_N_IN  VDD VSS sg13g2_buf_16  $ 256 precharge gates on 1.2 mm of wire, 0.35 pF
+XPREN  PRE_N  PRE_N_IN  VDD VSS sg13g2_buf_8   $ 256 precharge gates and 1.2 mm of wire, 0.35 pF by mid-cycle
 XEVAL  EVAL   EVAL_IN   VDD VSS sg13g2_buf_8   $ 16 footers of 2 um and wire, 0.15 pF
 XSAE   SAE    SAE_IN    VDD VSS sg13g2_buf_16  $ 16 sense-amplifier clocks, 0.2 pF, sets the search time
-XSLEN  SL_EN  SL_EN_IN  VDD VSS sg13g2_buf_8   $ 32 column latch gates and wire, 0.11 pF
+XSLEN  SL_EN  SL_EN_IN  VDD VSS sg13g2_buf_4   $ 32 column latch gates and wire, 0.11 pF by mid-cycle
 XVALID VALID  VALID_IN  VDD VSS sg13g2_buf_1   $ macro output pin, 20 fF
 
 .ends seq_io
