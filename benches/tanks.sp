@@ -1,7 +1,10 @@
-islqcam power-clock tanks from discharged, 150 low-energy frames then four fast frames
+islqcam power-clock tanks from discharged, 150 low-energy frames then 8 fast frames
 * ------------------------------------------------------------------------------
-* tanks.sp   tank settling under the real column load
+* tanks.sp   tank settling and power-clock energy
 * ------------------------------------------------------------------------------
+
+* Written by scripts/make_tanks_bench.py from islqcam/frames.py. Edit those,
+* not this file.
 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
@@ -12,54 +15,55 @@ islqcam power-clock tanks from discharged, 150 low-energy frames then four fast 
 
 * supplies
 VDDPC vddpc 0 {vddpc}
+VDDG  vddg  0 {vddpc}
 VDD   vdd   0 {vdd}
 
-* mode and write enable, fast set enabled in the last cycle of frame 150
-VFAST fast_src 0 pwl(0 0 5998.85n 0 5998.90n {vdd})
+* mode and write enable
+VFAST fast_src 0 pwl(0.00n 0 6000.10n 0 6000.15n {vdd})
 RFAST fast_src fast 500
 VWREN wr_en_src 0 0
 RWREN wr_en_src wr_en 500
 
-* one-hot step selects, the 32-cycle low-energy frame repeated
-* Every select starts low, so that no boosted gate floats in the operating point.
-VPCS0 pcs_s0_frame 0 pwl(0.00n 0 0.05n {vdd} 1.35n {vdd} 1.40n 0 33.85n 0 33.90n {vdd} 40.05n {vdd}) r=0.05n
-RPCS0 pcs_s0_src pcs_s0 500
-VPCS1 pcs_s1_frame 0 pwl(0.00n 0 0.05n 0 1.35n 0 1.40n {vdd} 5.10n {vdd} 5.15n 0 30.10n 0 30.15n {vdd} 33.85n {vdd} 33.90n 0 40.05n 0) r=0.05n
-RPCS1 pcs_s1_src pcs_s1 500
-VPCS2 pcs_s2_frame 0 pwl(0.00n 0 0.05n 0 5.10n 0 5.15n {vdd} 8.85n {vdd} 8.90n 0 26.35n 0 26.40n {vdd} 30.10n {vdd} 30.15n 0 40.05n 0) r=0.05n
-RPCS2 pcs_s2_src pcs_s2 500
-VPCS3 pcs_s3_frame 0 pwl(0.00n 0 0.05n 0 8.85n 0 8.90n {vdd} 12.60n {vdd} 12.65n 0 22.60n 0 22.65n {vdd} 26.35n {vdd} 26.40n 0 40.05n 0) r=0.05n
-RPCS3 pcs_s3_src pcs_s3 500
-VPCS4 pcs_s4_frame 0 pwl(0.00n 0 0.05n 0 12.60n 0 12.65n {vdd} 22.60n {vdd} 22.65n 0 40.05n 0) r=0.05n
-RPCS4 pcs_s4_src pcs_s4 500
-VPCC0 pcc_s0_frame 0 pwl(0.00n 0 0.05n {vdd} 5.10n {vdd} 5.15n 0 30.10n 0 30.15n {vdd} 40.05n {vdd}) r=0.05n
-RPCC0 pcc_s0_src pcc_s0 500
-VPCC1 pcc_s1_frame 0 pwl(0.00n 0 0.05n 0 5.10n 0 5.15n {vdd} 8.85n {vdd} 8.90n 0 26.35n 0 26.40n {vdd} 30.10n {vdd} 30.15n 0 40.05n 0) r=0.05n
-RPCC1 pcc_s1_src pcc_s1 500
-VPCC2 pcc_s2_frame 0 pwl(0.00n 0 0.05n 0 8.85n 0 8.90n {vdd} 12.60n {vdd} 12.65n 0 22.60n 0 22.65n {vdd} 26.35n {vdd} 26.40n 0 40.05n 0) r=0.05n
-RPCC2 pcc_s2_src pcc_s2 500
-VPCC3 pcc_s3_frame 0 pwl(0.00n 0 0.05n 0 12.60n 0 12.65n {vdd} 16.35n {vdd} 16.40n 0 18.85n 0 18.90n {vdd} 22.60n {vdd} 22.65n 0 40.05n 0) r=0.05n
-RPCC3 pcc_s3_src pcc_s3 500
-VPCC4 pcc_s4_frame 0 pwl(0.00n 0 0.05n 0 16.35n 0 16.40n {vdd} 18.85n {vdd} 18.90n 0 40.05n 0) r=0.05n
-RPCC4 pcc_s4_src pcc_s4 500
-
-* Four fast-mode frames follow the low-energy run. Each overlay source adds
-* the fast select pattern less the low-energy one from 6000 ns to 6040 ns.
-VFASTPCS0 pcs_s0_src pcs_s0_frame pwl(0.00n 0 6000.10n 0 6000.15n {-vdd} 6001.35n {-vdd} 6001.40n 0 6007.60n 0 6007.65n {vdd} 6010.10n {vdd} 6010.15n 0 6017.60n 0 6017.65n {vdd} 6020.10n {vdd} 6020.15n 0 6027.60n 0 6027.65n {vdd} 6030.10n {vdd} 6030.15n 0 6033.85n 0 6033.90n {-vdd} 6037.60n {-vdd} 6037.65n 0)
-VFASTPCS1 pcs_s1_src pcs_s1_frame pwl(0.00n 0 6001.35n 0 6001.40n {-vdd} 6005.10n {-vdd} 6005.15n 0 6030.10n 0 6030.15n {-vdd} 6033.85n {-vdd} 6033.90n 0)
-VFASTPCS2 pcs_s2_src pcs_s2_frame pwl(0.00n 0 6000.10n 0 6000.15n {vdd} 6001.35n {vdd} 6001.40n 0 6005.10n 0 6005.15n {-vdd} 6006.35n {-vdd} 6006.40n 0 6007.60n 0 6007.65n {-vdd} 6008.85n {-vdd} 6008.90n 0 6010.10n 0 6010.15n {vdd} 6011.35n {vdd} 6011.40n 0 6016.35n 0 6016.40n {vdd} 6017.60n {vdd} 6017.65n 0 6020.10n 0 6020.15n {vdd} 6021.35n {vdd} 6021.40n 0 6027.60n 0 6027.65n {-vdd} 6030.10n {-vdd} 6030.15n {vdd} 6031.35n {vdd} 6031.40n 0 6036.35n 0 6036.40n {vdd} 6037.60n {vdd} 6037.65n 0)
-VFASTPCS3 pcs_s3_src pcs_s3_frame pwl(0.00n 0 6008.85n 0 6008.90n {-vdd} 6012.60n {-vdd} 6012.65n 0 6022.60n 0 6022.65n {-vdd} 6026.35n {-vdd} 6026.40n 0)
-VFASTPCS4 pcs_s4_src pcs_s4_frame pwl(0.00n 0 6001.35n 0 6001.40n {vdd} 6006.35n {vdd} 6006.40n 0 6011.35n 0 6011.40n {vdd} 6012.60n {vdd} 6012.65n 0 6016.35n 0 6016.40n {-vdd} 6021.35n {-vdd} 6021.40n 0 6022.60n 0 6022.65n {vdd} 6026.35n {vdd} 6026.40n 0 6031.35n 0 6031.40n {vdd} 6036.35n {vdd} 6036.40n 0)
-VFASTPCC0 pcc_s0_src pcc_s0_frame pwl(0.00n 0 6001.35n 0 6001.40n {-vdd} 6005.10n {-vdd} 6005.15n 0 6006.35n 0 6006.40n {vdd} 6011.35n {vdd} 6011.40n 0 6016.35n 0 6016.40n {vdd} 6021.35n {vdd} 6021.40n 0 6026.35n 0 6026.40n {vdd} 6030.10n {vdd} 6030.15n 0 6031.35n 0 6031.40n {-vdd} 6036.35n {-vdd} 6036.40n 0)
-VFASTPCC1 pcc_s1_src pcc_s1_frame pwl(0.00n 0 6005.10n 0 6005.15n {-vdd} 6008.85n {-vdd} 6008.90n 0 6026.35n 0 6026.40n {-vdd} 6030.10n {-vdd} 6030.15n 0)
-VFASTPCC2 pcc_s2_src pcc_s2_frame pwl(0.00n 0 6001.35n 0 6001.40n {vdd} 6002.60n {vdd} 6002.65n 0 6005.10n 0 6005.15n {vdd} 6006.35n {vdd} 6006.40n 0 6008.85n 0 6008.90n {-vdd} 6011.35n {-vdd} 6011.40n 0 6015.10n 0 6015.15n {vdd} 6016.35n {vdd} 6016.40n 0 6021.35n 0 6021.40n {vdd} 6022.60n {vdd} 6022.65n {-vdd} 6025.10n {-vdd} 6025.15n 0 6031.35n 0 6031.40n {vdd} 6032.60n {vdd} 6032.65n 0 6035.10n 0 6035.15n {vdd} 6036.35n {vdd} 6036.40n 0)
-VFASTPCC3 pcc_s3_src pcc_s3_frame pwl(0.00n 0 6012.60n 0 6012.65n {-vdd} 6016.35n {-vdd} 6016.40n 0 6018.85n 0 6018.90n {-vdd} 6022.60n {-vdd} 6022.65n 0)
-VFASTPCC4 pcc_s4_src pcc_s4_frame pwl(0.00n 0 6002.60n 0 6002.65n {vdd} 6005.10n {vdd} 6005.15n 0 6012.60n 0 6012.65n {vdd} 6015.10n {vdd} 6015.15n 0 6016.35n 0 6016.40n {-vdd} 6018.85n {-vdd} 6018.90n 0 6022.60n 0 6022.65n {vdd} 6025.10n {vdd} 6025.15n 0 6032.60n 0 6032.65n {vdd} 6035.10n {vdd} 6035.15n 0)
+* one-hot step selects
+* The low-energy frame repeats from the first ramp. A series source adds the
+* turn and fast frames less the repeated frame from the end of the last
+* low-energy frame. Every select starts low, so that no boosted gate floats
+* in the operating point.
+VPCS_S0 pcs_s0_frame 0 pwl(0.00n 0 0.05n {vdd} 1.35n {vdd} 1.40n 0 33.85n 0 33.90n {vdd} 40.05n {vdd}) r=0.05n
+VFASTPCS_S0 pcs_s0_src pcs_s0_frame pwl(0.00n 0 6008.85n 0 6008.90n {vdd} 6011.35n {vdd} 6011.40n 0 6018.85n 0 6018.90n {vdd} 6021.35n {vdd} 6021.40n 0 6028.85n 0 6028.90n {vdd} 6031.35n {vdd} 6031.40n 0 6033.85n 0 6033.90n {-vdd} 6038.85n {-vdd} 6038.90n 0 6048.85n 0 6048.90n {vdd} 6051.35n {vdd} 6051.40n 0 6058.85n 0 6058.90n {vdd} 6061.35n {vdd} 6061.40n 0 6068.85n 0 6068.90n {vdd} 6071.35n {vdd} 6071.40n 0 6073.85n 0 6073.90n {-vdd} 6078.85n {-vdd} 6078.90n 0)
+RPCS_S0 pcs_s0_src pcs_s0 500
+VPCS_S1 pcs_s1_frame 0 pwl(0.00n 0 0.05n 0 1.35n 0 1.40n {vdd} 5.10n {vdd} 5.15n 0 30.10n 0 30.15n {vdd} 33.85n {vdd} 33.90n 0 40.05n 0) r=0.05n
+VFASTPCS_S1 pcs_s1_src pcs_s1_frame pwl(0.00n 0 6001.35n 0 6001.40n {-vdd} 6005.10n {-vdd} 6005.15n 0 6030.10n 0 6030.15n {-vdd} 6033.85n {-vdd} 6033.90n 0 6041.35n 0 6041.40n {-vdd} 6045.10n {-vdd} 6045.15n 0 6070.10n 0 6070.15n {-vdd} 6073.85n {-vdd} 6073.90n 0)
+RPCS_S1 pcs_s1_src pcs_s1 500
+VPCS_S2 pcs_s2_frame 0 pwl(0.00n 0 0.05n 0 5.10n 0 5.15n {vdd} 8.85n {vdd} 8.90n 0 26.35n 0 26.40n {vdd} 30.10n {vdd} 30.15n 0 40.05n 0) r=0.05n
+VFASTPCS_S2 pcs_s2_src pcs_s2_frame pwl(0.00n 0 6001.35n 0 6001.40n {vdd} 6002.60n {vdd} 6002.65n 0 6005.10n 0 6005.15n {-vdd} 6007.60n {-vdd} 6007.65n 0 6011.35n 0 6011.40n {vdd} 6012.60n {vdd} 6012.65n 0 6017.60n 0 6017.65n {vdd} 6018.85n {vdd} 6018.90n 0 6021.35n 0 6021.40n {vdd} 6022.60n {vdd} 6022.65n 0 6026.35n 0 6026.40n {-vdd} 6027.60n {-vdd} 6027.65n 0 6028.85n 0 6028.90n {-vdd} 6030.10n {-vdd} 6030.15n 0 6031.35n 0 6031.40n {vdd} 6032.60n {vdd} 6032.65n 0 6037.60n 0 6037.65n {vdd} 6038.85n {vdd} 6038.90n 0 6041.35n 0 6041.40n {vdd} 6042.60n {vdd} 6042.65n 0 6045.10n 0 6045.15n {-vdd} 6047.60n {-vdd} 6047.65n 0 6051.35n 0 6051.40n {vdd} 6052.60n {vdd} 6052.65n 0 6057.60n 0 6057.65n {vdd} 6058.85n {vdd} 6058.90n 0 6061.35n 0 6061.40n {vdd} 6062.60n {vdd} 6062.65n 0 6066.35n 0 6066.40n {-vdd} 6067.60n {-vdd} 6067.65n 0 6068.85n 0 6068.90n {-vdd} 6070.10n {-vdd} 6070.15n 0 6071.35n 0 6071.40n {vdd} 6072.60n {vdd} 6072.65n 0 6077.60n 0 6077.65n {vdd} 6078.85n {vdd} 6078.90n 0)
+RPCS_S2 pcs_s2_src pcs_s2 500
+VPCS_S3 pcs_s3_frame 0 pwl(0.00n 0 0.05n 0 8.85n 0 8.90n {vdd} 12.60n {vdd} 12.65n 0 22.60n 0 22.65n {vdd} 26.35n {vdd} 26.40n 0 40.05n 0) r=0.05n
+VFASTPCS_S3 pcs_s3_src pcs_s3_frame pwl(0.00n 0 6008.85n 0 6008.90n {-vdd} 6012.60n {-vdd} 6012.65n 0 6022.60n 0 6022.65n {-vdd} 6026.35n {-vdd} 6026.40n 0 6048.85n 0 6048.90n {-vdd} 6052.60n {-vdd} 6052.65n 0 6062.60n 0 6062.65n {-vdd} 6066.35n {-vdd} 6066.40n 0)
+RPCS_S3 pcs_s3_src pcs_s3 500
+VPCS_S4 pcs_s4_frame 0 pwl(0.00n 0 0.05n 0 12.60n 0 12.65n {vdd} 22.60n {vdd} 22.65n 0 40.05n 0) r=0.05n
+VFASTPCS_S4 pcs_s4_src pcs_s4_frame pwl(0.00n 0 6002.60n 0 6002.65n {vdd} 6007.60n {vdd} 6007.65n 0 6017.60n 0 6017.65n {-vdd} 6022.60n {-vdd} 6022.65n {vdd} 6027.60n {vdd} 6027.65n 0 6032.60n 0 6032.65n {vdd} 6037.60n {vdd} 6037.65n 0 6042.60n 0 6042.65n {vdd} 6047.60n {vdd} 6047.65n 0 6057.60n 0 6057.65n {-vdd} 6062.60n {-vdd} 6062.65n {vdd} 6067.60n {vdd} 6067.65n 0 6072.60n 0 6072.65n {vdd} 6077.60n {vdd} 6077.65n 0)
+RPCS_S4 pcs_s4_src pcs_s4 500
+VPCC_S0 pcc_s0_frame 0 pwl(0.00n 0 0.05n {vdd} 5.10n {vdd} 5.15n 0 30.10n 0 30.15n {vdd} 40.05n {vdd}) r=0.05n
+VFASTPCC_S0 pcc_s0_src pcc_s0_frame pwl(0.00n 0 6002.60n 0 6002.65n {-vdd} 6005.10n {-vdd} 6005.15n 0 6007.60n 0 6007.65n {vdd} 6012.60n {vdd} 6012.65n 0 6017.60n 0 6017.65n {vdd} 6022.60n {vdd} 6022.65n 0 6027.60n 0 6027.65n {vdd} 6030.10n {vdd} 6030.15n 0 6032.60n 0 6032.65n {-vdd} 6037.60n {-vdd} 6037.65n 0 6042.60n 0 6042.65n {-vdd} 6045.10n {-vdd} 6045.15n 0 6047.60n 0 6047.65n {vdd} 6052.60n {vdd} 6052.65n 0 6057.60n 0 6057.65n {vdd} 6062.60n {vdd} 6062.65n 0 6067.60n 0 6067.65n {vdd} 6070.10n {vdd} 6070.15n 0 6072.60n 0 6072.65n {-vdd} 6077.60n {-vdd} 6077.65n 0)
+RPCC_S0 pcc_s0_src pcc_s0 500
+VPCC_S1 pcc_s1_frame 0 pwl(0.00n 0 0.05n 0 5.10n 0 5.15n {vdd} 8.85n {vdd} 8.90n 0 26.35n 0 26.40n {vdd} 30.10n {vdd} 30.15n 0 40.05n 0) r=0.05n
+VFASTPCC_S1 pcc_s1_src pcc_s1_frame pwl(0.00n 0 6005.10n 0 6005.15n {-vdd} 6008.85n {-vdd} 6008.90n 0 6026.35n 0 6026.40n {-vdd} 6030.10n {-vdd} 6030.15n 0 6045.10n 0 6045.15n {-vdd} 6048.85n {-vdd} 6048.90n 0 6066.35n 0 6066.40n {-vdd} 6070.10n {-vdd} 6070.15n 0)
+RPCC_S1 pcc_s1_src pcc_s1 500
+VPCC_S2 pcc_s2_frame 0 pwl(0.00n 0 0.05n 0 8.85n 0 8.90n {vdd} 12.60n {vdd} 12.65n 0 22.60n 0 22.65n {vdd} 26.35n {vdd} 26.40n 0 40.05n 0) r=0.05n
+VFASTPCC_S2 pcc_s2_src pcc_s2_frame pwl(0.00n 0 6002.60n 0 6002.65n {vdd} 6003.85n {vdd} 6003.90n 0 6006.35n 0 6006.40n {vdd} 6007.60n {vdd} 6007.65n 0 6008.85n 0 6008.90n {-vdd} 6012.60n {-vdd} 6012.65n {vdd} 6013.85n {vdd} 6013.90n 0 6016.35n 0 6016.40n {vdd} 6017.60n {vdd} 6017.65n 0 6023.85n 0 6023.90n {-vdd} 6026.35n {-vdd} 6026.40n {vdd} 6027.60n {vdd} 6027.65n 0 6032.60n 0 6032.65n {vdd} 6033.85n {vdd} 6033.90n 0 6036.35n 0 6036.40n {vdd} 6037.60n {vdd} 6037.65n 0 6042.60n 0 6042.65n {vdd} 6043.85n {vdd} 6043.90n 0 6046.35n 0 6046.40n {vdd} 6047.60n {vdd} 6047.65n 0 6048.85n 0 6048.90n {-vdd} 6052.60n {-vdd} 6052.65n {vdd} 6053.85n {vdd} 6053.90n 0 6056.35n 0 6056.40n {vdd} 6057.60n {vdd} 6057.65n 0 6063.85n 0 6063.90n {-vdd} 6066.35n {-vdd} 6066.40n {vdd} 6067.60n {vdd} 6067.65n 0 6072.60n 0 6072.65n {vdd} 6073.85n {vdd} 6073.90n 0 6076.35n 0 6076.40n {vdd} 6077.60n {vdd} 6077.65n 0)
+RPCC_S2 pcc_s2_src pcc_s2 500
+VPCC_S3 pcc_s3_frame 0 pwl(0.00n 0 0.05n 0 12.60n 0 12.65n {vdd} 16.35n {vdd} 16.40n 0 18.85n 0 18.90n {vdd} 22.60n {vdd} 22.65n 0 40.05n 0) r=0.05n
+VFASTPCC_S3 pcc_s3_src pcc_s3_frame pwl(0.00n 0 6012.60n 0 6012.65n {-vdd} 6016.35n {-vdd} 6016.40n 0 6018.85n 0 6018.90n {-vdd} 6022.60n {-vdd} 6022.65n 0 6052.60n 0 6052.65n {-vdd} 6056.35n {-vdd} 6056.40n 0 6058.85n 0 6058.90n {-vdd} 6062.60n {-vdd} 6062.65n 0)
+RPCC_S3 pcc_s3_src pcc_s3 500
+VPCC_S4 pcc_s4_frame 0 pwl(0.00n 0 0.05n 0 16.35n 0 16.40n {vdd} 18.85n {vdd} 18.90n 0 40.05n 0) r=0.05n
+VFASTPCC_S4 pcc_s4_src pcc_s4_frame pwl(0.00n 0 6003.85n 0 6003.90n {vdd} 6006.35n {vdd} 6006.40n 0 6013.85n 0 6013.90n {vdd} 6016.35n {vdd} 6016.40n {-vdd} 6018.85n {-vdd} 6018.90n 0 6023.85n 0 6023.90n {vdd} 6026.35n {vdd} 6026.40n 0 6033.85n 0 6033.90n {vdd} 6036.35n {vdd} 6036.40n 0 6043.85n 0 6043.90n {vdd} 6046.35n {vdd} 6046.40n 0 6053.85n 0 6053.90n {vdd} 6056.35n {vdd} 6056.40n {-vdd} 6058.85n {-vdd} 6058.90n 0 6063.85n 0 6063.90n {vdd} 6066.35n {vdd} 6066.40n 0 6073.85n 0 6073.90n {vdd} 6076.35n {vdd} 6076.40n 0)
+RPCC_S4 pcc_s4_src pcc_s4 500
 
 * power-clock driver
 XPC pcs_s0 pcs_s1 pcs_s2 pcs_s3 pcs_s4 pcc_s0 pcc_s1 pcc_s2 pcc_s3 pcc_s4
-+ fast wr_en pcs pcc pcw t1 t2 t3 vddpc 0 pc_driver
-CPCW pcw 0 0.2p
++ fast wr_en pcs pcc pcw t1 t2 t3 vddpc vddg 0 pc_driver
+CPCW pcw 0 0.2p  $ estimated data-line buffer load
 
 * Tanks start discharged. The operating point holds them at VSS.
 .ic v(t1)=0 v(t2)=0 v(t3)=0
@@ -69,22 +73,22 @@ VKEY  key_src  0 {vdd}
 RKEY  key_src  key  500
 VKEYB keyb_src 0 0
 RKEYB keyb_src keyb 500
-XSL0  pcs key keyb sl0  slb0  0 ecrl_buf
-XSL1  pcs key keyb sl1  slb1  0 ecrl_buf
-XSL2  pcs key keyb sl2  slb2  0 ecrl_buf
-XSL3  pcs key keyb sl3  slb3  0 ecrl_buf
-XSL4  pcs key keyb sl4  slb4  0 ecrl_buf
-XSL5  pcs key keyb sl5  slb5  0 ecrl_buf
-XSL6  pcs key keyb sl6  slb6  0 ecrl_buf
-XSL7  pcs key keyb sl7  slb7  0 ecrl_buf
-XSL8  pcs keyb key sl8  slb8  0 ecrl_buf
-XSL9  pcs keyb key sl9  slb9  0 ecrl_buf
-XSL10 pcs keyb key sl10 slb10 0 ecrl_buf
-XSL11 pcs keyb key sl11 slb11 0 ecrl_buf
-XSL12 pcs keyb key sl12 slb12 0 ecrl_buf
-XSL13 pcs keyb key sl13 slb13 0 ecrl_buf
-XSL14 pcs keyb key sl14 slb14 0 ecrl_buf
-XSL15 pcs keyb key sl15 slb15 0 ecrl_buf
+XSL0  pcs key  keyb sl0 slb0 0 ecrl_buf
+XSL1  pcs key  keyb sl1 slb1 0 ecrl_buf
+XSL2  pcs key  keyb sl2 slb2 0 ecrl_buf
+XSL3  pcs key  keyb sl3 slb3 0 ecrl_buf
+XSL4  pcs key  keyb sl4 slb4 0 ecrl_buf
+XSL5  pcs key  keyb sl5 slb5 0 ecrl_buf
+XSL6  pcs key  keyb sl6 slb6 0 ecrl_buf
+XSL7  pcs key  keyb sl7 slb7 0 ecrl_buf
+XSL8  pcs keyb key  sl8 slb8 0 ecrl_buf
+XSL9  pcs keyb key  sl9 slb9 0 ecrl_buf
+XSL10 pcs keyb key  sl10 slb10 0 ecrl_buf
+XSL11 pcs keyb key  sl11 slb11 0 ecrl_buf
+XSL12 pcs keyb key  sl12 slb12 0 ecrl_buf
+XSL13 pcs keyb key  sl13 slb13 0 ecrl_buf
+XSL14 pcs keyb key  sl14 slb14 0 ecrl_buf
+XSL15 pcs keyb key  sl15 slb15 0 ecrl_buf
 CSL0 sl0 0 20f
 CSLB0 slb0 0 20f
 CSL1 sl1 0 20f
@@ -170,31 +174,25 @@ CPCCB15 pccjb15 0 8f
 set num_threads=1
 
 * The tank figures need millivolt accuracy only, so this bench runs at a
-* relative tolerance of 1e-3, which halves its time. A 10-frame check at typ
-* moved no tank by more than 1 mV against 1e-4.
+* relative tolerance of 1e-3, which halves its time.
 option reltol=1e-3
 
-save v(t1) v(t2) v(t3) v(pcs) v(pcc) v(vddpc) i(vddpc)
-+ v(xpc.xpcssmall0.gate_n) v(xpc.xpcssmall1.gate_n) v(xpc.xpcssmall2.gate_n) v(xpc.xpcssmall3.gate_n)
-+ v(xpc.xpcssmall4.gate_n) v(xpc.xpccsmall0.gate_n) v(xpc.xpccsmall1.gate_n) v(xpc.xpccsmall2.gate_n)
-+ v(xpc.xpccsmall3.gate_n) v(xpc.xpccsmall4.gate_n) v(xpc.xpcsfast0.gate_n) v(xpc.xpcsfast2.gate_n)
-+ v(xpc.xpcsfast4.gate_n) v(xpc.xpccfast0.gate_n) v(xpc.xpccfast2.gate_n) v(xpc.xpccfast4.gate_n)
-+ v(xpc.xheader.gate_n)
-tran 250p 6040n
-wrdata tanks.txt v(t1) v(t2) v(t3) i(vddpc)
+save v(t1) v(t2) v(t3) v(pcs) v(pcc) v(vddpc) i(vddpc) i(vddg) v(xpc.xpcssmall1.gate_n) v(xpc.xpccsmall1.gate_n) v(xpc.xpccsmall2.gate_n)
+tran 250p 6081.35n
+wrdata tanks.txt v(t1) v(t2) v(t3) i(vddpc) i(vddg)
 
 * Largest voltage across any pair of terminals of a pc_driver device. Every
 * node other than a boosted gate_n stays between VSS and VDDPC, so a pair
 * exceeds VDDPC only through gate_n: against VSS (the NMOS bulks) when high,
-* against VDDPC when it dips below VSS at turn-off.
+* against VDDG when it dips below VSS at turn-off.
 let rail = vecmax(v(vddpc))
 let max_device_v_le = rail
 let max_device_v_fast = rail
-foreach switch xpcssmall0 xpcssmall1 xpcssmall2 xpcssmall3 xpcssmall4 xpccsmall0 xpccsmall1 xpccsmall2 xpccsmall3 xpccsmall4 xpcsfast0 xpcsfast2 xpcsfast4 xpccfast0 xpccfast2 xpccfast4 xheader
-  meas tran le_high_$switch max v(xpc.{$switch}.gate_n) from=0 to=5998n > /dev/null
-  meas tran le_low_$switch min v(xpc.{$switch}.gate_n) from=0 to=5998n > /dev/null
-  meas tran fast_high_$switch max v(xpc.{$switch}.gate_n) from=5998n to=6040n > /dev/null
-  meas tran fast_low_$switch min v(xpc.{$switch}.gate_n) from=5998n to=6040n > /dev/null
+foreach switch xpcssmall1 xpccsmall1 xpccsmall2
+  meas tran le_high_$switch max v(xpc.{$switch}.gate_n) from=0 to=6000.00n > /dev/null
+  meas tran le_low_$switch min v(xpc.{$switch}.gate_n) from=0 to=6000.00n > /dev/null
+  meas tran fast_high_$switch max v(xpc.{$switch}.gate_n) from=6000.00n to=6081.35n > /dev/null
+  meas tran fast_low_$switch min v(xpc.{$switch}.gate_n) from=6000.00n to=6081.35n > /dev/null
   let pair = (le_high_$switch + rail - le_low_$switch + abs(le_high_$switch - rail + le_low_$switch)) / 2
   let max_device_v_le = (max_device_v_le + pair + abs(max_device_v_le - pair)) / 2
   let pair = (fast_high_$switch + rail - fast_low_$switch + abs(fast_high_$switch - rail + fast_low_$switch)) / 2

@@ -17,6 +17,12 @@ TAIL = 20
 BAND = 0.05
 TANKS = ("t1", "t2", "t3")
 
+# fast frames after the turn cycle that ends the low-energy run
+CYCLE = 1.25e-9
+FAST_FRAME = 10e-9
+FAST_FRAMES = 8
+FAST_TAIL = 4
+
 
 def samples(time, volts, frames=FRAMES, frame=FRAME, phase=SAMPLE_PHASE):
     """One sample a frame, at a fixed phase."""
@@ -52,9 +58,30 @@ def tank_figures(data, tanks=TANKS):
     return steps, settle
 
 
+def energy_windows():
+    """Start and stop of the low-energy and the fast energy windows."""
+    low_stop = (FRAMES - 1) * FRAME + SAMPLE_PHASE
+    fast_stop = FRAMES * FRAME + CYCLE + FAST_FRAMES * FAST_FRAME
+    return {"le": (low_stop - TAIL * FRAME, low_stop, TAIL),
+            "fast": (fast_stop - FAST_TAIL * FAST_FRAME, fast_stop, FAST_TAIL)}
+
+
+def frame_energies(data, vddpc):
+    """Ladder (VDDPC) and gate-drive (VDDG) energy a frame in each mode, in joules."""
+    if data["time"][-1] < energy_windows()["fast"][1]:
+        raise MeasurementError("data end before the last fast frame")
+    supply = np.full_like(data["time"], vddpc)
+    result = {}
+    for mode, (start, stop, count) in energy_windows().items():
+        for part, column in (("ladder", "i_vddpc"), ("gate", "i_vddg")):
+            result[f"{part}_{mode}"] = supply_energy(data["time"], supply, data[column],
+                                                     start, stop) / count
+    return result
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    data = read_wrdata(folder / "tanks.txt", list(TANKS) + ["i_vddpc"])
+    data = read_wrdata(folder / "tanks.txt", list(TANKS) + ["i_vddpc", "i_vddg"])
     steps, settle = tank_figures(data)
     for name, step in steps.items():
         print(f"{name}_v = {step:.4f}")
@@ -62,10 +89,16 @@ def main():
     vddpc = float(os.environ.get("SIGNOFF_VDDPC", os.environ.get("SIGNOFF_VDD", "nan")))
     if not np.isfinite(vddpc):
         raise MeasurementError("SIGNOFF_VDDPC is not set")
-    stop = (FRAMES - 1) * FRAME + SAMPLE_PHASE
-    joules = supply_energy(data["time"], np.full_like(data["time"], vddpc), data["i_vddpc"],
-                           stop - TAIL * FRAME, stop)
-    print(f"pc_energy_per_frame_pj = {joules / TAIL * 1e12:.4f}")
+    energy = frame_energies(data, vddpc)
+    for name, joules in energy.items():
+        print(f"pc_{name}_pj = {joules * 1e12:.4f}")
+    low = energy["ladder_le"] + energy["gate_le"]
+    fast = energy["ladder_fast"] + energy["gate_fast"]
+    if not fast > 0:
+        raise MeasurementError(f"fast-frame energy {fast} is not positive")
+    print(f"pc_energy_per_frame_pj = {low * 1e12:.4f}")
+    print(f"pc_energy_fast_pj = {fast * 1e12:.4f}")
+    print(f"pc_ratio = {low / fast:.4f}")
     print(f"settle_cycles = {settle}")
 
 

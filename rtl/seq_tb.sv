@@ -74,67 +74,15 @@ module seq_tb;
   // Binding frame tables
   // ---------------------------------------------------------------------------
 
-  // Fast search, one row a cycle: PCS, PCC, PRE_N, EVAL, SAE.
-  function automatic outputs_t fast_row(input int cycle);
-    outputs_t row = '0;
-    row.fast  = 1'b1;
-    row.sl_en = (cycle <= 6);
-    row.valid = (cycle == 4);
-    case (cycle)
-      0: begin row.pcs = T2;    row.pcc = VSS;   row.pre_n = 0; row.eval = 0; row.sae = 0; end
-      1: begin row.pcs = VDDPC; row.pcc = T2;    row.pre_n = 1; row.eval = 0; row.sae = 0; end
-      2: begin row.pcs = VDDPC; row.pcc = VDDPC; row.pre_n = 1; row.eval = 1; row.sae = 0; end
-      3: begin row.pcs = VDDPC; row.pcc = VDDPC; row.pre_n = 1; row.eval = 1; row.sae = 1; end
-      4: begin row.pcs = VDDPC; row.pcc = T2;    row.pre_n = 1; row.eval = 0; row.sae = 1; end
-      5: begin row.pcs = T2;    row.pcc = VSS;   row.pre_n = 1; row.eval = 0; row.sae = 0; end
-      default: begin row.pcs = VSS; row.pcc = VSS; end
-    endcase
-    return row;
-  endfunction
-
-  // Low-energy search, levels held from the cycle named.
-  function automatic outputs_t low_row(input int cycle);
-    outputs_t row = '0;
-    row.fast  = 1'b0;
-    row.sl_en = (cycle <= 30);
-    row.valid = (cycle == 15);
-    if      (cycle >= 27) begin row.pcs = VSS;   row.pcc = VSS;   row.pre_n = 0; end
-    else if (cycle >= 24) begin row.pcs = T1;    row.pcc = VSS;   row.pre_n = 1; end
-    else if (cycle >= 21) begin row.pcs = T2;    row.pcc = T1;    row.pre_n = 1; end
-    else if (cycle >= 18) begin row.pcs = T3;    row.pcc = T2;    row.pre_n = 1; end
-    else if (cycle >= 16) begin row.pcs = VDDPC; row.pcc = T3;    row.pre_n = 1; end
-    else if (cycle >= 15) begin row.pcs = VDDPC; row.pcc = T3;    row.pre_n = 1; row.sae = 1; end
-    else if (cycle >= 14) begin row.pcs = VDDPC; row.pcc = VDDPC; row.pre_n = 1; row.eval = 1; row.sae = 1; end
-    else if (cycle >= 13) begin row.pcs = VDDPC; row.pcc = VDDPC; row.pre_n = 1; row.eval = 1; end
-    else if (cycle >= 10) begin row.pcs = VDDPC; row.pcc = T3;    row.pre_n = 1; end
-    else if (cycle >= 7)  begin row.pcs = T3;    row.pcc = T2;    row.pre_n = 1; end
-    else if (cycle >= 4)  begin row.pcs = T2;    row.pcc = T1;    row.pre_n = 1; end
-    else if (cycle >= 1)  begin row.pcs = T1;    row.pcc = VSS;   row.pre_n = 0; end
-    else                  begin row.pcs = VSS;   row.pcc = VSS;   row.pre_n = 0; end
-    return row;
-  endfunction
-
-  // Write frame: PCW steps through T2, WL_EN two cycles at VDDPC.
-  function automatic outputs_t write_row(input int cycle);
-    outputs_t row = '0;
-    row.fast  = 1'b1;
-    row.pcc   = VSS;
-    row.wr_en = (cycle <= 7);
-    row.sl_en = (cycle <= 7);
-    row.wl_en = (cycle == 3) || (cycle == 4);
-    case (cycle)
-      1, 6:       row.pcs = T2;
-      2, 3, 4, 5: row.pcs = VDDPC;
-      default:    row.pcs = VSS;
-    endcase
-    return row;
-  endfunction
+  // Written from islqcam/frames.py by scripts/make_tanks_bench.py, which also
+  // writes the select waveforms of the tanks and switches benches.
+  `include "rtl/frame_tables.svh"
 
   function automatic int frame_length(input frame_t kind);
     case (kind)
-      WRITE:   return 9;
-      FAST:    return 8;
-      LOW:     return 32;
+      WRITE:   return WRITE_CYCLES;
+      FAST:    return FAST_CYCLES;
+      LOW:     return LOW_CYCLES;
       TURN:    return 1;
       default: return 1;
     endcase

@@ -111,12 +111,16 @@ def test_garbled_file_fails(tmp_path, monkeypatch):
 # ------------------------------------------------------------------------------
 
 def test_main_prints_known_figures(tmp_path, monkeypatch, capsys):
-    time, t2 = charging(10.0, final=0.7)
-    _, t1 = charging(5.0, final=0.5)
-    _, t3 = charging(5.0, final=0.95)
-    # 1 mA drawn from a 1.2 V supply over 20 frames of 40 ns is 48 pJ a frame
-    current = np.full_like(time, -1e-3)
-    text = wrdata_text(time, [t1, t2, t3, current])
+    stop = tanks.energy_windows()["fast"][1] + tanks.FAST_FRAME
+    time = np.linspace(0.0, stop, 30001)
+    t2 = 0.7 * (1 - np.exp(-time / (10.0 * tanks.FRAME)))
+    t1 = 0.5 * (1 - np.exp(-time / (5.0 * tanks.FRAME)))
+    t3 = 0.95 * (1 - np.exp(-time / (5.0 * tanks.FRAME)))
+    # From a 1.2 V supply over 40 ns, 1 mA is 48 pJ a frame, and over 10 ns 12 pJ.
+    low_end = tanks.FRAMES * tanks.FRAME
+    ladder = np.where(time < low_end, -1e-3, -2e-3)
+    gate = np.where(time < low_end, -0.25e-3, -1e-3)
+    text = wrdata_text(time, [t1, t2, t3, ladder, gate])
     (tmp_path / "tanks.txt").write_text(text)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDDPC", "1.2")
@@ -125,5 +129,60 @@ def test_main_prints_known_figures(tmp_path, monkeypatch, capsys):
     assert float(printed["t1_v"]) == pytest.approx(0.5, rel=1e-3)
     assert float(printed["t2_v"]) == pytest.approx(0.7, rel=1e-3)
     assert float(printed["t3_v"]) == pytest.approx(0.95, rel=1e-3)
-    assert float(printed["pc_energy_per_frame_pj"]) == pytest.approx(48.0, rel=1e-3)
+    assert float(printed["pc_ladder_le_pj"]) == pytest.approx(48.0, rel=1e-3)
+    assert float(printed["pc_gate_le_pj"]) == pytest.approx(12.0, rel=1e-3)
+    assert float(printed["pc_ladder_fast_pj"]) == pytest.approx(24.0, rel=1e-3)
+    assert float(printed["pc_gate_fast_pj"]) == pytest.approx(12.0, rel=1e-3)
+    assert float(printed["pc_energy_per_frame_pj"]) == pytest.approx(60.0, rel=1e-3)
+    assert float(printed["pc_ratio"]) == pytest.approx(60.0 / 36.0, rel=1e-3)
     assert int(printed["settle_cycles"]) == 30
+
+
+def test_data_ending_in_the_fast_frames_fails():
+    time = np.linspace(0.0, tanks.FRAMES * tanks.FRAME + 20e-9, 3001)
+    data = {"time": time, "i_vddpc": np.zeros_like(time), "i_vddg": np.zeros_like(time)}
+    with pytest.raises(MeasurementError):
+        tanks.frame_energies(data, 1.2)
+
+
+# ------------------------------------------------------------------------------
+# Generated benches and tables
+# ------------------------------------------------------------------------------
+
+def load_generator():
+    import importlib.util
+    from pathlib import Path
+    path = Path(__file__).resolve().parent.parent / "scripts" / "make_tanks_bench.py"
+    spec = importlib.util.spec_from_file_location("make_tanks_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.mark.parametrize("path, writer", [("benches/tanks.sp", "tanks_deck"),
+                                          ("benches/switches.sp", "switches_deck"),
+                                          ("rtl/frame_tables.svh", "svh")])
+def test_generated_files_are_current(path, writer):
+    generator = load_generator()
+    text = (generator.ROOT / path).read_text()
+    assert text == "\n".join(getattr(generator, writer)()) + "\n"
+
+
+def test_low_frame_follows_the_table():
+    from islqcam import frames
+    generator = load_generator()
+    low = frames.frame("low")
+    assert [row["pcs"] for row in low[:13]] == ["VSS"] + ["T1"] * 3 + ["T2"] * 3 + ["T3"] * 3 + ["VDDPC"] * 3
+    assert [row["pcc"] for row in low[13:16]] == ["VDDPC", "VDDPC", "T3"]
+    # PCS_S1 is high from the edge of cycle 1 to that of cycle 4, and from 24 to 27
+    points = generator.pwl_points(generator.select_waveform(low, "pcs", 1))
+    rises = [time for (time, value), (_, before) in zip(points[1:], points) if value == 1 and before == 0]
+    assert rises == pytest.approx([1 * 1.25e-9 + 0.15e-9, 24 * 1.25e-9 + 0.15e-9])
+
+
+def test_turn_cycle_before_a_fast_search():
+    from islqcam import frames
+    rows = frames.rows(["low", "fast", "fast", "write", "fast"])
+    assert len(rows) == 32 + 1 + 8 + 8 + 9 + 8
+    assert rows[32]["fast"] == 1 and rows[32]["pcs"] == "VSS"
+    assert rows[33]["pcs"] == "T2"
