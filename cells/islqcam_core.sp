@@ -4,17 +4,17 @@
 * Written by scripts/make_core.py; regenerate with 'make core', do not edit.
 
 .subckt islqcam_core
-+ VDD VDDCOL VDDWL VDDPC VSS KEY0 KEY1 KEY2 KEY3 KEY4 KEY5 KEY6 KEY7 KEY8 KEY9 KEY10 KEY11 KEY12 KEY13
-+ KEY14 KEY15 KMASK0 KMASK1 KMASK2 KMASK3 KMASK4 KMASK5 KMASK6 KMASK7 KMASK8 KMASK9 KMASK10 KMASK11
-+ KMASK12 KMASK13 KMASK14 KMASK15 WDATA0 WDATA1 WDATA2 WDATA3 WDATA4 WDATA5 WDATA6 WDATA7 WDATA8
-+ WDATA9 WDATA10 WDATA11 WDATA12 WDATA13 WDATA14 WDATA15 WCARE0 WCARE1 WCARE2 WCARE3 WCARE4 WCARE5
-+ WCARE6 WCARE7 WCARE8 WCARE9 WCARE10 WCARE11 WCARE12 WCARE13 WCARE14 WCARE15 WADDR0 WADDR1 WADDR2
-+ WADDR3 PCS_S0 PCS_S1 PCS_S2 PCS_S3 PCS_S4 PCC_S0 PCC_S1 PCC_S2 PCC_S3 PCC_S4 FAST WR_EN WL_EN PRE_N
-+ EVAL SAE SL_EN VREF MATCH0 MATCH1 MATCH2 MATCH3 MATCH4 MATCH5 MATCH6 MATCH7 MATCH8 MATCH9 MATCH10
-+ MATCH11 MATCH12 MATCH13 MATCH14 MATCH15 PCS PCC PCW T1 T2 T3
++ VDD VDDCOL VDDWL VDDPC VDDG VSS KEY0 KEY1 KEY2 KEY3 KEY4 KEY5 KEY6 KEY7 KEY8 KEY9 KEY10 KEY11 KEY12
++ KEY13 KEY14 KEY15 KMASK0 KMASK1 KMASK2 KMASK3 KMASK4 KMASK5 KMASK6 KMASK7 KMASK8 KMASK9 KMASK10
++ KMASK11 KMASK12 KMASK13 KMASK14 KMASK15 WDATA0 WDATA1 WDATA2 WDATA3 WDATA4 WDATA5 WDATA6 WDATA7
++ WDATA8 WDATA9 WDATA10 WDATA11 WDATA12 WDATA13 WDATA14 WDATA15 WCARE0 WCARE1 WCARE2 WCARE3 WCARE4
++ WCARE5 WCARE6 WCARE7 WCARE8 WCARE9 WCARE10 WCARE11 WCARE12 WCARE13 WCARE14 WCARE15 WADDR0 WADDR1
++ WADDR2 WADDR3 PCS_S0 PCS_S1 PCS_S2 PCS_S3 PCS_S4 PCC_S0 PCC_S1 PCC_S2 PCC_S3 PCC_S4 FAST WR_EN WL_EN
++ PRE_N EVAL SAE SL_EN VREF MATCH0 MATCH1 MATCH2 MATCH3 MATCH4 MATCH5 MATCH6 MATCH7 MATCH8 MATCH9
++ MATCH10 MATCH11 MATCH12 MATCH13 MATCH14 MATCH15 PCS PCC PCW T1 T2 T3
 
 * power clock and reference
-Xpower PCS_S0 PCS_S1 PCS_S2 PCS_S3 PCS_S4 PCC_S0 PCC_S1 PCC_S2 PCC_S3 PCC_S4 FAST WR_EN PCS PCC PCW T1 T2 T3 VDDPC VSS pc_driver
+Xpower PCS_S0 PCS_S1 PCS_S2 PCS_S3 PCS_S4 PCC_S0 PCC_S1 PCC_S2 PCC_S3 PCC_S4 FAST WR_EN PCS PCC PCW T1 T2 T3 VDDPC VDDG VSS pc_driver
 Xreference VREF VREFI VDD VSS vref_filter
 
 * address literals

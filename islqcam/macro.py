@@ -66,7 +66,9 @@ SEQUENCER_PINS = ("clk rstn mode srch we pcs_s0 pcs_s1 pcs_s2 pcs_s3 pcs_s4 pcc_
 # sequencer's buffers each have their own bench source at VDD, and the bench's
 # own output loads run from vload, so they are not counted.
 BLOCK_SOURCES = {"array": "vdd", "columns": "vddcol", "wordlines": "vddwl",
-                 "sequencer_buffers": "vddseq", "power_clock": "vddpc"}
+                 "sequencer_buffers": "vddseq", "power_clock": "vddpc",
+                 "power_clock_gates": "vddg"}
+POWER_CLOCK_SOURCES = ("vddpc", "vddg")
 
 @dataclass(frozen=True)
 class Bench:
@@ -189,13 +191,13 @@ def header_lines(title, corner, includes, folder):
     lines += [f".include {path}" for path in includes]
     lines += [SOLVER_OPTIONS, "", "* supplies"]
     # every source is named as its net, so that i(net) is its current
-    lines += [f"{net.upper()} {net} 0 {{{'vddpc' if net == 'vddpc' else 'vdd'}}}"
+    lines += [f"{net.upper()} {net} 0 {{{'vddpc' if net in POWER_CLOCK_SOURCES else 'vdd'}}}"
               for net in BLOCK_SOURCES.values()]
     return lines
 
 
 def core_instance(words):
-    ports = (["vdd", "vddcol", "vddwl", "vddpc", "0"] + [f"key{i}" for i in range(BITS)] + [f"kmask{i}" for i in range(BITS)]
+    ports = (["vdd", "vddcol", "vddwl", "vddpc", "vddg", "0"] + [f"key{i}" for i in range(BITS)] + [f"kmask{i}" for i in range(BITS)]
              + [f"wdata{i}" for i in range(BITS)] + [f"wcare{i}" for i in range(BITS)]
              + [f"waddr{i}" for i in range(4)]
              + [f"pcs_s{i}" for i in range(5)] + [f"pcc_s{i}" for i in range(5)]
@@ -249,7 +251,7 @@ def prerun_deck(kind, corner, folder, guess):
                          [sequencer_include(folder)], folder)
     lines += [""] + sources + ["", "* sequencer and power clock", f"Xseq {SEQUENCER_PINS} sequencer",
               "Xpower pcs_s0 pcs_s1 pcs_s2 pcs_s3 pcs_s4 pcc_s0 pcc_s1 pcc_s2 pcc_s3 pcc_s4",
-              "+ fast wr_en pcs pcc pcw t1 t2 t3 vddpc 0 pc_driver", "", "* column load"]
+              "+ fast wr_en pcs pcc pcw t1 t2 t3 vddpc vddg 0 pc_driver", "", "* column load"]
     for column in range(BITS):
         key, keyb = ("key_one", "key_zero") if column % 2 else ("key_zero", "key_one")
         lines += [f"Xsearch{column} pcs {key} {keyb} sl{column} slb{column} 0 ecrl_buf",
@@ -397,16 +399,18 @@ def search_figures(data, operations, pattern, words, period, vdd):
 def block_energy(data, start, stop, vdd, vddpc):
     """Energy drawn from each block's bench source."""
     time = data["time"]
-    return {block: energy.supply_energy(time, np.full_like(time, vddpc if net == "vddpc" else vdd),
-                                        data[f"i({net})"], start, stop)
+    return {block: energy.supply_energy(
+                time, np.full_like(time, vddpc if net in POWER_CLOCK_SOURCES else vdd),
+                data[f"i({net})"], start, stop)
             for block, net in BLOCK_SOURCES.items()}
 
 
 def window_energy(data, start, stop, vdd, vddpc):
     """Energy drawn from the VDD pin and from the VDDPC pin."""
     blocks = block_energy(data, start, stop, vdd, vddpc)
-    return {"vdd": sum(joules for block, joules in blocks.items() if block != "power_clock"),
-            "vddpc": blocks["power_clock"]}
+    vddpc_pin = [block for block, net in BLOCK_SOURCES.items() if net in POWER_CLOCK_SOURCES]
+    return {"vdd": sum(joules for block, joules in blocks.items() if block not in vddpc_pin),
+            "vddpc": sum(blocks[block] for block in vddpc_pin)}
 
 
 def tank_change(data, capacitance, start, stop):

@@ -16,11 +16,11 @@ def bus(name, width):
 
 # Supplies lead every long instance line, because ngspice replaces a node name
 # that equals a .param (vdd, vddpc) when it stands beyond the 100th node.
-# VDDCOL and VDDWL are VDD at the macro pin. They are separate ports so that a
-# bench can measure the energy of the column and word-line drivers apart from
-# the array.
+# VDDCOL and VDDWL are VDD, and VDDG is VDDPC, at the macro pins. They are
+# separate ports so that a bench can measure the column and word-line drivers
+# and the power clock's gate drive apart from the array and the ladder.
 def ports(words):
-    return (["VDD", "VDDCOL", "VDDWL", "VDDPC", "VSS"] + bus("KEY", BITS) + bus("KMASK", BITS) + bus("WDATA", BITS) + bus("WCARE", BITS)
+    return (["VDD", "VDDCOL", "VDDWL", "VDDPC", "VDDG", "VSS"] + bus("KEY", BITS) + bus("KMASK", BITS) + bus("WDATA", BITS) + bus("WCARE", BITS)
             + bus("WADDR", 4) + bus("PCS_S", 5) + bus("PCC_S", 5)
             + ["FAST", "WR_EN", "WL_EN", "PRE_N", "EVAL", "SAE", "SL_EN", "VREF"]
             + bus("MATCH", words) + ["PCS", "PCC", "PCW", "T1", "T2", "T3"])
@@ -49,7 +49,7 @@ def core(words):
         "",
         "* power clock and reference",
         "Xpower " + " ".join(bus("PCS_S", 5) + bus("PCC_S", 5))
-        + " FAST WR_EN PCS PCC PCW T1 T2 T3 VDDPC VSS pc_driver",
+        + " FAST WR_EN PCS PCC PCW T1 T2 T3 VDDPC VDDG VSS pc_driver",
         "Xreference VREF VREFI VDD VSS vref_filter",
         "",
         "* address literals",
