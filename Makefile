@@ -11,7 +11,7 @@ STAMP   := $(VENV)/installed
 # the benches call python3, which must be the environment's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all core seq macro test signoff clean row-bench
+.PHONY: all core seq macro test signoff clean row-bench layout
 
 all: $(STAMP) core seq
 
@@ -50,3 +50,16 @@ clean:
 # generated bench deck
 row-bench: $(STAMP)
 	$(PYTHON) scripts/make_row_bench.py
+
+# drawn critical row and its picture
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/qat_row.gds doc/qat_row.png
+
+build/layout/qat_row.gds: layout/qat_row.tcl
+	mkdir -p build/layout
+	cd build/layout && rm -f *.mag && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/qat_row.tcl > magic.log 2>&1
+	test -s $@
+
+doc/qat_row.png: build/layout/qat_row.gds scripts/plot_layout.py
+	$(PYTHON_EXE) scripts/plot_layout.py $< $@

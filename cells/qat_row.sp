@@ -36,7 +36,4 @@ XCELL15 WL DL15 DLB15 CL15 CLB15 SL15 SLB15 PCC15 PCCB15 ML VGW PRE_N VDD VSS qa
 XMFOOT VGW EVAL VSS VSS sg13_lv_nmos w=0.3u l=1u  $ long channel sets the pull-down current, so one or sixteen mismatches move ML alike
 XSENSE ML VREFI SAE MATCH matchb VDD VSS sense_amp
 
-* estimated wires
-XWIRES WL ML VGW PRE_N EVAL SAE VSS qat_row_wires
-
 .ends qat_row

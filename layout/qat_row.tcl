@@ -1,0 +1,534 @@
+# ------------------------------------------------------------------------------
+# qat_row.tcl   one CAM word drawn with the kit's generators
+# ------------------------------------------------------------------------------
+
+# Run from build/layout with the kit's magicrc. Writes qat_row.gds there.
+
+# ------------------------------------------------------------------------------
+# Device sizes
+# ------------------------------------------------------------------------------
+
+# Total width in um; a device of several fingers is listed once for each
+# finger in the floor plans below and draws w/fingers in each.
+#            device   type  w      l      fingers
+set sizes {
+             MD1      n     0.30   0.13   1
+             MD2      n     0.30   0.13   1
+             MD3      p     0.15   0.13   1
+             MD4      p     0.15   0.13   1
+             MD5      n     0.30   0.13   1
+             MD6      n     0.30   0.13   1
+             MC1      n     0.30   0.13   1
+             MC2      n     0.30   0.13   1
+             MC3      p     0.15   0.13   1
+             MC4      p     0.15   0.13   1
+             MC5      n     0.30   0.13   1
+             MC6      n     0.30   0.13   1
+             P1       p     0.15   0.13   1
+             P2       p     0.15   0.13   1
+             N1       n     0.30   0.13   1
+             N2       n     0.30   0.13   1
+             N3       n     0.30   0.13   1
+             N4       n     0.30   0.13   1
+             N5       n     0.30   0.13   1
+             N6       n     0.30   0.13   1
+             N7       n     0.30   0.13   1
+             N8       n     0.30   0.13   1
+             N9       n     0.15   0.13   1
+             P3       p     0.15   0.13   1
+             MFOOT    n     0.30   1.00   1
+             MTAIL    n     4.00   0.13   2
+             MINP     n     8.00   0.50   4
+             MINN     n     8.00   0.50   4
+             MLN1     n     2.00   0.26   2
+             MLN2     n     2.00   0.26   2
+             MLP1     p     2.00   0.26   2
+             MLP2     p     2.00   0.26   2
+             MRP1     p     0.50   0.13   1
+             MRP2     p     0.50   0.13   1
+             MRP3     p     0.50   0.13   1
+             MRP4     p     0.50   0.13   1
+             MSP      p     0.60   0.13   1
+             MSN      n     0.40   0.13   1
+             MRP      p     0.60   0.13   1
+             MRN      n     0.40   0.13   1
+             MA1      p     1.20   0.13   1
+             MA2      p     1.20   0.13   1
+             MA3      n     0.40   0.13   1
+             MA4      n     0.40   0.13   1
+             MB1      p     1.20   0.13   1
+             MB2      p     1.20   0.13   1
+             MB3      n     0.40   0.13   1
+             MB4      n     0.40   0.13   1
+             DPAIR    n     2.00   0.50   1
+             DLATN    n     1.00   0.26   1
+             DLATP    p     1.00   0.26   1
+}
+
+# ------------------------------------------------------------------------------
+# Floor plans
+# ------------------------------------------------------------------------------
+
+# A strip is one diffusion, read left to right as net, device, gate, net, ...
+# Source and drain contacts of a strip go down to the lower channel and gates
+# up to the upper channel.
+set cell_plan {
+    {strip DL  MD5 WL  Q  MD1 QB  VSS  MD2 Q  QB  MD6 WL  DLB}
+    {well  VDD}
+    {strip Q   MD3 QB  VDD  MD4 Q  QB}
+    {strip C   MC3 CB  VDD  MC4 C  CB}
+    {strip VDD P3 PRE_N ML}
+    {tap   VDD}
+    {endwell}
+    {strip CL  MC5 WL  C  MC1 CB  VSS  MC2 C  CB  MC6 WL  CLB}
+    {tap   VSS}
+    {strip VGW N7 C  MD  N8 MIS  ML}
+    {strip VSS N9 PCCB MIS}
+    {strip KT  N3 Q  MIS  N5 QB  KC  N2 SLB  VSS  N1 SL  KT  N4 QB  MAT  N6 Q  KC}
+    {well  PCC}
+    {strip MIS P1 MAT  PCC  P2 MIS  MAT}
+    {tap   PCC}
+    {endwell}
+}
+
+# The input pair is ABBAABBA in one diffusion and the latch pairs ABBA, with a
+# dummy at each end. Dummies have every terminal on their rail.
+set sense_plan {
+    {strip VGW MFOOT EVAL VSS}
+    {tap   VSS}
+    {strip VSS DPAIR VSS VSS}
+    {strip dinp MINP ML tail  MINN VREFI dinn  MINN VREFI tail  MINP ML dinp  MINP ML tail  MINN VREFI dinn  MINN VREFI tail  MINP ML dinp}
+    {strip VSS DPAIR VSS VSS}
+    {strip VSS MTAIL SAE tail  MTAIL SAE VSS}
+    {tap   VSS}
+    {strip VSS DLATN VSS VSS}
+    {strip dinp MLN1 outp outn}
+    {strip dinn MLN2 outn outp}
+    {strip outp MLN2 outn dinn}
+    {strip outn MLN1 outp dinp}
+    {strip VSS DLATN VSS VSS}
+    {strip reset MRN outp VSS  MSN outn set}
+    {strip MATCH MA3 reset VSS  MA4 matchb MATCH}
+    {strip matchb MB3 set VSS  MB4 MATCH matchb}
+    {well  VDD}
+    {strip VDD DLATP VDD VDD}
+    {strip outn MLP1 outp VDD  MLP2 outn outp  MLP2 outn VDD  MLP1 outp outn}
+    {strip VDD DLATP VDD VDD}
+    {strip outn MRP1 SAE VDD  MRP2 SAE outp}
+    {strip dinp MRP3 SAE VDD  MRP4 SAE dinn}
+    {strip set MSP outn VDD  MRP outp reset}
+    {strip MATCH MA1 reset pa  MA2 matchb VDD  MB2 MATCH pb  MB1 set matchb}
+    {tap   VDD}
+    {endwell}
+    {pin   lower VREFI}
+    {pin   upper EVAL}
+}
+
+# rails that run the whole row, bottom to top in each channel
+set row_lower   {VDD VSS VGW ML}
+set row_upper   {WL PRE_N}
+set column_nets {SL SLB PCC PCCB DL DLB CL CLB}
+
+# ------------------------------------------------------------------------------
+# Rules and pitches
+# ------------------------------------------------------------------------------
+
+set track      0.45    ;# Metal3 track and Metal4 line pitch
+set edge       0.40    ;# cell edge to first diffusion
+set strip_gap  0.30    ;# diffusion to diffusion between strips
+set tap_gap    0.20    ;# added on each side of a tap, for its implant
+set well_gap   0.32    ;# added on each side of an nwell boundary
+set well_edge  0.31    ;# nwell to diffusion
+set half_cut   0.10    ;# half a via area, Magic centres the 0.19 cut in it
+set endcap     0.145   ;# via centre to line end
+set half_line  0.10    ;# half a Metal2, Metal3 or Metal4 line
+
+proc snap {value} { return [expr {round($value * 200.0) / 200.0}] }
+
+proc box_um {x1 y1 x2 y2} {
+    box [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+}
+
+proc paint_box {layer x1 y1 x2 y2} {
+    box_um $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+proc cut {layer x y} {
+    paint_box $layer [expr {$x - $::half_cut}] [expr {$y - $::half_cut}] \
+        [expr {$x + $::half_cut}] [expr {$y + $::half_cut}]
+}
+
+# ------------------------------------------------------------------------------
+# Generator geometry
+# ------------------------------------------------------------------------------
+
+# Contact offset from the device centre, diffusion centre and gate contact
+# relative to the instance origin, as the kit's generator draws them.
+proc device_shape {w l} {
+    if {$w < 0.3} {
+        set dx [expr {$l / 2.0 + 0.22}]
+        return [list $dx -0.135 0.235 0.30]
+    }
+    set dx [expr {$l / 2.0 + 0.19}]
+    return [list $dx -0.095 [expr {-0.095 + $w / 2.0 + 0.22}] $w]
+}
+
+proc device_cell {name} {
+    global sizes cells_made
+    set row [lsearch -exact $sizes $name]
+    lassign [lrange $sizes [expr {$row + 1}] [expr {$row + 4}]] type w l fingers
+    set w [snap [expr {double($w) / $fingers}]]
+    set key "$type/$w/$l"
+    if {![info exists cells_made($key)]} {
+        set model [expr {$type eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
+        set cells_made($key) [magic::gencell_makecell sg13g2::$model w $w l $l nf 1 \
+            guard 0 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0]
+    }
+    return [list $cells_made($key) $w $l]
+}
+
+# ------------------------------------------------------------------------------
+# Placement
+# ------------------------------------------------------------------------------
+
+# Walks a floor plan and returns the devices, taps, wells and the contacts
+# that each net has in the lower and upper channel, all in x only.
+proc place {plan} {
+    global edge strip_gap well_gap well_edge tap_gap
+    set x $edge
+    set devices {}
+    set taps {}
+    set wells {}
+    set stubs {}
+    set pins {}
+    set width_max 0.30
+    set gate_max 0.0
+    foreach item $plan {
+        set args [lrange $item 1 end]
+        switch [lindex $item 0] {
+            well {
+                set x [expr {$x + $well_gap}]
+                set well_net [lindex $args 0]
+                set well_left [expr {$x - $well_edge}]
+            }
+            endwell {
+                lappend wells [list $well_net $well_left [expr {$x - $strip_gap + $well_edge}]]
+                set x [expr {$x + $well_gap}]
+                unset well_net
+            }
+            tap {
+                set x [expr {$x + $tap_gap}]
+                set centre [expr {$x + 0.25}]
+                set kind [expr {[info exists well_net] ? "ntap" : "ptap"}]
+                lappend taps [list $kind $centre]
+                lappend stubs [list lower [lindex $args 0] $centre 0.50]
+                set x [expr {$x + 0.50 + $strip_gap + $tap_gap}]
+            }
+            pin {
+                lassign $args channel net
+                lappend pins [list $channel $net]
+            }
+            strip {
+                lassign [device_cell [lindex $args 1]] cell w l
+                lassign [device_shape $w $l] dx diff_y gate_y width
+                set centre [expr {$x + 0.15 + $dx}]
+                lappend stubs [list lower [lindex $args 0] [expr {$centre - $dx}] $width]
+                foreach {device gate net} [lrange $args 1 end] {
+                    lassign [device_cell $device] next_cell next_w next_l
+                    if {$next_w != $w || $next_l != $l} {
+                        error "strip of $device mixes sizes"
+                    }
+                    lappend devices [list $cell $centre $diff_y]
+                    lappend stubs [list upper $gate $centre [expr {$gate_y - $diff_y}]]
+                    lappend stubs [list lower $net [expr {$centre + $dx}] $width]
+                    set centre [expr {$centre + 2 * $dx}]
+                }
+                set width_max [expr {max($width_max, $width)}]
+                set gate_max [expr {max($gate_max, $gate_y - $diff_y)}]
+                set x [expr {$centre - $dx + 0.15 + $strip_gap}]
+            }
+        }
+    }
+    set right [expr {$x - $strip_gap + $edge}]
+    return [dict create devices $devices taps $taps wells $wells stubs $stubs pins $pins \
+        right $right width_max $width_max gate_max $gate_max]
+}
+
+# ------------------------------------------------------------------------------
+# Tracks
+# ------------------------------------------------------------------------------
+
+# Metal4 carries the column lines and joins the two channels of a net. Each
+# line sits near the contacts of its net, one pitch from the next.
+proc metal4_lines {layout fixed rails} {
+    global column_nets track row_lower row_upper
+    set reach {}
+    foreach stub [dict get $layout stubs] {
+        lassign $stub channel net x
+        dict lappend reach $net $x
+        dict set sides $net $channel 1
+    }
+    foreach pin [dict get $layout pins] {
+        dict set sides [lindex $pin 1] [lindex $pin 0] 1
+    }
+    foreach net [dict keys $sides] {
+        if {$net in $row_lower} { dict set sides $net lower 1 }
+        if {$net in $row_upper && $net in $rails} { dict set sides $net upper 1 }
+    }
+    set wanted {}
+    dict for {net where} $sides {
+        if {$net in $column_nets || [dict size $where] == 2} {
+            set xs [dict get $reach $net]
+            if {[dict exists $fixed $net]} {
+                lappend wanted [list $net [dict get $fixed $net]]
+            } else {
+                lappend wanted [list $net [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]]
+            }
+        }
+    }
+    set lines {}
+    set last -1.0
+    foreach item [lsort -real -index 1 $wanted] {
+        lassign $item net x
+        set x [snap [expr {max($x, $last + $track, 0.4)}]]
+        dict set lines $net $x
+        set last $x
+    }
+    return $lines
+}
+
+# Left-edge packing of the nets that do not run the whole row.
+proc pack_tracks {layout lines channel rails right} {
+    global endcap track
+    set spans {}
+    foreach stub [dict get $layout stubs] {
+        lassign $stub side net x
+        if {$side eq $channel && $net ni $rails} { dict lappend spans $net $x }
+    }
+    foreach pin [dict get $layout pins] {
+        lassign $pin side net
+        if {$side eq $channel && $net ni $rails} { dict lappend spans $net [expr {$right - 0.3}] }
+    }
+    dict for {net x} $lines {
+        if {[dict exists $spans $net]} { dict lappend spans $net $x }
+    }
+    # A track is at least 0.75 um long to meet the Metal3 minimum area.
+    set intervals {}
+    dict for {net xs} $spans {
+        if {[llength $xs] < 2} continue
+        set left [expr {[tcl::mathfunc::min {*}$xs] - $endcap}]
+        set end [expr {[tcl::mathfunc::max {*}$xs] + $endcap}]
+        set short [expr {0.75 - ($end - $left)}]
+        if {$short > 0} {
+            set left [expr {max(0.15, $left - $short / 2.0)}]
+            set end [expr {$left + 0.75}]
+        }
+        lappend intervals [list $net $left $end]
+    }
+    set ends {}
+    set result {}
+    foreach item [lsort -real -index 1 $intervals] {
+        lassign $item net left end
+        set row 0
+        while {$row < [llength $ends] && [lindex $ends $row] + 0.25 > $left} { incr row }
+        if {$row == [llength $ends]} { lappend ends $end } else { lset ends $row $end }
+        dict set result $net [list $row [snap $left] [snap $end]]
+    }
+    return [list $result [llength $ends]]
+}
+
+# ------------------------------------------------------------------------------
+# Drawing
+# ------------------------------------------------------------------------------
+
+# Plans one cell: device row height, channels and Metal4 lines.
+proc plan_cell {plan fixed rails} {
+    global row_lower row_upper track
+    set layout [place $plan]
+    set right [dict get $layout right]
+    set lines [metal4_lines $layout $fixed $rails]
+    if {[dict size $lines] > 0} {
+        set right [expr {max($right, [tcl::mathfunc::max {*}[dict values $lines]] + 0.4)}]
+    }
+    set right [snap [expr {ceil($right * 20.0) / 20.0}]]
+    lassign [pack_tracks $layout $lines lower $row_lower $right] lower lower_count
+    lassign [pack_tracks $layout $lines upper $row_upper $right] upper upper_count
+    set lower_top [expr {0.35 + $track * ([llength $row_lower] + $lower_count - 1)}]
+    set diff_y [expr {$lower_top + 0.5 + [dict get $layout width_max] / 2.0}]
+    set upper_first [expr {$diff_y + [dict get $layout gate_max] + 0.70}]
+    set height [expr {$upper_first + $track * ($upper_count + [llength $row_upper] - 1) + 0.35}]
+    dict set layout lines $lines
+    dict set layout lower $lower
+    dict set layout upper $upper
+    dict set layout lower_count $lower_count
+    dict set layout upper_first $upper_first
+    dict set layout diff_y $diff_y
+    dict set layout width $right
+    dict set layout height $height
+    return $layout
+}
+
+proc track_y {layout channel net} {
+    global row_lower row_upper track
+    if {$channel eq "lower"} {
+        set rail [lsearch -exact $row_lower $net]
+        if {$rail >= 0} { return [expr {0.35 + $track * $rail}] }
+        set row [lindex [dict get $layout lower $net] 0]
+        return [expr {0.35 + $track * ([llength $row_lower] + $row)}]
+    }
+    set rail [lsearch -exact $row_upper $net]
+    set top [expr {[dict get $layout height] - 0.35}]
+    if {$rail >= 0} { return [expr {$top - $track * ([llength $row_upper] - 1 - $rail)}] }
+    set row [lindex [dict get $layout upper $net] 0]
+    return [expr {[dict get $layout upper_first] + $track * $row}]
+}
+
+proc draw_cell {name layout rails} {
+    global row_lower row_upper column_nets half_line endcap well_edge
+    load $name
+    set y0 [dict get $layout diff_y]
+    set width [dict get $layout width]
+    set height [dict get $layout height]
+
+    # devices
+    set index 0
+    foreach device [dict get $layout devices] {
+        lassign $device cell x diff_y
+        box 0 0 0 0
+        getcell $cell child 0 0 parent [snap $x]um [snap [expr {$y0 - $diff_y}]]um
+        identify M[incr index]
+    }
+
+    # taps
+    foreach tap [dict get $layout taps] {
+        lassign $tap kind x
+        set contact [expr {$kind eq "ptap" ? "psc" : "nsc"}]
+        set diffusion [expr {$kind eq "ptap" ? "psd" : "nsd"}]
+        paint_box $diffusion [expr {$x - 0.25}] [expr {$y0 - 0.25}] [expr {$x + 0.25}] [expr {$y0 + 0.25}]
+        paint_box $contact [expr {$x - 0.08}] [expr {$y0 - 0.08}] [expr {$x + 0.08}] [expr {$y0 + 0.08}]
+    }
+
+    # wells
+    set half [expr {[dict get $layout width_max] / 2.0}]
+    foreach well [dict get $layout wells] {
+        lassign $well net left right
+        paint_box nwell $left [expr {$y0 - $half - 0.40}] $right [expr {$y0 + $half + 0.45}]
+    }
+
+    # contacts to the channels
+    foreach stub [dict get $layout stubs] {
+        lassign $stub channel net x size
+        if {$channel eq "lower"} {
+            set bottom [expr {$y0 - $size / 2.0 - 0.20}]
+            paint_box metal1 [expr {$x - 0.13}] $bottom [expr {$x + 0.13}] [expr {$y0 + 0.08}]
+        } else {
+            set gate [expr {$y0 + $size}]
+            paint_box metal1 [expr {$x - 0.13}] [expr {$gate - 0.08}] [expr {$x + 0.13}] [expr {$gate + 0.35}]
+        }
+        if {$net ni $rails && ![dict exists $layout $channel $net]} continue
+        set y [track_y $layout $channel $net]
+        if {$channel eq "lower"} {
+            cut via1 $x [expr {$bottom + 0.145}]
+            paint_box metal2 [expr {$x - $half_line}] [expr {$y - $endcap}] [expr {$x + $half_line}] [expr {$bottom + 0.29}]
+        } else {
+            cut via1 $x [expr {$gate + 0.205}]
+            paint_box metal2 [expr {$x - $half_line}] [expr {$gate + 0.06}] [expr {$x + $half_line}] [expr {$y + $endcap}]
+        }
+        cut via2 $x $y
+    }
+
+    # channel tracks
+    foreach channel {lower upper} rows [list $row_lower $row_upper] {
+        foreach net $rows {
+            if {$net ni $rails} continue
+            set y [track_y $layout $channel $net]
+            paint_box metal3 0 [expr {$y - $half_line}] $width [expr {$y + $half_line}]
+        }
+        dict for {net span} [dict get $layout $channel] {
+            lassign $span row left right
+            set y [track_y $layout $channel $net]
+            paint_box metal3 $left [expr {$y - $half_line}] $right [expr {$y + $half_line}]
+        }
+    }
+
+    # Metal4 lines
+    dict for {net x} [dict get $layout lines] {
+        set ys {}
+        foreach channel {lower upper} rows [list $row_lower $row_upper] {
+            if {$net in $rows || [dict exists $layout $channel $net]} {
+                lappend ys [track_y $layout $channel $net]
+            }
+        }
+        foreach y $ys { cut via3 $x $y }
+        if {$net in $column_nets} {
+            paint_box metal4 [expr {$x - $half_line}] 0 [expr {$x + $half_line}] $height
+        } else {
+            paint_box metal4 [expr {$x - $half_line}] [expr {[tcl::mathfunc::min {*}$ys] - $endcap}] \
+                [expr {$x + $half_line}] [expr {[tcl::mathfunc::max {*}$ys] + $endcap}]
+        }
+    }
+}
+
+proc port_label {name layer x y} {
+    paint_box $layer [expr {$x - 0.05}] [expr {$y - 0.05}] [expr {$x + 0.05}] [expr {$y + 0.05}]
+    label $name c $layer
+    port make
+}
+
+# ------------------------------------------------------------------------------
+# Cells
+# ------------------------------------------------------------------------------
+
+units microns
+drc off
+
+set sense [plan_cell $sense_plan {} $row_lower]
+set cell  [plan_cell $cell_plan {} [concat $row_lower $row_upper]]
+set height [expr {max([dict get $sense height], [dict get $cell height])}]
+dict set sense height $height
+dict set cell  height $height
+
+draw_cell qat_cell $cell [concat $row_lower $row_upper]
+draw_cell qat_sense $sense $row_lower
+
+# ------------------------------------------------------------------------------
+# Row
+# ------------------------------------------------------------------------------
+
+load qat_row
+set pitch [dict get $cell width]
+for {set column 0} {$column < 16} {incr column} {
+    box 0 0 0 0
+    getcell qat_cell child 0 0 parent [snap [expr {$column * $pitch}]]um 0um
+    identify XCELL$column
+}
+set sense_x [snap [expr {16 * $pitch}]]
+box 0 0 0 0
+getcell qat_sense child 0 0 parent ${sense_x}um 0um
+identify XSENSE
+
+# ports
+set middle [expr {$height / 2.0}]
+for {set column 0} {$column < 16} {incr column} {
+    foreach net $column_nets {
+        set x [dict get $cell lines $net]
+        port_label $net$column metal4 [expr {$column * $pitch + $x}] $middle
+    }
+}
+foreach net {WL PRE_N} {
+    port_label $net metal3 0.2 [track_y $cell upper $net]
+}
+foreach net {VDD VSS} {
+    port_label $net metal3 0.2 [track_y $cell lower $net]
+}
+set sense_right [expr {$sense_x + [dict get $sense width]}]
+foreach {net channel} {EVAL upper SAE upper VREFI lower MATCH upper} {
+    set span [dict get $sense $channel $net]
+    port_label $net metal3 [expr {$sense_x + [lindex $span 2] - 0.2}] [track_y $sense $channel $net]
+}
+
+select top cell
+expand
+gds write qat_row.gds
+quit -noprompt
