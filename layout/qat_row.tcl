@@ -77,14 +77,14 @@ set cell_plan {
     {well  VDD}
     {strip Q   MD3 QB  VDD  MD4 Q  QB}
     {strip C   MC3 CB  VDD  MC4 C  CB}
-    {strip VDD P3 PRE_N ML}
     {tap   VDD}
+    {strip VDD P3 PRE_N ML}
     {endwell}
     {strip CL  MC5 WL  C  MC1 CB  VSS  MC2 C  CB  MC6 WL  CLB}
     {tap   VSS}
+    {strip KT  N1 SL  VSS  N2 SLB  KC  N6 Q  MAT  N4 QB  KT  N3 Q  MIS  N5 QB  KC}
+    {strip MIS N9 PCCB VSS}
     {strip VGW N7 C  MD  N8 MIS  ML}
-    {strip VSS N9 PCCB MIS}
-    {strip KT  N3 Q  MIS  N5 QB  KC  N2 SLB  VSS  N1 SL  KT  N4 QB  MAT  N6 Q  KC}
     {well  PCC}
     {strip MIS P1 MAT  PCC  P2 MIS  MAT}
     {tap   PCC}
@@ -94,7 +94,6 @@ set cell_plan {
 # The input pair is ABBAABBA in one diffusion and the latch pairs ABBA, with a
 # dummy at each end. Dummies have every terminal on their rail.
 set sense_plan {
-    {strip VGW MFOOT EVAL VSS}
     {tap   VSS}
     {strip VSS DPAIR VSS VSS}
     {strip dinp MINP ML tail  MINN VREFI dinn  MINN VREFI tail  MINP ML dinp  MINP ML tail  MINN VREFI dinn  MINN VREFI tail  MINP ML dinp}
@@ -120,20 +119,28 @@ set sense_plan {
     {strip MATCH MA1 reset pa  MA2 matchb VDD  MB2 MATCH pb  MB1 set matchb}
     {tap   VDD}
     {endwell}
-    {pin   lower VREFI}
+    {tap   VSS}
+    {strip VGW MFOOT EVAL VSS}
+    {pin   metal5 VREFI}
     {pin   upper EVAL}
 }
 
 # rails that run the whole row, bottom to top in each channel
-set row_lower   {VDD VSS VGW ML}
+set row_lower   {VGW VSS VDD}
 set row_upper   {WL PRE_N}
+
+# The matchline runs alone on Metal5 over the device row. On a Metal3 track
+# beside VGW it carried 171 fF, half of it to VGW.
+set row_metal5  {ML}
 set column_nets {SL SLB PCC PCCB DL DLB CL CLB}
 
 # ------------------------------------------------------------------------------
 # Rules and pitches
 # ------------------------------------------------------------------------------
 
-set track      0.45    ;# Metal3 track and Metal4 line pitch
+set track      0.45    ;# Metal3 track pitch
+set rail_pitch 0.90    ;# between the rails of the row
+set line_pitch 0.90    ;# between Metal4 lines
 set edge       0.40    ;# cell edge to first diffusion
 set strip_gap  0.30    ;# diffusion to diffusion between strips
 set tap_gap    0.20    ;# added on each side of a tap, for its implant
@@ -202,6 +209,7 @@ proc place {plan} {
     set wells {}
     set stubs {}
     set pins {}
+    set bridges {}
     set width_max 0.30
     set gate_max 0.0
     foreach item $plan {
@@ -233,14 +241,20 @@ proc place {plan} {
                 lassign [device_cell [lindex $args 1]] cell w l
                 lassign [device_shape $w $l] dx diff_y gate_y width
                 set centre [expr {$x + 0.15 + $dx}]
-                lappend stubs [list lower [lindex $args 0] [expr {$centre - $dx}] $width]
+                set previous [lindex $args 0]
+                lappend stubs [list lower $previous [expr {$centre - $dx}] $width]
                 foreach {device gate net} [lrange $args 1 end] {
                     lassign [device_cell $device] next_cell next_w next_l
                     if {$next_w != $w || $next_l != $l} {
                         error "strip of $device mixes sizes"
                     }
-                    lappend devices [list $cell $centre $diff_y]
-                    lappend stubs [list upper $gate $centre [expr {$gate_y - $diff_y}]]
+                    lappend devices [list $cell $centre $diff_y $device]
+                    if {$gate eq $previous && $gate eq $net} {
+                        lappend bridges [list $centre $dx [expr {$gate_y - $diff_y}]]
+                    } else {
+                        lappend stubs [list upper $gate $centre [expr {$gate_y - $diff_y}]]
+                    }
+                    set previous $net
                     lappend stubs [list lower $net [expr {$centre + $dx}] $width]
                     set centre [expr {$centre + 2 * $dx}]
                 }
@@ -251,7 +265,7 @@ proc place {plan} {
         }
     }
     set right [expr {$x - $strip_gap + $edge}]
-    return [dict create devices $devices taps $taps wells $wells stubs $stubs pins $pins \
+    return [dict create devices $devices taps $taps wells $wells stubs $stubs pins $pins bridges $bridges \
         right $right width_max $width_max gate_max $gate_max]
 }
 
@@ -262,10 +276,15 @@ proc place {plan} {
 # Metal4 carries the column lines and joins the two channels of a net. Each
 # line sits near the contacts of its net, one pitch from the next.
 proc metal4_lines {layout fixed rails} {
-    global column_nets track row_lower row_upper
+    global column_nets line_pitch row_lower row_upper row_metal5
     set reach {}
+    set taken {}
     foreach stub [dict get $layout stubs] {
         lassign $stub channel net x
+        if {$channel eq "lower" && $net in $row_metal5} {
+            lappend taken $x
+            continue
+        }
         dict lappend reach $net $x
         dict set sides $net $channel 1
     }
@@ -273,37 +292,51 @@ proc metal4_lines {layout fixed rails} {
         dict set sides [lindex $pin 1] [lindex $pin 0] 1
     }
     foreach net [dict keys $sides] {
+        if {$net in $row_metal5} { dict set sides $net metal5 1 }
         if {$net in $row_lower} { dict set sides $net lower 1 }
         if {$net in $row_upper && $net in $rails} { dict set sides $net upper 1 }
     }
-    set wanted {}
-    dict for {net where} $sides {
-        if {$net in $column_nets || [dict size $where] == 2} {
-            set xs [dict get $reach $net]
-            if {[dict exists $fixed $net]} {
-                lappend wanted [list $net [dict get $fixed $net]]
-            } else {
-                lappend wanted [list $net [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]]
-            }
+
+    # fixed lines and via stacks first, then each other line at the free
+    # place nearest the middle of its contacts
+    set lines {}
+    dict for {net x} $fixed {
+        if {[dict exists $sides $net]} {
+            dict set lines $net $x
+            lappend taken $x
         }
     }
-    set lines {}
-    set last -1.0
+    set wanted {}
+    dict for {net where} $sides {
+        if {[dict exists $lines $net]} continue
+        if {$net in $column_nets || [dict size $where] >= 2} {
+            set xs [dict get $reach $net]
+            lappend wanted [list $net [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]]
+        }
+    }
     foreach item [lsort -real -index 1 $wanted] {
-        lassign $item net x
-        set x [snap [expr {max($x, $last + $track, 0.4)}]]
+        lassign $item net centre
+        for {set step 0} {1} {incr step} {
+            set x [snap [expr {max(0.4, $centre + ($step % 2 ? 1 : -1) * ($step + 1) / 2 * 0.05)}]]
+            set free 1
+            foreach other $taken {
+                if {abs($other - $x) < $line_pitch - 0.001} { set free 0; break }
+            }
+            if {$free} break
+        }
         dict set lines $net $x
-        set last $x
+        lappend taken $x
     }
     return $lines
 }
 
 # Left-edge packing of the nets that do not run the whole row.
 proc pack_tracks {layout lines channel rails right} {
-    global endcap track
+    global endcap track row_metal5
     set spans {}
     foreach stub [dict get $layout stubs] {
         lassign $stub side net x
+        if {$side eq "lower" && $net in $row_metal5} continue
         if {$side eq $channel && $net ni $rails} { dict lappend spans $net $x }
     }
     foreach pin [dict get $layout pins] {
@@ -344,7 +377,7 @@ proc pack_tracks {layout lines channel rails right} {
 
 # Plans one cell: device row height, channels and Metal4 lines.
 proc plan_cell {plan fixed rails} {
-    global row_lower row_upper track
+    global row_lower row_upper track rail_pitch
     set layout [place $plan]
     set right [dict get $layout right]
     set lines [metal4_lines $layout $fixed $rails]
@@ -354,10 +387,12 @@ proc plan_cell {plan fixed rails} {
     set right [snap [expr {ceil($right * 20.0) / 20.0}]]
     lassign [pack_tracks $layout $lines lower $row_lower $right] lower lower_count
     lassign [pack_tracks $layout $lines upper $row_upper $right] upper upper_count
-    set lower_top [expr {0.35 + $track * ([llength $row_lower] + $lower_count - 1)}]
+    set lower_top [expr {0.35 + $rail_pitch * ([llength $row_lower] - 1) + $track * $lower_count}]
     set diff_y [expr {$lower_top + 0.5 + [dict get $layout width_max] / 2.0}]
     set upper_first [expr {$diff_y + [dict get $layout gate_max] + 0.70}]
-    set height [expr {$upper_first + $track * ($upper_count + [llength $row_upper] - 1) + 0.35}]
+    set upper_rails 0
+    foreach net $row_upper { if {$net in $rails} { incr upper_rails } }
+    set height [expr {$upper_first + $track * $upper_count + $rail_pitch * ($upper_rails - 1) + 0.35}]
     dict set layout lines $lines
     dict set layout lower $lower
     dict set layout upper $upper
@@ -370,22 +405,22 @@ proc plan_cell {plan fixed rails} {
 }
 
 proc track_y {layout channel net} {
-    global row_lower row_upper track
+    global row_lower row_upper track rail_pitch
     if {$channel eq "lower"} {
         set rail [lsearch -exact $row_lower $net]
-        if {$rail >= 0} { return [expr {0.35 + $track * $rail}] }
+        if {$rail >= 0} { return [expr {0.35 + $rail_pitch * $rail}] }
         set row [lindex [dict get $layout lower $net] 0]
-        return [expr {0.35 + $track * ([llength $row_lower] + $row)}]
+        return [expr {0.35 + $rail_pitch * ([llength $row_lower] - 1) + $track * ($row + 1)}]
     }
     set rail [lsearch -exact $row_upper $net]
     set top [expr {[dict get $layout height] - 0.35}]
-    if {$rail >= 0} { return [expr {$top - $track * ([llength $row_upper] - 1 - $rail)}] }
+    if {$rail >= 0} { return [expr {$top - $rail_pitch * ([llength $row_upper] - 1 - $rail)}] }
     set row [lindex [dict get $layout upper $net] 0]
     return [expr {[dict get $layout upper_first] + $track * $row}]
 }
 
-proc draw_cell {name layout rails} {
-    global row_lower row_upper column_nets half_line endcap well_edge
+proc draw_cell {name layout rails metal5_y} {
+    global row_lower row_upper row_metal5 column_nets half_line endcap well_edge
     load $name
     set y0 [dict get $layout diff_y]
     set width [dict get $layout width]
@@ -416,6 +451,12 @@ proc draw_cell {name layout rails} {
         paint_box nwell $left [expr {$y0 - $half - 0.40}] $right [expr {$y0 + $half + 0.45}]
     }
 
+    # A dummy has its gate tied to its own rail in Metal1.
+    foreach bridge [dict get $layout bridges] {
+        lassign $bridge x dx size
+        paint_box metal1 [expr {$x - $dx - 0.13}] [expr {$y0 - 0.08}] [expr {$x + $dx + 0.13}] [expr {$y0 + $size + 0.08}]
+    }
+
     # contacts to the channels
     foreach stub [dict get $layout stubs] {
         lassign $stub channel net x size
@@ -425,6 +466,16 @@ proc draw_cell {name layout rails} {
         } else {
             set gate [expr {$y0 + $size}]
             paint_box metal1 [expr {$x - 0.13}] [expr {$gate - 0.08}] [expr {$x + 0.13}] [expr {$gate + 0.35}]
+        }
+        if {$channel eq "lower" && $net in $row_metal5} {
+            set via [expr {$bottom + 0.145}]
+            foreach {layer cut} {metal2 via1 metal3 via2 metal4 via3} {
+                cut $cut $x $via
+                paint_box $layer [expr {$x - 0.19}] [expr {$via - 0.19}] [expr {$x + 0.19}] [expr {$via + 0.19}]
+            }
+            paint_box metal4 [expr {$x - 0.19}] $via [expr {$x + 0.19}] [expr {$metal5_y + $endcap}]
+            cut via4 $x $metal5_y
+            continue
         }
         if {$net ni $rails && ![dict exists $layout $channel $net]} continue
         set y [track_y $layout $channel $net]
@@ -452,7 +503,23 @@ proc draw_cell {name layout rails} {
         }
     }
 
+    # matchline rail where the cell reaches it by via stacks only
+    foreach net $row_metal5 {
+        if {![dict exists $layout lines $net]} {
+            foreach stub [dict get $layout stubs] {
+                if {[lindex $stub 1] eq $net} {
+                    paint_box metal5 0 [expr {$metal5_y - $half_line}] $width [expr {$metal5_y + $half_line}]
+                    break
+                }
+            }
+        }
+    }
+
     # Metal4 lines
+    set metal5_pins {}
+    foreach pin [dict get $layout pins] {
+        if {[lindex $pin 0] eq "metal5"} { lappend metal5_pins [lindex $pin 1] }
+    }
     dict for {net x} [dict get $layout lines] {
         set ys {}
         foreach channel {lower upper} rows [list $row_lower $row_upper] {
@@ -461,6 +528,21 @@ proc draw_cell {name layout rails} {
             }
         }
         foreach y $ys { cut via3 $x $y }
+        if {$net in $row_metal5 || $net in $metal5_pins} {
+            cut via4 $x $metal5_y
+            lappend ys $metal5_y
+            if {$net in $metal5_pins} {
+                set left [expr {$x - $endcap}]
+                set right $width
+            } elseif {[llength $metal5_pins] > 0} {
+                set left 0
+                set right [expr {$x + $endcap}]
+            } else {
+                set left 0
+                set right $width
+            }
+            paint_box metal5 $left [expr {$metal5_y - $half_line}] $right [expr {$metal5_y + $half_line}]
+        }
         if {$net in $column_nets} {
             paint_box metal4 [expr {$x - $half_line}] 0 [expr {$x + $half_line}] $height
         } else {
@@ -483,14 +565,25 @@ proc port_label {name layer x y} {
 units microns
 drc off
 
-set sense [plan_cell $sense_plan {} $row_lower]
+# ML and VREFI drop to the pair on Metal4 lines placed symmetrically about it.
+set pair {}
+foreach device [dict get [place $sense_plan] devices] {
+    if {[lindex $device 3] in {MINP MINN}} { lappend pair [lindex $device 1] }
+}
+set pair_centre [expr {([tcl::mathfunc::min {*}$pair] + [tcl::mathfunc::max {*}$pair]) / 2.0}]
+set risers [dict create ML [expr {$pair_centre - 0.9}] VREFI [expr {$pair_centre + 0.9}]]
+
+set sense [plan_cell $sense_plan $risers $row_lower]
 set cell  [plan_cell $cell_plan {} [concat $row_lower $row_upper]]
 set height [expr {max([dict get $sense height], [dict get $cell height])}]
+puts [format "cell %.2f x %.2f um, sense %.2f x %.2f um, sense tracks %d and %s" [dict get $cell width] \
+    [dict get $cell height] [dict get $sense width] [dict get $sense height] [dict get $sense lower_count] [dict get $sense upper]]
 dict set sense height $height
 dict set cell  height $height
 
-draw_cell qat_cell $cell [concat $row_lower $row_upper]
-draw_cell qat_sense $sense $row_lower
+set metal5_y [dict get $cell diff_y]
+draw_cell qat_cell $cell [concat $row_lower $row_upper] $metal5_y
+draw_cell qat_sense $sense $row_lower $metal5_y
 
 # ------------------------------------------------------------------------------
 # Row
@@ -523,10 +616,11 @@ foreach net {VDD VSS} {
     port_label $net metal3 0.2 [track_y $cell lower $net]
 }
 set sense_right [expr {$sense_x + [dict get $sense width]}]
-foreach {net channel} {EVAL upper SAE upper VREFI lower MATCH upper} {
+foreach {net channel} {EVAL upper SAE upper MATCH upper} {
     set span [dict get $sense $channel $net]
     port_label $net metal3 [expr {$sense_x + [lindex $span 2] - 0.2}] [track_y $sense $channel $net]
 }
+port_label VREFI metal5 [expr {$sense_right - 0.2}] $metal5_y
 
 select top cell
 expand
