@@ -62,4 +62,4 @@ build/layout/qat_row.gds: layout/qat_row.tcl
 	test -s $@
 
 doc/qat_row.png: build/layout/qat_row.gds scripts/plot_layout.py
-	$(PYTHON_EXE) scripts/plot_layout.py $< $@
+	$(PYTHON_EXE) scripts/plot_layout.py $< $@ --bands 6

@@ -37,17 +37,17 @@ set sizes {
              N9       n     0.15   0.13   1
              P3       p     0.15   0.13   1
              MFOOT    n     0.30   1.00   1
-             MTAIL    n     4.00   0.13   2
-             MINP     n     8.00   0.50   4
-             MINN     n     8.00   0.50   4
-             MLN1     n     2.00   0.26   2
-             MLN2     n     2.00   0.26   2
-             MLP1     p     2.00   0.26   2
-             MLP2     p     2.00   0.26   2
+             MTAIL    n     2.00   0.13   2
+             MINP     n     4.00   0.50   4
+             MINN     n     4.00   0.50   4
+             MLN1     n     2.00   0.50   2
+             MLN2     n     2.00   0.50   2
+             MLP1     p     1.00   0.26   2
+             MLP2     p     1.00   0.26   2
              MRP1     p     0.50   0.13   1
              MRP2     p     0.50   0.13   1
-             MRP3     p     0.50   0.13   1
-             MRP4     p     0.50   0.13   1
+             MRP3     p     0.30   0.13   1
+             MRP4     p     0.30   0.13   1
              MSP      p     0.60   0.13   1
              MSN      n     0.40   0.13   1
              MRP      p     0.60   0.13   1
@@ -60,9 +60,9 @@ set sizes {
              MB2      p     1.20   0.13   1
              MB3      n     0.40   0.13   1
              MB4      n     0.40   0.13   1
-             DPAIR    n     2.00   0.50   1
-             DLATN    n     1.00   0.26   1
-             DLATP    p     1.00   0.26   1
+             DPAIR    n     1.00   0.50   1
+             DLATN    n     1.00   0.50   1
+             DLATP    p     0.50   0.26   1
 }
 
 # ------------------------------------------------------------------------------
@@ -106,19 +106,22 @@ set sense_plan {
     {strip outp MLN2 outn dinn}
     {strip outn MLN1 outp dinp}
     {strip VSS DLATN VSS VSS}
-    {strip reset MRN outp VSS  MSN outn set}
-    {strip MATCH MA3 reset VSS  MA4 matchb MATCH}
-    {strip matchb MB3 set VSS  MB4 MATCH matchb}
     {well  VDD}
     {strip VDD DLATP VDD VDD}
     {strip outn MLP1 outp VDD  MLP2 outn outp  MLP2 outn VDD  MLP1 outp outn}
     {strip VDD DLATP VDD VDD}
     {strip outn MRP1 SAE VDD  MRP2 SAE outp}
     {strip dinp MRP3 SAE VDD  MRP4 SAE dinn}
-    {strip set MSP outn VDD  MRP outp reset}
+    {tap   VDD}
+    {endwell}
+    {strip reset MRN outp VSS  MSN outn set}
+    {well  VDD}
+    {strip reset MRP outp VDD  MSP outn set}
     {strip MATCH MA1 reset pa  MA2 matchb VDD  MB2 MATCH pb  MB1 set matchb}
     {tap   VDD}
     {endwell}
+    {strip MATCH MA3 reset VSS  MA4 matchb MATCH}
+    {strip matchb MB3 set VSS  MB4 MATCH matchb}
     {tap   VSS}
     {strip VGW MFOOT EVAL VSS}
     {pin   metal5 VREFI}

@@ -3,12 +3,13 @@
 # plot_layout.py   PNG of a drawn cell from its GDS
 # ------------------------------------------------------------------------------
 
-import sys
+import argparse
+import struct
 
 import klayout.db as db
 import klayout.lay as lay
 
-# layer        gds     colour     dither
+# layer        gds       colour     dither
 LAYERS = [
     ("NWell",   (31, 0),  0x268c6c, 5),
     ("Activ",   (1, 0),   0x00d000, 1),
@@ -22,18 +23,25 @@ LAYERS = [
 ]
 
 
-def main():
-    gds, png = sys.argv[1], sys.argv[2]
-    cell = sys.argv[3] if len(sys.argv) > 3 else None
-    width = int(sys.argv[4]) if len(sys.argv) > 4 else 2400
+def arguments():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("gds")
+    parser.add_argument("png")
+    parser.add_argument("--cell")
+    parser.add_argument("--width", type=int, default=1500)
+    parser.add_argument("--bands", type=int, default=1)
+    return parser.parse_args()
 
+
+def main():
+    args = arguments()
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
-    index = view.load_layout(gds, True)
+    index = view.load_layout(args.gds, True)
     layout = view.cellview(index).layout()
-    top = layout.cell(cell) if cell else layout.top_cell()
+    top = layout.cell(args.cell) if args.cell else layout.top_cell()
     view.select_cell(top.cell_index(), 0)
     view.max_hier()
 
@@ -48,10 +56,18 @@ def main():
         props.dither_pattern = dither
         view.insert_layer(view.end_layers(), props)
 
-    box = top.dbbox()
-    view.zoom_box(box.enlarged(0.5, 0.5))
-    height = max(200, int(width * box.height() / box.width()) + 20)
-    view.save_image(png, width, height)
+    # A long row is cut into bands that are stacked in one picture.
+    box = top.dbbox().enlarged(0.5, 0.5)
+    step = box.width() / args.bands
+    height = max(40, int(args.width * box.height() / step))
+    data = b""
+    for band in range(args.bands):
+        left = box.left + band * step
+        target = db.DBox(left, box.bottom, left + step, box.top)
+        pixels = view.get_pixels_with_options(args.width, height, 1, 1, 0.0, target)
+        data += pixels.to_bytes()[8:]
+    header = struct.pack("<II", args.width, height * args.bands)
+    lay.PixelBuffer.from_bytes(header + data).write_png(args.png)
 
 
 if __name__ == "__main__":
