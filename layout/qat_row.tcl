@@ -2,14 +2,12 @@
 # qat_row.tcl   one CAM word drawn with the kit's generators
 # ------------------------------------------------------------------------------
 
-# Run from build/layout with the kit's magicrc. Writes qat_row.gds there.
-
 # ------------------------------------------------------------------------------
 # Device sizes
 # ------------------------------------------------------------------------------
 
-# Total width in um; a device of several fingers is listed once for each
-# finger in the floor plans below and draws w/fingers in each.
+# Widths are totals in um. A device of several fingers appears once per finger
+# in the floor plans and draws w/fingers in each.
 #            device   type  w      l      fingers
 set sizes {
              MD1      n     0.30   0.13   1
@@ -174,8 +172,10 @@ proc cut {layer x y} {
 # ------------------------------------------------------------------------------
 
 # Contact offset from the device centre, diffusion centre and gate contact
-# relative to the instance origin, as the kit's generator draws them.
+# relative to the instance origin, as the kit's generator draws them. Under
+# 0.30 um the generator draws a dogbone, measured here at 0.15 um only.
 proc device_shape {w l} {
+    if {$w < 0.3 && $w != 0.15} { error "no dogbone geometry for w = $w" }
     if {$w < 0.3} {
         set dx [expr {$l / 2.0 + 0.22}]
         return [list $dx -0.135 0.235 0.30]
@@ -579,8 +579,8 @@ set risers [dict create ML [expr {$pair_centre - 0.9}] VREFI [expr {$pair_centre
 set sense [plan_cell $sense_plan $risers $row_lower]
 set cell  [plan_cell $cell_plan {} [concat $row_lower $row_upper]]
 set height [expr {max([dict get $sense height], [dict get $cell height])}]
-puts [format "cell %.2f x %.2f um, sense %.2f x %.2f um, sense tracks %d and %s" [dict get $cell width] \
-    [dict get $cell height] [dict get $sense width] [dict get $sense height] [dict get $sense lower_count] [dict get $sense upper]]
+puts [format "cell %.2f x %.2f um, sense %.2f x %.2f um" [dict get $cell width] \
+    [dict get $cell height] [dict get $sense width] [dict get $sense height]]
 dict set sense height $height
 dict set cell  height $height
 
