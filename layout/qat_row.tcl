@@ -30,18 +30,18 @@ set sizes {
              N4       n     0.30   0.13   1
              N5       n     0.30   0.13   1
              N6       n     0.30   0.13   1
-             N7       n     0.30   0.13   1
-             N8       n     0.30   0.13   1
+             N7       n     1.00   0.13   1
+             N8       n     0.60   0.13   1
              N9       n     0.15   0.13   1
              P3       p     0.15   0.13   1
-             MFOOT    n     0.30   1.00   1
-             MTAIL    n     2.00   0.13   2
+             MFOOT    n     1.50   0.13   1
+             MTAIL    n     1.00   0.26   2
              MINP     n     4.00   0.50   4
              MINN     n     4.00   0.50   4
-             MLN1     n     2.00   0.50   2
-             MLN2     n     2.00   0.50   2
-             MLP1     p     1.00   0.26   2
-             MLP2     p     1.00   0.26   2
+             MLN1     n     3.00   0.50   2
+             MLN2     n     3.00   0.50   2
+             MLP1     p     1.50   0.26   2
+             MLP2     p     1.50   0.26   2
              MRP1     p     0.50   0.13   1
              MRP2     p     0.50   0.13   1
              MRP3     p     0.30   0.13   1
@@ -59,8 +59,8 @@ set sizes {
              MB3      n     0.40   0.13   1
              MB4      n     0.40   0.13   1
              DPAIR    n     1.00   0.50   1
-             DLATN    n     1.00   0.50   1
-             DLATP    p     0.50   0.26   1
+             DLATN    n     1.50   0.50   1
+             DLATP    p     0.75   0.26   1
 }
 
 # ------------------------------------------------------------------------------
@@ -82,7 +82,8 @@ set cell_plan {
     {tap   VSS}
     {strip KT  N1 SL  VSS  N2 SLB  KC  N6 Q  MAT  N4 QB  KT  N3 Q  MIS  N5 QB  KC}
     {strip MIS N9 PCCB VSS}
-    {strip VGW N7 C  MD  N8 MIS  ML}
+    {strip VGW N7 C  MD}
+    {strip MD  N8 MIS  ML}
     {well  PCC}
     {strip MIS P1 MAT  PCC  P2 MIS  MAT}
     {tap   PCC}
