@@ -11,9 +11,9 @@ STAMP   := $(VENV)/installed
 # the benches call python3, which must be the environment's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all core seq macro test signoff clean row-bench crossings
+.PHONY: all core seq macro test signoff clean row-bench crossings layout
 
-all: $(STAMP) core seq
+all: $(STAMP) core seq build/layout/qat_row.gds
 
 # python environment, independent of HOME
 $(STAMP): requirements.txt
@@ -36,12 +36,14 @@ $(SEQ_VVP): rtl/seq.sv rtl/seq_cosim.sv
 macro: all
 	signoff sim $(CONFIG) macro --corner typ
 
-# tests and sign-off
+# tests and sign-off, the drawn row first
 test: all
 	$(PYTHON) -m pytest -q tests
+	signoff run signoff/qat_row.toml
 	signoff run $(CONFIG)
 
 signoff: all
+	signoff run signoff/qat_row.toml
 	signoff run $(CONFIG)
 
 # block benches at the crossings of the supply, temperature and passive ranges,
@@ -59,3 +61,16 @@ clean:
 # generated bench deck
 row-bench: $(STAMP)
 	$(PYTHON) scripts/make_row_bench.py
+
+# drawn critical row and its picture
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/qat_row.gds doc/qat_row.png
+
+build/layout/qat_row.gds: layout/qat_row.tcl
+	mkdir -p build/layout
+	cd build/layout && rm -f *.mag && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/qat_row.tcl > magic.log 2>&1
+	test -s $@
+
+doc/qat_row.png: build/layout/qat_row.gds scripts/plot_layout.py
+	$(PYTHON_EXE) scripts/plot_layout.py $< $@ --bands 6
