@@ -33,10 +33,11 @@ TANK_GUESS = (0.440, 0.624, 0.820)   # step voltages over vddpc, tanks bench at 
 PRERUN_FRAMES = {"low": 8, "fast": 16}
 POWER_UP_SEED = 1
 
-# Column loads of the pre-run: wire and cells of 16 rows
-LOAD_SL = "23f"
-LOAD_PCC = "45f"
-LOAD_PCCB = "19f"
+# Column loads of the pre-run, from the extracted row: 16 row segments with
+# their cells and the periphery run
+LOAD_SL = "54f"
+LOAD_PCC = "84f"
+LOAD_PCCB = "40f"
 TSTEP = 25e-12
 TMAX = 250e-12
 
@@ -219,7 +220,19 @@ def power_up_words(words, seed=POWER_UP_SEED):
     return ["".join(draw.choice("01X") for _ in range(BITS)) for _ in range(words)]
 
 
-def latch_lines(contents, words, vdd):
+def cell_separator(netlist_text):
+    """'_' where the row is an extracted flat netlist, '.' where it is the schematic."""
+    body = re.search(r"^\.subckt\s+qat_row\b(.*?)^\.ends", netlist_text, re.S | re.M | re.I)
+    if body is None:
+        raise BenchError("qat_row is not in the netlist")
+    if re.search(r"\bxcell0_q\b", body.group(1), re.I):
+        return "_"
+    if re.search(r"\bqat_cell\b", body.group(1), re.I):
+        return "."
+    raise BenchError("qat_row holds neither qat_cell instances nor extracted cell nodes")
+
+
+def latch_lines(contents, words, vdd, separator="."):
     """Initial state of every cell latch and every sense-amplifier output latch.
 
     A symmetric latch left to the operating point sits at its metastable point,
@@ -237,9 +250,9 @@ def latch_lines(contents, words, vdd):
             value = bit(stored, column)
             data = vdd if value == "1" else 0.0
             care = 0.0 if value == "X" else vdd
-            node = f"xcore.xrow{word}.xcell{column}"
-            lines.append(f".ic v({node}.q)={data:g} v({node}.c)={care:g}")
-            lines.append(f".nodeset v({node}.qb)={vdd - data:g} v({node}.cb)={vdd - care:g}")
+            node = f"xcore.xrow{word}.xcell{column}{separator}"
+            lines.append(f".ic v({node}q)={data:g} v({node}c)={care:g}")
+            lines.append(f".nodeset v({node}qb)={vdd - data:g} v({node}cb)={vdd - care:g}")
     return lines
 
 
@@ -274,9 +287,11 @@ def main_deck(name, bench, corner, folder, pattern, words, tanks, capacitors):
     period = cycle_time(name)
     operations = bench_schedule(name, len(pattern.keys))
     sources, stop = source_lines(operations, pattern, period, clock=bench.clock)
+    netlist_text = corner.netlist.read_text()
+    row = [] if "qat_row" in defined_subcircuits(netlist_text) else [ROOT / "cells/qat_row.sp"]
+    row_text = row[0].read_text() if row else netlist_text
     lines = header_lines(f"islqcam {name} bench", corner,
-                         [ROOT / "cells/qat_row.sp", core_netlist(words, folder),
-                          sequencer_include(folder)], folder)
+                         row + [core_netlist(words, folder), sequencer_include(folder)], folder)
     lines += [f"VREF vref_src 0 {{vdd-{VREF_BELOW}}}", f"RVREF vref_src vref {VREF_OHMS}", ""]
     lines += sources + ["", "* sequencer and core", f"Xseq {SEQUENCER_PINS} sequencer"]
     lines += core_instance(words)
@@ -286,7 +301,7 @@ def main_deck(name, bench, corner, folder, pattern, words, tanks, capacitors):
     lines += ["XLOADVALID valid_load valid vload 0 sg13g2_inv_1", "", "* initial state"]
     lines.append(".ic " + " ".join(f"v(t{k + 1})={tanks[k]:.4f}" for k in range(3)))
     contents = pattern.words if bench.preload else power_up_words(WORDS)
-    lines += latch_lines(contents, words, corner.vdd)
+    lines += latch_lines(contents, words, corner.vdd, cell_separator(row_text))
     vectors = ([f"i({net})" for net in BLOCK_SOURCES.values()]
                + ["v(clk)", "v(sae)", "v(valid)", "v(t1)", "v(t2)", "v(t3)"]
                + [f"v(match{w})" for w in range(words)]

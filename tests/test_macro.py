@@ -72,3 +72,31 @@ def test_missing_sampling_edge_fails():
     data["v(sae)"] = np.zeros_like(data["time"])
     with pytest.raises(MeasurementError):
         macro.search_figures(data, OPERATIONS, PATTERN, 1, CYCLE, VDD)
+
+
+# ------------------------------------------------------------------------------
+# Cell node names
+# ------------------------------------------------------------------------------
+
+SCHEMATIC_ROW = """.subckt qat_row WL ML
+XCELL0 WL ML qat_cell
+.ends qat_row
+"""
+
+EXTRACTED_ROW = """* qat_row, extracted by Magic
+.subckt qat_row WL ML
+X0 xcell0_q WL xcell0_qb VSS sg13_lv_nmos w=0.3u l=0.13u
+.ends
+"""
+
+
+def test_cell_separator_of_schematic_and_extracted_rows():
+    assert macro.cell_separator(SCHEMATIC_ROW) == "."
+    assert macro.cell_separator(EXTRACTED_ROW) == "_"
+
+
+def test_cell_separator_without_a_row_fails():
+    with pytest.raises(macro.BenchError):
+        macro.cell_separator(".subckt other A\n.ends other\n")
+    with pytest.raises(macro.BenchError):
+        macro.cell_separator(".subckt qat_row A\nR1 A 0 1k\n.ends qat_row\n")
