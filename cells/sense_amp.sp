@@ -5,21 +5,25 @@
 .subckt sense_amp INP INN CLK OUT OUTB VDD VSS
 
 * tail and input pair
-XMTAIL tail   CLK VSS   VSS sg13_lv_nmos w=4u   l=0.13u  $ keeps the larger pair fast
-XMINP  dinp   INP tail  VSS sg13_lv_nmos w=8u   l=0.5u   $ area sets offset, 4 um2 a device
-XMINN  dinn   INN tail  VSS sg13_lv_nmos w=8u   l=0.5u   $ matched to XMINP
+XMTAIL tail   CLK VSS   VSS sg13_lv_nmos w=2u   l=0.13u  $ resolves 100 mV in 0.6 ns at slow_cold
+XMINP  dinp   INP tail  VSS sg13_lv_nmos w=4u   l=0.5u   $ 2 um2, pair mismatch 2.8 mV of the 8 mV sigma
+XMINN  dinn   INN tail  VSS sg13_lv_nmos w=4u   l=0.5u   $ half the former gate, for matchline load and kickback
 
 * regenerative latch
-XMLN1  outn   outp dinp VSS sg13_lv_nmos w=2u   l=0.26u  $ latch offset is divided by the pair gain, still sized up
-XMLN2  outp   outn dinn VSS sg13_lv_nmos w=2u   l=0.26u
-XMLP1  outn   outp VDD  VDD sg13_lv_pmos w=2u   l=0.26u
-XMLP2  outp   outn VDD  VDD sg13_lv_pmos w=2u   l=0.26u
+* The input pair drains its nodes before the latch resolves, so a latch NMOS
+* threshold step reaches the input almost undivided. Their area is therefore
+* close to the pair's.
+XMLN1  outn   outp dinp VSS sg13_lv_nmos w=2u   l=0.5u
+XMLN2  outp   outn dinn VSS sg13_lv_nmos w=2u   l=0.5u
+XMLP1  outn   outp VDD  VDD sg13_lv_pmos w=1u   l=0.26u  $ reaches the input at a sixth
+XMLP2  outp   outn VDD  VDD sg13_lv_pmos w=1u   l=0.26u
 
 * reset
+* SAE stays low for six cycles of a search, so small devices reset every node.
 XMRP1  outn   CLK  VDD  VDD sg13_lv_pmos w=0.5u l=0.13u
 XMRP2  outp   CLK  VDD  VDD sg13_lv_pmos w=0.5u l=0.13u
-XMRP3  dinp   CLK  VDD  VDD sg13_lv_pmos w=0.5u l=0.13u  $ resets the inner nodes to cut memory between searches
-XMRP4  dinn   CLK  VDD  VDD sg13_lv_pmos w=0.5u l=0.13u
+XMRP3  dinp   CLK  VDD  VDD sg13_lv_pmos w=0.3u l=0.13u
+XMRP4  dinn   CLK  VDD  VDD sg13_lv_pmos w=0.3u l=0.13u
 
 * latch buffers
 * Each latch node drives exactly one inverter, so that its load does not
