@@ -5,18 +5,18 @@
 .subckt sense_amp INP INN CLK OUT OUTB VDD VSS
 
 * tail and input pair
-XMTAIL tail   CLK VSS   VSS sg13_lv_nmos w=2u   l=0.13u  $ resolves 100 mV in 0.6 ns at slow_cold
-XMINP  dinp   INP tail  VSS sg13_lv_nmos w=4u   l=0.5u   $ 2 um2, pair mismatch 2.8 mV of the 8 mV sigma
+XMTAIL tail   CLK VSS   VSS sg13_lv_nmos w=1u   l=0.26u  $ weak, keeps the pair gaining at 1.32 V, 0.67 ns for 100 mV at slow_cold
+XMINP  dinp   INP tail  VSS sg13_lv_nmos w=4u   l=0.5u   $ 2 um2, pair mismatch about 4 mV of the 7 to 8 mV sigma
 XMINN  dinn   INN tail  VSS sg13_lv_nmos w=4u   l=0.5u   $ half the former gate, for matchline load and kickback
 
 * regenerative latch
 * The input pair drains its nodes before the latch resolves, so a latch NMOS
-* threshold step reaches the input almost undivided. Their area is therefore
-* close to the pair's.
-XMLN1  outn   outp dinp VSS sg13_lv_nmos w=2u   l=0.5u
-XMLN2  outp   outn dinn VSS sg13_lv_nmos w=2u   l=0.5u
-XMLP1  outn   outp VDD  VDD sg13_lv_pmos w=1u   l=0.26u  $ reaches the input at a sixth
-XMLP2  outp   outn VDD  VDD sg13_lv_pmos w=1u   l=0.26u
+* threshold step reaches the input at half to four fifths. The latch NMOS is
+* the largest term of the offset at typ and fast_hot, hence its area.
+XMLN1  outn   outp dinp VSS sg13_lv_nmos w=3u   l=0.5u
+XMLN2  outp   outn dinn VSS sg13_lv_nmos w=3u   l=0.5u
+XMLP1  outn   outp VDD  VDD sg13_lv_pmos w=1.5u l=0.26u  $ reaches the input at a half at fs_hot
+XMLP2  outp   outn VDD  VDD sg13_lv_pmos w=1.5u l=0.26u
 
 * reset
 * SAE stays low for six cycles of a search, so small devices reset every node.

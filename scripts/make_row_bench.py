@@ -3,13 +3,25 @@
 # make_row_bench.py   writes the one-word bench benches/row.sp
 # ------------------------------------------------------------------------------
 
+import re
+from pathlib import Path
+
 VREF_OFFSET = "0.25"
+VREF_OHMS = 1000
 
 CYCLE = 1.25
 EDGE = 0.05
 BITS = 16
+WORDS = 16
 FIRST = 2          # first frame starts at this cycle
-FRAME = {"write": 9, "search": 8}
+
+# The sequencer's outputs change this long after their clock edge: the d_cosim
+# delay of the whole-macro benches (the slow_cold clock-to-output of
+# sg13g2_dfrbpq_1 less half the bridge edge) plus half the bridge edge.
+SEQUENCER_DELAY = 0.248
+
+# Tank voltages over VDDPC at the start, near their fast-mode steady state
+TANKS = (0.44, 0.68, 0.82)
 
 D1 = 0xC3A5
 XBITS = (1 << 2) | (1 << 9) | (1 << 13)
@@ -34,28 +46,54 @@ OPS = [
     ("search", "zero_match", 0x0000, 0x0000, 1, "full"),
 ]
 
+# ------------------------------------------------------------------------------
+# Sequencer tables of rtl/seq.sv
+# ------------------------------------------------------------------------------
+
+VSS, T1, T2, T3, VDDPC = range(5)
+FRAME = {"write": 9, "search": 8}
+
+
+def frame_outputs(kind, cycle):
+    """Registered sequencer outputs in one cycle of a frame; the last cycle is idle."""
+    out = {"pcs": VSS, "pcc": VSS, "fast": 1, "wr_en": 0, "wl_en": 0, "pre_n": 0,
+           "eval": 0, "sae": 0, "sl_en": 0, "valid": 0}
+    if kind == "search" and cycle <= 6:
+        out["sl_en"] = 1
+        out["pcs"] = {0: T2, 1: VDDPC, 2: VDDPC, 3: VDDPC, 4: VDDPC, 5: T2}.get(cycle, VSS)
+        out["pcc"] = {1: T2, 2: VDDPC, 3: VDDPC, 4: T2}.get(cycle, VSS)
+        out["pre_n"] = int(1 <= cycle <= 5)
+        out["eval"] = int(cycle in (2, 3))
+        out["sae"] = int(cycle in (3, 4))
+        out["valid"] = int(cycle == 4)
+    elif kind == "write" and cycle <= 7:
+        out["sl_en"] = 1
+        out["wr_en"] = 1
+        out["pcs"] = {1: T2, 2: VDDPC, 3: VDDPC, 4: VDDPC, 5: VDDPC, 6: T2}.get(cycle, VSS)
+        out["wl_en"] = int(cycle in (3, 4))
+    return out
+
 
 def edge(cycle):
     return 0.5 + cycle * CYCLE
 
 
 class Wave:
-    """Piecewise-linear level list, changed only at clock edges."""
+    """Piecewise-linear logic level with EDGE-long ramps."""
 
     def __init__(self, level):
         self.points = [(0.0, level)]
         self.level = level
 
-    def set(self, cycle, level):
+    def set(self, time, level):
         if level == self.level:
             return
-        t = edge(cycle)
-        self.points.append((t, self.level))
-        self.points.append((t + EDGE, level))
+        self.points.append((time, self.level))
+        self.points.append((time + EDGE, level))
         self.level = level
 
     def pwl(self):
-        pairs = [f"{t:.2f}n {v}" for t, v in self.points]
+        pairs = [f"{t:.3f}n {'{vdd}' if v else '0'}" for t, v in self.points]
         lines, line = [], "pwl("
         for pair in pairs:
             if len(line) + len(pair) > 84:
@@ -66,80 +104,84 @@ class Wave:
         return "\n".join(lines)
 
 
-HI, LO = "{vdd}", "0"
-T2, PH = "{vt2}", "{vddpc}"
+def device_width(path, device):
+    text = Path(path).read_text()
+    found = re.search(rf"^{device}\s.*\bw=([\d.]+)u", text, re.M | re.I)
+    return float(found.group(1))
 
-pcs, pcc, pcw = Wave(LO), Wave(LO), Wave(LO)
-pre_n, evaluate, sae, wl = Wave(LO), Wave(LO), Wave(LO), Wave(LO)
-key = [Wave(LO) for _ in range(BITS)]          # SL buffer input A
-care = [Wave(HI) for _ in range(BITS)]         # pcc_gate input A
-data = [Wave(LO) for _ in range(BITS)]         # DL buffer input A
-stored_care = [Wave(HI) for _ in range(BITS)]  # CL buffer input A
+
+# ------------------------------------------------------------------------------
+# Waveforms
+# ------------------------------------------------------------------------------
+
+CONTROLS = ["pcs_s0", "pcs_s1", "pcs_s2", "pcs_s3", "pcs_s4", "pcc_s0", "pcc_s1", "pcc_s2",
+            "pcc_s3", "pcc_s4", "fast", "wr_en", "wl_en", "pre_n", "eval", "sae", "sl_en",
+            "valid"]
+control = {name: Wave(0) for name in CONTROLS}
+control["pcs_s0"] = Wave(1)
+control["pcc_s0"] = Wave(1)
+control["fast"] = Wave(1)
+
+pins = {f"{name}{bit}": Wave(0) for bit in range(BITS) for name in ("key", "kmask", "wdata", "wcare")}
+
+
+def apply(cycle, outputs):
+    when = edge(cycle) + SEQUENCER_DELAY
+    for rail in ("pcs", "pcc"):
+        for step in range(5):
+            control[f"{rail}_s{step}"].set(when, int(outputs[rail] == step))
+    for name in ("fast", "wr_en", "wl_en", "pre_n", "eval", "sae", "sl_en", "valid"):
+        control[name].set(when, outputs[name])
+
 
 cycle = FIRST
-searches = []
-STARTS = []
+searches, starts = [], []
 for op in OPS:
     start = cycle
-    STARTS.append(start)
+    starts.append(start)
+    setup = edge(start) - CYCLE / 2
     if op[0] == "write":
         _, label, value, carebits = op
         for bit in range(BITS):
-            data[bit].set(start - 1, HI if value >> bit & 1 else LO)
-            stored_care[bit].set(start - 1, HI if carebits >> bit & 1 else LO)
-        for wave in (pcs, pcw):
-            wave.set(start + 1, T2)
-            wave.set(start + 2, PH)
-            wave.set(start + 6, T2)
-            wave.set(start + 7, LO)
-        wl.set(start + 3, HI)
-        wl.set(start + 5, LO)
+            pins[f"wdata{bit}"].set(setup, value >> bit & 1)
+            pins[f"wcare{bit}"].set(setup, carebits >> bit & 1)
     else:
         _, label, value, mask, expected, group = op
         for bit in range(BITS):
-            key[bit].set(start - 1, HI if value >> bit & 1 else LO)
-            care[bit].set(start - 1, LO if mask >> bit & 1 else HI)
-        pcs.set(start, T2)
-        pcs.set(start + 1, PH)
-        pcs.set(start + 5, T2)
-        pcs.set(start + 6, LO)
-        pcc.set(start + 1, T2)
-        pcc.set(start + 2, PH)
-        pcc.set(start + 4, T2)
-        pcc.set(start + 5, LO)
-        pre_n.set(start + 1, HI)
-        pre_n.set(start + 6, LO)
-        evaluate.set(start + 2, HI)
-        evaluate.set(start + 4, LO)
-        sae.set(start + 3, HI)
-        sae.set(start + 5, LO)
+            if not mask >> bit & 1:
+                pins[f"key{bit}"].set(setup, value >> bit & 1)
+            pins[f"kmask{bit}"].set(setup, mask >> bit & 1)
         searches.append((label, start, expected, group))
+    for offset in range(FRAME[op[0]]):
+        apply(start + offset, frame_outputs(op[0], offset))
     cycle += FRAME[op[0]]
 stop = edge(cycle + 1)
 
+# loads of the other 15 words on the row controls
+p3 = device_width("cells/qat_cell.sp", "XP3")
+pre_n_load = (WORDS - 1) * (BITS * p3 * 1.5 + 5)
 
-def complement(wave):
-    inverse = Wave(LO if wave.points[0][1] == HI else HI)
-    inverse.points = [(t, LO if v == HI else HI) for t, v in wave.points]
-    return inverse
-
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
 
 out = []
 w = out.append
-w("islqcam one word in fast-mode timing, real column drivers")
+w("islqcam one word in fast-mode timing, real column drivers and power clock")
 w("* ------------------------------------------------------------------------------")
-w("* row.sp   one qat_row searched through its column drivers")
+w("* row.sp   one qat_row searched through the core's drivers")
 w("* ------------------------------------------------------------------------------")
 w("* Written by scripts/make_row_bench.py; regenerate with 'make row-bench', do not edit.")
 w("")
 w(".lib cornerMOSlv.lib mos_tt")
 w(".lib cornerCAP.lib cap_typ")
 w(".lib cornerRES.lib res_typ")
-for cell in ("qat_cell", "qat_row_wires", "sense_amp", "qat_row", "ecrl_buf", "pcc_gate", "vref_filter"):
+for cell in ("qat_cell", "qat_row_wires", "sense_amp", "qat_row", "ecrl_buf", "pcc_gate",
+             "vref_filter", "step_switch", "pc_driver", "col_in", "wl_driver", "column_wires",
+             "seq_io"):
     w(f".include cells/{cell}.sp")
 w("")
-w(".param vt2 = {0.58*vddpc}")
-w(".param vref_offset = VREFOFF")
+w(f".param vref_offset = {VREF_OFFSET}")
 w("")
 w("* ------------------------------------------------------------------------------")
 w("* Sequence")
@@ -150,7 +192,7 @@ w("* Stored word 0xC3A5 is searched first. A second write stores its complement"
 w("* with bits 2, 9 and 13 as X, and a third stores 0x0000.")
 w("*")
 w("*   start (ns)  operation      data or key  care or mask  match")
-for op, begin in zip(OPS, STARTS):
+for op, begin in zip(OPS, starts):
     if op[0] == "write":
         w(f"*   {edge(begin):10.2f}  write          0x{op[2]:04X}       0x{op[3]:04X}")
     else:
@@ -165,58 +207,66 @@ w("* equals a parameter when it stands beyond the 100th node of an instance line
 w("VDD   supply 0 {vdd}")
 w("VDDPC vddpc 0 {vddpc}")
 w("VREF  vref_src 0 {vdd-vref_offset}")
-w("RREF  vref_src vref 500")
+w(f"RREF  vref_src vref {VREF_OHMS}")
 w("XREF  vref vrefi supply 0 vref_filter")
 w("")
 w("* ------------------------------------------------------------------------------")
-w("* Power clocks")
+w("* Sequencer outputs")
 w("* ------------------------------------------------------------------------------")
 w("")
-w("* Each source stands in for the tank and supply it is switched to, and the")
-w("* series resistor for the on-resistance of the fast switch set.")
-for name, wave in (("PCS", pcs), ("PCC", pcc), ("PCW", pcw)):
-    w(f"V{name} {name.lower()}_src 0 {wave.pwl()}")
-    w(f"R{name} {name.lower()}_src {name.lower()} 150")
+w(f"* Each register output changes {SEQUENCER_DELAY * 1000:.0f} ps after its clock edge, as the")
+w("* sequencer does in the whole-macro benches, and enters the core through the")
+w("* same buffers.")
+for name in CONTROLS:
+    w(f"V{name.upper()} {name}_q 0 {control[name].pwl()}")
+ios = " ".join(f"{name}_q" for name in CONTROLS)
+w("XIO " + ios)
+w("+ " + " ".join(CONTROLS) + " supply 0 seq_io")
 w("")
 w("* ------------------------------------------------------------------------------")
-w("* Row control through standard-cell buffers")
+w("* Power clock")
 w("* ------------------------------------------------------------------------------")
 w("")
-w("* The capacitors stand for the other 15 words and the trunk wire.")
-for name, wave, cell, load in (
-    ("PRE_N", pre_n, "sg13g2_buf_8", "150f"),
-    ("EVAL", evaluate, "sg13g2_buf_8", "100f"),
-    ("SAE", sae, "sg13g2_buf_8", "200f"),
-    ("WL", wl, "sg13g2_buf_2", None),
-):
-    low = name.lower()
-    w(f"V{name} {low}_src 0 {wave.pwl()}")
-    w(f"R{name} {low}_src {low}_in 500")
-    w(f"X{name} {low} {low}_in supply 0 {cell}")
-    if load:
-        w(f"C{name} {low} 0 {load}")
+w("Xpower pcs_s0 pcs_s1 pcs_s2 pcs_s3 pcs_s4 pcc_s0 pcc_s1 pcc_s2 pcc_s3 pcc_s4")
+w("+ fast wr_en pcs pcc pcw t1 t2 t3 vddpc 0 pc_driver")
+w(".ic " + " ".join(f"v(t{k + 1})={{{TANKS[k]}*vddpc}}" for k in range(3)))
 w("")
 w("* ------------------------------------------------------------------------------")
-w("* Column drivers and lines")
+w("* Row controls")
 w("* ------------------------------------------------------------------------------")
 w("")
-w("* Line capacitors carry the column wire and the other 15 rows (about 20 fF a")
-w("* rail, 45 fF a PCCj line), less the one cell of the row under test.")
+w("* The other 15 words load PRE_N with their precharge gates and wire, EVAL with")
+w("* their footers and SAE with their amplifiers (below).")
+w(f"CPRE_N pre_n 0 {pre_n_load:.0f}f")
+w("CSAE   sae 0 75f")
+for word in range(1, WORDS):
+    w(f"XFOOT{word} vgw_other eval 0 0 sg13_lv_nmos " + re.search(
+        r"^XMFOOT\s+\S+\s+\S+\s+\S+\s+\S+\s+\S+\s+(w=\S+\s+l=\S+)",
+        Path("cells/qat_row.sp").read_text(), re.M).group(1))
+w("CVGW   vgw_other 0 300f")
+w("XWORD  supply supply supply supply wl_en wl supply 0 wl_driver")
+w("")
+w("* ------------------------------------------------------------------------------")
+w("* Column inputs, drivers and lines")
+w("* ------------------------------------------------------------------------------")
+w("")
+w("* Pins change half a cycle before the edge that samples them. The capacitors")
+w("* stand for the cells of the other 15 rows.")
 for bit in range(BITS):
     b = bit
     w(f"* column {b}")
-    for tag, wave in (("KEY", key[b]), ("CARE", care[b]), ("DATA", data[b]), ("KEEP", stored_care[b])):
-        low = tag.lower()
-        w(f"V{tag}{b} {low}{b}_src 0 {wave.pwl()}")
-        w(f"R{tag}{b} {low}{b}_src {low}{b} 500")
-        w(f"V{tag}B{b} {low}b{b}_src 0 {complement(wave).pwl()}")
-        w(f"R{tag}B{b} {low}b{b}_src {low}b{b} 500")
-    w(f"XSL{b} pcs key{b} keyb{b} sl{b} slb{b} 0 ecrl_buf")
-    w(f"XPCC{b} pcc care{b} careb{b} pcc{b} pccb{b} 0 pcc_gate")
-    w(f"XDL{b} pcw data{b} datab{b} dl{b} dlb{b} 0 ecrl_buf")
-    w(f"XCL{b} pcw keep{b} keepb{b} cl{b} clb{b} 0 ecrl_buf")
-    for line, cap in (("sl", "19f"), ("slb", "19f"), ("pcc", "42f"), ("pccb", "7.5f"),
-                      ("dl", "19f"), ("dlb", "19f"), ("cl", "19f"), ("clb", "19f")):
+    for name in ("key", "kmask", "wdata", "wcare"):
+        w(f"V{name.upper()}{b} {name}{b}_src 0 {pins[f'{name}{b}'].pwl()}")
+        w(f"R{name.upper()}{b} {name}{b}_src {name}{b} 500")
+    w(f"XCOL{b} key{b} kmask{b} wdata{b} wcare{b} sl_en wr_en sla{b} slab{b} pca{b} pcab{b}"
+      f" dla{b} dlab{b} cla{b} clab{b} supply 0 col_in")
+    w(f"XSL{b} pcs sla{b} slab{b} sl{b} slb{b} 0 ecrl_buf")
+    w(f"XPCC{b} pcc pca{b} pcab{b} pcc{b} pccb{b} 0 pcc_gate")
+    w(f"XDL{b} pcw dla{b} dlab{b} dl{b} dlb{b} 0 ecrl_buf")
+    w(f"XCL{b} pcw cla{b} clab{b} cl{b} clb{b} 0 ecrl_buf")
+    w(f"XWIRE{b} sl{b} slb{b} pcc{b} pccb{b} dl{b} dlb{b} cl{b} clb{b} 0 column_wires")
+    for line, cap in (("sl", "7f"), ("slb", "7f"), ("pcc", "27f"), ("pccb", "3f"),
+                      ("dl", "5f"), ("dlb", "5f"), ("cl", "5f"), ("clb", "5f")):
         w(f"C{line.upper()}{b} {line}{b} 0 {cap}")
     w("")
 w("* ------------------------------------------------------------------------------")
@@ -243,28 +293,37 @@ w("* They load VREFI with their own kickback. Their matchlines are lumped into o
 w("* precharged node.")
 w("RMLX  supply ml_other 1k")
 w("CMLX  ml_other 0 675f")
-for word in range(1, 16):
+for word in range(1, WORDS):
     w(f"XSA{word} ml_other vrefi sae match{word} matchb{word} supply 0 sense_amp")
 w("")
 w(".control")
 w("set num_threads=1")
-w("save v(xrow.ml) v(xrow.vgw) v(match) v(sae) v(pre_n) v(eval) v(vrefi) v(supply)")
-w(f"tran 10p {stop:.2f}n")
+w("save v(xrow.ml) v(xrow.vgw) v(match) v(sae) v(pre_n) v(eval) v(vrefi) v(supply) v(pcc)")
+w("+ v(pcs) v(pcc0) v(sl0) v(xrow.xcell0.mis) v(t2)")
+w(f"tran 10p {stop:.2f}n 0 50p")
 w("")
 w("* per search")
 w("let vhalf = v(supply)[0] / 2")
 w("let vtop = v(supply)[0]")
 w("let errors = 0")
 w("let lost = 0")
+w("let search_time_ns = 0")
+w("let vref_kick_mv = 0")
 for index, (label, start, expected, group) in enumerate(searches, 1):
     w("")
     w(f"* {label}")
-    for name in (f"ml_{label}", f"pre_{label}", f"end_{label}", f"match_{label}"):
+    for name in (f"ml_{label}", f"pre_{label}", f"end_{label}", f"match_{label}",
+                 f"vref_{label}", f"kick_{label}"):
         w(f"let {name} = -99")
+    w(f"let settle_{label} = -1")
     w(f"meas tran ml_{label} find v(xrow.ml) when v(sae)=$&vhalf rise={index}")
-    w(f"meas tran pre_{label} find v(xrow.ml) at={edge(start + 1):.2f}n")
+    w(f"meas tran pre_{label} find v(xrow.ml) at={edge(start + 1):.3f}n")
     w(f"meas tran end_{label} find v(xrow.ml) when v(eval)=$&vhalf fall={index}")
-    w(f"meas tran match_{label} find v(match) at={edge(start + 7):.2f}n")
+    w(f"meas tran match_{label} find v(match) at={edge(start + 7):.3f}n")
+    w(f"meas tran vref_{label} find v(vrefi) at={edge(start + 3):.3f}n")
+    w(f"meas tran kick_{label} min v(vrefi) from={edge(start + 3):.3f}n to={edge(start + 5):.3f}n")
+    w(f"meas tran settle_{label} when v(match)=$&vhalf cross=1 from={edge(start):.3f}n"
+      f" to={edge(start + 8):.3f}n")
     w(f"if (ml_{label} < -9) | (pre_{label} < -9) | (end_{label} < -9) | (match_{label} < -9)")
     w("  let lost = lost + 1")
     w("end")
@@ -273,6 +332,15 @@ for index, (label, start, expected, group) in enumerate(searches, 1):
     else:
         w(f"if match_{label} > vhalf")
     w("  let errors = errors + 1")
+    w("end")
+    w(f"if settle_{label} > 0")
+    w(f"  let delay = (settle_{label} - {edge(start):.3f}e-9) * 1e9")
+    w("  if delay > search_time_ns")
+    w("    let search_time_ns = delay")
+    w("  end")
+    w("end")
+    w(f"if (vref_{label} - kick_{label}) * 1000 > vref_kick_mv")
+    w(f"  let vref_kick_mv = (vref_{label} - kick_{label}) * 1000")
     w("end")
 
 full = [s[0] for s in searches if s[3] == "full"]
@@ -284,27 +352,21 @@ for label in full[1:]:
     w(f"if ml_{label} < full_low")
     w(f"  let full_low = ml_{label}")
     w("end")
-if single:
-    w(f"let single_high = ml_{single[0]}")
-    for label in single[1:]:
-        w(f"if ml_{label} > single_high")
-        w(f"  let single_high = ml_{label}")
-        w("end")
-else:
-    w("let single_high = 0")
+w(f"let single_high = ml_{single[0]}")
+for label in single[1:]:
+    w(f"if ml_{label} > single_high")
+    w(f"  let single_high = ml_{label}")
+    w("end")
 w("let restore_mv = 0")
 for label, *_ in searches:
     w(f"if abs(vtop - pre_{label}) * 1000 > restore_mv")
     w(f"  let restore_mv = abs(vtop - pre_{label}) * 1000")
     w("end")
-first = searches[0][1]
-w(f"meas tran vref_before find v(vrefi) at={edge(first + 3):.2f}n")
-w(f"meas tran vref_low min v(vrefi) from={edge(first + 3):.2f}n to={edge(first + 4):.2f}n")
-w("let vref_kick_mv = (vref_before - vref_low) * 1000")
 w("let errors = errors + lost")
 w("let sense_margin_mv = (full_low - single_high) * 1000")
 w('echo "errors = $&errors"')
 w('echo "sense_margin_mv = $&sense_margin_mv"')
+w('echo "search_time_ns = $&search_time_ns"')
 w('echo "restore_mv = $&restore_mv"')
 w('echo "vref_kick_mv = $&vref_kick_mv"')
 for label, *_ in searches:
@@ -316,6 +378,4 @@ for label, *_ in searches:
 w(".endc")
 w(".end")
 
-text = "\n".join(out) + "\n"
-text = text.replace("VREFOFF", VREF_OFFSET)
-open("benches/row.sp", "w").write(text)
+open("benches/row.sp", "w").write("\n".join(out) + "\n")
