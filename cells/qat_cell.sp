@@ -50,8 +50,8 @@ XN9  MIS PCCB VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ minimum, clears MIS residue
 * Matchline
 * ------------------------------------------------------------------------------
 
-XN8  ML  MIS MD  VSS sg13_lv_nmos w=0.30u l=0.13u  $ stays well above the footer current, small for PCCj
-XN7  MD  C   VGW VSS sg13_lv_nmos w=0.30u l=0.13u  $ as N8, series stack
+XN8  ML  MIS MD  VSS sg13_lv_nmos w=0.60u l=0.13u  $ one cell moves ML 350 mV in the last 0.3 ns before SAE at slow_cold
+XN7  MD  C   VGW VSS sg13_lv_nmos w=1u    l=0.13u  $ gate C is static, so width here costs no PCCj load
 XP3  ML  PRE_N VDD VDD sg13_lv_pmos w=0.15u l=0.13u $ restores under 50 fF within one cycle
 
 .ends qat_cell

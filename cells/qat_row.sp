@@ -33,7 +33,10 @@ XCELL14 WL DL14 DLB14 CL14 CLB14 SL14 SLB14 PCC14 PCCB14 ML VGW PRE_N VDD VSS qa
 XCELL15 WL DL15 DLB15 CL15 CLB15 SL15 SLB15 PCC15 PCCB15 ML VGW PRE_N VDD VSS qat_cell
 
 * footer and sense
-XMFOOT VGW EVAL VSS VSS sg13_lv_nmos w=0.3u l=1u  $ long channel sets the pull-down current, so one or sixteen mismatches move ML alike
+* VGW floats up to the MIS residue between searches, and PCCj reaches VDDPC
+* only about 0.3 ns before SAE at slow_cold. The footer must have VGW back at
+* VSS by then, so it is short and wide rather than current-limiting.
+XMFOOT VGW EVAL VSS VSS sg13_lv_nmos w=1.5u l=0.13u  $ clears 40 fF of VGW from 0.5 V within the EVAL cycle at slow_cold
 XSENSE ML VREFI SAE MATCH matchb VDD VSS sense_amp
 
 * estimated wires
