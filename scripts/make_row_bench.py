@@ -181,6 +181,11 @@ for cell in ("qat_cell", "qat_row_wires", "sense_amp", "qat_row", "ecrl_buf", "p
              "seq_io"):
     w(f".include cells/{cell}.sp")
 w("")
+w("* The power clock and column inputs double the devices of the first bench, which")
+w("* then took more than 20 minutes at slow_cold. These are the solver settings of")
+w("* the whole-macro benches.")
+w(".options reltol=1e-3 method=trap")
+w("")
 w(f".param vref_offset = {VREF_OFFSET}")
 w("")
 w("* ------------------------------------------------------------------------------")
