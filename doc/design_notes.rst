@@ -157,3 +157,322 @@ whole-core benches, 1 Tohm from every node to ground, made the operating point
 converge in dynamic gmin stepping, because at -40 C many nodes are held only by
 off devices. The shunts raised the standby current at fast_hot from 7.1231 uA
 to 7.1286 uA (``leakage`` bench).
+
+16. Offset bench clocked faster than the macro
+----------------------------------------------
+
+The ``sa_offset`` bench clocked the amplifier continuously at 800 MHz, so
+the reset PMOS had 0.575 ns to restore the inner nodes of the 8 um input
+pair. At fs_hot with no mismatch the nodes were still 0.1 to 0.2 V short of
+VDD at the next edge, and the bench read +48.8 mV of offset from a circuit
+with none (nominal run, fs_hot). The first decision after start-up was also
+counted as the trip. The bench now clocks SAE as a fast search does (high
+from cycle 3 to cycle 5 of every eight, 10 ns period), starts the output
+latch low, ignores the start-up decision and ramps 0.5 mV a decision over
++-80 mV around VREF = VDD - 0.25 V. The same circuit then gave -0.45 mV at
+fs_hot with no mismatch.
+
+17. Latch NMOS as the largest offset term
+-----------------------------------------
+
+At the macro's clock rate the 8 um by 0.5 um StrongARM gave 25.1 mV at three
+sigma (slow_cold, 12 seeds). Halving the input pair changed little, because
+the input pair empties its drain nodes about 0.1 ns after SAE and the latch
+then resolves slowly around 0.5 V, where neither device of the cross-coupled
+pair is far above threshold at 1.08 V and -40 C. A 10 mV gate step on one
+latch NMOS moved the trip point by 5 to 9 mV (nominal runs, all corners), and
+mismatch on the latch NMOS alone gave 8.6 mV of sigma at fast_hot (10 seeds).
+The tail was weakened to 1 um by 0.26 um, which keeps the pair in saturation
+longer at 1.32 V, and the latch NMOS grew to 3 um by 0.5 um. The pair is
+4 um by 0.5 um. Results, 30 seeds, ``sa_offset``:
+
+.. table:: offset at three sigma, before and after
+
+   ======== ========================= ==========================
+   corner   first sizes, 800 MHz      final sizes, search rate
+   ======== ========================= ==========================
+   typ      about 25 mV               22.0 mV
+   fast_hot about 25 mV               28.1 mV
+   fs_hot   about 90 mV               22.8 mV
+   sf_cold  about 90 mV               19.5 mV
+   slow_cold about 90 mV              19.7 mV
+   ======== ========================= ==========================
+
+Three recorded attempts at 20 mV at every corner:
+
+1. Pair 4 um by 0.5 um, tail 2 um by 0.13 um, latch NMOS 2 um by 0.5 um:
+   23.6 mV slow_cold, 23.5 mV sf_cold, 30.3 mV fs_hot, 40.1 mV fast_hot,
+   about 31 mV typ.
+2. A double-tail comparator (pair 1 um by 1 um): the latch PMOS reached the
+   input at 1.8 times its own step (slow_cold), 34 mV at three sigma
+   (slow_cold, 7 seeds), dropped.
+3. Tail 1 um by 0.26 um, latch NMOS 3 um by 0.5 um, latch PMOS 1.5 um by
+   0.26 um (final): 22.0 mV typ, 28.1 mV fast_hot, 22.8 mV fs_hot, 19.5 mV
+   sf_cold, 19.7 mV slow_cold (30 seeds). The limit of 30 mV is met at every
+   corner, and the 20 mV budget is missed at typ, fast_hot and fs_hot.
+
+The decision energy fell from 147 fJ to 107 fJ at typ (same output, 10 ns
+period, output latch included, clock gates excluded) and from 102 fJ to
+73 fJ at slow_cold, still about four times the 25 fJ share of the budget.
+The delay from SAE to the output for 100 mV of input is 673 ps at
+slow_cold (517 ps before) and 479 ps at typ.
+
+18. Matchline discharge left 0.3 ns at slow_cold
+------------------------------------------------
+
+The whole-core fast bench missed at slow_cold (35 wrong words, -23 mV margin)
+while the one-word bench passed with 411 mV. In the whole core (fast bench,
+slow_cold, nodes saved by hand) PCC reaches its T2 step 0.75 ns after its
+edge and its VDDPC step about 1.1 ns after its edge, and through the PMOS
+thresholds of pcc_gate and P1 the T2 step alone leaves MIS near 0 V. MIS
+passes the N8 threshold only about 4.05 ns after the cycle-0 edge, while SAE
+reaches the amplifiers at 4.35 ns. The one-word bench drove PCC and SAE from
+ideal sources at the clock edges and so gave the matchline 1.4 ns.
+
+Two further losses were found in a replay of that search (the core's PCCj,
+SL, PRE_N, EVAL and SAE waveforms on two rows). ECRL returns PCCj only to the
+PMOS threshold, so MIS keeps a 0.45 to 0.5 V residue between searches and
+VGW floats up to about 0.5 V while EVAL is low. The 0.3 um by 1 um footer
+then needed until about 4.0 ns to pull VGW down, so the mismatching cell
+could not start discharging ML before MIS rose. The footer is now 1.5 um by
+0.13 um, N8 0.6 um and N7 1 um (N7's gate is static, so its width costs no
+PCCj load). Replay margins at slow_cold (full match minus single mismatch at
+SAE):
+
+.. table:: replay of key 3 at slow_cold
+
+   ============================================ =========
+   footer, N8, N7                               margin
+   ============================================ =========
+   0.3 um by 1 um, 0.3 um, 0.3 um               95 mV
+   1 um by 0.13 um, 0.3 um, 0.3 um              186 mV
+   1 um by 0.13 um, 0.6 um, 0.6 um              283 mV
+   2 um by 0.13 um, 1 um, 1 um                  382 mV
+   1.5 um by 0.13 um, 0.6 um, 1 um (final)      343 mV
+   ============================================ =========
+
+The one-word bench now drives its row through the sequencer's output buffers
+(seq_io), with the sequencer's 248 ps clock-to-output, and its PCS, PCC and
+PCW come from a real pc_driver with its tanks, so it sees the same late PCC
+step as the whole core.
+
+19. Kickback into VREFI
+-----------------------
+
+With SAE rising, VREFI drops about 155 mV (replay, slow_cold, 16 amplifiers
+with 4 um input pairs) against 10 mV of budget, and a matched matchline
+drops about 300 mV at the same moment, because the matchline is smaller than
+VREFI's share of the 0.6 pF filter. Both ends fall together, so the decision
+still goes the right way, but the output is delayed (match decision at
+4.92 ns after the cycle-0 edge, slow_cold replay). This stays open.
+
+20. Searches with no MIS residue at slow_cold
+---------------------------------------------
+
+The replay of note 18 used a search that followed a mismatching one, so the
+mismatching cell's MIS started from its 0.5 V residue and N8 conducted from
+the T2 step on. After an all-X search N9 clears every MIS, and at slow_cold
+the T2 step then leaves MIS below the N8 threshold, because PCCj follows PCC
+through a PMOS whose gate drive is only the 0.65 V of the sagging step. The
+whole-core fast bench with the new footer, stack and amplifier (slow_cold,
+``signoff sim signoff/islqcam.toml fast --corner slow_cold``, before the power clock of note 21) shows both cases. In the search after the all-X key
+no matchline had moved at SAE (1.12 to 1.16 V), and in the search after it
+the mismatching words were at 0.02 to 0.08 V. The figures were 22 wrong
+words (35 before), -45.5 mV of margin (-23 mV before) and 4.96 ns of search
+time (5.21 ns before, now met). In the cells of the row alone no sizing can
+give margin to a cell whose MIS rises only with the VDDPC step, which reaches
+PCCj about 1.1 to 1.4 ns after its edge while SAE reaches the amplifiers
+0.6 ns after the next one.
+
+Attempts at the slow_cold fast-mode margin (limit 200 mV):
+
+1. First cut (footer 0.3 um by 1 um, N8 and N7 0.3 um, 8 um StrongARM):
+   -23 mV, 35 wrong words (CI run on a3519e1).
+2. Footer 1.5 um by 0.13 um, N8 0.6 um, N7 1 um, 4 um StrongARM: 343 mV in
+   the replay of a search with residue, -45.5 mV and 22 wrong words in the
+   whole core.
+3. The same cells at fs_hot (``fast`` bench, before the power clock of note 21): 0 wrong words (5
+   before), 4.93 ns of search time, but -3.8 mV of margin (74 mV before). The
+   lowest full match is word 0 under the all-X key right after its full
+   mismatch (1.013 V against about 1.06 V for the other words): until N9 has
+   cleared the sixteen MIS residues, the wider N8 leaks the matchline into
+   VGW. The highest single mismatch is word 15 under key 5 (1.012 V), the
+   search with the earliest SAE (4.14 ns after the cycle-0 edge).
+4. The same cells in the low-energy bench at slow_cold
+   (``lowe`` bench, before the power clock of note 21): 2 wrong words (20 before), -64 mV of margin
+   (-30 mV before), with a single mismatch still at 1.125 V at SAE. There
+   too EVAL rises with PCC's last step and SAE one cycle later.
+
+21. Gate drive of the step switches
+-----------------------------------
+
+With every switch bootstrapped, a low-energy frame drew 2.43 pJ from VDDPC
+at typical (``tanks`` bench), and the power-clock ratio in ``macro`` was
+1.02. The bootstrap, its precharge window and the 6 um clamp were paid at
+all 16 switch changes of a frame, and in fast mode as well. A DC run of one
+device per micrometre at each tap gave the resistances below (slow_cold,
+ohm um, taps from the ``tanks`` bench).
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - VSS
+     - T1 (0.56 V)
+     - T2 (0.71 V)
+     - T3 (0.90 V)
+     - VDDPC
+   * - plain NMOS
+     - 863
+     - 654,000
+     - 3.2e8
+     - open
+     - open
+   * - NMOS, gate at 1.5 V
+     - 479
+     - 1,710
+     - 4,150
+     - 113,000
+     - open
+   * - plain PMOS
+     - open
+     - 220,000
+     - 12,400
+     - 3,850
+     - 2,430
+
+The bootstrap is therefore kept only at T1, and on PCC at T2, where a
+24 um PMOS still ended the step up from T1 29 mV short at slow_cold. The VSS
+switches are plain NMOS, the T3 and VDDPC switches plain PMOS, the PCS T2
+switch a plain PMOS and the fast T2 switches plain transmission gates. Each
+switch is sized to settle its step at slow_cold, and the PCC VDDPC switch
+to settle within the EVAL cycle. The bootstrap cell has a 2 um precharge
+PMOS, a 0.8 um delay chain and a slow kick. Its clamp holds the boosted gate
+at 1.635 V at fast_hot, so the boost capacitors are sized per switch (1.2 to
+1.8 um) against that limit. All gate drivers, boosts and enables moved to a
+new VDDG pin. At typical a low-energy frame now takes 0.430 pJ of ladder
+energy and 0.428 pJ of gate drive, a fast frame 0.783 pJ and 0.584 pJ
+(``tanks`` bench, ratio 0.63).
+
+The gate drive is still almost three times the 0.15 pJ budget. Each
+bootstrapped change costs about 50 fJ, most of it in the precharge window
+and the kick, and six of the 16 changes of a frame are bootstrapped.
+
+22. Break-before-make of mid-tap PMOS switches
+----------------------------------------------
+
+The ``switches`` bench took each gate at half of VDDPC, which says little
+for a device whose source sits at a tap. It now takes a device as
+conducting while its gate is 0.3 V beyond its source (the lower end for an
+NMOS, the higher for a PMOS). With plain NAND drivers the PMOS switch at
+VDDPC turned on 50 ps before the T3 switch turned off, because a PMOS with
+its source at VDDPC needs only a 0.3 V fall. The NAND pull-downs of the PMOS
+switches are now 0.5 um long, and the low-energy set keeps at least 30 ps
+at typical and slow_cold.
+
+In fast mode the T2 PMOS keeps conducting on the step to VDDPC, because its
+source follows PCS or PCC up. On PCC the overlap is 50 ps at slow_cold and
+21 ps at typical, and the PCC step from VSS to T2 overlaps by 6 ps. Delaying
+the VDDPC switch further would delay PCC at EVAL, so both are open.
+
+23. Frame tables typed twice
+----------------------------
+
+The sequencer testbench and the ``tanks`` bench each carried their own copy
+of the frame tables, and the ``tanks`` bench started its fast frames without
+the turn cycle that the sequencer inserts after a low-energy frame. Both
+tables now live in ``islqcam/frames.py``. ``scripts/make_tanks_bench.py``
+writes ``rtl/frame_tables.svh`` (included by ``rtl/seq_tb.sv``), and the
+select waveforms, dead-time windows and step-end times of the ``tanks`` and
+``switches`` benches. A one-cycle shift of the T3 step in the low-energy
+table gave 92 failures in ``seq_reset``.
+
+24. Fast-mode T2 step at slow_cold
+----------------------------------
+
+The fast T2 step from VSS ended 77 mV short at slow_cold with a bootstrapped
+switch, because the precharge and kick took most of the cycle. A plain
+transmission gate (PCC: 60 um PMOS, 8 um NMOS) with its NMOS on its own
+fast NAND ends it 47 mV short (41 mV on PCS). Near T2 the PMOS carries the
+last part of the step at a fixed source-gate voltage of 0.71 V and the
+ECRL loads still draw current at the end of the cycle. This is open.
+
+The whole macro at typical, with VDDG tied to VDDPC in the core (``macro``
+bench, schematic), gives 0 wrong words, a power-clock ratio of 0.615 against
+1.02 before, 1.01 pJ from VDDPC in a low-energy search against 2.61 pJ, and
+5.83 pJ in all against 7.50 pJ.
+
+25. Vias missing from the GDS
+-----------------------------
+
+The first GDS of qat_row had no Via1 to Via4 at all, and LVS found 1185
+nets against 292. The vias were painted as 0.19 um squares, but the kit's
+Magic CIF output draws each cut 5 nm inside the contact area, so a 0.19 um
+area holds no cut. Each via is now painted as a 0.20 um area, in which
+Magic centres the 0.19 um cut.
+
+26. Minimum areas
+-----------------
+
+The kit's deck refused 0.30 um taps (Act.d, 0.122 um2), the pSD of a
+0.30 um substrate tie (pSD.k, 0.25 um2), bare contact Metal1 where a net
+had a single contact (M1.d) and Metal3 tracks between two close contacts
+(M3.d). Taps are 0.50 um square, every contact gets its Metal1 pad, and a
+track is at least 0.75 um long.
+
+27. Footer far from a substrate tie
+-----------------------------------
+
+With the footer moved to the far end of the amplifier, its diffusion was
+more than 20 um from the last substrate tie (LU.b). A tie was added beside
+it.
+
+28. Matchline on a shared Metal3 track
+--------------------------------------
+
+On a Metal3 track between VGW and a local track the extracted matchline
+carried 171 fF, 78 fF of it to VGW. It now runs alone on Metal5 over the
+device row, reached from each P3 and N8 drain by a via stack, and carries
+47 fF.
+
+29. Unbalanced compare nodes
+----------------------------
+
+With N8 placed beside P3, away from the compare strip, MIS carried 7.3 fF
+of wire against 1.9 fF on MAT, and together with the matchline and rail
+loads above a single-bit mismatch left ML at 1.06 V at the sampling edge
+(row bench, typ, margin -57 mV). N8 and N9 now sit between the compare
+strip and P1, P2, so MIS and MAT carry 4.0 fF each. With this and the
+matchline and rail changes the margin at typ is 324 mV with no errors.
+
+30. Coupled row rails
+---------------------
+
+Rails at the 0.45 um track pitch coupled WL to PRE_N by 70 fF and VGW to
+VSS by 83 fF. The rails now sit 0.90 um apart, as do the Metal4 column
+lines, which brings WL to 87 fF, PRE_N to 51 fF and VGW to 59 fF.
+
+31. Schematic of the drawn row in the macro configuration
+---------------------------------------------------------
+
+signoff refused the macro configuration once qat_cell and sense_amp left
+its cell lists, because the qat_row schematic uses both. The qat_row entry
+there gives its schematic as the three files.
+
+32. Row margin judged on the schematic
+--------------------------------------
+
+The first full run of qat_row.toml listed qat_cell and sense_amp as cells
+without layout, so signoff held row_margin to the schematic and ran only
+the typical samples. The configuration now lists qat_row alone and gives
+its schematic as three files.
+
+33. Junction areas of the schematic devices
+-------------------------------------------
+
+The cells give no ``as``, ``ad``, ``ps`` or ``pd``, so the schematic relies
+on the kit's ``sg13_lv`` subcircuits to compute them from ``w``, ``l`` and
+``ng``. The ``junction`` deck shows it on one drain node at typical: a 0.3 um
+device left at zero loads its drain with 0.283 fF, the same as one given the
+kit's areas by hand, against 0.179 fF with next to no junction (``signoff sim
+signoff/islqcam.toml junction --corner typ``).
