@@ -713,25 +713,17 @@ let end_match = -99
 let match_match = -99
 let vref_match = -99
 let kick_match = -99
-let settle_match = -1
 meas tran ml_match find v(xrow.ml) when v(sae)=$&vhalf rise=1
 meas tran pre_match find v(xrow.ml) at=15.500n
 meas tran end_match find v(xrow.ml) when v(eval)=$&vhalf fall=1
 meas tran match_match find v(match) at=23.000n
 meas tran vref_match find v(vrefi) at=18.000n
 meas tran kick_match min v(vrefi) from=18.000n to=20.500n
-meas tran settle_match when v(match)=$&vhalf cross=1 from=14.250n to=24.250n
 if (ml_match < -9) | (pre_match < -9) | (end_match < -9) | (match_match < -9)
   let lost = lost + 1
 end
 if match_match < vhalf
   let errors = errors + 1
-end
-if settle_match > 0
-  let delay = (settle_match - 14.250e-9) * 1e9
-  if delay > search_time_ns
-    let search_time_ns = delay
-  end
 end
 if (vref_match - kick_match) * 1000 > vref_kick_mv
   let vref_kick_mv = (vref_match - kick_match) * 1000
@@ -744,13 +736,13 @@ let end_miss0 = -99
 let match_miss0 = -99
 let vref_miss0 = -99
 let kick_miss0 = -99
-let settle_miss0 = -1
 meas tran ml_miss0 find v(xrow.ml) when v(sae)=$&vhalf rise=2
 meas tran pre_miss0 find v(xrow.ml) at=25.500n
 meas tran end_miss0 find v(xrow.ml) when v(eval)=$&vhalf fall=2
 meas tran match_miss0 find v(match) at=33.000n
 meas tran vref_miss0 find v(vrefi) at=28.000n
 meas tran kick_miss0 min v(vrefi) from=28.000n to=30.500n
+let settle_miss0 = -1
 meas tran settle_miss0 when v(match)=$&vhalf cross=1 from=24.250n to=34.250n
 if (ml_miss0 < -9) | (pre_miss0 < -9) | (end_miss0 < -9) | (match_miss0 < -9)
   let lost = lost + 1
@@ -763,6 +755,8 @@ if settle_miss0 > 0
   if delay > search_time_ns
     let search_time_ns = delay
   end
+else
+  let lost = lost + 1
 end
 if (vref_miss0 - kick_miss0) * 1000 > vref_kick_mv
   let vref_kick_mv = (vref_miss0 - kick_miss0) * 1000
@@ -775,25 +769,17 @@ let end_miss15 = -99
 let match_miss15 = -99
 let vref_miss15 = -99
 let kick_miss15 = -99
-let settle_miss15 = -1
 meas tran ml_miss15 find v(xrow.ml) when v(sae)=$&vhalf rise=3
 meas tran pre_miss15 find v(xrow.ml) at=35.500n
 meas tran end_miss15 find v(xrow.ml) when v(eval)=$&vhalf fall=3
 meas tran match_miss15 find v(match) at=43.000n
 meas tran vref_miss15 find v(vrefi) at=38.000n
 meas tran kick_miss15 min v(vrefi) from=38.000n to=40.500n
-meas tran settle_miss15 when v(match)=$&vhalf cross=1 from=34.250n to=44.250n
 if (ml_miss15 < -9) | (pre_miss15 < -9) | (end_miss15 < -9) | (match_miss15 < -9)
   let lost = lost + 1
 end
 if match_miss15 > vhalf
   let errors = errors + 1
-end
-if settle_miss15 > 0
-  let delay = (settle_miss15 - 34.250e-9) * 1e9
-  if delay > search_time_ns
-    let search_time_ns = delay
-  end
 end
 if (vref_miss15 - kick_miss15) * 1000 > vref_kick_mv
   let vref_kick_mv = (vref_miss15 - kick_miss15) * 1000
@@ -806,25 +792,17 @@ let end_miss7 = -99
 let match_miss7 = -99
 let vref_miss7 = -99
 let kick_miss7 = -99
-let settle_miss7 = -1
 meas tran ml_miss7 find v(xrow.ml) when v(sae)=$&vhalf rise=4
 meas tran pre_miss7 find v(xrow.ml) at=45.500n
 meas tran end_miss7 find v(xrow.ml) when v(eval)=$&vhalf fall=4
 meas tran match_miss7 find v(match) at=53.000n
 meas tran vref_miss7 find v(vrefi) at=48.000n
 meas tran kick_miss7 min v(vrefi) from=48.000n to=50.500n
-meas tran settle_miss7 when v(match)=$&vhalf cross=1 from=44.250n to=54.250n
 if (ml_miss7 < -9) | (pre_miss7 < -9) | (end_miss7 < -9) | (match_miss7 < -9)
   let lost = lost + 1
 end
 if match_miss7 > vhalf
   let errors = errors + 1
-end
-if settle_miss7 > 0
-  let delay = (settle_miss7 - 44.250e-9) * 1e9
-  if delay > search_time_ns
-    let search_time_ns = delay
-  end
 end
 if (vref_miss7 - kick_miss7) * 1000 > vref_kick_mv
   let vref_kick_mv = (vref_miss7 - kick_miss7) * 1000
@@ -837,25 +815,17 @@ let end_miss_all = -99
 let match_miss_all = -99
 let vref_miss_all = -99
 let kick_miss_all = -99
-let settle_miss_all = -1
 meas tran ml_miss_all find v(xrow.ml) when v(sae)=$&vhalf rise=5
 meas tran pre_miss_all find v(xrow.ml) at=55.500n
 meas tran end_miss_all find v(xrow.ml) when v(eval)=$&vhalf fall=5
 meas tran match_miss_all find v(match) at=63.000n
 meas tran vref_miss_all find v(vrefi) at=58.000n
 meas tran kick_miss_all min v(vrefi) from=58.000n to=60.500n
-meas tran settle_miss_all when v(match)=$&vhalf cross=1 from=54.250n to=64.250n
 if (ml_miss_all < -9) | (pre_miss_all < -9) | (end_miss_all < -9) | (match_miss_all < -9)
   let lost = lost + 1
 end
 if match_miss_all > vhalf
   let errors = errors + 1
-end
-if settle_miss_all > 0
-  let delay = (settle_miss_all - 54.250e-9) * 1e9
-  if delay > search_time_ns
-    let search_time_ns = delay
-  end
 end
 if (vref_miss_all - kick_miss_all) * 1000 > vref_kick_mv
   let vref_kick_mv = (vref_miss_all - kick_miss_all) * 1000
@@ -868,13 +838,13 @@ let end_all_x = -99
 let match_all_x = -99
 let vref_all_x = -99
 let kick_all_x = -99
-let settle_all_x = -1
 meas tran ml_all_x find v(xrow.ml) when v(sae)=$&vhalf rise=6
 meas tran pre_all_x find v(xrow.ml) at=65.500n
 meas tran end_all_x find v(xrow.ml) when v(eval)=$&vhalf fall=6
 meas tran match_all_x find v(match) at=73.000n
 meas tran vref_all_x find v(vrefi) at=68.000n
 meas tran kick_all_x min v(vrefi) from=68.000n to=70.500n
+let settle_all_x = -1
 meas tran settle_all_x when v(match)=$&vhalf cross=1 from=64.250n to=74.250n
 if (ml_all_x < -9) | (pre_all_x < -9) | (end_all_x < -9) | (match_all_x < -9)
   let lost = lost + 1
@@ -887,6 +857,8 @@ if settle_all_x > 0
   if delay > search_time_ns
     let search_time_ns = delay
   end
+else
+  let lost = lost + 1
 end
 if (vref_all_x - kick_all_x) * 1000 > vref_kick_mv
   let vref_kick_mv = (vref_all_x - kick_all_x) * 1000
@@ -899,25 +871,17 @@ let end_key_x = -99
 let match_key_x = -99
 let vref_key_x = -99
 let kick_key_x = -99
-let settle_key_x = -1
 meas tran ml_key_x find v(xrow.ml) when v(sae)=$&vhalf rise=7
 meas tran pre_key_x find v(xrow.ml) at=75.500n
 meas tran end_key_x find v(xrow.ml) when v(eval)=$&vhalf fall=7
 meas tran match_key_x find v(match) at=83.000n
 meas tran vref_key_x find v(vrefi) at=78.000n
 meas tran kick_key_x min v(vrefi) from=78.000n to=80.500n
-meas tran settle_key_x when v(match)=$&vhalf cross=1 from=74.250n to=84.250n
 if (ml_key_x < -9) | (pre_key_x < -9) | (end_key_x < -9) | (match_key_x < -9)
   let lost = lost + 1
 end
 if match_key_x < vhalf
   let errors = errors + 1
-end
-if settle_key_x > 0
-  let delay = (settle_key_x - 74.250e-9) * 1e9
-  if delay > search_time_ns
-    let search_time_ns = delay
-  end
 end
 if (vref_key_x - kick_key_x) * 1000 > vref_kick_mv
   let vref_kick_mv = (vref_key_x - kick_key_x) * 1000
@@ -930,25 +894,17 @@ let end_stored_x = -99
 let match_stored_x = -99
 let vref_stored_x = -99
 let kick_stored_x = -99
-let settle_stored_x = -1
 meas tran ml_stored_x find v(xrow.ml) when v(sae)=$&vhalf rise=8
 meas tran pre_stored_x find v(xrow.ml) at=96.750n
 meas tran end_stored_x find v(xrow.ml) when v(eval)=$&vhalf fall=8
 meas tran match_stored_x find v(match) at=104.250n
 meas tran vref_stored_x find v(vrefi) at=99.250n
 meas tran kick_stored_x min v(vrefi) from=99.250n to=101.750n
-meas tran settle_stored_x when v(match)=$&vhalf cross=1 from=95.500n to=105.500n
 if (ml_stored_x < -9) | (pre_stored_x < -9) | (end_stored_x < -9) | (match_stored_x < -9)
   let lost = lost + 1
 end
 if match_stored_x < vhalf
   let errors = errors + 1
-end
-if settle_stored_x > 0
-  let delay = (settle_stored_x - 95.500e-9) * 1e9
-  if delay > search_time_ns
-    let search_time_ns = delay
-  end
 end
 if (vref_stored_x - kick_stored_x) * 1000 > vref_kick_mv
   let vref_kick_mv = (vref_stored_x - kick_stored_x) * 1000
@@ -961,13 +917,13 @@ let end_stored_x_miss = -99
 let match_stored_x_miss = -99
 let vref_stored_x_miss = -99
 let kick_stored_x_miss = -99
-let settle_stored_x_miss = -1
 meas tran ml_stored_x_miss find v(xrow.ml) when v(sae)=$&vhalf rise=9
 meas tran pre_stored_x_miss find v(xrow.ml) at=106.750n
 meas tran end_stored_x_miss find v(xrow.ml) when v(eval)=$&vhalf fall=9
 meas tran match_stored_x_miss find v(match) at=114.250n
 meas tran vref_stored_x_miss find v(vrefi) at=109.250n
 meas tran kick_stored_x_miss min v(vrefi) from=109.250n to=111.750n
+let settle_stored_x_miss = -1
 meas tran settle_stored_x_miss when v(match)=$&vhalf cross=1 from=105.500n to=115.500n
 if (ml_stored_x_miss < -9) | (pre_stored_x_miss < -9) | (end_stored_x_miss < -9) | (match_stored_x_miss < -9)
   let lost = lost + 1
@@ -980,6 +936,8 @@ if settle_stored_x_miss > 0
   if delay > search_time_ns
     let search_time_ns = delay
   end
+else
+  let lost = lost + 1
 end
 if (vref_stored_x_miss - kick_stored_x_miss) * 1000 > vref_kick_mv
   let vref_kick_mv = (vref_stored_x_miss - kick_stored_x_miss) * 1000
@@ -992,25 +950,17 @@ let end_zero_miss = -99
 let match_zero_miss = -99
 let vref_zero_miss = -99
 let kick_zero_miss = -99
-let settle_zero_miss = -1
 meas tran ml_zero_miss find v(xrow.ml) when v(sae)=$&vhalf rise=10
 meas tran pre_zero_miss find v(xrow.ml) at=128.000n
 meas tran end_zero_miss find v(xrow.ml) when v(eval)=$&vhalf fall=10
 meas tran match_zero_miss find v(match) at=135.500n
 meas tran vref_zero_miss find v(vrefi) at=130.500n
 meas tran kick_zero_miss min v(vrefi) from=130.500n to=133.000n
-meas tran settle_zero_miss when v(match)=$&vhalf cross=1 from=126.750n to=136.750n
 if (ml_zero_miss < -9) | (pre_zero_miss < -9) | (end_zero_miss < -9) | (match_zero_miss < -9)
   let lost = lost + 1
 end
 if match_zero_miss > vhalf
   let errors = errors + 1
-end
-if settle_zero_miss > 0
-  let delay = (settle_zero_miss - 126.750e-9) * 1e9
-  if delay > search_time_ns
-    let search_time_ns = delay
-  end
 end
 if (vref_zero_miss - kick_zero_miss) * 1000 > vref_kick_mv
   let vref_kick_mv = (vref_zero_miss - kick_zero_miss) * 1000
@@ -1023,13 +973,13 @@ let end_zero_masked = -99
 let match_zero_masked = -99
 let vref_zero_masked = -99
 let kick_zero_masked = -99
-let settle_zero_masked = -1
 meas tran ml_zero_masked find v(xrow.ml) when v(sae)=$&vhalf rise=11
 meas tran pre_zero_masked find v(xrow.ml) at=138.000n
 meas tran end_zero_masked find v(xrow.ml) when v(eval)=$&vhalf fall=11
 meas tran match_zero_masked find v(match) at=145.500n
 meas tran vref_zero_masked find v(vrefi) at=140.500n
 meas tran kick_zero_masked min v(vrefi) from=140.500n to=143.000n
+let settle_zero_masked = -1
 meas tran settle_zero_masked when v(match)=$&vhalf cross=1 from=136.750n to=146.750n
 if (ml_zero_masked < -9) | (pre_zero_masked < -9) | (end_zero_masked < -9) | (match_zero_masked < -9)
   let lost = lost + 1
@@ -1042,6 +992,8 @@ if settle_zero_masked > 0
   if delay > search_time_ns
     let search_time_ns = delay
   end
+else
+  let lost = lost + 1
 end
 if (vref_zero_masked - kick_zero_masked) * 1000 > vref_kick_mv
   let vref_kick_mv = (vref_zero_masked - kick_zero_masked) * 1000
@@ -1054,25 +1006,17 @@ let end_zero_match = -99
 let match_zero_match = -99
 let vref_zero_match = -99
 let kick_zero_match = -99
-let settle_zero_match = -1
 meas tran ml_zero_match find v(xrow.ml) when v(sae)=$&vhalf rise=12
 meas tran pre_zero_match find v(xrow.ml) at=148.000n
 meas tran end_zero_match find v(xrow.ml) when v(eval)=$&vhalf fall=12
 meas tran match_zero_match find v(match) at=155.500n
 meas tran vref_zero_match find v(vrefi) at=150.500n
 meas tran kick_zero_match min v(vrefi) from=150.500n to=153.000n
-meas tran settle_zero_match when v(match)=$&vhalf cross=1 from=146.750n to=156.750n
 if (ml_zero_match < -9) | (pre_zero_match < -9) | (end_zero_match < -9) | (match_zero_match < -9)
   let lost = lost + 1
 end
 if match_zero_match < vhalf
   let errors = errors + 1
-end
-if settle_zero_match > 0
-  let delay = (settle_zero_match - 146.750e-9) * 1e9
-  if delay > search_time_ns
-    let search_time_ns = delay
-  end
 end
 if (vref_zero_match - kick_zero_match) * 1000 > vref_kick_mv
   let vref_kick_mv = (vref_zero_match - kick_zero_match) * 1000

@@ -315,21 +315,27 @@ w("let errors = 0")
 w("let lost = 0")
 w("let search_time_ns = 0")
 w("let vref_kick_mv = 0")
+# MATCH moves only when a search's result differs from the one before, so
+# only those searches are timed.
+previous = None
 for index, (label, start, expected, group) in enumerate(searches, 1):
+    timed = previous is not None and expected != previous
+    previous = expected
     w("")
     w(f"* {label}")
     for name in (f"ml_{label}", f"pre_{label}", f"end_{label}", f"match_{label}",
                  f"vref_{label}", f"kick_{label}"):
         w(f"let {name} = -99")
-    w(f"let settle_{label} = -1")
     w(f"meas tran ml_{label} find v(xrow.ml) when v(sae)=$&vhalf rise={index}")
     w(f"meas tran pre_{label} find v(xrow.ml) at={edge(start + 1):.3f}n")
     w(f"meas tran end_{label} find v(xrow.ml) when v(eval)=$&vhalf fall={index}")
     w(f"meas tran match_{label} find v(match) at={edge(start + 7):.3f}n")
     w(f"meas tran vref_{label} find v(vrefi) at={edge(start + 3):.3f}n")
     w(f"meas tran kick_{label} min v(vrefi) from={edge(start + 3):.3f}n to={edge(start + 5):.3f}n")
-    w(f"meas tran settle_{label} when v(match)=$&vhalf cross=1 from={edge(start):.3f}n"
-      f" to={edge(start + 8):.3f}n")
+    if timed:
+        w(f"let settle_{label} = -1")
+        w(f"meas tran settle_{label} when v(match)=$&vhalf cross=1 from={edge(start):.3f}n"
+          f" to={edge(start + 8):.3f}n")
     w(f"if (ml_{label} < -9) | (pre_{label} < -9) | (end_{label} < -9) | (match_{label} < -9)")
     w("  let lost = lost + 1")
     w("end")
@@ -339,12 +345,15 @@ for index, (label, start, expected, group) in enumerate(searches, 1):
         w(f"if match_{label} > vhalf")
     w("  let errors = errors + 1")
     w("end")
-    w(f"if settle_{label} > 0")
-    w(f"  let delay = (settle_{label} - {edge(start):.3f}e-9) * 1e9")
-    w("  if delay > search_time_ns")
-    w("    let search_time_ns = delay")
-    w("  end")
-    w("end")
+    if timed:
+        w(f"if settle_{label} > 0")
+        w(f"  let delay = (settle_{label} - {edge(start):.3f}e-9) * 1e9")
+        w("  if delay > search_time_ns")
+        w("    let search_time_ns = delay")
+        w("  end")
+        w("else")
+        w("  let lost = lost + 1")
+        w("end")
     w(f"if (vref_{label} - kick_{label}) * 1000 > vref_kick_mv")
     w(f"  let vref_kick_mv = (vref_{label} - kick_{label}) * 1000")
     w("end")
