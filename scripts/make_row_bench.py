@@ -157,6 +157,12 @@ for op in OPS:
     cycle += FRAME[op[0]]
 stop = edge(cycle + 1)
 
+# Column loads of the other 15 rows, from the extracted row: 2.5 fF of wire a
+# row on every line, with the cells' gates and junctions. Rising PCCj also
+# charges MIS or MAT of every cell, about 5 fF.
+OTHER_ROWS = {"sl": "45f", "slb": "45f", "pcc": "110f", "pccb": "35f",
+              "dl": "42f", "dlb": "42f", "cl": "42f", "clb": "42f"}
+
 # loads of the other 15 words on the row controls
 p3 = device_width("cells/qat_cell.sp", "XP3")
 pre_n_load = (WORDS - 1) * (BITS * p3 * 1.5 + 5)
@@ -271,8 +277,7 @@ for bit in range(BITS):
     w(f"XDL{b} pcw dla{b} dlab{b} dl{b} dlb{b} 0 ecrl_buf")
     w(f"XCL{b} pcw cla{b} clab{b} cl{b} clb{b} 0 ecrl_buf")
     w(f"XWIRE{b} sl{b} slb{b} pcc{b} pccb{b} dl{b} dlb{b} cl{b} clb{b} 0 column_wires")
-    for line, cap in (("sl", "7f"), ("slb", "7f"), ("pcc", "27f"), ("pccb", "3f"),
-                      ("dl", "5f"), ("dlb", "5f"), ("cl", "5f"), ("clb", "5f")):
+    for line, cap in OTHER_ROWS.items():
         w(f"C{line.upper()}{b} {line}{b} 0 {cap}")
     w("")
 w("* ------------------------------------------------------------------------------")
