@@ -71,7 +71,7 @@ the row names another corner, from ``signoff sim signoff/islqcam.toml BENCH
      - The 3.5 pJ figure leaves out the 800 MHz sequencer.
      - major
      - The sequencer's energy from its synthesised netlist must be added to energy_le and power_fast.
-     - Not built. The sequencer is RTL in d_cosim and draws no supply current, and the pending list says so.
+     - Not built. The sequencer is RTL in d_cosim and draws no supply current, and the pending list says so. Its output buffers are transistors on their own bench source and are counted (``energy_le_sequencer_buffers_pj``).
    * - S3
      - A boost to tap plus VDDPC puts over 2 V across thin-oxide devices.
      - major
@@ -81,7 +81,7 @@ the row names another corner, from ``signoff sim signoff/islqcam.toml BENCH
      - No bench uses the extracted critical row.
      - major
      - The extracted row replaces the schematic row in every word of every bench.
-     - Not built. The row is not drawn yet, and the pending list says so.
+     - ``layout/qat_row.tcl`` draws the row, and ``signoff/qat_row.toml`` holds it to DRC, LVS and its own margin row. ``qat_row`` carries its layout key in ``signoff/islqcam.toml``, so the macro, fast, lowe, fast150, leakage and row benches simulate the extracted row in every word.
    * - S5
      - One WR_EN cannot be both the frame-long header enable and the two-cycle word-line pulse.
      - major
@@ -92,3 +92,57 @@ the row names another corner, from ``signoff sim signoff/islqcam.toml BENCH
      - major
      - Both frame tables are binding, and the rules are stated by clock edge.
      - ``seq_reset`` checks both tables and the six rules (0 failures over 324 frames). ``fast``: search time 4.58 ns at typical and 5.21 ns at slow_cold against 5 ns (open).
+
+A further review of the revised plan found five faults (Q1 to Q5), and a
+reading of the first landing three more (L1 to L3). They are listed in the
+table below with the run that covers each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, and result
+   * - Q1
+     - The sequencer cannot meet a 1.0 pJ share of the search energy.
+     - critical
+     - The sequencer's energy is measured on its synthesised netlist and the budget takes the measured figure.
+     - Not built. The pending list keeps ``sequencer_energy``.
+   * - Q2
+     - With the first-cut loads a low-energy search costs about 4.7 pJ even with the sequencer at 1 pJ.
+     - critical
+     - Every load sized from its own load. The macro and lowe benches print the energy split by block from a bench source per block.
+     - QQ2
+   * - Q3
+     - Measured from a key one edge before cycle 0, the fast search misses 5 ns at slow_cold.
+     - critical
+     - The search time runs from the cycle-0 edge, and the key's setup time is a figure of its own.
+     - ``fast`` measures from the cycle-0 edge. ``key_setup`` sweeps the key's arrival over 33 back-to-back searches in 25 ps steps: the key may arrive up to 300 ps after the edge at typical (setup time -300 ps).
+   * - Q4
+     - The tanks bench ran frames that the sequencer never makes.
+     - major
+     - One table in ``islqcam/frames.py`` writes the testbench's include and the ``tanks`` and ``switches`` decks.
+     - ``seq_reset`` reads the generated tables (0 failures over 324 frames). A one-cycle shift of the T3 step in the table gave 92 failures, and the ``tanks`` deck now carries the turn cycle after a low-energy frame.
+   * - Q5
+     - The switch sets' gate drive, paid in both modes, holds the power-clock ratio near 0.75.
+     - major
+     - Plain switches where they settle, bootstraps only at T1 and on PCC at T2, gate drive on its own pin VDDG.
+     - ``tanks`` at typical: 0.430 pJ of ladder and 0.428 pJ of gate drive a low-energy frame, 0.783 and 0.584 pJ a fast one, ratio 0.63 (0.63 to 0.65 at the five corners). The gate drive is still about three times its budget.
+   * - L1
+     - The core had no column wire loads.
+     - major
+     - Estimated column wires, dropped where the drawn row carries its segments.
+     - The drawn rows carry 2.5 fF of wire a row on each column line, so ``column_wires`` keeps only the 4 fF run from the periphery. The heavier columns, with 4 fF of wire on each of MIS and MAT in every cell, roughly doubled the PCC load and slowed its last step (open, see the margin rows).
+   * - L2
+     - The sense-amplifier offset had a +27 to +45 mV mean at 1.08 V and the first decision was counted.
+     - major
+     - The bench clocks SAE as the macro does and ignores the start-up decision. The latch NMOS grew to 3 um by 0.5 um and the tail was weakened.
+     - A nominal run at fs_hot read +48.8 mV on the continuous clock and -0.45 mV at the search rate. ``sa_offset``, three sigma of 30 seeds: 22.0 mV typ, 28.1 fast_hot, 22.8 fs_hot, 19.5 sf_cold, 19.7 slow_cold, against 30 mV.
+   * - L3
+     - The whole core costs about 0.14 s an accepted point and the tanks bench ran 300 frames.
+     - major
+     - KLU, trap at reltol 1e-3 and a tstep chosen from the edges in every whole-core deck, the tanks bench at 150 frames from an explicit discharged state.
+     - LL3
+

@@ -100,10 +100,14 @@ Two commands do all set-up and work:
 | command | what it does |
 |---|---|
 | `make macro` | the main job, the whole-macro bench at typical |
-| `make test` | the measurement tests (pytest) and `signoff run signoff/islqcam.toml`, whole |
+| `make test` | the measurement tests (pytest), then `signoff run` on `signoff/qat_row.toml` and `signoff/islqcam.toml`, whole |
 
 Both build the Python environment in `build/venv` (numpy, scipy and pytest
-from PyPI), the core netlist and the sequencer for d_cosim first. `signoff` is
+from PyPI), the core netlist, the sequencer for d_cosim and the GDS of the
+drawn row (Magic) first. Two more targets are not part of CI: `make layout`
+also redraws `doc/qat_row.png` (with the klayout module of `$PYTHON_EXE`),
+and `make crossings` runs the block benches at the crossings of the supply,
+temperature and passive ranges (`scripts/crossings.toml`). `signoff` is
 the project's sign-off tool and must be installed. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list. ngspice 45 with d_cosim and
@@ -118,9 +122,10 @@ The folders are listed below.
 | folder | content |
 |---|---|
 | cells | one hand-written SPICE subcircuit per block; `islqcam_core.sp` is written by `scripts/make_core.py` |
-| benches | ngspice decks run by signoff, and the bench-side sequencer in d_cosim; `row.sp` is written by `scripts/make_row_bench.py` |
-| rtl | the sequencer, its d_cosim wrapper and its testbench in SystemVerilog |
+| layout | `qat_row.tcl`, the Magic script that draws the critical row from the kit's device generators |
+| benches | ngspice decks run by signoff, and the bench-side sequencer in d_cosim; `row.sp` is written by `scripts/make_row_bench.py`, `tanks.sp` and `switches.sp` by `scripts/make_tanks_bench.py` from the frame tables in `islqcam/frames.py` |
+| rtl | the sequencer, its d_cosim wrapper and its testbench in SystemVerilog; `frame_tables.svh` is written by `scripts/make_tanks_bench.py` |
 | islqcam | whole-macro benches, stimulus, energy and tank measurement in Python |
-| tests | tests of that code; `tests/cases` holds the search pattern |
-| signoff | sign-off configuration, the locked limits and the pending list |
-| doc | design review table and design notes |
+| tests | tests of that code; `tests/cases` holds the search pattern, `tests/faults` the planted faults |
+| signoff | sign-off configurations of the macro and of the drawn row, their limits and the pending list |
+| doc | design review table, design notes, block crossings and the layout picture |
