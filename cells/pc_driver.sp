@@ -161,25 +161,29 @@ XMPCCF0S PCC pcc_fast0_n VSS VSS sg13_lv_nmos w=4u l=0.13u  $ 220 ohm
 * T2, plain transmission gate
 * Each half has its own NAND. The PMOS turns on late, after the VDDPC switch
 * is off, and the NMOS early, as it carries the step up from VSS.
-XMPCCF2A pcc_fast2_p PCC_S2 VDDG VDDG sg13_lv_pmos w=8u l=0.13u  $ early turn-off
+XMPCCF2A pcc_fast2_p PCC_S2 VDDG VDDG sg13_lv_pmos w=16u l=0.13u  $ early turn-off
 XMPCCF2B pcc_fast2_p FAST   VDDG VDDG sg13_lv_pmos w=8u l=0.13u
 XMPCCF2C pcc_fast2_p PCC_S2 pcc_fast2_x VSS sg13_lv_nmos w=2u l=0.35u  $ slow pull-down, late turn-on
 XMPCCF2D pcc_fast2_x FAST   VSS  VSS  sg13_lv_nmos w=2u l=0.35u
-XMPCCF2G pcc_fast2_a PCC_S2 VDDG VDDG sg13_lv_pmos w=0.6u l=0.13u
+XMPCCF2G pcc_fast2_a PCC_S2 VDDG VDDG sg13_lv_pmos w=5u l=0.13u  $ early NMOS turn-off, ahead of the VDDPC switch
 XMPCCF2H pcc_fast2_a FAST   VDDG VDDG sg13_lv_pmos w=0.6u l=0.13u
 XMPCCF2I pcc_fast2_a PCC_S2 pcc_fast2_y VSS sg13_lv_nmos w=1u l=0.13u
 XMPCCF2J pcc_fast2_y FAST   VSS  VSS  sg13_lv_nmos w=1u l=0.13u
 XMPCCF2E pcc_fast2_n pcc_fast2_a VDDG VDDG sg13_lv_pmos w=2u l=0.2u
-XMPCCF2F pcc_fast2_n pcc_fast2_a VSS  VSS  sg13_lv_nmos w=1u l=0.13u
+XMPCCF2F pcc_fast2_n pcc_fast2_a VSS  VSS  sg13_lv_nmos w=5u l=0.13u  $ early NMOS turn-off, ahead of the VDDPC switch
 XMPCCF2P PCC pcc_fast2_p T2 VDDPC sg13_lv_pmos w=60u l=0.13u ng=10  $ final approach to the tap
 XMPCCF2N PCC pcc_fast2_n T2 VSS   sg13_lv_nmos w=8u l=0.13u  $ carries the first half of the step up from VSS
 
 * VDDPC
-XMPCCF4A pcc_fast4_p PCC_S4 VDDG VDDG sg13_lv_pmos w=4u   l=0.13u
-XMPCCF4B pcc_fast4_p FAST   VDDG VDDG sg13_lv_pmos w=2u   l=0.13u
-XMPCCF4C pcc_fast4_p PCC_S4 pcc_fast4_x VSS sg13_lv_nmos w=1.2u l=0.5u  $ slow pull-down, late turn-on
-XMPCCF4D pcc_fast4_x FAST   VSS  VSS  sg13_lv_nmos w=1.2u l=0.5u
-XMPCCF4S PCC pcc_fast4_p VDDPC VDDPC sg13_lv_pmos w=24u l=0.13u ng=4  $ 100 ohm, as before, for the search time
+* The VDDPC switch must reach the columns early in the EVAL cycle, because a
+* single-bit mismatch only discharges its matchline once PCCj passes T2. Its
+* fast turn-on races the T2 NMOS turn-off, which is sized to stay about 1 ps
+* ahead at fast_hot.
+XMPCCF4A pcc_fast4_p PCC_S4 VDDG VDDG sg13_lv_pmos w=8u   l=0.13u
+XMPCCF4B pcc_fast4_p FAST   VDDG VDDG sg13_lv_pmos w=4u   l=0.13u
+XMPCCF4C pcc_fast4_p PCC_S4 pcc_fast4_x VSS sg13_lv_nmos w=3u l=0.2u  $ just after the T2 switch is off
+XMPCCF4D pcc_fast4_x FAST   VSS  VSS  sg13_lv_nmos w=3u l=0.2u
+XMPCCF4S PCC pcc_fast4_p VDDPC VDDPC sg13_lv_pmos w=48u l=0.13u ng=8  $ 50 ohm, for the search time
 
 * ------------------------------------------------------------------------------
 * Write header
