@@ -103,11 +103,11 @@ XMPCCL3D pcc_small3_x slow   VSS  VSS  sg13_lv_nmos w=0.3u l=0.5u
 XMPCCL3S PCC pcc_small3_p T3 VDDPC sg13_lv_pmos w=5u l=0.13u  $ 770 ohm
 
 * VDDPC
-XMPCCL4A pcc_small4_p PCC_S4 VDDG VDDG sg13_lv_pmos w=1.2u l=0.13u
+XMPCCL4A pcc_small4_p PCC_S4 VDDG VDDG sg13_lv_pmos w=2u   l=0.13u
 XMPCCL4B pcc_small4_p slow   VDDG VDDG sg13_lv_pmos w=0.6u l=0.13u
-XMPCCL4C pcc_small4_p PCC_S4 pcc_small4_x VSS sg13_lv_nmos w=0.3u l=0.5u  $ slow pull-down, late turn-on
-XMPCCL4D pcc_small4_x slow   VSS  VSS  sg13_lv_nmos w=0.3u l=0.5u
-XMPCCL4S PCC pcc_small4_p VDDPC VDDPC sg13_lv_pmos w=6u l=0.13u  $ 400 ohm, settles in the EVAL cycle
+XMPCCL4C pcc_small4_p PCC_S4 pcc_small4_x VSS sg13_lv_nmos w=1u   l=0.5u  $ slow pull-down, late turn-on
+XMPCCL4D pcc_small4_x slow   VSS  VSS  sg13_lv_nmos w=1u   l=0.5u
+XMPCCL4S PCC pcc_small4_p VDDPC VDDPC sg13_lv_pmos w=18u l=0.13u ng=3  $ 130 ohm, settles in the EVAL cycle
 
 * ------------------------------------------------------------------------------
 * PCS fast set
