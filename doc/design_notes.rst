@@ -476,3 +476,31 @@ on the kit's ``sg13_lv`` subcircuits to compute them from ``w``, ``l`` and
 device left at zero loads its drain with 0.283 fF, the same as one given the
 kit's areas by hand, against 0.179 fF with next to no junction (``signoff sim
 signoff/islqcam.toml junction --corner typ``).
+
+34. Supply meters that doubled the run time
+-------------------------------------------
+
+The first energy split by block put ngspice's ``.probe`` meters on the core's
+supply pins and on the sequencer's line outputs. The ``lowe`` bench at typical
+then ran past 51 min of CPU without finishing, against 21.7 min for the same
+circuit without the meters on the same loaded machine. The core now has
+separate supply ports for its column and word-line drivers and for the power
+clock's gate drive, the sequencer's buffers run from their own pin, and the
+bench gives each its own source at the pin voltage, which costs nothing
+measurable.
+
+35. Loads of the drawn row
+--------------------------
+
+With the extracted row in every word, ``macro`` at typical went from 0 to 45
+wrong words and the fast-mode power from 0.63 mW to 1.05 mW. The drawn cell
+is 24.1 um wide and its row 10.3 um high, so the row lines are about 434 um
+long against the 100 um estimate, and MIS and MAT carry 4 fF of wire each,
+which the rising PCCj must charge in every cell. The PCC load about doubled,
+and the row bench had carried only a tenth of the other rows' column load, so
+it had passed at slow_cold with 411 mV. Its columns now carry the other 15
+rows as extracted (45 fF on SL, 110 fF on PCC). The PCC fast VDDPC switch grew
+to 48 um with a faster NAND, pcc_gate's PMOS to 6 um and the PCC low-energy
+VDDPC switch to 18 um, which brought the one-word margin at slow_cold from
+-66 mV to 113 mV and the low-energy bench from 58 to 26 wrong words at
+slow_cold. A compact cell is the fix at the cause and is open.

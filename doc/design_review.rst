@@ -114,7 +114,7 @@ table below with the run that covers each.
      - With the first-cut loads a low-energy search costs about 4.7 pJ even with the sequencer at 1 pJ.
      - critical
      - Every load sized from its own load. The macro and lowe benches print the energy split by block from a bench source per block.
-     - QQ2
+     - ``macro`` at typical with the extracted row: 8.97 pJ a low-energy search, of which the array takes 2.99 pJ, the sequencer's output buffers 2.53, the power-clock ladder 2.37 and its gate drive 0.44, and the column inputs 0.68 pJ. The amplifier decision fell from 147 to 107 fJ (``sa_offset`` sizing runs) and the PRE_N and SL_EN buffers were reduced, but the drawn row's lines carry about four times the estimated wire (open).
    * - Q3
      - Measured from a key one edge before cycle 0, the fast search misses 5 ns at slow_cold.
      - critical
@@ -144,5 +144,5 @@ table below with the run that covers each.
      - The whole core costs about 0.14 s an accepted point and the tanks bench ran 300 frames.
      - major
      - KLU, trap at reltol 1e-3 and a tstep chosen from the edges in every whole-core deck, the tanks bench at 150 frames from an explicit discharged state.
-     - LL3
+     - CPU time of one run with the extracted row: ``macro`` 43 min at typical, ``fast`` 21 to 22 min and ``lowe`` 22 to 24 min a corner, ``tanks`` about 6 min, ``row`` about 5 min. Meters on the core's supply pins through ngspice's ``.probe`` more than doubled the time of ``lowe``, so each block has its own bench source instead.
 
