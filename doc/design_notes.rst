@@ -492,8 +492,10 @@ measurable.
 35. Loads of the drawn row
 --------------------------
 
-With the extracted row in every word, ``macro`` at typical went from 0 to 45
-wrong words and the fast-mode power from 0.63 mW to 1.05 mW. The drawn cell
+With the extracted row in every word, together with the power clock of note 21
+and the sense path of notes 17 and 18, ``macro`` at typical gave 45 wrong
+words and 1.05 mW in fast mode. The same power clock on the schematic row
+had given 0 wrong words and 0.63 mW. The drawn cell
 is 24.1 um wide and its row 10.3 um high, so the row lines are about 434 um
 long against the 100 um estimate, and MIS and MAT carry 4 fF of wire each,
 which the rising PCCj must charge in every cell. The PCC load about doubled,
