@@ -420,12 +420,15 @@ def block_energy(data, start, stop, vdd, vddpc):
             for block, net in BLOCK_SOURCES.items()}
 
 
-def window_energy(data, start, stop, vdd, vddpc):
-    """Energy drawn from the VDD pin and from the VDDPC pin."""
-    blocks = block_energy(data, start, stop, vdd, vddpc)
+def pin_energy(blocks):
+    """Block energies summed by macro pin, VDD and VDDPC."""
     vddpc_pin = [block for block, net in BLOCK_SOURCES.items() if net in POWER_CLOCK_SOURCES]
     return {"vdd": sum(joules for block, joules in blocks.items() if block not in vddpc_pin),
             "vddpc": sum(blocks[block] for block in vddpc_pin)}
+
+
+def window_energy(data, start, stop, vdd, vddpc):
+    return pin_energy(block_energy(data, start, stop, vdd, vddpc))
 
 
 def tank_change(data, capacitance, start, stop):
@@ -444,8 +447,8 @@ def mode_energy(data, operations, kind, period, corner, capacitance):
     stop = edge_time(measured[-1].edge + measured[-1].cycles, period)
     if any(b.edge != a.edge + a.cycles for a, b in zip(measured, measured[1:])):
         raise MeasurementError(f"measured {kind} searches are not back to back")
-    total = window_energy(data, start, stop, corner.vdd, corner.vddpc)
     blocks = block_energy(data, start, stop, corner.vdd, corner.vddpc)
+    total = pin_energy(blocks)
     tanks, before, after = tank_change(data, capacitance, start, stop)
     phases = {}
     for phase, (first, last) in PHASES[kind].items():
