@@ -413,6 +413,9 @@ def search_figures(data, operations, pattern, words, period, vdd):
 
 def block_energy(data, start, stop, vdd, vddpc):
     """Energy drawn from each block's bench source."""
+    missing = [net for net in BLOCK_SOURCES.values() if f"i({net})" not in data]
+    if missing:
+        raise MeasurementError(f"no current of the sources {missing}")
     time = data["time"]
     return {block: energy.supply_energy(
                 time, np.full_like(time, vddpc if net in POWER_CLOCK_SOURCES else vdd),

@@ -100,3 +100,42 @@ def test_cell_separator_without_a_row_fails():
         macro.cell_separator(".subckt other A\n.ends other\n")
     with pytest.raises(macro.BenchError):
         macro.cell_separator(".subckt qat_row A\nR1 A 0 1k\n.ends qat_row\n")
+
+
+# ------------------------------------------------------------------------------
+# Energy split by block
+# ------------------------------------------------------------------------------
+
+def block_data(currents):
+    """Constant source currents over 2 ns, negative as ngspice reports a delivering source."""
+    time = np.linspace(0.0, 2e-9, 201)
+    data = {"time": time}
+    for net in macro.BLOCK_SOURCES.values():
+        data[f"i({net})"] = np.full_like(time, -currents.get(net, 0.0))
+    return data
+
+
+def test_block_energy_by_source_and_pin():
+    data = block_data({"vdd": 1e-3, "vddseq": 2e-3, "vddg": 0.5e-3})
+    blocks = macro.block_energy(data, 0.5e-9, 1.5e-9, 1.2, 1.0)
+    assert blocks["array"] == pytest.approx(1.2e-12, rel=1e-6)
+    assert blocks["sequencer_buffers"] == pytest.approx(2.4e-12, rel=1e-6)
+    assert blocks["power_clock_gates"] == pytest.approx(0.5e-12, rel=1e-6)
+    assert blocks["columns"] == pytest.approx(0.0, abs=1e-20)
+    pins = macro.pin_energy(blocks)
+    assert pins["vdd"] == pytest.approx(3.6e-12, rel=1e-6)
+    assert pins["vddpc"] == pytest.approx(0.5e-12, rel=1e-6)
+
+
+def test_returned_current_counts_against_its_block():
+    data = block_data({"vddpc": -1e-3, "vdd": 1e-3})
+    blocks = macro.block_energy(data, 0.0, 1e-9, 1.2, 1.0)
+    assert blocks["power_clock"] == pytest.approx(-1e-12, rel=1e-6)
+    assert blocks["array"] == pytest.approx(1.2e-12, rel=1e-6)
+
+
+def test_missing_source_current_fails():
+    data = block_data({"vdd": 1e-3})
+    del data["i(vddg)"]
+    with pytest.raises(MeasurementError):
+        macro.block_energy(data, 0.0, 1e-9, 1.2, 1.0)
