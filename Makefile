@@ -47,7 +47,7 @@ signoff: all
 	signoff run $(CONFIG)
 
 # block benches at the crossings of the supply, temperature and passive ranges,
-# outside CI, recorded in doc/crossings.rst
+# outside CI
 CROSSINGS := slow_cold,ff_hot_low,ff_passive_wcs,ss_passive_bcs
 BLOCK_BENCHES := sa_offset row periphery key_setup seq_cosim switches ecrl_states tanks
 
