@@ -505,4 +505,7 @@ rows as extracted (45 fF on SL, 110 fF on PCC). The PCC fast VDDPC switch grew
 to 48 um with a faster NAND, pcc_gate's PMOS to 6 um and the PCC low-energy
 VDDPC switch to 18 um, which brought the one-word margin at slow_cold from
 -66 mV to 113 mV and the low-energy bench from 58 to 26 wrong words at
-slow_cold. A compact cell is the fix at the cause and is open.
+slow_cold. In the clean-clone CI run with these changes ``macro`` at typical
+gave 4 wrong words, all in low-energy searches, and 1.09 mW in fast mode, and
+the fast bench gave 0 wrong words at typ, fast_hot and sf_cold. A compact cell
+is the fix at the cause and is open.

@@ -51,7 +51,7 @@ the row names another corner, from ``signoff sim signoff/islqcam.toml BENCH
      - One switch set sized for fast mode makes the power-clock ratio 0.64 to 0.78.
      - major
      - A small low-energy switch set per output.
-     - ``macro``: ratio 1.02 against the 0.75 limit, because the bootstrapped gate drive is paid in both modes (open).
+     - ``macro``: ratio 1.02 against the 0.75 limit with every switch bootstrapped. With plain switches where they settle (Q5) it is 0.67 at typical (``macro``, extracted row, CI run), met.
    * - R8
      - The whole-macro transient takes too long for CI at every corner.
      - critical
@@ -61,7 +61,7 @@ the row names another corner, from ``signoff sim signoff/islqcam.toml BENCH
      - The energy budget left out the matchline, PRE_N and SAE loads.
      - major
      - Budget recomputed, footer limits the matchline swing.
-     - ``macro``: 7.50 pJ a low-energy search (4.85 pJ from VDD, 2.61 pJ from VDDPC), against 3.5 pJ (open). The fall phase takes 2.84 pJ from VDD, because EVAL stays high a cycle after SAE and the matchline swings about 1.1 V.
+     - ``macro``: 7.50 pJ a low-energy search on the schematic (4.85 pJ from VDD, 2.61 pJ from VDDPC), and 9.58 pJ with the extracted row (CI run), against 3.5 pJ (open). The fall phase takes most of the VDD energy, because EVAL stays high a cycle after SAE and the matchline swings fully.
    * - S1
      - A masked key column after a full mismatch leaves MIS residue, and 16 N8 devices leak a word that must match.
      - major
@@ -114,7 +114,7 @@ table below with the run that covers each.
      - With the first-cut loads a low-energy search costs about 4.7 pJ even with the sequencer at 1 pJ.
      - critical
      - Every load sized from its own load. The macro and lowe benches print the energy split by block from a bench source per block.
-     - ``macro`` at typical with the extracted row: 8.97 pJ a low-energy search, of which the array takes 2.99 pJ, the sequencer's output buffers 2.53, the power-clock ladder 2.37 and its gate drive 0.44, and the column inputs 0.68 pJ. The amplifier decision fell from 147 to 107 fJ (``sa_offset`` sizing runs) and the PRE_N and SL_EN buffers were reduced, but the drawn row's lines carry about four times the estimated wire (open).
+     - ``macro`` at typical with the extracted row (CI run): 9.58 pJ a low-energy search, of which the array takes 3.21 pJ, the sequencer's output buffers 2.64, the power-clock ladder 2.61 and its gate drive 0.47, and the column inputs 0.70 pJ. The amplifier decision fell from 147 to 107 fJ (``sa_offset`` sizing runs) and the PRE_N and SL_EN buffers were reduced, but the drawn row's lines carry about four times the estimated wire (open).
    * - Q3
      - Measured from a key one edge before cycle 0, the fast search misses 5 ns at slow_cold.
      - critical
