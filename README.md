@@ -32,66 +32,72 @@ search lines are worth carrying into the next classifier.
 ## 1. Results
 
 The whole macro, with all 256 cells and every analog block as transistors and
-the sequencer acting in d_cosim, writes its 16 words and reads them back in
-both modes at typical. The table below gives every figure measured so far. All
-come from the schematic with estimated wire loads, none from a model or an
-extracted layout. A row names its corner, and the run is
-`signoff sim signoff/islqcam.toml BENCH --corner CORNER` unless it names the CI
-run. Every row of the specification not met is listed in `signoff/pending`.
+the sequencer acting in d_cosim, writes its 16 words and searches them in both
+modes. The critical row is drawn (`layout/qat_row.tcl`, picture in
+`doc/qat_row.png`), passes DRC and LVS in its own configuration
+(`signoff/qat_row.toml`), and its extracted netlist stands in every word of
+every bench. The extracted row carries about four times the estimated wire
+on its row lines and doubles the load on PCC, and with it the macro does not
+yet search correctly at every corner. PCC's last step reaches the cells late,
+so single-bit mismatches at slow_cold and fs_hot keep their matchlines high
+at SAE, and four words go wrong in low-energy searches at typical. Every row
+not met is listed in `signoff/pending` with its figure.
 
-| figure | limit | value | corner | bench |
-|---|---|---|---|---|
-| wrong words, 16 writes then 8 fast and 8 low-energy searches | 0 | 0 | typ | macro |
-| low-energy energy per search, sequencer registers not counted (unmet) | 3.5 pJ | 7.50 pJ (VDD 4.85, VDDPC 2.61) | typ | macro |
-| power-clock energy, low-energy over fast (unmet) | 0.75 | 1.02 | typ | macro |
-| fast-mode power at 100 MS/s, sequencer registers not counted | 1.0 mW | 0.71 mW | typ | macro |
-| wrong words, 16 writes then 8 fast searches | 0 | 0 | typ | fast |
-| fast-mode search time, cycle-0 CLK edge to MATCH | 5 ns | 4.58 ns | typ | fast |
-| fast-mode sense margin | 200 mV | 238 mV | typ | fast (CI run) |
-| wrong words, 8 low-energy searches on preloaded words | 0 | 0 | typ | lowe |
-| low-energy sense margin | 200 mV | 552 mV | typ | lowe |
-| sense-amplifier offset, 3 sigma of 30 seeds | 30 mV | 25.3 mV | typ | sa_offset |
-| tank settling from discharged tanks | 100 frames | 18 frames | typ | tanks |
-| tank step voltages T1, T2, T3 | none | 0.528, 0.749, 0.984 V | typ | tanks |
-| largest voltage across a pc_driver device (own row) | 1.65 V | 1.604 V | fast_hot | tanks |
-| standby leakage, stretch (unmet) | 3 uA | 7.1 uA | fast_hot | leakage |
-| wrong words at 160 MS/s, stretch (unmet) | 0 | 56 | typ | fast150 |
-| one-word bench: wrong words, sense margin, VREFI kickback | none | 0, 734 mV, 356 mV | typ | row |
-| ECRL buffer power-clock energy a cycle, legal pair and (1, 1) | none | 5.75 fJ, 843 fJ | typ | ecrl_states |
-| step switch on-resistance at T1, T2, T3 (small set) | none | 309, 432, 349 ohm | typ | switches |
-| break-before-make dead time, smallest | none | 59 ps | typ | switches |
-
-Corner results of the clean-clone CI run (`.ci/run` on commit a3519e1,
-2026-12-22, `signoff run signoff/islqcam.toml`, schematic with estimated wire
-loads). Where a typical figure above differs, this run is the later one.
+The table below gives the figures of the clean-clone CI run (`.ci/run` on
+commit db82b45, 2026-12-23; later commits change only tests, documents and the pending list), all from the extracted row except the sense-amplifier
+offset, which the specification sets on the schematic, and the tanks, switch
+and sequencer benches, which hold no row. Corners are those of
+`signoff/islqcam.limits.toml`.
 
 | figure | limit | typ | fast_hot | sf_cold | fs_hot | slow_cold | bench |
 |---|---|---|---|---|---|---|---|
-| wrong words, fast | 0 | 0 | 0 | 5 | 5 | 35 | fast |
-| search time, fast | 5 ns | 4.58 | 4.54 | 4.78 | 4.95 | 5.21 | fast |
-| sense margin, fast | 200 mV | 238 | 570 | 86 | 74 | -23 | fast |
-| wrong words, low-energy | 0 | 0 | 0 | 0 | 0 | 20 | lowe |
-| sense margin, low-energy | 200 mV | 552 | 819 | 334 | 320 | -30 | lowe |
-| tank settling | 100 frames | 18 | 15 | 19 | 18 | 24 | tanks |
-| largest pc_driver device voltage | 1.65 V | 1.568 | 1.604 | 1.452 | 1.402 | 1.508 | tanks |
-| wrong words at 160 MS/s, stretch | 0 | 45 | 0 | 93 | 93 | 93 | fast150 |
-| one-word bench, column drivers, sequencer through its buffers: failures | 0 | 0 | 0 | 0 | 0 | 0 | row, periphery, seq_cosim |
-| CPU time of one run, fast | | 23.2 min | 21.1 | 22.5 | 21.4 | 22.3 | fast |
-| CPU time of one run, low-energy | | 22.0 min | 20.6 | 21.7 | 20.3 | 21.9 | lowe |
-| CPU time of one run, fast150 | | 11.0 min | 9.8 | 10.6 | 10.2 | 11.0 | fast150 |
+| wrong words, fast | 0 | 0 | 0 | 0 | 2 | 26 | fast |
+| search time, fast, cycle-0 edge to MATCH | 5 ns | 4.90 | 4.71 | 5.03 | 5.33 | 5.77 | fast |
+| sense margin, fast | 200 mV | 397 | 996 | 208 | -47 | -85 | fast |
+| wrong words, low-energy | 0 | 4 | 0 | 7 | 11 | 23 | lowe |
+| sense margin, low-energy | 200 mV | -25 | 1243 | -17 | -44 | -173 | lowe |
+| sense-amplifier offset, mean and 3 sigma of 30 seeds (schematic) | 30 mV | 22.5 | 29.9 | 19.5 | 23.2 | 19.7 | sa_offset |
+| tank settling from discharged tanks (schematic) | 100 frames | 16 | 14 | 16 | 14 | 18 | tanks |
+| largest pc_driver device voltage (schematic, own row) | 1.65 V | 1.597 | 1.638 | 1.481 | 1.426 | 1.550 | tanks |
+| one word: wrong words, sense margin, search time | 0 | 0, 892 mV, 4.71 ns | 0, 1250 mV, 4.57 ns | 0, 539 mV, 4.82 ns | 0, 184 mV, 4.99 ns | 0, 96 mV, 5.31 ns | row |
+| wrong words at 160 MS/s, stretch | 0 | 6 | 0 | 13 | 26 | 39 | fast150 |
 
-The macro bench at typical took 41.8 min of CPU in this run, and the whole CI
-56 min of wall time on 8 cores.
+At typical the macro bench gave 4 wrong words (all in low-energy searches),
+9.58 pJ a low-energy search against 3.5 pJ, a power-clock ratio of 0.67
+against 0.75 and 1.09 mW in fast mode against 1.0 mW. The standby current at
+fast_hot was 6.76 uA against the 3 uA stretch limit (leakage bench). The drawn
+row alone passes its own configuration with a margin of at least 200 mV at
+typical over 10 seeds (`signoff/qat_row.toml`, SIGNOFF PASS).
 
-The energy figures leave out the sequencer's registers, which run as RTL in
-d_cosim and draw no supply current. The output buffers of the sequencer are
-transistors on VDD and are counted. The macro, fast and lowe benches start
-their tanks from a pre-run of the power-clock driver inside the same bench and
-count energy as supply energy less the change of tank energy.
+The energy of one low-energy search at typical splits by block as follows
+(macro bench, same run). Each block has its own bench source at its pin's
+voltage. The sequencer's registers run as RTL in d_cosim and draw no supply
+current, so they are not counted. Its output buffers are transistors and are
+counted.
 
-The CPU time of one run at typical on one thread was 41 min for macro, 24 min
-for fast, 23 min for lowe, 11 min for fast150, 10.8 min for tanks and 1 min for
-leakage (fast_hot). Each bench prints its own as `cpu_s`.
+| block | energy (pJ) |
+|---|---|
+| array: cells, matchlines, sense amplifiers | 3.21 |
+| sequencer output buffers and pin buffers | 2.64 |
+| power-clock ladder (VDDPC) | 2.61 |
+| power-clock gate drive (VDDG) | 0.47 |
+| column inputs | 0.70 |
+| word-line drivers | 0.00 |
+| less the energy left in the tanks | -0.05 |
+| total | 9.58 |
+
+The figures below come from runs outside CI, named by bench and corner
+(`signoff sim signoff/islqcam.toml BENCH --corner CORNER`).
+
+| figure | value | corner | bench | source |
+|---|---|---|---|---|
+| key setup time before the cycle-0 edge | -300 ps (the key may arrive 300 ps after the edge) | typ | key_setup | schematic |
+| drain capacitance of a 0.3 um device, areas left to the kit against given | 0.283 fF and 0.283 fF | typ | junction | schematic |
+| step switch on-resistance, low-energy set, PCS at T1, T2, T3 | 1746, 429, 1078 ohm; 1660, 1013, 1569 ohm | typ; slow_cold | switches | schematic |
+| power-clock energy a low-energy frame, ladder and gate drive | 0.430 and 0.428 pJ | typ | tanks | schematic |
+| one word, fast mode, sense margin and search time | 113 mV and 5.21 ns | slow_cold | row | extracted |
+
+The CPU time of one run on one thread in the CI run was 42 min for macro, 22 to 24 min a corner for fast and lowe, 10 min for fast150 and 2 min for leakage. The whole CI run took 69 min of wall time on 8 cores, both faults included.
 
 ## 2. Use
 
