@@ -119,7 +119,7 @@ table below with the run that covers each.
      - Measured from a key one edge before cycle 0, the fast search misses 5 ns at slow_cold.
      - critical
      - The search time runs from the cycle-0 edge, and the key's setup time is a figure of its own.
-     - ``fast`` measures from the cycle-0 edge. ``key_setup`` sweeps the key's arrival over 33 back-to-back searches in 25 ps steps: the key may arrive up to 300 ps after the edge at typical (setup time -300 ps).
+     - ``fast`` measures from the cycle-0 edge. ``key_setup`` sweeps the key's arrival over 33 back-to-back searches in 25 ps steps: the key may arrive up to 350 ps after the edge at typical (setup time -350 ps).
    * - Q4
      - The tanks bench ran frames that the sequencer never makes.
      - major

@@ -91,11 +91,10 @@ The figures below come from runs outside CI, named by bench and corner
 
 | figure | value | corner | bench | source |
 |---|---|---|---|---|
-| key setup time before the cycle-0 edge | -300 ps (the key may arrive 300 ps after the edge) | typ | key_setup | schematic |
+| key setup time before the cycle-0 edge | -350 ps (the key may arrive 350 ps after the edge) | typ | key_setup | schematic |
 | drain capacitance of a 0.3 um device, areas left to the kit against given | 0.283 fF and 0.283 fF | typ | junction | schematic |
-| step switch on-resistance, low-energy set, PCS at T1, T2, T3 | 1746, 429, 1078 ohm; 1660, 1013, 1569 ohm | typ; slow_cold | switches | schematic |
-| power-clock energy a low-energy frame, ladder and gate drive | 0.430 and 0.428 pJ | typ | tanks | schematic |
-| one word, fast mode, sense margin and search time | 113 mV and 5.21 ns | slow_cold | row | extracted |
+| step switch on-resistance, low-energy set, PCS at T1, T2, T3 (taps from the earlier tank voltages) | 1746, 429, 1078 ohm; 1660, 1013, 1569 ohm | typ; slow_cold | switches | schematic |
+| power-clock energy a low-energy frame, ladder and gate drive, before the PCC switch changes of design note 35 | 0.430 and 0.428 pJ | typ | tanks | schematic |
 
 The CPU time of one run on one thread in the CI run was 42 min for macro, 22 to 24 min a corner for fast and lowe, 10 min for fast150 and 2 min for leakage. The whole CI run took 69 min of wall time on 8 cores, both faults included.
 
