@@ -4,7 +4,13 @@
 # ------------------------------------------------------------------------------
 
 import re
+import sys
 from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from islqcam import frames  # noqa: E402
 
 VREF_OFFSET = "0.25"
 VREF_OHMS = 1000
@@ -47,31 +53,17 @@ OPS = [
 ]
 
 # ------------------------------------------------------------------------------
-# Sequencer tables of rtl/seq.sv
+# Sequencer frames, from the binding tables
 # ------------------------------------------------------------------------------
 
-VSS, T1, T2, T3, VDDPC = range(5)
-FRAME = {"write": 9, "search": 8}
+TABLE = {"search": frames.fast_row, "write": frames.write_row}
+FRAME = {"search": len(frames.FAST_STEPS), "write": len(frames.WRITE_PCS)}
 
 
 def frame_outputs(kind, cycle):
-    """Registered sequencer outputs in one cycle of a frame; the last cycle is idle."""
-    out = {"pcs": VSS, "pcc": VSS, "fast": 1, "wr_en": 0, "wl_en": 0, "pre_n": 0,
-           "eval": 0, "sae": 0, "sl_en": 0, "valid": 0}
-    if kind == "search" and cycle <= 6:
-        out["sl_en"] = 1
-        out["pcs"] = {0: T2, 1: VDDPC, 2: VDDPC, 3: VDDPC, 4: VDDPC, 5: T2}.get(cycle, VSS)
-        out["pcc"] = {1: T2, 2: VDDPC, 3: VDDPC, 4: T2}.get(cycle, VSS)
-        out["pre_n"] = int(1 <= cycle <= 5)
-        out["eval"] = int(cycle in (2, 3))
-        out["sae"] = int(cycle in (3, 4))
-        out["valid"] = int(cycle == 4)
-    elif kind == "write" and cycle <= 7:
-        out["sl_en"] = 1
-        out["wr_en"] = 1
-        out["pcs"] = {1: T2, 2: VDDPC, 3: VDDPC, 4: VDDPC, 5: VDDPC, 6: T2}.get(cycle, VSS)
-        out["wl_en"] = int(cycle in (3, 4))
-    return out
+    """Registered sequencer outputs in one cycle of a frame, levels as step numbers."""
+    row = TABLE[kind](cycle)
+    return row | {rail: frames.LEVELS.index(row[rail]) for rail in ("pcs", "pcc")}
 
 
 def edge(cycle):
