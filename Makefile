@@ -47,13 +47,19 @@ signoff: all
 	signoff run $(CONFIG)
 
 # block benches at the crossings of the supply, temperature and passive ranges,
-# outside CI
-CROSSINGS := slow_cold,ff_hot_low,ff_passive_wcs,ss_passive_bcs
-BLOCK_BENCHES := sa_offset row periphery key_setup seq_cosim switches ecrl_states tanks
+# outside CI, three simulations at a time
+CROSSINGS     := slow_cold,ff_hot_low,ff_passive_wcs,ss_passive_bcs
+BLOCK_BENCHES := row periphery key_setup seq_cosim switches ecrl_states tanks
 
+# --samples gives mismatch samples to every bench on its command line, so it
+# goes to the offset bench alone and the other benches run once a crossing.
 crossings: all
+	status=0; \
+	signoff sim scripts/crossings.toml sa_offset --corner $(CROSSINGS) --samples 5 \
+		-j 3 --out build/crossings/sa_offset || status=1; \
 	signoff sim scripts/crossings.toml $(BLOCK_BENCHES) --corner $(CROSSINGS) \
-		--samples 5 --out build/crossings
+		-j 3 --out build/crossings/blocks || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build
