@@ -509,3 +509,42 @@ slow_cold. In the clean-clone CI run with these changes ``macro`` at typical
 gave 4 wrong words, all in low-energy searches, and 1.09 mW in fast mode, and
 the fast bench gave 0 wrong words at typ, fast_hot and sf_cold. A compact cell
 is the fix at the cause and is open.
+
+36. Sense amplifier noise
+-------------------------
+
+ngspice has no periodic noise analysis and its devices make no noise in a
+transient, so the amplifier's noise is an estimate from ``.noise`` about a
+frozen operating point (``sa_noise`` bench, schematic, nominal models). CLK
+is held high and both inputs sit at VDD - 0.25 V behind noiseless 1 kohm and
+45 fF. The balanced DC point of the latch converges, but in a first run
+without held latch nodes (typ) the drains sat at 63 mV with the input pair
+in triode, and the gain to the latch nodes was 0.015, which gave 53 mV rms
+for a state in which the amplifier never decides. The bench therefore holds
+both latch nodes at VDD, which breaks the positive feedback and leaves the
+pair in saturation with the latch NMOS just conducting, as at the end of the
+integration phase. The noise across the input-pair drains from 1 Hz to 100
+GHz is referred to INP by the gain at 1 Hz. The drain nodes pass noise up to
+several GHz, beyond the inverse of the integration time, so the figure is
+more likely high than low. The noise of the regeneration phase is not in it.
+
+The table below gives the estimate from ``signoff sim signoff/islqcam.toml
+sa_noise --corner typ,slow_cold,fs_hot``, set against the 30 mV offset limit
+and the 200 mV sense-margin limit, and added in quadrature to the three-sigma
+offsets of the clean-clone CI run (30 seeds, schematic).
+
+.. table:: input-referred noise, estimate from .noise
+
+   ========= ====== ========= ============ ========= ========== ===============
+   corner    gain   noise     three sigma  of 30 mV  of 200 mV  with CI offset
+   ========= ====== ========= ============ ========= ========== ===============
+   typ       0.654  1309 uV   3.93 mV      13%       2.0%       22.8 mV
+   slow_cold 0.871  961 uV    2.88 mV      9.6%      1.4%       19.9 mV
+   fs_hot    0.627  1582 uV   4.75 mV      16%       2.4%       23.7 mV
+   ========= ====== ========= ============ ========= ========== ===============
+
+The same deck checks once that the kit's ``rppd`` makes noise in ``.noise``.
+The reference filter, fed from an ideal source, gives 4.251 nV per root
+hertz at VREFI at 1 MHz at typ, equal to 4kTR of its 1097 ohm resistor, and
+83.0 uV rms over the band, the kT/C of its capacitor. This reference noise
+is common to all rows and is not in the figures above.
