@@ -188,15 +188,15 @@ longer at 1.32 V, and the latch NMOS grew to 3 um by 0.5 um. The pair is
 
 .. table:: offset at three sigma, before and after
 
-   ======== ========================= ==========================
-   corner   first sizes, 800 MHz      final sizes, search rate
-   ======== ========================= ==========================
-   typ      about 25 mV               22.0 mV
-   fast_hot about 25 mV               28.1 mV
-   fs_hot   about 90 mV               22.8 mV
-   sf_cold  about 90 mV               19.5 mV
+   ========= ======================== ==========================
+   corner    first sizes, 800 MHz     final sizes, search rate
+   ========= ======================== ==========================
+   typ       about 25 mV              22.0 mV
+   fast_hot  about 25 mV              28.1 mV
+   fs_hot    about 90 mV              22.8 mV
+   sf_cold   about 90 mV              19.5 mV
    slow_cold about 90 mV              19.7 mV
-   ======== ========================= ==========================
+   ========= ======================== ==========================
 
 Three recorded attempts at 20 mV at every corner:
 
