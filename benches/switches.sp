@@ -100,7 +100,7 @@ RPCC_S4 pcc_s4_src pcc_s4 500
 * power-clock driver, tanks preset at the tap voltages
 XPC pcs_s0 pcs_s1 pcs_s2 pcs_s3 pcs_s4 pcc_s0 pcc_s1 pcc_s2 pcc_s3 pcc_s4
 + fast wr_en pcs pcc pcw t1 t2 t3 vddpc vddg 0 pc_driver
-CPCW pcw 0 0.2p  $ estimated data-line buffer load
+CPCW pcw 0 1.4p  $ 32 data and care lines, one rail each
 .ic v(t1)={tap1} v(t2)={tap2} v(t3)={tap3}
 
 * column load, 16 search-line pairs and 16 care columns
@@ -124,86 +124,86 @@ XSL12 pcs keyb key  sl12 slb12 0 ecrl_buf
 XSL13 pcs keyb key  sl13 slb13 0 ecrl_buf
 XSL14 pcs keyb key  sl14 slb14 0 ecrl_buf
 XSL15 pcs keyb key  sl15 slb15 0 ecrl_buf
-CSL0 sl0 0 20f
-CSLB0 slb0 0 20f
-CSL1 sl1 0 20f
-CSLB1 slb1 0 20f
-CSL2 sl2 0 20f
-CSLB2 slb2 0 20f
-CSL3 sl3 0 20f
-CSLB3 slb3 0 20f
-CSL4 sl4 0 20f
-CSLB4 slb4 0 20f
-CSL5 sl5 0 20f
-CSLB5 slb5 0 20f
-CSL6 sl6 0 20f
-CSLB6 slb6 0 20f
-CSL7 sl7 0 20f
-CSLB7 slb7 0 20f
-CSL8 sl8 0 20f
-CSLB8 slb8 0 20f
-CSL9 sl9 0 20f
-CSLB9 slb9 0 20f
-CSL10 sl10 0 20f
-CSLB10 slb10 0 20f
-CSL11 sl11 0 20f
-CSLB11 slb11 0 20f
-CSL12 sl12 0 20f
-CSLB12 slb12 0 20f
-CSL13 sl13 0 20f
-CSLB13 slb13 0 20f
-CSL14 sl14 0 20f
-CSLB14 slb14 0 20f
-CSL15 sl15 0 20f
-CSLB15 slb15 0 20f
+CSL0 sl0 0 52f
+CSLB0 slb0 0 52f
+CSL1 sl1 0 52f
+CSLB1 slb1 0 52f
+CSL2 sl2 0 52f
+CSLB2 slb2 0 52f
+CSL3 sl3 0 52f
+CSLB3 slb3 0 52f
+CSL4 sl4 0 52f
+CSLB4 slb4 0 52f
+CSL5 sl5 0 52f
+CSLB5 slb5 0 52f
+CSL6 sl6 0 52f
+CSLB6 slb6 0 52f
+CSL7 sl7 0 52f
+CSLB7 slb7 0 52f
+CSL8 sl8 0 52f
+CSLB8 slb8 0 52f
+CSL9 sl9 0 52f
+CSLB9 slb9 0 52f
+CSL10 sl10 0 52f
+CSLB10 slb10 0 52f
+CSL11 sl11 0 52f
+CSLB11 slb11 0 52f
+CSL12 sl12 0 52f
+CSLB12 slb12 0 52f
+CSL13 sl13 0 52f
+CSLB13 slb13 0 52f
+CSL14 sl14 0 52f
+CSLB14 slb14 0 52f
+CSL15 sl15 0 52f
+CSLB15 slb15 0 52f
 XPCC0 pcc key keyb pccj0 pccjb0 0 pcc_gate
-CPCC0 pccj0 0 45f
-CPCCB0 pccjb0 0 8f
+CPCC0 pccj0 0 121f
+CPCCB0 pccjb0 0 39f
 XPCC1 pcc key keyb pccj1 pccjb1 0 pcc_gate
-CPCC1 pccj1 0 45f
-CPCCB1 pccjb1 0 8f
+CPCC1 pccj1 0 121f
+CPCCB1 pccjb1 0 39f
 XPCC2 pcc key keyb pccj2 pccjb2 0 pcc_gate
-CPCC2 pccj2 0 45f
-CPCCB2 pccjb2 0 8f
+CPCC2 pccj2 0 121f
+CPCCB2 pccjb2 0 39f
 XPCC3 pcc key keyb pccj3 pccjb3 0 pcc_gate
-CPCC3 pccj3 0 45f
-CPCCB3 pccjb3 0 8f
+CPCC3 pccj3 0 121f
+CPCCB3 pccjb3 0 39f
 XPCC4 pcc key keyb pccj4 pccjb4 0 pcc_gate
-CPCC4 pccj4 0 45f
-CPCCB4 pccjb4 0 8f
+CPCC4 pccj4 0 121f
+CPCCB4 pccjb4 0 39f
 XPCC5 pcc key keyb pccj5 pccjb5 0 pcc_gate
-CPCC5 pccj5 0 45f
-CPCCB5 pccjb5 0 8f
+CPCC5 pccj5 0 121f
+CPCCB5 pccjb5 0 39f
 XPCC6 pcc key keyb pccj6 pccjb6 0 pcc_gate
-CPCC6 pccj6 0 45f
-CPCCB6 pccjb6 0 8f
+CPCC6 pccj6 0 121f
+CPCCB6 pccjb6 0 39f
 XPCC7 pcc key keyb pccj7 pccjb7 0 pcc_gate
-CPCC7 pccj7 0 45f
-CPCCB7 pccjb7 0 8f
+CPCC7 pccj7 0 121f
+CPCCB7 pccjb7 0 39f
 XPCC8 pcc key keyb pccj8 pccjb8 0 pcc_gate
-CPCC8 pccj8 0 45f
-CPCCB8 pccjb8 0 8f
+CPCC8 pccj8 0 121f
+CPCCB8 pccjb8 0 39f
 XPCC9 pcc key keyb pccj9 pccjb9 0 pcc_gate
-CPCC9 pccj9 0 45f
-CPCCB9 pccjb9 0 8f
+CPCC9 pccj9 0 121f
+CPCCB9 pccjb9 0 39f
 XPCC10 pcc key keyb pccj10 pccjb10 0 pcc_gate
-CPCC10 pccj10 0 45f
-CPCCB10 pccjb10 0 8f
+CPCC10 pccj10 0 121f
+CPCCB10 pccjb10 0 39f
 XPCC11 pcc key keyb pccj11 pccjb11 0 pcc_gate
-CPCC11 pccj11 0 45f
-CPCCB11 pccjb11 0 8f
+CPCC11 pccj11 0 121f
+CPCCB11 pccjb11 0 39f
 XPCC12 pcc key keyb pccj12 pccjb12 0 pcc_gate
-CPCC12 pccj12 0 45f
-CPCCB12 pccjb12 0 8f
+CPCC12 pccj12 0 121f
+CPCCB12 pccjb12 0 39f
 XPCC13 pcc key keyb pccj13 pccjb13 0 pcc_gate
-CPCC13 pccj13 0 45f
-CPCCB13 pccjb13 0 8f
+CPCC13 pccj13 0 121f
+CPCCB13 pccjb13 0 39f
 XPCC14 pcc key keyb pccj14 pccjb14 0 pcc_gate
-CPCC14 pccj14 0 45f
-CPCCB14 pccjb14 0 8f
+CPCC14 pccj14 0 121f
+CPCCB14 pccjb14 0 39f
 XPCC15 pcc key keyb pccj15 pccjb15 0 pcc_gate
-CPCC15 pccj15 0 45f
-CPCCB15 pccjb15 0 8f
+CPCC15 pccj15 0 121f
+CPCCB15 pccjb15 0 39f
 
 * ------------------------------------------------------------------------------
 * Measurements

@@ -8,14 +8,24 @@
 + FAST WR_EN PCS PCC PCW T1 T2 T3 VDDPC VDDG VSS
 
 * tanks
-* Each tank is two 36 um x 36 um cap_cmim units of 1.95 pF, 3.9 pF in all, about
-* 11 times the lightest PCS and PCC search load (0.35 pF with an all-X key).
+* Each tank is five 36 um x 36 um cap_cmim units of 1.95 pF, 9.7 pF in all, about
+* 11 times the lightest search load (PCS with the extracted search lines and an
+* all-X key, 0.9 pF).
 XCT1A T1 VSS cap_cmim w=36u l=36u
 XCT1B T1 VSS cap_cmim w=36u l=36u
+XCT1C T1 VSS cap_cmim w=36u l=36u
+XCT1D T1 VSS cap_cmim w=36u l=36u
+XCT1E T1 VSS cap_cmim w=36u l=36u
 XCT2A T2 VSS cap_cmim w=36u l=36u
 XCT2B T2 VSS cap_cmim w=36u l=36u
+XCT2C T2 VSS cap_cmim w=36u l=36u
+XCT2D T2 VSS cap_cmim w=36u l=36u
+XCT2E T2 VSS cap_cmim w=36u l=36u
 XCT3A T3 VSS cap_cmim w=36u l=36u
 XCT3B T3 VSS cap_cmim w=36u l=36u
+XCT3C T3 VSS cap_cmim w=36u l=36u
+XCT3D T3 VSS cap_cmim w=36u l=36u
+XCT3E T3 VSS cap_cmim w=36u l=36u
 
 * set enables
 XMFP  slow  FAST  VDDG VDDG sg13_lv_pmos w=0.6u l=0.13u
@@ -50,31 +60,31 @@ XMPCSL0C pcs_small0_a PCS_S0 pcs_small0_x VSS sg13_lv_nmos w=0.3u l=0.13u
 XMPCSL0D pcs_small0_x slow   VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
 XMPCSL0E pcs_small0_n pcs_small0_a VDDG VDDG sg13_lv_pmos w=0.3u l=0.5u  $ slow rise, late turn-on
 XMPCSL0F pcs_small0_n pcs_small0_a VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
-XMPCSL0S PCS pcs_small0_n VSS VSS sg13_lv_nmos w=0.8u l=0.13u  $ 1.1 kohm
+XMPCSL0S PCS pcs_small0_n VSS VSS sg13_lv_nmos w=1.6u l=0.13u  $ 550 ohm
 
 * T1
-XPCSSMALL1 PCS_S1 slow PCS T1 VDDG VSS step_switch wn=1.2u boost=1.2u  $ 1.7 kohm
+XPCSSMALL1 PCS_S1 slow PCS T1 VDDG VSS step_switch wn=2.4u boost=1.7u  $ 850 ohm
 
 * T2
 XMPCSL2A pcs_small2_p PCS_S2 VDDG VDDG sg13_lv_pmos w=1.2u l=0.13u
 XMPCSL2B pcs_small2_p slow   VDDG VDDG sg13_lv_pmos w=0.6u l=0.13u
-XMPCSL2C pcs_small2_p PCS_S2 pcs_small2_x VSS sg13_lv_nmos w=0.3u l=0.5u  $ slow pull-down, late turn-on
-XMPCSL2D pcs_small2_x slow   VSS  VSS  sg13_lv_nmos w=0.3u l=0.5u
-XMPCSL2S PCS pcs_small2_p T2 VDDPC sg13_lv_pmos w=12u l=0.13u ng=2  $ 1 kohm
+XMPCSL2C pcs_small2_p PCS_S2 pcs_small2_x VSS sg13_lv_nmos w=0.6u l=0.5u  $ slow pull-down, late turn-on
+XMPCSL2D pcs_small2_x slow   VSS  VSS  sg13_lv_nmos w=0.6u l=0.5u
+XMPCSL2S PCS pcs_small2_p T2 VDDPC sg13_lv_pmos w=24u l=0.13u ng=4  $ 500 ohm
 
 * T3
 XMPCSL3A pcs_small3_p PCS_S3 VDDG VDDG sg13_lv_pmos w=1.2u l=0.13u
 XMPCSL3B pcs_small3_p slow   VDDG VDDG sg13_lv_pmos w=0.6u l=0.13u
 XMPCSL3C pcs_small3_p PCS_S3 pcs_small3_x VSS sg13_lv_nmos w=0.3u l=0.5u  $ slow pull-down, late turn-on
 XMPCSL3D pcs_small3_x slow   VSS  VSS  sg13_lv_nmos w=0.3u l=0.5u
-XMPCSL3S PCS pcs_small3_p T3 VDDPC sg13_lv_pmos w=2.5u l=0.13u  $ 1.5 kohm
+XMPCSL3S PCS pcs_small3_p T3 VDDPC sg13_lv_pmos w=5u l=0.13u  $ 750 ohm
 
 * VDDPC
 XMPCSL4A pcs_small4_p PCS_S4 VDDG VDDG sg13_lv_pmos w=1.2u l=0.13u
 XMPCSL4B pcs_small4_p slow   VDDG VDDG sg13_lv_pmos w=0.6u l=0.13u
 XMPCSL4C pcs_small4_p PCS_S4 pcs_small4_x VSS sg13_lv_nmos w=0.3u l=0.5u  $ slow pull-down, late turn-on
 XMPCSL4D pcs_small4_x slow   VSS  VSS  sg13_lv_nmos w=0.3u l=0.5u
-XMPCSL4S PCS pcs_small4_p VDDPC VDDPC sg13_lv_pmos w=2u l=0.13u  $ 1.2 kohm
+XMPCSL4S PCS pcs_small4_p VDDPC VDDPC sg13_lv_pmos w=4u l=0.13u  $ 600 ohm
 
 * ------------------------------------------------------------------------------
 * PCC low-energy set
@@ -87,27 +97,27 @@ XMPCCL0C pcc_small0_a PCC_S0 pcc_small0_x VSS sg13_lv_nmos w=0.3u l=0.13u
 XMPCCL0D pcc_small0_x slow   VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
 XMPCCL0E pcc_small0_n pcc_small0_a VDDG VDDG sg13_lv_pmos w=0.3u l=0.5u  $ slow rise, late turn-on
 XMPCCL0F pcc_small0_n pcc_small0_a VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
-XMPCCL0S PCC pcc_small0_n VSS VSS sg13_lv_nmos w=1.2u l=0.13u  $ 720 ohm
+XMPCCL0S PCC pcc_small0_n VSS VSS sg13_lv_nmos w=2.4u l=0.13u  $ 360 ohm
 
 * T1
-XPCCSMALL1 PCC_S1 slow PCC T1 VDDG VSS step_switch wn=2.4u boost=1.4u  $ 720 ohm
+XPCCSMALL1 PCC_S1 slow PCC T1 VDDG VSS step_switch wn=4.8u boost=2u  $ 360 ohm
 
 * T2
-XPCCSMALL2 PCC_S2 slow PCC T2 VDDG VSS step_switch wn=4u boost=1.8u  $ 870 ohm, and strong on the way up
+XPCCSMALL2 PCC_S2 slow PCC T2 VDDG VSS step_switch wn=8u boost=2.5u  $ 440 ohm, and strong on the way up
 
 * T3
 XMPCCL3A pcc_small3_p PCC_S3 VDDG VDDG sg13_lv_pmos w=1.2u l=0.13u
 XMPCCL3B pcc_small3_p slow   VDDG VDDG sg13_lv_pmos w=0.6u l=0.13u
-XMPCCL3C pcc_small3_p PCC_S3 pcc_small3_x VSS sg13_lv_nmos w=0.3u l=0.5u  $ slow pull-down, late turn-on
-XMPCCL3D pcc_small3_x slow   VSS  VSS  sg13_lv_nmos w=0.3u l=0.5u
-XMPCCL3S PCC pcc_small3_p T3 VDDPC sg13_lv_pmos w=5u l=0.13u  $ 770 ohm
+XMPCCL3C pcc_small3_p PCC_S3 pcc_small3_x VSS sg13_lv_nmos w=0.6u l=0.5u  $ slow pull-down, late turn-on
+XMPCCL3D pcc_small3_x slow   VSS  VSS  sg13_lv_nmos w=0.6u l=0.5u
+XMPCCL3S PCC pcc_small3_p T3 VDDPC sg13_lv_pmos w=10u l=0.13u  $ 390 ohm
 
 * VDDPC
-XMPCCL4A pcc_small4_p PCC_S4 VDDG VDDG sg13_lv_pmos w=2u   l=0.13u
+XMPCCL4A pcc_small4_p PCC_S4 VDDG VDDG sg13_lv_pmos w=4u   l=0.13u
 XMPCCL4B pcc_small4_p slow   VDDG VDDG sg13_lv_pmos w=0.6u l=0.13u
-XMPCCL4C pcc_small4_p PCC_S4 pcc_small4_x VSS sg13_lv_nmos w=1u   l=0.5u  $ slow pull-down, late turn-on
-XMPCCL4D pcc_small4_x slow   VSS  VSS  sg13_lv_nmos w=1u   l=0.5u
-XMPCCL4S PCC pcc_small4_p VDDPC VDDPC sg13_lv_pmos w=18u l=0.13u ng=3  $ 130 ohm, settles in the EVAL cycle
+XMPCCL4C pcc_small4_p PCC_S4 pcc_small4_x VSS sg13_lv_nmos w=2u   l=0.5u  $ slow pull-down, late turn-on
+XMPCCL4D pcc_small4_x slow   VSS  VSS  sg13_lv_nmos w=2u   l=0.5u
+XMPCCL4S PCC pcc_small4_p VDDPC VDDPC sg13_lv_pmos w=36u l=0.13u ng=6  $ 65 ohm, settles in the EVAL cycle
 
 * ------------------------------------------------------------------------------
 * PCS fast set
@@ -127,23 +137,23 @@ XMPCSF0S PCS pcs_fast0_n VSS VSS sg13_lv_nmos w=2u l=0.13u  $ 430 ohm
 * is off, and the NMOS early, as it carries the step up from VSS.
 XMPCSF2A pcs_fast2_p PCS_S2 VDDG VDDG sg13_lv_pmos w=3u l=0.13u  $ early turn-off
 XMPCSF2B pcs_fast2_p FAST   VDDG VDDG sg13_lv_pmos w=3u l=0.13u
-XMPCSF2C pcs_fast2_p PCS_S2 pcs_fast2_x VSS sg13_lv_nmos w=1u l=0.35u  $ slow pull-down, late turn-on
-XMPCSF2D pcs_fast2_x FAST   VSS  VSS  sg13_lv_nmos w=1u l=0.35u
+XMPCSF2C pcs_fast2_p PCS_S2 pcs_fast2_x VSS sg13_lv_nmos w=2u l=0.25u  $ slow pull-down, late turn-on
+XMPCSF2D pcs_fast2_x FAST   VSS  VSS  sg13_lv_nmos w=2u l=0.25u
 XMPCSF2G pcs_fast2_a PCS_S2 VDDG VDDG sg13_lv_pmos w=0.6u l=0.13u
 XMPCSF2H pcs_fast2_a FAST   VDDG VDDG sg13_lv_pmos w=0.6u l=0.13u
 XMPCSF2I pcs_fast2_a PCS_S2 pcs_fast2_y VSS sg13_lv_nmos w=0.6u l=0.13u
 XMPCSF2J pcs_fast2_y FAST   VSS  VSS  sg13_lv_nmos w=0.6u l=0.13u
 XMPCSF2E pcs_fast2_n pcs_fast2_a VDDG VDDG sg13_lv_pmos w=1u l=0.2u
 XMPCSF2F pcs_fast2_n pcs_fast2_a VSS  VSS  sg13_lv_nmos w=0.6u l=0.13u
-XMPCSF2P PCS pcs_fast2_p T2 VDDPC sg13_lv_pmos w=30u l=0.13u ng=5  $ final approach to the tap
-XMPCSF2N PCS pcs_fast2_n T2 VSS   sg13_lv_nmos w=4u l=0.13u  $ carries the first half of the step up from VSS
+XMPCSF2P PCS pcs_fast2_p T2 VDDPC sg13_lv_pmos w=40u l=0.13u ng=8  $ final approach to the tap
+XMPCSF2N PCS pcs_fast2_n T2 VSS   sg13_lv_nmos w=6u l=0.13u  $ carries the first half of the step up from VSS
 
 * VDDPC
-XMPCSF4A pcs_fast4_p PCS_S4 VDDG VDDG sg13_lv_pmos w=2u   l=0.13u
-XMPCSF4B pcs_fast4_p FAST   VDDG VDDG sg13_lv_pmos w=1u   l=0.13u
-XMPCSF4C pcs_fast4_p PCS_S4 pcs_fast4_x VSS sg13_lv_nmos w=0.6u l=0.5u  $ slow pull-down, late turn-on
-XMPCSF4D pcs_fast4_x FAST   VSS  VSS  sg13_lv_nmos w=0.6u l=0.5u
-XMPCSF4S PCS pcs_fast4_p VDDPC VDDPC sg13_lv_pmos w=12u l=0.13u ng=2  $ 200 ohm
+XMPCSF4A pcs_fast4_p PCS_S4 VDDG VDDG sg13_lv_pmos w=4u   l=0.13u
+XMPCSF4B pcs_fast4_p FAST   VDDG VDDG sg13_lv_pmos w=2u   l=0.13u
+XMPCSF4C pcs_fast4_p PCS_S4 pcs_fast4_x VSS sg13_lv_nmos w=1.5u l=0.3u  $ just after the T2 switch is off
+XMPCSF4D pcs_fast4_x FAST   VSS  VSS  sg13_lv_nmos w=1.5u l=0.3u
+XMPCSF4S PCS pcs_fast4_p VDDPC VDDPC sg13_lv_pmos w=24u l=0.13u ng=4  $ 100 ohm
 
 * ------------------------------------------------------------------------------
 * PCC fast set

@@ -91,6 +91,11 @@ def fast_enable(rows):
     return pwl(points)
 
 
+# Column loads of 16 extracted rows and the periphery wire. A rising PCCj also
+# charges MIS or MAT in every cell, so that is counted on PCCj.
+LOADS = {"sl": "52f", "pcc": "121f", "pccb": "39f", "pcw": "1.4p"}
+
+
 def load_lines():
     lines = ["* column load, 16 search-line pairs and 16 care columns",
              "VKEY  key_src  0 {vdd}", "RKEY  key_src  key  500",
@@ -99,10 +104,12 @@ def load_lines():
         a, b = ("key", "keyb") if column < BITS // 2 else ("keyb", "key")
         lines.append(f"XSL{column:<2} pcs {a:<4} {b:<4} sl{column} slb{column} 0 ecrl_buf")
     for column in range(BITS):
-        lines += [f"CSL{column} sl{column} 0 20f", f"CSLB{column} slb{column} 0 20f"]
+        lines += [f"CSL{column} sl{column} 0 {LOADS['sl']}",
+                  f"CSLB{column} slb{column} 0 {LOADS['sl']}"]
     for column in range(BITS):
         lines += [f"XPCC{column} pcc key keyb pccj{column} pccjb{column} 0 pcc_gate",
-                  f"CPCC{column} pccj{column} 0 45f", f"CPCCB{column} pccjb{column} 0 8f"]
+                  f"CPCC{column} pccj{column} 0 {LOADS['pcc']}",
+                  f"CPCCB{column} pccjb{column} 0 {LOADS['pccb']}"]
     return lines
 
 
@@ -116,7 +123,7 @@ def header_lines(title, name, about):
 
 DRIVER = ["XPC pcs_s0 pcs_s1 pcs_s2 pcs_s3 pcs_s4 pcc_s0 pcc_s1 pcc_s2 pcc_s3 pcc_s4",
           "+ fast wr_en pcs pcc pcw t1 t2 t3 vddpc vddg 0 pc_driver",
-          "CPCW pcw 0 0.2p  $ estimated data-line buffer load"]
+          f"CPCW pcw 0 {LOADS['pcw']}  $ 32 data and care lines, one rail each"]
 
 
 # ------------------------------------------------------------------------------
