@@ -31,8 +31,8 @@ XMC6 CB  WL  CLB VSS sg13_lv_nmos w=0.30u l=0.13u  $ access, wins over the pull-
 * ------------------------------------------------------------------------------
 
 * cross-coupled pair
-XP1  MIS MAT PCC PCC sg13_lv_pmos w=0.15u l=0.13u  $ minimum, sixteen per column on the 45 fF PCCj line
-XP2  MAT MIS PCC PCC sg13_lv_pmos w=0.15u l=0.13u  $ minimum, sixteen per column on the 45 fF PCCj line
+XP1  MIS MAT PCC PCC sg13_lv_pmos w=0.3u  l=0.13u  $ lifts 9 fF of MIS within 0.3 ns of PCCj at fs_hot
+XP2  MAT MIS PCC PCC sg13_lv_pmos w=0.3u  l=0.13u  $ as P1
 
 * key and data stacks
 XN1  KT  SL  VSS VSS sg13_lv_nmos w=0.30u l=0.13u  $ twice P1 so the low rail wins the ramp
