@@ -509,3 +509,66 @@ slow_cold. In the clean-clone CI run with these changes ``macro`` at typical
 gave 4 wrong words, all in low-energy searches, and 1.09 mW in fast mode, and
 the fast bench gave 0 wrong words at typ, fast_hot and sf_cold. A compact cell
 is the fix at the cause and is open.
+
+37. Power clock against the drawn row's loads
+---------------------------------------------
+
+The low-energy errors at typical (note 35) were traced in a copy of the
+``lowe`` deck of the clean-clone CI run with the compare nodes of four words
+saved. In the search with key ``X010101010101010`` the T3 tank fell from
+0.95 V to 0.74 V while it fed PCC, and PCC stood at 0.50 V through its T3
+step. In every column that changed from a match to a mismatch, MAT still
+held its residue of about 0.35 V from the search before, and SL rose only
+during PCS's T3 step, because the ECRL search-line buffer passes little of
+PCS's T1 and T2 steps when these land low. The cell therefore first
+resolved to the old state, SL then pulled MAT down against a fully
+conducting P2, and MAT's fall coupled MIS to -0.15 V through 1.7 fF of wire
+between the two nodes. P2 stayed on, every such cell drew current from
+PCCj, PCCj sat at 0.37 V below the threshold of P1, and MIS rose only when
+PCC stepped to VDDPC with EVAL, too late for SAE. The same fight, with PCS
+too slow on its fast VDDPC step, gave the fast-mode misses at slow_cold
+(``fast`` deck copy, first search after the writes: PCS reached 0.6 V of a
+0.86 V T2 tank and then rose to VDDPC over 2.5 ns).
+
+The switch sets, tanks and the ``tanks`` and ``switches`` benches had been
+sized for PCS at 0.4 pF and PCC at 0.8 pF with estimated wires. The drawn
+row puts 52 fF on each SL rail and 121 fF on each PCCj line (with MIS or
+MAT of every cell), so PCS carries about 0.9 pF and PCC about 2 pF. The
+changes are:
+
+- tanks of five 1.95 pF units (9.7 pF), about 11 times the lightest load,
+  which is PCS with an all-X key;
+- every low-energy switch twice as wide, with the boost capacitors scaled
+  to the gate load (largest device voltage 1.644 V at fast_hot against
+  1.65 V, ``tanks`` bench);
+- the PCS fast set with a 24 um VDDPC switch on a faster NAND and a 40 um
+  T2 PMOS turned on earlier;
+- 2 um cross-coupled PMOS in ``ecrl_buf`` for the 52 fF lines;
+- column loads of the ``tanks`` and ``switches`` benches taken from the
+  extracted row.
+
+The low-energy step error at slow_cold fell from 85 mV to 14 mV
+(``switches``), and the tanks settle in 20 cycles at slow_cold. The whole
+macro, extracted row, gave the figures below (``signoff sim
+signoff/islqcam.toml lowe --corner typ,slow_cold`` and ``fast --corner
+slow_cold,fs_hot``, against the clean-clone CI run).
+
+.. table:: whole macro before and after, extracted row
+
+   ===================== ========= ================ ================
+   bench                 corner    CI run           power clock
+   ===================== ========= ================ ================
+   lowe, wrong words     typ       4                0
+   lowe, margin          typ       -25 mV           631 mV
+   lowe, energy          typ       9.57 pJ          9.23 pJ
+   lowe, wrong words     slow_cold 23               8
+   lowe, margin          slow_cold -173 mV          -61 mV
+   fast, wrong words     slow_cold 26               9
+   fast, margin          slow_cold -85 mV           -72 mV
+   fast, search time     slow_cold 5.77 ns          5.32 ns
+   fast, wrong words     fs_hot    2                2
+   fast, margin          fs_hot    -47 mV           -122 mV
+   ===================== ========= ================ ================
+
+In the low-energy search at typical the power-clock ladder fell from 2.61 pJ
+to 1.94 pJ and its gate drive rose from 0.47 pJ to 0.66 pJ.
