@@ -572,3 +572,52 @@ slow_cold,fs_hot``, against the clean-clone CI run).
 
 In the low-energy search at typical the power-clock ladder fell from 2.61 pJ
 to 1.94 pJ and its gate drive rose from 0.47 pJ to 0.66 pJ.
+
+38. Precharge line on Metal5
+----------------------------
+
+PRE_N ran on Metal3 at the top of the upper channel, 0.90 um from WL, and
+half of its wire capacitance was to WL. It keeps that place in the row but
+now runs on Metal5, reached from each P3 gate by a stack of Via2 to Via4,
+and it is labelled on Metal5 at the row's end. The matchline keeps its
+Metal5 track over the device row, 4.4 um away, and WL keeps its Metal3
+track. The figures below are sums of all capacitors on each net in the
+extracted layout that ``signoff run signoff/qat_row.toml --only drc,lvs``
+writes for LVS (Magic, flat, capacitance only, no resistance), before and
+after the change. VSS includes the substrate.
+
+.. table:: row line capacitance, extracted layout
+
+   ====== ======== ========
+   net    Metal3   Metal5
+   ====== ======== ========
+   PRE_N  49.6 fF  35.9 fF
+   ML     48.1 fF  45.8 fF
+   WL     94.4 fF  84.8 fF
+   VGW    66.9 fF  66.9 fF
+   ====== ======== ========
+
+.. table:: PRE_N by neighbour, extracted layout
+
+   ============== ======== ========
+   neighbour      Metal3   Metal5
+   ============== ======== ========
+   WL             24.6 fF  4.2 fF
+   VSS            17.6 fF  17.8 fF
+   VDD            1.7 fF   1.8 fF
+   ML             0.3 fF   4.8 fF
+   column lines   3.0 fF   3.7 fF
+   cell nodes     2.4 fF   3.5 fF
+   ============== ======== ========
+
+The coupling from PRE_N to ML rose from 0.3 fF to 4.8 fF. Almost all of it
+is the extractor's sidewall term across the 4.4 um between the two Metal5
+lines, and the same term moved part of the matchline's fringe from the
+substrate to PRE_N, so its total fell. PRE_N now rises at the end of the
+precharge against these 4.8 fF on the floating matchline. The row bench was
+not rerun on the new extraction, so the effect on the margin is open.
+
+A TopMetal1 line of the minimum 1.64 um width, fed through TopVia1 from a
+Metal5 pad at each P3, was also drawn. It gave 54.0 fF on PRE_N and 49.0 fF
+on ML in the same extraction and was not kept. Both layouts were DRC clean
+and LVS matched.

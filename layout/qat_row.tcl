@@ -131,6 +131,10 @@ set sense_plan {
 set row_lower   {VGW VSS VDD}
 set row_upper   {WL PRE_N}
 
+# PRE_N keeps the top track of the upper channel but runs on Metal5, reached
+# from each P3 gate by a via stack. Beside WL on Metal3 it carried 50 fF.
+set upper_metal5 {PRE_N}
+
 # The matchline runs alone on Metal5 over the device row. On a Metal3 track
 # beside VGW it carried 171 fF, half of it to VGW.
 set row_metal5  {ML}
@@ -280,12 +284,12 @@ proc place {plan} {
 # Metal4 carries the column lines and joins the two channels of a net. Each
 # line sits near the contacts of its net, one pitch from the next.
 proc metal4_lines {layout fixed rails} {
-    global column_nets line_pitch row_lower row_upper row_metal5
+    global column_nets line_pitch row_lower row_upper row_metal5 upper_metal5
     set reach {}
     set taken {}
     foreach stub [dict get $layout stubs] {
         lassign $stub channel net x
-        if {$channel eq "lower" && $net in $row_metal5} {
+        if {($channel eq "lower" && $net in $row_metal5) || ($channel eq "upper" && $net in $upper_metal5)} {
             lappend taken $x
             continue
         }
@@ -424,7 +428,7 @@ proc track_y {layout channel net} {
 }
 
 proc draw_cell {name layout rails metal5_y} {
-    global row_lower row_upper row_metal5 column_nets half_line endcap well_edge
+    global row_lower row_upper row_metal5 upper_metal5 column_nets half_line endcap well_edge
     load $name
     set y0 [dict get $layout diff_y]
     set width [dict get $layout width]
@@ -491,6 +495,12 @@ proc draw_cell {name layout rails metal5_y} {
             paint_box metal2 [expr {$x - $half_line}] [expr {$gate + 0.06}] [expr {$x + $half_line}] [expr {$y + $endcap}]
         }
         cut via2 $x $y
+        if {$channel eq "upper" && $net in $upper_metal5} {
+            foreach {layer cut} {metal3 via3 metal4 via4} {
+                paint_box $layer [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+                cut $cut $x $y
+            }
+        }
     }
 
     # channel tracks
@@ -498,7 +508,8 @@ proc draw_cell {name layout rails metal5_y} {
         foreach net $rows {
             if {$net ni $rails} continue
             set y [track_y $layout $channel $net]
-            paint_box metal3 0 [expr {$y - $half_line}] $width [expr {$y + $half_line}]
+            set layer [expr {$net in $upper_metal5 ? "metal5" : "metal3"}]
+            paint_box $layer 0 [expr {$y - $half_line}] $width [expr {$y + $half_line}]
         }
         dict for {net span} [dict get $layout $channel] {
             lassign $span row left right
@@ -613,8 +624,9 @@ for {set column 0} {$column < 16} {incr column} {
         port_label $net$column metal4 [expr {$column * $pitch + $x}] $middle
     }
 }
-foreach net {WL PRE_N} {
-    port_label $net metal3 0.2 [track_y $cell upper $net]
+foreach net $row_upper {
+    set layer [expr {$net in $upper_metal5 ? "metal5" : "metal3"}]
+    port_label $net $layer 0.2 [track_y $cell upper $net]
 }
 foreach net {VDD VSS} {
     port_label $net metal3 0.2 [track_y $cell lower $net]
