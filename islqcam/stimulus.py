@@ -77,6 +77,19 @@ def waveforms(operations, pattern, period):
     return pins, stop_edge(operations) * period
 
 
+def clock_ticks(period, stop):
+    """A breakpoint at every rising CLK edge, on a source of its own."""
+    edges = [(k + 0.5) * period for k in range(int(stop / period) + 1)]
+    points = " ".join(f"{time * 1e9:.4f}n {k % 2}" for k, time in enumerate(edges))
+    return ["",
+            "* The sequencer's input bridge sees CLK only at the solver's time points,",
+            "* which lie up to 0.25 ns apart between edges, so it took some edges late.",
+            "* A corner of this source at every rising edge makes the solver step",
+            "* finely just after it.",
+            f"VTICK tick 0 pwl({points})",
+            "RTICK tick 0 1k"]
+
+
 def source_lines(operations, pattern, period, clock=True):
     """Clock and pin sources, each behind SOURCE_OHMS, and the stop time."""
     pins, stop = waveforms(operations, pattern, period)
@@ -87,6 +100,8 @@ def source_lines(operations, pattern, period, clock=True):
     else:
         lines.append("VCLK clk_src 0 0")
     lines.append(f"RCLK clk_src clk {SOURCE_OHMS}")
+    if clock:
+        lines += clock_ticks(period, stop)
     lines += ["", "* pins"]
     for name, wave in pins.items():
         net = name.lower()

@@ -6,7 +6,7 @@ import pytest
 
 from islqcam.pattern import read_pattern
 from islqcam.schedule import CYCLE, EDGE, bench_schedule, edge_time
-from islqcam.stimulus import waveforms
+from islqcam.stimulus import clock_ticks, waveforms
 
 PATTERN = read_pattern("tests/cases/search_pattern.txt")
 
@@ -58,3 +58,10 @@ def test_overlapping_changes_fail():
     operations = bench_schedule("fast", len(PATTERN.keys))
     with pytest.raises(ValueError):
         waveforms(operations, PATTERN, EDGE / 2)
+
+
+def test_clock_ticks_sit_on_rising_edges():
+    lines = clock_ticks(CYCLE, 10 * CYCLE)
+    source = next(line for line in lines if line.startswith("VTICK"))
+    times = [float(field[:-1]) * 1e-9 for field in source[source.index("(") + 1:-1].split()[::2]]
+    assert times == pytest.approx([edge_time(edge, CYCLE) for edge in range(11)], abs=1e-14)
