@@ -216,8 +216,8 @@ save v(vddpc) v(pcs) v(pcc) v(t1) v(t2) v(t3) i(vp_fast_pcc) i(vp_fast_pcs) i(vp
 + v(xpc.pcc_fast0_n) v(xpc.pcc_fast2_n) v(xpc.pcc_fast2_p) v(xpc.pcc_fast4_p)
 + v(xpc.pcc_small0_n) v(xpc.pcc_small3_p) v(xpc.pcc_small4_p) v(xpc.pcs_fast0_n)
 + v(xpc.pcs_fast2_n) v(xpc.pcs_fast2_p) v(xpc.pcs_fast4_p) v(xpc.pcs_small0_n)
-+ v(xpc.pcs_small2_p) v(xpc.pcs_small3_p) v(xpc.pcs_small4_p) v(xpc.xpccsmall1.gate_n)
-+ v(xpc.xpccsmall2.gate_n) v(xpc.xpcssmall1.gate_n)
++ v(xpc.pcs_small3_p) v(xpc.pcs_small4_p) v(xpc.xpccsmall1.gate_n) v(xpc.xpccsmall2.gate_n)
++ v(xpc.xpcssmall1.gate_n) v(xpc.xpcssmall2.gate_n)
 tran 10p 52.35n
 
 * on-resistance at the end of each step
@@ -284,11 +284,11 @@ let dead_small[0] = pcs_small_1_on0 - pcs_small_1_off0
 * pcs_small_4
 let drive_pcs_small_4_off0 = v(xpc.xpcssmall1.gate_n) - (v(pcs) + v(t1) - abs(v(pcs) - v(t1))) / 2
 meas tran pcs_small_4_off0 when drive_pcs_small_4_off0=0.3 fall=1 from=5.10n to=6.05n > /dev/null
-let drive_pcs_small_4_on0 = (v(pcs) + v(t2) + abs(v(pcs) - v(t2))) / 2 - v(xpc.pcs_small2_p)
+let drive_pcs_small_4_on0 = v(xpc.xpcssmall2.gate_n) - (v(pcs) + v(t2) - abs(v(pcs) - v(t2))) / 2
 meas tran pcs_small_4_on0 when drive_pcs_small_4_on0=0.3 rise=1 from=5.10n to=6.05n > /dev/null
 let dead_small[1] = pcs_small_4_on0 - pcs_small_4_off0
 * pcs_small_7
-let drive_pcs_small_7_off0 = (v(pcs) + v(t2) + abs(v(pcs) - v(t2))) / 2 - v(xpc.pcs_small2_p)
+let drive_pcs_small_7_off0 = v(xpc.xpcssmall2.gate_n) - (v(pcs) + v(t2) - abs(v(pcs) - v(t2))) / 2
 meas tran pcs_small_7_off0 when drive_pcs_small_7_off0=0.3 fall=1 from=8.85n to=9.80n > /dev/null
 let drive_pcs_small_7_on0 = (v(pcs) + v(t3) + abs(v(pcs) - v(t3))) / 2 - v(xpc.pcs_small3_p)
 meas tran pcs_small_7_on0 when drive_pcs_small_7_on0=0.3 rise=1 from=8.85n to=9.80n > /dev/null
@@ -308,11 +308,11 @@ let dead_small[4] = pcs_small_18_on0 - pcs_small_18_off0
 * pcs_small_21
 let drive_pcs_small_21_off0 = (v(pcs) + v(t3) + abs(v(pcs) - v(t3))) / 2 - v(xpc.pcs_small3_p)
 meas tran pcs_small_21_off0 when drive_pcs_small_21_off0=0.3 fall=1 from=26.35n to=27.30n > /dev/null
-let drive_pcs_small_21_on0 = (v(pcs) + v(t2) + abs(v(pcs) - v(t2))) / 2 - v(xpc.pcs_small2_p)
+let drive_pcs_small_21_on0 = v(xpc.xpcssmall2.gate_n) - (v(pcs) + v(t2) - abs(v(pcs) - v(t2))) / 2
 meas tran pcs_small_21_on0 when drive_pcs_small_21_on0=0.3 rise=1 from=26.35n to=27.30n > /dev/null
 let dead_small[5] = pcs_small_21_on0 - pcs_small_21_off0
 * pcs_small_24
-let drive_pcs_small_24_off0 = (v(pcs) + v(t2) + abs(v(pcs) - v(t2))) / 2 - v(xpc.pcs_small2_p)
+let drive_pcs_small_24_off0 = v(xpc.xpcssmall2.gate_n) - (v(pcs) + v(t2) - abs(v(pcs) - v(t2))) / 2
 meas tran pcs_small_24_off0 when drive_pcs_small_24_off0=0.3 fall=1 from=30.10n to=31.05n > /dev/null
 let drive_pcs_small_24_on0 = v(xpc.xpcssmall1.gate_n) - (v(pcs) + v(t1) - abs(v(pcs) - v(t1))) / 2
 meas tran pcs_small_24_on0 when drive_pcs_small_24_on0=0.3 rise=1 from=30.10n to=31.05n > /dev/null
@@ -538,6 +538,8 @@ let rail_error_pcc_fast_38_mv = rail_error_fast[3] * 1e3
 * boosted gate peaks
 meas tran gate_high_xpcssmall1 max v(xpc.xpcssmall1.gate_n) > /dev/null
 echo "gate_high_xpcssmall1 = $&gate_high_xpcssmall1"
+meas tran gate_high_xpcssmall2 max v(xpc.xpcssmall2.gate_n) > /dev/null
+echo "gate_high_xpcssmall2 = $&gate_high_xpcssmall2"
 meas tran gate_high_xpccsmall1 max v(xpc.xpccsmall1.gate_n) > /dev/null
 echo "gate_high_xpccsmall1 = $&gate_high_xpccsmall1"
 meas tran gate_high_xpccsmall2 max v(xpc.xpccsmall2.gate_n) > /dev/null

@@ -177,7 +177,7 @@ set num_threads=1
 * relative tolerance of 1e-3, which halves its time.
 option reltol=1e-3
 
-save v(t1) v(t2) v(t3) v(pcs) v(pcc) v(vddpc) i(vddpc) i(vddg) v(xpc.xpcssmall1.gate_n) v(xpc.xpccsmall1.gate_n) v(xpc.xpccsmall2.gate_n)
+save v(t1) v(t2) v(t3) v(pcs) v(pcc) v(vddpc) i(vddpc) i(vddg) v(xpc.xpcssmall1.gate_n) v(xpc.xpcssmall2.gate_n) v(xpc.xpccsmall1.gate_n) v(xpc.xpccsmall2.gate_n)
 tran 250p 6081.35n
 wrdata tanks.txt v(t1) v(t2) v(t3) i(vddpc) i(vddg)
 
@@ -188,7 +188,7 @@ wrdata tanks.txt v(t1) v(t2) v(t3) i(vddpc) i(vddg)
 let rail = vecmax(v(vddpc))
 let max_device_v_le = rail
 let max_device_v_fast = rail
-foreach switch xpcssmall1 xpccsmall1 xpccsmall2
+foreach switch xpcssmall1 xpcssmall2 xpccsmall1 xpccsmall2
   meas tran le_high_$switch max v(xpc.{$switch}.gate_n) from=0 to=6000.00n > /dev/null
   meas tran le_low_$switch min v(xpc.{$switch}.gate_n) from=0 to=6000.00n > /dev/null
   meas tran fast_high_$switch max v(xpc.{$switch}.gate_n) from=6000.00n to=6081.35n > /dev/null

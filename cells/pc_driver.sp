@@ -38,12 +38,11 @@ XMXN  write hold  VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
 * Each switch is sized to settle its step at slow_cold, three cycles in the
 * low-energy set and one in the fast set, from its resistance at the tap
 * (ohm um at slow_cold: NMOS 860 at VSS, bootstrapped NMOS 1,710 at T1, PMOS
-* 12,400 at T2, 3,850 at T3 and 2,430 at VDDPC). PCC carries about 0.8 pF
-* with an all-care key and PCS about 0.4 pF. The bootstrap of step_switch is
-* used only where no plain device settles a step: at T1, and at T2 on PCC,
-* where a PMOS of twice the gate area still ended the step up from T1 29 mV
-* short at slow_cold. VSS switches are plain NMOS, T3 and VDDPC switches
-* plain PMOS.
+* 12,400 at T2, 3,850 at T3 and 2,430 at VDDPC). With the drawn row PCC
+* carries about 2 pF with an all-care key and PCS about 0.9 pF. The bootstrap
+* of step_switch is used at T1 and T2, where no plain device settles a step
+* at slow_cold. VSS switches are plain NMOS, T3 and VDDPC switches plain
+* PMOS.
 *
 * A PMOS switch takes its gate straight from a NAND with a long pull-down
 * stack, and an NMOS switch from an inverter with a weak PMOS, so that every
@@ -66,18 +65,16 @@ XMPCSL0S PCS pcs_small0_n VSS VSS sg13_lv_nmos w=1.6u l=0.13u  $ 550 ohm
 XPCSSMALL1 PCS_S1 slow PCS T1 VDDG VSS step_switch wn=2.4u boost=1.7u  $ 850 ohm
 
 * T2
-XMPCSL2A pcs_small2_p PCS_S2 VDDG VDDG sg13_lv_pmos w=1.2u l=0.13u
-XMPCSL2B pcs_small2_p slow   VDDG VDDG sg13_lv_pmos w=0.6u l=0.13u
-XMPCSL2C pcs_small2_p PCS_S2 pcs_small2_x VSS sg13_lv_nmos w=0.6u l=0.5u  $ slow pull-down, late turn-on
-XMPCSL2D pcs_small2_x slow   VSS  VSS  sg13_lv_nmos w=0.6u l=0.5u
-XMPCSL2S PCS pcs_small2_p T2 VDDPC sg13_lv_pmos w=24u l=0.13u ng=4  $ 500 ohm
+* A PMOS at T2 barely conducts at slow_cold, where T2 settles near 0.65 V in
+* the whole macro, so PCS carried its T1 level through the T2 step.
+XPCSSMALL2 PCS_S2 slow PCS T2 VDDG VSS step_switch wn=4u boost=1.8u  $ 870 ohm
 
 * T3
 XMPCSL3A pcs_small3_p PCS_S3 VDDG VDDG sg13_lv_pmos w=1.2u l=0.13u
 XMPCSL3B pcs_small3_p slow   VDDG VDDG sg13_lv_pmos w=0.6u l=0.13u
-XMPCSL3C pcs_small3_p PCS_S3 pcs_small3_x VSS sg13_lv_nmos w=0.3u l=0.5u  $ slow pull-down, late turn-on
-XMPCSL3D pcs_small3_x slow   VSS  VSS  sg13_lv_nmos w=0.3u l=0.5u
-XMPCSL3S PCS pcs_small3_p T3 VDDPC sg13_lv_pmos w=5u l=0.13u  $ 750 ohm
+XMPCSL3C pcs_small3_p PCS_S3 pcs_small3_x VSS sg13_lv_nmos w=0.6u l=0.5u  $ slow pull-down, late turn-on
+XMPCSL3D pcs_small3_x slow   VSS  VSS  sg13_lv_nmos w=0.6u l=0.5u
+XMPCSL3S PCS pcs_small3_p T3 VDDPC sg13_lv_pmos w=12u l=0.13u ng=2  $ 310 ohm
 
 * VDDPC
 XMPCSL4A pcs_small4_p PCS_S4 VDDG VDDG sg13_lv_pmos w=1.2u l=0.13u
@@ -108,9 +105,9 @@ XPCCSMALL2 PCC_S2 slow PCC T2 VDDG VSS step_switch wn=8u boost=2.5u  $ 440 ohm, 
 * T3
 XMPCCL3A pcc_small3_p PCC_S3 VDDG VDDG sg13_lv_pmos w=1.2u l=0.13u
 XMPCCL3B pcc_small3_p slow   VDDG VDDG sg13_lv_pmos w=0.6u l=0.13u
-XMPCCL3C pcc_small3_p PCC_S3 pcc_small3_x VSS sg13_lv_nmos w=0.6u l=0.5u  $ slow pull-down, late turn-on
-XMPCCL3D pcc_small3_x slow   VSS  VSS  sg13_lv_nmos w=0.6u l=0.5u
-XMPCCL3S PCC pcc_small3_p T3 VDDPC sg13_lv_pmos w=10u l=0.13u  $ 390 ohm
+XMPCCL3C pcc_small3_p PCC_S3 pcc_small3_x VSS sg13_lv_nmos w=1.2u l=0.5u  $ slow pull-down, late turn-on
+XMPCCL3D pcc_small3_x slow   VSS  VSS  sg13_lv_nmos w=1.2u l=0.5u
+XMPCCL3S PCC pcc_small3_p T3 VDDPC sg13_lv_pmos w=24u l=0.13u ng=4  $ 160 ohm
 
 * VDDPC
 XMPCCL4A pcc_small4_p PCC_S4 VDDG VDDG sg13_lv_pmos w=4u   l=0.13u

@@ -20,15 +20,15 @@ OUTPUTS = ("pcs", "pcc")
 
 def switch_gates(output):
     """Gate nodes of each switch inside pc_driver, with the polarity of its device."""
-    small_t2 = [("p", "{out}_small2_p")] if output == "pcs" else [("n", "x{out}small2.gate_n")]
     return {"small": {0: [("n", "{out}_small0_n")], 1: [("n", "x{out}small1.gate_n")],
-                      2: small_t2, 3: [("p", "{out}_small3_p")], 4: [("p", "{out}_small4_p")]},
+                      2: [("n", "x{out}small2.gate_n")], 3: [("p", "{out}_small3_p")],
+                      4: [("p", "{out}_small4_p")]},
             "fast":  {0: [("n", "{out}_fast0_n")], 2: [("p", "{out}_fast2_p"), ("n", "{out}_fast2_n")],
                       4: [("p", "{out}_fast4_p")]}}
 
 
 GATES = {output: switch_gates(output) for output in OUTPUTS}
-BOOSTED = ("xpcssmall1", "xpccsmall1", "xpccsmall2")
+BOOSTED = ("xpcssmall1", "xpcssmall2", "xpccsmall1", "xpccsmall2")
 
 # tap voltages as fractions of VDDPC, tanks bench at slow_cold
 TAPS = (0.519, 0.654, 0.832)
