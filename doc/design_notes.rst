@@ -615,9 +615,63 @@ is the extractor's sidewall term across the 4.4 um between the two Metal5
 lines, and the same term moved part of the matchline's fringe from the
 substrate to PRE_N, so its total fell. PRE_N now rises at the end of the
 precharge against these 4.8 fF on the floating matchline. The row bench was
-not rerun on the new extraction, so the effect on the margin is open.
+not rerun on the new extraction. In the whole macro (``fast`` at slow_cold,
+extracted row) a matchline that matches now stands at 1.18 V at SAE with
+VDD at 1.08 V, so the coupling lifts the full match away from VREF.
 
 A TopMetal1 line of the minimum 1.64 um width, fed through TopVia1 from a
 Metal5 pad at each P3, was also drawn. It gave 54.0 fF on PRE_N and 49.0 fF
 on ML in the same extraction and was not kept. Both layouts were DRC clean
 and LVS matched.
+
+39. Compare pair and stack widths
+---------------------------------
+
+In the fast searches at fs_hot a single-bit mismatch left its matchline at
+1.06 V at SAE, because MIS followed PCCj only about 1 ns after PCC reached
+VDDPC. MIS carries about 9 fF (4.4 fF of wire, the N8 gate and the compare
+node KT or KC behind N3 or N5), and at fs_hot a 0.15 um P1 lifts it at
+about 15 uA. P1 and P2 went to 0.3 um. A second variant also took N1 to N6
+from 0.3 um to 0.6 um, so that the stacks still overpower the wider PMOS.
+Both were run with PRE_N on Metal5 (note 38), each DRC clean and LVS
+matched (``signoff run signoff/qat_row.toml --only drc,lvs``), whole macro
+with the extracted row (``signoff sim signoff/islqcam.toml fast --corner
+slow_cold,fs_hot`` and ``lowe --corner typ,slow_cold``).
+
+.. table:: compare gate widths, whole macro, extracted row
+
+   ===================== ========= ============ ============ ==============
+   figure                corner    note 37      P1, P2 0.3   and N1 to N6
+                                                             0.6
+   ===================== ========= ============ ============ ==============
+   fast, wrong words     slow_cold 9            12           13
+   fast, margin          slow_cold -72 mV       -48 mV       -26 mV
+   fast, search time     slow_cold 5.32 ns      5.24 ns      6.02 ns
+   fast, wrong words     fs_hot    2            2            3
+   fast, margin          fs_hot    -122 mV      -8 mV        -63 mV
+   lowe, wrong words     typ       0            0            0
+   lowe, margin          typ       631 mV       611 mV       571 mV
+   lowe, energy          typ       9.23 pJ      8.98 pJ      9.18 pJ
+   lowe, wrong words     slow_cold 8            8            11
+   lowe, margin          slow_cold -61 mV       -50 mV       -98 mV
+   ===================== ========= ============ ============ ==============
+
+The wider stacks load SL and MIS and were dropped. P1 and P2 stay at 0.3 um.
+The energy in the third column of the second row includes PRE_N on Metal5,
+which took the sequencer's buffers from 2.69 pJ to 2.44 pJ.
+
+40. Clock edges seen late by the sequencer
+------------------------------------------
+
+SAE reached the core between 4.16 ns and 4.40 ns after the cycle-0 edge in
+different searches of one ``fast`` run at slow_cold. The bench clock is a
+smooth source without breakpoints (so that the solver is not restarted
+four times a cycle), and the sequencer's input bridge samples CLK only at
+the solver's time points, which lie up to 0.25 ns apart between edges. Every
+operation therefore started up to 0.25 ns late. The whole-macro benches now
+place one breakpoint at every rising CLK edge on a separate source. In the
+same ``fast`` run at slow_cold SAE then arrived between 4.21 ns and 4.28 ns,
+and the CPU time rose by 2.5% (1,349 s against 1,316 s). The amplifier
+itself takes 0.86 ns to 0.9 ns from SAE to MATCH there, so the search time
+at slow_cold stays above 5 ns even in searches without errors (5.08 ns to
+5.18 ns).
