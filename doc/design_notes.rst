@@ -713,3 +713,58 @@ and the CPU time rose by 2.5% (1,349 s against 1,316 s). The amplifier
 itself takes 0.86 ns to 0.9 ns from SAE to MATCH there, so the search time
 at slow_cold stays above 5 ns even in searches without errors (5.08 ns to
 5.18 ns).
+
+41. Mid-tap switches at slow_cold
+---------------------------------
+
+A copy of the ``lowe`` deck at slow_cold with the changes of notes 37 to 39,
+with the compare nodes of word 15 saved, showed PCS holding its T1 level
+(0.47 V) through the whole T2 step and reaching only 0.61 V of a 0.85 V T3
+tank. In the whole macro T2 settles near 0.65 V at slow_cold, where the
+plain 24 um PMOS of the PCS T2 switch has about 0.05 V of overdrive. The
+``switches`` bench had not shown it, because it starts its tanks from the
+``tanks`` bench's levels (0.71 V for T2), which carry capacitors in place
+of the cells. SL therefore rose only in the T3 step, together with PCCj,
+and the cells that changed from a match to a mismatch fought their MAT
+residue as in note 37.
+
+The PCS T2 switch is now a bootstrapped NMOS (``step_switch``, 4 um, as the
+PCC T2 switch was before note 37), the T3 PMOS switches grew to 12 um on PCS
+and 24 um on PCC with faster NAND pull-downs, and the ``switches`` and
+``tanks`` benches follow the boosted gate of the new switch. The largest
+device voltage stays at 1.644 V at fast_hot, the tanks settle in 16 cycles
+at fast_hot and 23 at slow_cold, and the low-energy step error at slow_cold
+is 14 mV (``tanks`` and ``switches`` at both corners).
+
+.. table:: low-energy bench with the bootstrapped PCS T2 switch, extracted row
+
+   ===================== ========= ============ ============
+   figure                corner    before       this change
+   ===================== ========= ============ ============
+   wrong words           typ       0            0
+   margin                typ       611 mV       1114 mV
+   energy                typ       8.98 pJ      9.07 pJ
+   wrong words           slow_cold 8            12
+   margin                slow_cold -50 mV       -20 mV
+   wrong words           fs_hot    11           0
+   margin                fs_hot    -44 mV       457 mV
+   ===================== ========= ============ ============
+
+The first column is from note 39 at typ and slow_cold, and from the
+clean-clone CI run before note 37 at fs_hot, where note 39 was not run.
+
+The energy split at typical moved from the ladder (1.93 pJ to 1.76 pJ) to
+the gate drive (0.66 pJ to 0.76 pJ). The figures come from ``signoff sim
+signoff/islqcam.toml lowe --corner typ,slow_cold,fs_hot``.
+
+At slow_cold the misses are still the words in which cells change from a
+match to a mismatch (or back) between two searches, in both modes. MAT or
+MIS keeps a residue near the PMOS threshold, about 0.5 V at slow_cold, and
+the new key reaches the compare stacks only as PCCj rises, so P2 first
+charges the old node and then fights the stack, and MIS rises too late for
+SAE. A late turn-on of the PCC fast T2 switch (0.8 um by 0.35 um pull-up on
+its NMOS gate), to give SL time to clear the residue first, made the fast
+bench worse (slow_cold 12 wrong words, -59 mV, 5.57 ns; fs_hot 3 wrong
+words, -45 mV) and was dropped. Clearing both compare nodes before each
+evaluation, or shielding MIS from MAT, which now couple by 1.7 fF, is the
+next step.
