@@ -26,7 +26,7 @@ the row names another corner, from ``signoff sim signoff/islqcam.toml BENCH
      - At slow_cold the mid-tap transmission gates hardly conduct near T2.
      - critical
      - Bootstrapped NMOS gate on every step switch, clamped below 1.65 V (case S3).
-     - ``switches``: with plain gates 5.6 kohm at T1 and 3.2 kohm at T2 at slow_cold, and a low-energy step 152 mV short. With the bootstrap 326 and 669 ohm, a low-energy step 7.3 mV short, and a fast-mode T2 step still 77 mV short at slow_cold (open).
+     - ``switches``: with plain gates 5.6 kohm at T1 and 3.2 kohm at T2 at slow_cold, and a low-energy step 152 mV short. With the bootstrap 326 and 669 ohm, a low-energy step 7.3 mV short, and a fast-mode T2 step still 77 mV short at slow_cold (open). With the drawn row's loads the whole macro settles T2 near 0.65 V at slow_cold, where the plain PMOS kept for PCS at T2 did not conduct, so PCS is bootstrapped at T2 as well (``lowe`` at slow_cold, design note 41).
    * - R3
      - PRE_N low while PCC raises MIS makes P3 fight N8, and MIS residue leaks the matchline.
      - critical
@@ -129,7 +129,7 @@ table below with the run that covers each.
      - The switch sets' gate drive, paid in both modes, holds the power-clock ratio near 0.75.
      - major
      - Plain switches where they settle, bootstraps only at T1 and on PCC at T2, gate drive on its own pin VDDG.
-     - ``tanks`` at typical: 0.430 pJ of ladder and 0.428 pJ of gate drive a low-energy frame, 0.783 and 0.584 pJ a fast one, ratio 0.63 (0.63 to 0.65 at the five corners). The gate drive is still about three times its budget.
+     - ``tanks`` at typical: 0.430 pJ of ladder and 0.428 pJ of gate drive a low-energy frame, 0.783 and 0.584 pJ a fast one, ratio 0.63 (0.63 to 0.65 at the five corners). The gate drive is still about three times its budget. With the switches resized for the drawn row's loads and the PCS T2 bootstrap (design notes 37 and 41) the ``tanks`` bench gives 0.60 pJ of gate drive a low-energy frame at slow_cold and 0.95 pJ at fast_hot, ratio 0.65 at both.
    * - L1
      - The core had no column wire loads.
      - major
