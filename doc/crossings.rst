@@ -16,8 +16,9 @@ row bench carries the extracted qat_row, and every other block is the
 schematic with estimated wire loads. The offset bench ran five mismatch
 samples at each crossing, and the other benches ran one nominal simulation.
 ss_passive_bcs differs from slow_cold only in its passives, so the benches
-without kit resistors or capacitors give the same figures at both. The whole
-run took 22 min on three cores.
+without kit resistors or capacitors give the same figures at both. The
+figures are from the run on commit 894600c, after the power clock was resized
+for the drawn row's loads, and replace those of the first run.
 
 2. Results
 ----------
@@ -64,27 +65,27 @@ samples.
    * - qat_row, extracted
      - row
      - slow_cold
-     - 0 errors, sense margin 95.9 mV, search time 5.31 ns, VREFI kick 150.7 mV
+     - 0 errors, sense margin 129.4 mV, search time 6.59 ns, VREFI kick 150.7 mV
      - 0 errors (row_function), margin at least 200 mV, others no limit
      - errors pass, margin fail
    * - qat_row, extracted
      - row
      - ff_hot_low
-     - 0 errors, sense margin 745.6 mV, search time 4.75 ns, VREFI kick 195.6 mV
+     - 0 errors, sense margin 827.3 mV, search time 4.75 ns, VREFI kick 195.6 mV
      - 0 errors (row_function), margin at least 200 mV, others no limit
      - pass
    * - qat_row, extracted
      - row
      - ff_passive_wcs
-     - 0 errors, sense margin 1254.4 mV, search time 4.58 ns, VREFI kick 246.8 mV
+     - 0 errors, sense margin 1332.7 mV, search time 4.57 ns, VREFI kick 246.9 mV
      - 0 errors (row_function), margin at least 200 mV, others no limit
      - pass
    * - qat_row, extracted
      - row
      - ss_passive_bcs
-     - 0 errors, sense margin 86.6 mV, search time 5.54 ns, VREFI kick 166.3 mV
+     - 3 errors, sense margin 128.7 mV, search time 6.26 ns, VREFI kick 166.9 mV, one settling time not found
      - 0 errors (row_function), margin at least 200 mV, others no limit
-     - errors pass, margin fail
+     - fail
    * - col_in, wl_driver
      - periphery
      - slow_cold
@@ -160,83 +161,83 @@ samples.
    * - step_switch, pc_driver
      - switches
      - slow_cold
-     - step short by 8.5 mV low-energy and 85.0 mV fast, break-before-make -6.9 ps
+     - step short by 14.2 mV low-energy and 91.6 mV fast, break-before-make -54.0 ps
      - no limit
      - no limit
    * - step_switch, pc_driver
      - switches
      - ff_hot_low
-     - step short by 11.9 mV low-energy and 16.8 mV fast, break-before-make 10.4 ps
+     - step short by 34.5 mV low-energy and 90.5 mV fast, break-before-make 0.2 ps
      - no limit
      - no limit
    * - step_switch, pc_driver
      - switches
      - ff_passive_wcs
-     - step short by 1.7 mV low-energy and 0.3 mV fast, break-before-make 1.0 ps
+     - step short by 7.0 mV low-energy and 25.8 mV fast, break-before-make -19.3 ps
      - no limit
      - no limit
    * - step_switch, pc_driver
      - switches
      - ss_passive_bcs
-     - step short by 9.4 mV low-energy and 84.4 mV fast, break-before-make -7.0 ps
+     - step short by 19.6 mV low-energy and 90.7 mV fast, break-before-make -53.4 ps
      - no limit
      - no limit
    * - ecrl_buf
      - ecrl_states
      - slow_cold
-     - power-clock energy 4.88 fJ a cycle legal, 429.2 fJ at (1, 1)
+     - power-clock energy 3.66 fJ a cycle legal, 562.6 fJ at (1, 1)
      - no limit
      - no limit
    * - ecrl_buf
      - ecrl_states
      - ff_hot_low
-     - power-clock energy 5.37 fJ a cycle legal, 671.6 fJ at (1, 1)
+     - power-clock energy 4.12 fJ a cycle legal, 872.8 fJ at (1, 1)
      - no limit
      - no limit
    * - ecrl_buf
      - ecrl_states
      - ff_passive_wcs
-     - power-clock energy 6.48 fJ a cycle legal, 1375.1 fJ at (1, 1)
+     - power-clock energy 4.88 fJ a cycle legal, 1724.8 fJ at (1, 1)
      - no limit
      - no limit
    * - ecrl_buf
      - ecrl_states
      - ss_passive_bcs
-     - power-clock energy 4.88 fJ a cycle legal, 429.2 fJ at (1, 1)
+     - power-clock energy 3.66 fJ a cycle legal, 562.6 fJ at (1, 1)
      - no limit
      - no limit
    * - pc_driver, tanks
      - tanks
      - slow_cold
-     - settled after 18 cycles, largest device voltage 1.550 V, tanks 0.562, 0.715 and 0.908 V
+     - settled after 23 cycles, largest device voltage 1.570 V, tanks 0.587, 0.719 and 0.902 V
      - 100 cycles, 1.65 V (switch_voltage), tanks no limit
      - pass
    * - pc_driver, tanks
      - tanks
      - ff_hot_low
-     - settled after 14 cycles, largest device voltage 1.368 V, tanks 0.414, 0.641 and 0.873 V
+     - settled after 16 cycles, largest device voltage 1.372 V, tanks 0.430, 0.646 and 0.870 V
      - 100 cycles, 1.65 V (switch_voltage), tanks no limit
      - pass
    * - pc_driver, tanks
      - tanks
      - ff_passive_wcs
-     - settled after 17 cycles, largest device voltage 1.648 V, tanks 0.477, 0.766 and 1.056 V
+     - settled after 20 cycles, largest device voltage 1.656 V, tanks 0.490, 0.777 and 1.054 V
      - 100 cycles, 1.65 V (switch_voltage), tanks no limit
-     - pass
+     - voltage fail
    * - pc_driver, tanks
      - tanks
      - ss_passive_bcs
-     - settled after 15 cycles, largest device voltage 1.529 V, tanks 0.570, 0.721 and 0.912 V
+     - settled after 19 cycles, largest device voltage 1.552 V, tanks 0.594, 0.724 and 0.906 V
      - 100 cycles, 1.65 V (switch_voltage), tanks no limit
      - pass
 
-Every bench ran to its end at every crossing, with no convergence failure.
+Every bench ran to its end at every crossing, with no convergence failure. At ss_passive_bcs the row bench found no MATCH transition within one timed search, and signoff dropped its search time for that reason.
 
 3. Open cases
 -------------
 
-Three cases miss a limit. They are listed in the pending list under
-corner_crossings, and no circuit was changed for them.
+Four cases miss a limit. They are listed in the pending list under
+corner_crossings, and no circuit was changed for them after this run.
 
 1. ``sa_offset`` at ff_passive_wcs: -34.5 mV at three sigma below the mean
    of five samples, against 30 mV. For this bench the crossing is the same
@@ -245,7 +246,15 @@ corner_crossings, and no circuit was changed for them.
    sigma, so the miss says that fast_hot stands at its limit. signoff reports
    the row as not measured, since it takes a negative figure against a lone
    upper limit as a sign error.
-2. ``row`` at slow_cold: a sense margin of 95.9 mV against 200 mV, nominal
+2. ``row`` at slow_cold: a sense margin of 129.4 mV against 200 mV, nominal
    models, extracted row, with no errors.
-3. ``row`` at ss_passive_bcs: a sense margin of 86.6 mV against 200 mV,
-   nominal models, extracted row, with no errors.
+3. ``row`` at ss_passive_bcs: 3 wrong searches and a sense margin of
+   128.7 mV, nominal models, extracted row. The low-corner bcs resistors
+   and capacitors leave the single-bit mismatches slower than at slow_cold.
+4. ``tanks`` at ff_passive_wcs: the largest voltage across a pc_driver
+   device is 1.656 V against 1.65 V, on the boosted gates of the mid-tap
+   switches (``switches``: 1.654 V on the PCC T2 switch and 1.651 V on the
+   PCS T1 switch). The wcs boost capacitors are larger, and the boost
+   capacitors were sized against 1.65 V at fast_hot (1.644 V there). A
+   smaller boost capacitor on those two switches is the fix and is not yet
+   run.
