@@ -133,4 +133,4 @@ The folders are listed below.
 | islqcam | whole-macro benches, stimulus, energy and tank measurement in Python |
 | tests | tests of that code; `tests/cases` holds the search pattern, `tests/faults` the planted faults |
 | signoff | sign-off configurations of the macro and of the drawn row, their limits and the pending list |
-| doc | design review table, design notes and the layout picture |
+| doc | design review table, design notes, the crossings record and the layout picture |
