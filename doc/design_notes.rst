@@ -768,3 +768,34 @@ bench worse (slow_cold 12 wrong words, -59 mV, 5.57 ns; fs_hot 3 wrong
 words, -45 mV) and was dropped. Clearing both compare nodes before each
 evaluation, or shielding MIS from MAT, which now couple by 1.7 fF, is the
 next step.
+
+42. Rows still missed and their attempts
+----------------------------------------
+
+The table below gives the best figure of each row still missed, from the
+clean-clone CI run on commit 894600c (extracted row), and the attempts that
+moved it. search_typ is met in that run (0 wrong words in ``macro``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - CI figure, worst corner
+     - attempts (design note, figure)
+   * - search_fast, sense_margin_fast, search_time_fast
+     - 12 wrong words, -61 mV, 5.18 ns at slow_cold; 2 words, -66 mV, 5.97 ns at fs_hot; 1 word, 92 mV at sf_cold
+     - 35: 26 words, -85 mV, 5.77 ns at slow_cold (CI run on db82b45). 37: 9 words, -72 mV, 5.32 ns. 39: 12 words, -48 mV, 5.24 ns, and -8 mV at fs_hot. 41: late PCC T2 switch, 12 words, -59 mV, 5.57 ns, dropped.
+   * - search_le, sense_margin_le
+     - 12 wrong words, -20 mV at slow_cold; 199 mV at sf_cold
+     - 35: 23 words, -173 mV at slow_cold, 4 words at typ (CI run on db82b45). 37: 8 words, -61 mV, typ met. 39: 8 words, -50 mV. 41: 12 words, -20 mV, fs_hot met.
+   * - energy_le (array part against 1.8 pJ)
+     - 9.06 pJ at typ
+     - 21 and 24: 9.58 pJ (CI run on db82b45). 37: 9.23 pJ. 38 and 39: 8.98 pJ. 41: 9.07 pJ.
+   * - power_fast
+     - 1.06 mW at typ
+     - 35: 1.09 mW (CI run on db82b45). 37 to 41 together: 1.06 mW.
+
+The fast-mode figure at sf_cold was met before note 39 (0 words, 208 mV)
+and misses in this run, which points at the wider P1 and P2 against the
+slow compare stacks at that corner. The rows stay in the pending list with
+these figures.
