@@ -36,38 +36,43 @@ the sequencer acting in d_cosim, writes its 16 words and searches them in both
 modes. The critical row is drawn (`layout/qat_row.tcl`, picture in
 `doc/qat_row.png`), passes DRC and LVS in its own configuration
 (`signoff/qat_row.toml`), and its extracted netlist stands in every word of
-every bench. The extracted row carries about four times the estimated wire
-on its row lines and doubles the load on PCC, and with it the macro does not
-yet search correctly at every corner. PCC's last step reaches the cells late,
-so single-bit mismatches at slow_cold and fs_hot keep their matchlines high
-at SAE, and four words go wrong in low-energy searches at typical. Every row
-not met is listed in `signoff/pending` with its figure.
+every bench. The extracted row carries about four times the estimated wire on its row
+lines and doubles the load on PCC, so the power clock was resized for it
+(design notes 37 to 41). The macro now searches every word correctly at
+typical in both modes, and in low-energy mode at every corner but
+slow_cold. At slow_cold, and in fast mode at fs_hot and sf_cold, cells that
+change from a match to a mismatch between two searches keep a residue on
+their compare nodes and resolve too late for SAE (design note 41). Every
+row not met is listed in `signoff/pending` with its figure.
 
 The table below gives the figures of the clean-clone CI run (`.ci/run` on
-commit db82b45, 2026-12-23; later commits change only tests, documents and the pending list), all from the extracted row except the sense-amplifier
-offset, which the specification sets on the schematic, and the tanks, switch
-and sequencer benches, which hold no row. Corners are those of
-`signoff/islqcam.limits.toml`.
+commit 894600c, 2026-12-23), all from the extracted row except the
+sense-amplifier offset, which the specification sets on the schematic, and
+the tanks bench, which holds no row. That run ended SIGNOFF PASS for
+`signoff/qat_row.toml` and SIGNOFF FAIL for `signoff/islqcam.toml` on one
+item only: search_typ was met while it still stood in the pending list. The
+next commit removed that row and changed only the pending list and
+documents; the clean-clone CI has not been rerun since. Corners are those
+of `signoff/islqcam.limits.toml`.
 
 | figure | limit | typ | fast_hot | sf_cold | fs_hot | slow_cold | bench |
 |---|---|---|---|---|---|---|---|
-| wrong words, fast | 0 | 0 | 0 | 0 | 2 | 26 | fast |
-| search time, fast, cycle-0 edge to MATCH | 5 ns | 4.90 | 4.71 | 5.03 | 5.33 | 5.77 | fast |
-| sense margin, fast | 200 mV | 397 | 996 | 208 | -47 | -85 | fast |
-| wrong words, low-energy | 0 | 4 | 0 | 7 | 11 | 23 | lowe |
-| sense margin, low-energy | 200 mV | -25 | 1243 | -17 | -44 | -173 | lowe |
-| sense-amplifier offset, mean and 3 sigma of 30 seeds (schematic) | 30 mV | 22.5 | 29.9 | 19.5 | 23.2 | 19.7 | sa_offset |
-| tank settling from discharged tanks (schematic) | 100 frames | 16 | 14 | 16 | 14 | 18 | tanks |
-| largest pc_driver device voltage (schematic, own row) | 1.65 V | 1.597 | 1.638 | 1.481 | 1.426 | 1.550 | tanks |
-| one word: wrong words, sense margin, search time | 0 | 0, 892 mV, 4.71 ns | 0, 1250 mV, 4.57 ns | 0, 539 mV, 4.82 ns | 0, 184 mV, 4.99 ns | 0, 96 mV, 5.31 ns | row |
-| wrong words at 160 MS/s, stretch | 0 | 6 | 0 | 13 | 26 | 39 | fast150 |
+| wrong words, fast | 0 | 0 | 0 | 1 | 2 | 12 | fast |
+| search time, fast, cycle-0 edge to MATCH | 5 ns | 4.87 | 4.62 | 5.71 | 5.97 | 5.18 | fast |
+| sense margin, fast | 200 mV | 474 | 1091 | 92 | -66 | -61 | fast |
+| wrong words, low-energy | 0 | 0 | 0 | 0 | 0 | 12 | lowe |
+| sense margin, low-energy | 200 mV | 1114 | 1358 | 199 | 457 | -20 | lowe |
+| sense-amplifier offset, 3 sigma of 30 seeds (schematic) | 30 mV | met | 29.9 | met | met | met | sa_offset |
+| tank settling from discharged tanks (schematic) | 100 frames | | | | | 23 (worst) | tanks |
+| largest pc_driver device voltage (schematic, own row) | 1.65 V | 1.613 | 1.644 | 1.491 | 1.438 | 1.570 | tanks |
+| one word: wrong words, sense margin, search time | 0 | 0, 993 mV, 4.70 ns | 0, 1331 mV, 4.57 ns | 0, 566 mV, 4.83 ns | 0, 342 mV, 4.95 ns | 0, 129 mV, 6.59 ns | row |
+| wrong words at 150 MS/s, stretch | 0 | 8 | 0 | | | 38 | fast150 |
 
-At typical the macro bench gave 4 wrong words (all in low-energy searches),
-9.58 pJ a low-energy search against 3.5 pJ, a power-clock ratio of 0.67
-against 0.75 and 1.09 mW in fast mode against 1.0 mW. The standby current at
-fast_hot was 6.76 uA against the 3 uA stretch limit (leakage bench). The drawn
-row alone passes its own configuration with a margin of at least 200 mV at
-typical over 10 seeds (`signoff/qat_row.toml`, SIGNOFF PASS).
+At typical the macro bench gave 0 wrong words, 9.06 pJ a low-energy search
+against 3.5 pJ, a power-clock ratio of 0.59 against 0.75 and 1.06 mW in
+fast mode against 1.0 mW. The standby current at fast_hot was 7.16 uA
+against the 3 uA stretch limit (leakage bench). The drawn row alone passes
+its own configuration (`signoff/qat_row.toml`, SIGNOFF PASS).
 
 The energy of one low-energy search at typical splits by block as follows
 (macro bench, same run). Each block has its own bench source at its pin's
@@ -77,14 +82,14 @@ counted.
 
 | block | energy (pJ) |
 |---|---|
-| array: cells, matchlines, sense amplifiers | 3.21 |
-| sequencer output buffers and pin buffers | 2.64 |
-| power-clock ladder (VDDPC) | 2.61 |
-| power-clock gate drive (VDDG) | 0.47 |
-| column inputs | 0.70 |
+| array: cells, matchlines, sense amplifiers | 3.18 |
+| sequencer output buffers and pin buffers | 2.54 |
+| power-clock ladder (VDDPC) | 1.75 |
+| power-clock gate drive (VDDG) | 0.76 |
+| column inputs | 0.68 |
 | word-line drivers | 0.00 |
-| less the energy left in the tanks | -0.05 |
-| total | 9.58 |
+| less the energy left in the tanks | -0.14 |
+| total | 9.06 |
 
 The figures below come from runs outside CI, named by bench and corner
 (`signoff sim signoff/islqcam.toml BENCH --corner CORNER`).
@@ -96,7 +101,7 @@ The figures below come from runs outside CI, named by bench and corner
 | step switch on-resistance, low-energy set, PCS at T1, T2, T3 (taps from the earlier tank voltages) | 1746, 429, 1078 ohm; 1660, 1013, 1569 ohm | typ; slow_cold | switches | schematic |
 | power-clock energy a low-energy frame, ladder and gate drive, before the PCC switch changes of design note 35 | 0.430 and 0.428 pJ | typ | tanks | schematic |
 
-The CPU time of one run on one thread in the CI run was 42 min for macro, 22 to 24 min a corner for fast and lowe, 10 min for fast150 and 2 min for leakage. The whole CI run took 69 min of wall time on 8 cores, both faults included.
+The CPU time of one run on one thread in the CI run on 894600c was 49 min for macro, 23 to 25 min a corner for fast, 25 to 27 min for lowe, 10 to 11 min for fast150 and 2 min for leakage. That CI run shared the machine with the crossings run (`make crossings`, three simulations at a time, doc/crossings.rst).
 
 ## 2. Use
 
