@@ -62,8 +62,8 @@ of `signoff/islqcam.limits.toml`.
 | sense margin, fast | 200 mV | 474 | 1091 | 92 | -66 | -61 | fast |
 | wrong words, low-energy | 0 | 0 | 0 | 0 | 0 | 12 | lowe |
 | sense margin, low-energy | 200 mV | 1114 | 1358 | 199 | 457 | -20 | lowe |
-| sense-amplifier offset, 3 sigma of 30 seeds (schematic) | 30 mV | met | 29.9 | met | met | met | sa_offset |
-| tank settling from discharged tanks (schematic) | 100 frames | | | | | 23 (worst) | tanks |
+| sense-amplifier offset, larger side of mean and 3 sigma of 30 seeds (schematic) | 30 mV | 22.5 | 29.9 | 19.5 | 23.2 | 19.7 | sa_offset |
+| tank settling from discharged tanks (schematic) | 100 frames | 19 | 16 | 19 | 18 | 23 | tanks |
 | largest pc_driver device voltage (schematic, own row) | 1.65 V | 1.613 | 1.644 | 1.491 | 1.438 | 1.570 | tanks |
 | one word: wrong words, sense margin, search time | 0 | 0, 993 mV, 4.70 ns | 0, 1331 mV, 4.57 ns | 0, 566 mV, 4.83 ns | 0, 342 mV, 4.95 ns | 0, 129 mV, 6.59 ns | row |
 | wrong words at 150 MS/s, stretch | 0 | 8 | 0 | | | 38 | fast150 |
