@@ -66,7 +66,7 @@ of `signoff/islqcam.limits.toml`.
 | tank settling from discharged tanks (schematic) | 100 frames | 19 | 16 | 19 | 18 | 23 | tanks |
 | largest pc_driver device voltage (schematic, own row) | 1.65 V | 1.613 | 1.644 | 1.491 | 1.438 | 1.570 | tanks |
 | one word: wrong words, sense margin, search time | 0 | 0, 993 mV, 4.70 ns | 0, 1331 mV, 4.57 ns | 0, 566 mV, 4.83 ns | 0, 342 mV, 4.95 ns | 0, 129 mV, 6.59 ns | row |
-| wrong words at 150 MS/s, stretch | 0 | 8 | 0 | | | 38 | fast150 |
+| wrong words at 150 MS/s, stretch | 0 | 8 | 0 | 15 | 23 | 38 | fast150 |
 
 At typical the macro bench gave 0 wrong words, 9.06 pJ a low-energy search
 against 3.5 pJ, a power-clock ratio of 0.59 against 0.75 and 1.06 mW in
