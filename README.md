@@ -101,7 +101,7 @@ The figures below come from runs outside CI, named by bench and corner
 | step switch on-resistance, low-energy set, PCS at T1, T2, T3 (taps from the earlier tank voltages) | 1746, 429, 1078 ohm; 1660, 1013, 1569 ohm | typ; slow_cold | switches | schematic |
 | power-clock energy a low-energy frame, ladder and gate drive, before the PCC switch changes of design note 35 | 0.430 and 0.428 pJ | typ | tanks | schematic |
 
-The CPU time of one run on one thread in the CI run on 894600c was 49 min for macro, 23 to 25 min a corner for fast, 25 to 27 min for lowe, 10 to 11 min for fast150 and 2 min for leakage. That CI run shared the machine with the crossings run (`make crossings`, three simulations at a time, doc/crossings.rst).
+The CPU time of one run on one thread in the CI run on 894600c was 49 min for macro, 23 to 25 min a corner for fast, 25 to 27 min for lowe, 10 to 11 min for fast150 and 2 min for leakage. The whole run took 77 min of wall time on 8 cores, both faults included, while it shared the machine with the crossings run (`make crossings`, three simulations at a time, doc/crossings.rst).
 
 ## 2. Use
 
