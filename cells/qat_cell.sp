@@ -2,7 +2,7 @@
 * qat_cell.sp   ternary CAM cell with ECRL compare gate
 * ------------------------------------------------------------------------------
 
-.subckt qat_cell WL DL DLB CL CLB SL SLB PCC PCCB ML VGW PRE_N VDD VSS
+.subckt qat_cell WL DL DLB CL CLB SL SLB PCC PCCB ML VGW PRE_N CLR VDD VSS
 
 * ------------------------------------------------------------------------------
 * Data latch
@@ -45,6 +45,15 @@ XN6  MAT Q   KC  VSS sg13_lv_nmos w=0.30u l=0.13u  $ matches N2
 * Keep N9 minimum. It only has to bleed the residue left on MIS near the PMOS
 * threshold while PCCB of a masked column is high.
 XN9  MIS PCCB VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ minimum, clears MIS residue
+
+* compare-node clear
+* The falling ramp leaves MIS or MAT near the PMOS threshold. A cell whose
+* result flips to a mismatch then regenerates the old result unless both nodes
+* start at VSS, so CLR clears them before every fast evaluation while PCCj is
+* at VSS. CLR stays low in low-energy mode, where the two-step lag of PCC lets
+* the compare stacks clear the residue.
+XN10 MIS CLR  VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ 5 fF from 0.5 V in 0.2 ns at slow_cold
+XN11 MAT CLR  VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ as N10
 
 * ------------------------------------------------------------------------------
 * Matchline
