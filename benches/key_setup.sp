@@ -27,7 +27,7 @@ VWE   we   0 0
 
 XSEQ clk rstn mode srch we
 + pcs_s0 pcs_s1 pcs_s2 pcs_s3 pcs_s4 pcc_s0 pcc_s1 pcc_s2 pcc_s3 pcc_s4
-+ fast wr_en wl_en pre_n eval sae sl_en valid vdd 0 sequencer
++ fast wr_en wl_en pre_n eval sae clr sl_en valid vdd 0 sequencer
 
 * The key toggles once a search, step seconds less than a frame apart, so
 * its lead before the cycle-0 edge grows by step from one search to the next,

@@ -176,6 +176,14 @@ VSAE sae_q 0 pwl(0.000n 0 18.248n 0 18.298n {vdd} 20.748n {vdd} 20.798n 0 28.248
 + 109.498n 0 109.548n {vdd} 111.998n {vdd} 112.048n 0 130.748n 0 130.798n {vdd}
 + 133.248n {vdd} 133.298n 0 140.748n 0 140.798n {vdd} 143.248n {vdd} 143.298n 0
 + 150.748n 0 150.798n {vdd} 153.248n {vdd} 153.298n 0)
+VCLR clr_q 0 pwl(0.000n {vdd} 15.748n {vdd} 15.798n 0 21.998n 0 22.048n {vdd} 25.748n {vdd}
++ 25.798n 0 31.998n 0 32.048n {vdd} 35.748n {vdd} 35.798n 0 41.998n 0 42.048n {vdd}
++ 45.748n {vdd} 45.798n 0 51.998n 0 52.048n {vdd} 55.748n {vdd} 55.798n 0 61.998n 0
++ 62.048n {vdd} 65.748n {vdd} 65.798n 0 71.998n 0 72.048n {vdd} 75.748n {vdd}
++ 75.798n 0 81.998n 0 82.048n {vdd} 96.998n {vdd} 97.048n 0 103.248n 0
++ 103.298n {vdd} 106.998n {vdd} 107.048n 0 113.248n 0 113.298n {vdd} 128.248n {vdd}
++ 128.298n 0 134.498n 0 134.548n {vdd} 138.248n {vdd} 138.298n 0 144.498n 0
++ 144.548n {vdd} 148.248n {vdd} 148.298n 0 154.498n 0 154.548n {vdd})
 VSL_EN sl_en_q 0 pwl(0.000n 0 3.248n 0 3.298n {vdd} 13.248n {vdd} 13.298n 0 14.498n 0 14.548n {vdd}
 + 23.248n {vdd} 23.298n 0 24.498n 0 24.548n {vdd} 33.248n {vdd} 33.298n 0 34.498n 0
 + 34.548n {vdd} 43.248n {vdd} 43.298n 0 44.498n 0 44.548n {vdd} 53.248n {vdd}
@@ -194,8 +202,8 @@ VVALID valid_q 0 pwl(0.000n 0 19.498n 0 19.548n {vdd} 20.748n {vdd} 20.798n 0 29
 + 110.748n 0 110.798n {vdd} 111.998n {vdd} 112.048n 0 131.998n 0 132.048n {vdd}
 + 133.248n {vdd} 133.298n 0 141.998n 0 142.048n {vdd} 143.248n {vdd} 143.298n 0
 + 151.998n 0 152.048n {vdd} 153.248n {vdd} 153.298n 0)
-XIO pcs_s0_q pcs_s1_q pcs_s2_q pcs_s3_q pcs_s4_q pcc_s0_q pcc_s1_q pcc_s2_q pcc_s3_q pcc_s4_q fast_q wr_en_q wl_en_q pre_n_q eval_q sae_q sl_en_q valid_q
-+ pcs_s0 pcs_s1 pcs_s2 pcs_s3 pcs_s4 pcc_s0 pcc_s1 pcc_s2 pcc_s3 pcc_s4 fast wr_en wl_en pre_n eval sae sl_en valid supply 0 seq_io
+XIO pcs_s0_q pcs_s1_q pcs_s2_q pcs_s3_q pcs_s4_q pcc_s0_q pcc_s1_q pcc_s2_q pcc_s3_q pcc_s4_q fast_q wr_en_q wl_en_q pre_n_q eval_q sae_q clr_q sl_en_q valid_q
++ pcs_s0 pcs_s1 pcs_s2 pcs_s3 pcs_s4 pcc_s0 pcc_s1 pcc_s2 pcc_s3 pcc_s4 fast wr_en wl_en pre_n eval sae clr sl_en valid supply 0 seq_io
 
 * ------------------------------------------------------------------------------
 * Power clock
@@ -209,9 +217,11 @@ Xpower pcs_s0 pcs_s1 pcs_s2 pcs_s3 pcs_s4 pcc_s0 pcc_s1 pcc_s2 pcc_s3 pcc_s4
 * Row controls
 * ------------------------------------------------------------------------------
 
-* The other 15 words load PRE_N with their precharge gates and wire, EVAL with
-* their footers and SAE with their amplifiers (below).
+* The other 15 words load PRE_N with their precharge gates and wire, CLR with
+* their clear gates, EVAL with their footers and SAE with their amplifiers
+* (below).
 CPRE_N pre_n 0 129f
+CCLR   clr 0 183f
 CSAE   sae 0 75f
 XFOOT1 vgw_other eval 0 0 sg13_lv_nmos w=1.5u l=0.13u
 XFOOT2 vgw_other eval 0 0 sg13_lv_nmos w=1.5u l=0.13u
@@ -257,8 +267,8 @@ XCL0 pcw cla0 clab0 cl0 clb0 0 ecrl_buf
 XWIRE0 sl0 slb0 pcc0 pccb0 dl0 dlb0 cl0 clb0 0 column_wires
 CSL0 sl0 0 45f
 CSLB0 slb0 0 45f
-CPCC0 pcc0 0 110f
-CPCCB0 pccb0 0 35f
+CPCC0 pcc0 0 109f
+CPCCB0 pccb0 0 34f
 CDL0 dl0 0 42f
 CDLB0 dlb0 0 42f
 CCL0 cl0 0 42f
@@ -283,8 +293,8 @@ XCL1 pcw cla1 clab1 cl1 clb1 0 ecrl_buf
 XWIRE1 sl1 slb1 pcc1 pccb1 dl1 dlb1 cl1 clb1 0 column_wires
 CSL1 sl1 0 45f
 CSLB1 slb1 0 45f
-CPCC1 pcc1 0 110f
-CPCCB1 pccb1 0 35f
+CPCC1 pcc1 0 109f
+CPCCB1 pccb1 0 34f
 CDL1 dl1 0 42f
 CDLB1 dlb1 0 42f
 CCL1 cl1 0 42f
@@ -309,8 +319,8 @@ XCL2 pcw cla2 clab2 cl2 clb2 0 ecrl_buf
 XWIRE2 sl2 slb2 pcc2 pccb2 dl2 dlb2 cl2 clb2 0 column_wires
 CSL2 sl2 0 45f
 CSLB2 slb2 0 45f
-CPCC2 pcc2 0 110f
-CPCCB2 pccb2 0 35f
+CPCC2 pcc2 0 109f
+CPCCB2 pccb2 0 34f
 CDL2 dl2 0 42f
 CDLB2 dlb2 0 42f
 CCL2 cl2 0 42f
@@ -335,8 +345,8 @@ XCL3 pcw cla3 clab3 cl3 clb3 0 ecrl_buf
 XWIRE3 sl3 slb3 pcc3 pccb3 dl3 dlb3 cl3 clb3 0 column_wires
 CSL3 sl3 0 45f
 CSLB3 slb3 0 45f
-CPCC3 pcc3 0 110f
-CPCCB3 pccb3 0 35f
+CPCC3 pcc3 0 109f
+CPCCB3 pccb3 0 34f
 CDL3 dl3 0 42f
 CDLB3 dlb3 0 42f
 CCL3 cl3 0 42f
@@ -360,8 +370,8 @@ XCL4 pcw cla4 clab4 cl4 clb4 0 ecrl_buf
 XWIRE4 sl4 slb4 pcc4 pccb4 dl4 dlb4 cl4 clb4 0 column_wires
 CSL4 sl4 0 45f
 CSLB4 slb4 0 45f
-CPCC4 pcc4 0 110f
-CPCCB4 pccb4 0 35f
+CPCC4 pcc4 0 109f
+CPCCB4 pccb4 0 34f
 CDL4 dl4 0 42f
 CDLB4 dlb4 0 42f
 CCL4 cl4 0 42f
@@ -386,8 +396,8 @@ XCL5 pcw cla5 clab5 cl5 clb5 0 ecrl_buf
 XWIRE5 sl5 slb5 pcc5 pccb5 dl5 dlb5 cl5 clb5 0 column_wires
 CSL5 sl5 0 45f
 CSLB5 slb5 0 45f
-CPCC5 pcc5 0 110f
-CPCCB5 pccb5 0 35f
+CPCC5 pcc5 0 109f
+CPCCB5 pccb5 0 34f
 CDL5 dl5 0 42f
 CDLB5 dlb5 0 42f
 CCL5 cl5 0 42f
@@ -412,8 +422,8 @@ XCL6 pcw cla6 clab6 cl6 clb6 0 ecrl_buf
 XWIRE6 sl6 slb6 pcc6 pccb6 dl6 dlb6 cl6 clb6 0 column_wires
 CSL6 sl6 0 45f
 CSLB6 slb6 0 45f
-CPCC6 pcc6 0 110f
-CPCCB6 pccb6 0 35f
+CPCC6 pcc6 0 109f
+CPCCB6 pccb6 0 34f
 CDL6 dl6 0 42f
 CDLB6 dlb6 0 42f
 CCL6 cl6 0 42f
@@ -438,8 +448,8 @@ XCL7 pcw cla7 clab7 cl7 clb7 0 ecrl_buf
 XWIRE7 sl7 slb7 pcc7 pccb7 dl7 dlb7 cl7 clb7 0 column_wires
 CSL7 sl7 0 45f
 CSLB7 slb7 0 45f
-CPCC7 pcc7 0 110f
-CPCCB7 pccb7 0 35f
+CPCC7 pcc7 0 109f
+CPCCB7 pccb7 0 34f
 CDL7 dl7 0 42f
 CDLB7 dlb7 0 42f
 CCL7 cl7 0 42f
@@ -464,8 +474,8 @@ XCL8 pcw cla8 clab8 cl8 clb8 0 ecrl_buf
 XWIRE8 sl8 slb8 pcc8 pccb8 dl8 dlb8 cl8 clb8 0 column_wires
 CSL8 sl8 0 45f
 CSLB8 slb8 0 45f
-CPCC8 pcc8 0 110f
-CPCCB8 pccb8 0 35f
+CPCC8 pcc8 0 109f
+CPCCB8 pccb8 0 34f
 CDL8 dl8 0 42f
 CDLB8 dlb8 0 42f
 CCL8 cl8 0 42f
@@ -490,8 +500,8 @@ XCL9 pcw cla9 clab9 cl9 clb9 0 ecrl_buf
 XWIRE9 sl9 slb9 pcc9 pccb9 dl9 dlb9 cl9 clb9 0 column_wires
 CSL9 sl9 0 45f
 CSLB9 slb9 0 45f
-CPCC9 pcc9 0 110f
-CPCCB9 pccb9 0 35f
+CPCC9 pcc9 0 109f
+CPCCB9 pccb9 0 34f
 CDL9 dl9 0 42f
 CDLB9 dlb9 0 42f
 CCL9 cl9 0 42f
@@ -516,8 +526,8 @@ XCL10 pcw cla10 clab10 cl10 clb10 0 ecrl_buf
 XWIRE10 sl10 slb10 pcc10 pccb10 dl10 dlb10 cl10 clb10 0 column_wires
 CSL10 sl10 0 45f
 CSLB10 slb10 0 45f
-CPCC10 pcc10 0 110f
-CPCCB10 pccb10 0 35f
+CPCC10 pcc10 0 109f
+CPCCB10 pccb10 0 34f
 CDL10 dl10 0 42f
 CDLB10 dlb10 0 42f
 CCL10 cl10 0 42f
@@ -542,8 +552,8 @@ XCL11 pcw cla11 clab11 cl11 clb11 0 ecrl_buf
 XWIRE11 sl11 slb11 pcc11 pccb11 dl11 dlb11 cl11 clb11 0 column_wires
 CSL11 sl11 0 45f
 CSLB11 slb11 0 45f
-CPCC11 pcc11 0 110f
-CPCCB11 pccb11 0 35f
+CPCC11 pcc11 0 109f
+CPCCB11 pccb11 0 34f
 CDL11 dl11 0 42f
 CDLB11 dlb11 0 42f
 CCL11 cl11 0 42f
@@ -568,8 +578,8 @@ XCL12 pcw cla12 clab12 cl12 clb12 0 ecrl_buf
 XWIRE12 sl12 slb12 pcc12 pccb12 dl12 dlb12 cl12 clb12 0 column_wires
 CSL12 sl12 0 45f
 CSLB12 slb12 0 45f
-CPCC12 pcc12 0 110f
-CPCCB12 pccb12 0 35f
+CPCC12 pcc12 0 109f
+CPCCB12 pccb12 0 34f
 CDL12 dl12 0 42f
 CDLB12 dlb12 0 42f
 CCL12 cl12 0 42f
@@ -594,8 +604,8 @@ XCL13 pcw cla13 clab13 cl13 clb13 0 ecrl_buf
 XWIRE13 sl13 slb13 pcc13 pccb13 dl13 dlb13 cl13 clb13 0 column_wires
 CSL13 sl13 0 45f
 CSLB13 slb13 0 45f
-CPCC13 pcc13 0 110f
-CPCCB13 pccb13 0 35f
+CPCC13 pcc13 0 109f
+CPCCB13 pccb13 0 34f
 CDL13 dl13 0 42f
 CDLB13 dlb13 0 42f
 CCL13 cl13 0 42f
@@ -620,8 +630,8 @@ XCL14 pcw cla14 clab14 cl14 clb14 0 ecrl_buf
 XWIRE14 sl14 slb14 pcc14 pccb14 dl14 dlb14 cl14 clb14 0 column_wires
 CSL14 sl14 0 45f
 CSLB14 slb14 0 45f
-CPCC14 pcc14 0 110f
-CPCCB14 pccb14 0 35f
+CPCC14 pcc14 0 109f
+CPCCB14 pccb14 0 34f
 CDL14 dl14 0 42f
 CDLB14 dlb14 0 42f
 CCL14 cl14 0 42f
@@ -647,8 +657,8 @@ XCL15 pcw cla15 clab15 cl15 clb15 0 ecrl_buf
 XWIRE15 sl15 slb15 pcc15 pccb15 dl15 dlb15 cl15 clb15 0 column_wires
 CSL15 sl15 0 45f
 CSLB15 slb15 0 45f
-CPCC15 pcc15 0 110f
-CPCCB15 pccb15 0 35f
+CPCC15 pcc15 0 109f
+CPCCB15 pccb15 0 34f
 CDL15 dl15 0 42f
 CDLB15 dlb15 0 42f
 CCL15 cl15 0 42f
@@ -658,14 +668,15 @@ CCLB15 clb15 0 42f
 * Word under test
 * ------------------------------------------------------------------------------
 
-XROW wl pre_n eval sae vrefi match supply 0 sl0 slb0 pcc0 pccb0 dl0 dlb0 cl0 clb0 sl1 slb1
-+ pcc1 pccb1 dl1 dlb1 cl1 clb1 sl2 slb2 pcc2 pccb2 dl2 dlb2 cl2 clb2 sl3 slb3 pcc3 pccb3
-+ dl3 dlb3 cl3 clb3 sl4 slb4 pcc4 pccb4 dl4 dlb4 cl4 clb4 sl5 slb5 pcc5 pccb5 dl5 dlb5 cl5
-+ clb5 sl6 slb6 pcc6 pccb6 dl6 dlb6 cl6 clb6 sl7 slb7 pcc7 pccb7 dl7 dlb7 cl7 clb7 sl8 slb8
-+ pcc8 pccb8 dl8 dlb8 cl8 clb8 sl9 slb9 pcc9 pccb9 dl9 dlb9 cl9 clb9 sl10 slb10 pcc10
-+ pccb10 dl10 dlb10 cl10 clb10 sl11 slb11 pcc11 pccb11 dl11 dlb11 cl11 clb11 sl12 slb12
-+ pcc12 pccb12 dl12 dlb12 cl12 clb12 sl13 slb13 pcc13 pccb13 dl13 dlb13 cl13 clb13 sl14
-+ slb14 pcc14 pccb14 dl14 dlb14 cl14 clb14 sl15 slb15 pcc15 pccb15 dl15 dlb15 cl15 clb15 qat_row
+XROW wl pre_n eval sae clr vrefi match supply supply 0 sl0 slb0 pcc0 pccb0 dl0 dlb0 cl0
++ clb0 sl1 slb1 pcc1 pccb1 dl1 dlb1 cl1 clb1 sl2 slb2 pcc2 pccb2 dl2 dlb2 cl2 clb2 sl3 slb3
++ pcc3 pccb3 dl3 dlb3 cl3 clb3 sl4 slb4 pcc4 pccb4 dl4 dlb4 cl4 clb4 sl5 slb5 pcc5 pccb5
++ dl5 dlb5 cl5 clb5 sl6 slb6 pcc6 pccb6 dl6 dlb6 cl6 clb6 sl7 slb7 pcc7 pccb7 dl7 dlb7 cl7
++ clb7 sl8 slb8 pcc8 pccb8 dl8 dlb8 cl8 clb8 sl9 slb9 pcc9 pccb9 dl9 dlb9 cl9 clb9 sl10
++ slb10 pcc10 pccb10 dl10 dlb10 cl10 clb10 sl11 slb11 pcc11 pccb11 dl11 dlb11 cl11 clb11
++ sl12 slb12 pcc12 pccb12 dl12 dlb12 cl12 clb12 sl13 slb13 pcc13 pccb13 dl13 dlb13 cl13
++ clb13 sl14 slb14 pcc14 pccb14 dl14 dlb14 cl14 clb14 sl15 slb15 pcc15 pccb15 dl15 dlb15
++ cl15 clb15 qat_row
 XLOAD match_load match supply 0 sg13g2_inv_1
 
 * ------------------------------------------------------------------------------

@@ -31,7 +31,7 @@ RMODE mode_src mode 500
 
 XSEQ clk rstn mode srch we
 + pcs_s0 pcs_s1 pcs_s2 pcs_s3 pcs_s4 pcc_s0 pcc_s1 pcc_s2 pcc_s3 pcc_s4
-+ fast wr_en wl_en pre_n eval sae sl_en valid vdd 0 sequencer
++ fast wr_en wl_en pre_n eval sae clr sl_en valid vdd 0 sequencer
 
 * estimated core loads
 CPCS0  pcs_s0 0 15f
@@ -50,13 +50,14 @@ CWLEN  wl_en  0 60f
 CPREN  pre_n  0 350f
 CEVAL  eval   0 150f
 CSAE   sae    0 200f
+CCLR   clr    0 500f
 CSLEN  sl_en  0 110f
 CVALID valid  0 20f
 
 .control
 set num_threads=1
 save vdd clk pcs_s0 pcs_s1 pcs_s2 pcs_s3 pcs_s4 pcc_s0 pcc_s1 pcc_s2 pcc_s3 pcc_s4
-+ fast wr_en wl_en pre_n eval sae sl_en valid
++ fast wr_en wl_en pre_n eval sae clr sl_en valid
 tran 10p 78.75n
 linearize
 
@@ -75,7 +76,7 @@ let sae_delay_ps = sae_delay*1e12
 
 * edges at the load, 10 to 90 percent, after reset
 let edge_max = -1
-foreach name pcs_s0 pcs_s1 pcs_s2 pcs_s3 pcs_s4 pcc_s0 pcc_s1 pcc_s2 pcc_s3 pcc_s4 fast wr_en wl_en pre_n eval sae sl_en valid
+foreach name pcs_s0 pcs_s1 pcs_s2 pcs_s3 pcs_s4 pcc_s0 pcc_s1 pcc_s2 pcc_s3 pcc_s4 fast wr_en wl_en pre_n eval sae clr sl_en valid
   let rise_$name = -1
   let fall_$name = -1
   meas tran rise_$name trig v($name) val=$&low rise=1 td=3n targ v($name) val=$&high rise=1 td=3n
@@ -92,35 +93,32 @@ foreach name pcs_s0 pcs_s1 pcs_s2 pcs_s3 pcs_s4 pcc_s0 pcc_s1 pcc_s2 pcc_s3 pcc_
 end
 let edge_max_ps = edge_max*1e12
 
-* frame tables, one entry a cycle (cycle k runs from edge k to edge k + 1)
-let cycle = vector(63)
-let w = cycle - 4
-let f = cycle - 13
-let l = cycle - 21
-let g = cycle - 54
-let x_pcs_s1 = (l ge 1 and l le 3) or (l ge 24 and l le 26)
-let x_pcs_s2 = (w eq 1) or (w eq 6) or (f eq 0) or (f eq 5) or (g eq 0) or (g eq 5) or (l ge 4 and l le 6) or (l ge 21 and l le 23)
-let x_pcs_s3 = (l ge 7 and l le 9) or (l ge 18 and l le 20)
-let x_pcs_s4 = (w ge 2 and w le 5) or (f ge 1 and f le 4) or (g ge 1 and g le 4) or (l ge 10 and l le 17)
-let x_pcs_s0 = not (x_pcs_s1 or x_pcs_s2 or x_pcs_s3 or x_pcs_s4)
-let x_pcc_s1 = (l ge 4 and l le 6) or (l ge 21 and l le 23)
-let x_pcc_s2 = (f eq 1) or (f eq 4) or (g eq 1) or (g eq 4) or (l ge 7 and l le 9) or (l ge 18 and l le 20)
-let x_pcc_s3 = (l ge 10 and l le 12) or (l ge 15 and l le 17)
-let x_pcc_s4 = (f ge 2 and f le 3) or (g ge 2 and g le 3) or (l ge 13 and l le 14)
-let x_pcc_s0 = not (x_pcc_s1 or x_pcc_s2 or x_pcc_s3 or x_pcc_s4)
-let x_fast   = not (l ge 0 and l le 31)
-let x_wr_en  = (w ge 0 and w le 7)
-let x_wl_en  = (w ge 3 and w le 4)
-let x_pre_n  = (f ge 1 and f le 5) or (g ge 1 and g le 5) or (l ge 4 and l le 26)
-let x_eval   = (f ge 2 and f le 3) or (g ge 2 and g le 3) or (l ge 13 and l le 14)
-let x_sae    = (f ge 3 and f le 4) or (g ge 3 and g le 4) or (l ge 14 and l le 15)
-let x_sl_en  = (w ge 0 and w le 7) or (f ge 0 and f le 6) or (g ge -1 and g le 6) or (l ge 0 and l le 30)
-let x_valid  = (f eq 4) or (g eq 4) or (l eq 15)
+* frame tables, one entry a cycle (cycle k runs from edge k to edge k + 1), written by
+* scripts/make_tanks_bench.py from islqcam/frames.py
+compose x_pcs_s0 values 1 1 1 1 1 0 0 0 0 0 0 1 1 0 0 0 0 0 0 1 1 1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 1 1 1 1 1 1 1 1 1 1 0 0 0 0 0 0 1 1 1
+compose x_pcs_s1 values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
+compose x_pcs_s2 values 0 0 0 0 0 1 0 0 0 0 1 0 0 1 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 0 0 0 0 0 0 0 0 1 1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 0 0 0 0 1 0 0 0
+compose x_pcs_s3 values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 0 0 0 0 0 0 0 0 1 1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
+compose x_pcs_s4 values 0 0 0 0 0 0 1 1 1 1 0 0 0 0 1 1 1 1 0 0 0 0 0 0 0 0 0 0 1 1 1 1 1 1 1 1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 1 1 0 0 0 0
+compose x_pcc_s0 values 1 1 1 1 1 1 1 1 1 1 1 1 1 1 0 0 0 0 1 1 1 1 1 1 1 1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 0 0 0 0 1 1 1 1
+compose x_pcc_s1 values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 0 0 0 0 0 0 0 0 0 0 1 1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
+compose x_pcc_s2 values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 0 0 1 0 0 0 0 0 0 0 0 0 0 1 1 0 0 0 0 0 0 1 1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 0 0 1 0 0 0 0
+compose x_pcc_s3 values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 0 0 1 1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
+compose x_pcc_s4 values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 0 0 0 0 0
+compose x_fast values 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 1 1 1 1 1 1 1 1
+compose x_wr_en values 0 0 0 0 1 1 1 1 1 1 1 1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
+compose x_wl_en values 0 0 0 0 0 0 0 1 1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
+compose x_pre_n values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 1 1 1 0 0 0 0 0 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 0 0 0 0 0 0 0 0 0 0 0 1 1 1 1 1 0 0 0
+compose x_eval values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 0 0 0 0 0
+compose x_sae values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 0 0 0 0
+compose x_clr values 1 1 1 1 1 1 1 1 1 1 1 1 1 1 0 0 0 0 0 1 1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 0 0 0 0 0 1 1 1
+compose x_sl_en values 0 0 0 0 1 1 1 1 1 1 1 1 0 1 1 1 1 1 1 1 0 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 0 0 0 0 0 0 0 0 1 1 1 1 1 1 1 1 0 0
+compose x_valid values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 0 0 0 0
 
 * outputs sampled mid-cycle at the load, from cycle 2 after reset
 let step = time[1] - time[0]
 let mismatches = 0
-foreach name pcs_s0 pcs_s1 pcs_s2 pcs_s3 pcs_s4 pcc_s0 pcc_s1 pcc_s2 pcc_s3 pcc_s4 fast wr_en wl_en pre_n eval sae sl_en valid
+foreach name pcs_s0 pcs_s1 pcs_s2 pcs_s3 pcs_s4 pcc_s0 pcc_s1 pcc_s2 pcc_s3 pcc_s4 fast wr_en wl_en pre_n eval sae clr sl_en valid
   let expected = x_$name
   let k = 2
   while k < 63

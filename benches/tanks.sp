@@ -29,41 +29,41 @@ RWREN wr_en_src wr_en 500
 * turn and fast frames less the repeated frame from the end of the last
 * low-energy frame. Every select starts low, so that no boosted gate floats
 * in the operating point.
-VPCS_S0 pcs_s0_frame 0 pwl(0.00n 0 0.05n {vdd} 1.35n {vdd} 1.40n 0 33.85n 0 33.90n {vdd} 40.05n {vdd}) r=0.05n
-VFASTPCS_S0 pcs_s0_src pcs_s0_frame pwl(0.00n 0 6008.85n 0 6008.90n {vdd} 6011.35n {vdd} 6011.40n 0 6018.85n 0 6018.90n {vdd} 6021.35n {vdd} 6021.40n 0 6028.85n 0 6028.90n {vdd} 6031.35n {vdd} 6031.40n 0 6033.85n 0 6033.90n {-vdd} 6038.85n {-vdd} 6038.90n 0 6048.85n 0 6048.90n {vdd} 6051.35n {vdd} 6051.40n 0 6058.85n 0 6058.90n {vdd} 6061.35n {vdd} 6061.40n 0 6068.85n 0 6068.90n {vdd} 6071.35n {vdd} 6071.40n 0 6073.85n 0 6073.90n {-vdd} 6078.85n {-vdd} 6078.90n 0)
+VPCS_S0 pcs_s0_frame 0 pwl(0.00n 0 0.05n {vdd} 1.35n {vdd} 1.40n 0 26.35n 0 26.40n {vdd} 40.05n {vdd}) r=0.05n
+VFASTPCS_S0 pcs_s0_src pcs_s0_frame pwl(0.00n 0 6008.85n 0 6008.90n {vdd} 6011.35n {vdd} 6011.40n 0 6018.85n 0 6018.90n {vdd} 6021.35n {vdd} 6021.40n 0 6026.35n 0 6026.40n {-vdd} 6028.85n {-vdd} 6028.90n 0 6031.35n 0 6031.40n {-vdd} 6038.85n {-vdd} 6038.90n 0 6048.85n 0 6048.90n {vdd} 6051.35n {vdd} 6051.40n 0 6058.85n 0 6058.90n {vdd} 6061.35n {vdd} 6061.40n 0 6066.35n 0 6066.40n {-vdd} 6068.85n {-vdd} 6068.90n 0 6071.35n 0 6071.40n {-vdd} 6078.85n {-vdd} 6078.90n 0)
 RPCS_S0 pcs_s0_src pcs_s0 500
-VPCS_S1 pcs_s1_frame 0 pwl(0.00n 0 0.05n 0 1.35n 0 1.40n {vdd} 5.10n {vdd} 5.15n 0 30.10n 0 30.15n {vdd} 33.85n {vdd} 33.90n 0 40.05n 0) r=0.05n
-VFASTPCS_S1 pcs_s1_src pcs_s1_frame pwl(0.00n 0 6001.35n 0 6001.40n {-vdd} 6005.10n {-vdd} 6005.15n 0 6030.10n 0 6030.15n {-vdd} 6033.85n {-vdd} 6033.90n 0 6041.35n 0 6041.40n {-vdd} 6045.10n {-vdd} 6045.15n 0 6070.10n 0 6070.15n {-vdd} 6073.85n {-vdd} 6073.90n 0)
+VPCS_S1 pcs_s1_frame 0 pwl(0.00n 0 0.05n 0 1.35n 0 1.40n {vdd} 3.85n {vdd} 3.90n 0 23.85n 0 23.90n {vdd} 26.35n {vdd} 26.40n 0 40.05n 0) r=0.05n
+VFASTPCS_S1 pcs_s1_src pcs_s1_frame pwl(0.00n 0 6001.35n 0 6001.40n {-vdd} 6003.85n {-vdd} 6003.90n 0 6023.85n 0 6023.90n {-vdd} 6026.35n {-vdd} 6026.40n 0 6041.35n 0 6041.40n {-vdd} 6043.85n {-vdd} 6043.90n 0 6063.85n 0 6063.90n {-vdd} 6066.35n {-vdd} 6066.40n 0)
 RPCS_S1 pcs_s1_src pcs_s1 500
-VPCS_S2 pcs_s2_frame 0 pwl(0.00n 0 0.05n 0 5.10n 0 5.15n {vdd} 8.85n {vdd} 8.90n 0 26.35n 0 26.40n {vdd} 30.10n {vdd} 30.15n 0 40.05n 0) r=0.05n
-VFASTPCS_S2 pcs_s2_src pcs_s2_frame pwl(0.00n 0 6001.35n 0 6001.40n {vdd} 6002.60n {vdd} 6002.65n 0 6005.10n 0 6005.15n {-vdd} 6007.60n {-vdd} 6007.65n 0 6011.35n 0 6011.40n {vdd} 6012.60n {vdd} 6012.65n 0 6017.60n 0 6017.65n {vdd} 6018.85n {vdd} 6018.90n 0 6021.35n 0 6021.40n {vdd} 6022.60n {vdd} 6022.65n 0 6026.35n 0 6026.40n {-vdd} 6027.60n {-vdd} 6027.65n 0 6028.85n 0 6028.90n {-vdd} 6030.10n {-vdd} 6030.15n 0 6031.35n 0 6031.40n {vdd} 6032.60n {vdd} 6032.65n 0 6037.60n 0 6037.65n {vdd} 6038.85n {vdd} 6038.90n 0 6041.35n 0 6041.40n {vdd} 6042.60n {vdd} 6042.65n 0 6045.10n 0 6045.15n {-vdd} 6047.60n {-vdd} 6047.65n 0 6051.35n 0 6051.40n {vdd} 6052.60n {vdd} 6052.65n 0 6057.60n 0 6057.65n {vdd} 6058.85n {vdd} 6058.90n 0 6061.35n 0 6061.40n {vdd} 6062.60n {vdd} 6062.65n 0 6066.35n 0 6066.40n {-vdd} 6067.60n {-vdd} 6067.65n 0 6068.85n 0 6068.90n {-vdd} 6070.10n {-vdd} 6070.15n 0 6071.35n 0 6071.40n {vdd} 6072.60n {vdd} 6072.65n 0 6077.60n 0 6077.65n {vdd} 6078.85n {vdd} 6078.90n 0)
+VPCS_S2 pcs_s2_frame 0 pwl(0.00n 0 0.05n 0 3.85n 0 3.90n {vdd} 6.35n {vdd} 6.40n 0 21.35n 0 21.40n {vdd} 23.85n {vdd} 23.90n 0 40.05n 0) r=0.05n
+VFASTPCS_S2 pcs_s2_src pcs_s2_frame pwl(0.00n 0 6001.35n 0 6001.40n {vdd} 6002.60n {vdd} 6002.65n 0 6003.85n 0 6003.90n {-vdd} 6006.35n {-vdd} 6006.40n 0 6007.60n 0 6007.65n {vdd} 6008.85n {vdd} 6008.90n 0 6011.35n 0 6011.40n {vdd} 6012.60n {vdd} 6012.65n 0 6017.60n 0 6017.65n {vdd} 6018.85n {vdd} 6018.90n 0 6022.60n 0 6022.65n {-vdd} 6023.85n {-vdd} 6023.90n 0 6027.60n 0 6027.65n {vdd} 6028.85n {vdd} 6028.90n 0 6031.35n 0 6031.40n {vdd} 6032.60n {vdd} 6032.65n 0 6037.60n 0 6037.65n {vdd} 6038.85n {vdd} 6038.90n 0 6041.35n 0 6041.40n {vdd} 6042.60n {vdd} 6042.65n 0 6043.85n 0 6043.90n {-vdd} 6046.35n {-vdd} 6046.40n 0 6047.60n 0 6047.65n {vdd} 6048.85n {vdd} 6048.90n 0 6051.35n 0 6051.40n {vdd} 6052.60n {vdd} 6052.65n 0 6057.60n 0 6057.65n {vdd} 6058.85n {vdd} 6058.90n 0 6062.60n 0 6062.65n {-vdd} 6063.85n {-vdd} 6063.90n 0 6067.60n 0 6067.65n {vdd} 6068.85n {vdd} 6068.90n 0 6071.35n 0 6071.40n {vdd} 6072.60n {vdd} 6072.65n 0 6077.60n 0 6077.65n {vdd} 6078.85n {vdd} 6078.90n 0)
 RPCS_S2 pcs_s2_src pcs_s2 500
-VPCS_S3 pcs_s3_frame 0 pwl(0.00n 0 0.05n 0 8.85n 0 8.90n {vdd} 12.60n {vdd} 12.65n 0 22.60n 0 22.65n {vdd} 26.35n {vdd} 26.40n 0 40.05n 0) r=0.05n
-VFASTPCS_S3 pcs_s3_src pcs_s3_frame pwl(0.00n 0 6008.85n 0 6008.90n {-vdd} 6012.60n {-vdd} 6012.65n 0 6022.60n 0 6022.65n {-vdd} 6026.35n {-vdd} 6026.40n 0 6048.85n 0 6048.90n {-vdd} 6052.60n {-vdd} 6052.65n 0 6062.60n 0 6062.65n {-vdd} 6066.35n {-vdd} 6066.40n 0)
+VPCS_S3 pcs_s3_frame 0 pwl(0.00n 0 0.05n 0 6.35n 0 6.40n {vdd} 8.85n {vdd} 8.90n 0 18.85n 0 18.90n {vdd} 21.35n {vdd} 21.40n 0 40.05n 0) r=0.05n
+VFASTPCS_S3 pcs_s3_src pcs_s3_frame pwl(0.00n 0 6006.35n 0 6006.40n {-vdd} 6008.85n {-vdd} 6008.90n 0 6018.85n 0 6018.90n {-vdd} 6021.35n {-vdd} 6021.40n 0 6046.35n 0 6046.40n {-vdd} 6048.85n {-vdd} 6048.90n 0 6058.85n 0 6058.90n {-vdd} 6061.35n {-vdd} 6061.40n 0)
 RPCS_S3 pcs_s3_src pcs_s3 500
-VPCS_S4 pcs_s4_frame 0 pwl(0.00n 0 0.05n 0 12.60n 0 12.65n {vdd} 22.60n {vdd} 22.65n 0 40.05n 0) r=0.05n
-VFASTPCS_S4 pcs_s4_src pcs_s4_frame pwl(0.00n 0 6002.60n 0 6002.65n {vdd} 6007.60n {vdd} 6007.65n 0 6017.60n 0 6017.65n {-vdd} 6022.60n {-vdd} 6022.65n {vdd} 6027.60n {vdd} 6027.65n 0 6032.60n 0 6032.65n {vdd} 6037.60n {vdd} 6037.65n 0 6042.60n 0 6042.65n {vdd} 6047.60n {vdd} 6047.65n 0 6057.60n 0 6057.65n {-vdd} 6062.60n {-vdd} 6062.65n {vdd} 6067.60n {vdd} 6067.65n 0 6072.60n 0 6072.65n {vdd} 6077.60n {vdd} 6077.65n 0)
+VPCS_S4 pcs_s4_frame 0 pwl(0.00n 0 0.05n 0 8.85n 0 8.90n {vdd} 18.85n {vdd} 18.90n 0 40.05n 0) r=0.05n
+VFASTPCS_S4 pcs_s4_src pcs_s4_frame pwl(0.00n 0 6002.60n 0 6002.65n {vdd} 6007.60n {vdd} 6007.65n 0 6008.85n 0 6008.90n {-vdd} 6012.60n {-vdd} 6012.65n 0 6017.60n 0 6017.65n {-vdd} 6018.85n {-vdd} 6018.90n 0 6022.60n 0 6022.65n {vdd} 6027.60n {vdd} 6027.65n 0 6032.60n 0 6032.65n {vdd} 6037.60n {vdd} 6037.65n 0 6042.60n 0 6042.65n {vdd} 6047.60n {vdd} 6047.65n 0 6048.85n 0 6048.90n {-vdd} 6052.60n {-vdd} 6052.65n 0 6057.60n 0 6057.65n {-vdd} 6058.85n {-vdd} 6058.90n 0 6062.60n 0 6062.65n {vdd} 6067.60n {vdd} 6067.65n 0 6072.60n 0 6072.65n {vdd} 6077.60n {vdd} 6077.65n 0)
 RPCS_S4 pcs_s4_src pcs_s4 500
-VPCC_S0 pcc_s0_frame 0 pwl(0.00n 0 0.05n {vdd} 5.10n {vdd} 5.15n 0 30.10n 0 30.15n {vdd} 40.05n {vdd}) r=0.05n
-VFASTPCC_S0 pcc_s0_src pcc_s0_frame pwl(0.00n 0 6002.60n 0 6002.65n {-vdd} 6005.10n {-vdd} 6005.15n 0 6007.60n 0 6007.65n {vdd} 6012.60n {vdd} 6012.65n 0 6017.60n 0 6017.65n {vdd} 6022.60n {vdd} 6022.65n 0 6027.60n 0 6027.65n {vdd} 6030.10n {vdd} 6030.15n 0 6032.60n 0 6032.65n {-vdd} 6037.60n {-vdd} 6037.65n 0 6042.60n 0 6042.65n {-vdd} 6045.10n {-vdd} 6045.15n 0 6047.60n 0 6047.65n {vdd} 6052.60n {vdd} 6052.65n 0 6057.60n 0 6057.65n {vdd} 6062.60n {vdd} 6062.65n 0 6067.60n 0 6067.65n {vdd} 6070.10n {vdd} 6070.15n 0 6072.60n 0 6072.65n {-vdd} 6077.60n {-vdd} 6077.65n 0)
+VPCC_S0 pcc_s0_frame 0 pwl(0.00n 0 0.05n {vdd} 6.35n {vdd} 6.40n 0 23.85n 0 23.90n {vdd} 40.05n {vdd}) r=0.05n
+VFASTPCC_S0 pcc_s0_src pcc_s0_frame pwl(0.00n 0 6002.60n 0 6002.65n {-vdd} 6006.35n {-vdd} 6006.40n 0 6007.60n 0 6007.65n {vdd} 6012.60n {vdd} 6012.65n 0 6017.60n 0 6017.65n {vdd} 6022.60n {vdd} 6022.65n 0 6023.85n 0 6023.90n {-vdd} 6027.60n {-vdd} 6027.65n 0 6032.60n 0 6032.65n {-vdd} 6037.60n {-vdd} 6037.65n 0 6042.60n 0 6042.65n {-vdd} 6046.35n {-vdd} 6046.40n 0 6047.60n 0 6047.65n {vdd} 6052.60n {vdd} 6052.65n 0 6057.60n 0 6057.65n {vdd} 6062.60n {vdd} 6062.65n 0 6063.85n 0 6063.90n {-vdd} 6067.60n {-vdd} 6067.65n 0 6072.60n 0 6072.65n {-vdd} 6077.60n {-vdd} 6077.65n 0)
 RPCC_S0 pcc_s0_src pcc_s0 500
-VPCC_S1 pcc_s1_frame 0 pwl(0.00n 0 0.05n 0 5.10n 0 5.15n {vdd} 8.85n {vdd} 8.90n 0 26.35n 0 26.40n {vdd} 30.10n {vdd} 30.15n 0 40.05n 0) r=0.05n
-VFASTPCC_S1 pcc_s1_src pcc_s1_frame pwl(0.00n 0 6005.10n 0 6005.15n {-vdd} 6008.85n {-vdd} 6008.90n 0 6026.35n 0 6026.40n {-vdd} 6030.10n {-vdd} 6030.15n 0 6045.10n 0 6045.15n {-vdd} 6048.85n {-vdd} 6048.90n 0 6066.35n 0 6066.40n {-vdd} 6070.10n {-vdd} 6070.15n 0)
+VPCC_S1 pcc_s1_frame 0 pwl(0.00n 0 0.05n 0 6.35n 0 6.40n {vdd} 8.85n {vdd} 8.90n 0 21.35n 0 21.40n {vdd} 23.85n {vdd} 23.90n 0 40.05n 0) r=0.05n
+VFASTPCC_S1 pcc_s1_src pcc_s1_frame pwl(0.00n 0 6006.35n 0 6006.40n {-vdd} 6008.85n {-vdd} 6008.90n 0 6021.35n 0 6021.40n {-vdd} 6023.85n {-vdd} 6023.90n 0 6046.35n 0 6046.40n {-vdd} 6048.85n {-vdd} 6048.90n 0 6061.35n 0 6061.40n {-vdd} 6063.85n {-vdd} 6063.90n 0)
 RPCC_S1 pcc_s1_src pcc_s1 500
-VPCC_S2 pcc_s2_frame 0 pwl(0.00n 0 0.05n 0 8.85n 0 8.90n {vdd} 12.60n {vdd} 12.65n 0 22.60n 0 22.65n {vdd} 26.35n {vdd} 26.40n 0 40.05n 0) r=0.05n
-VFASTPCC_S2 pcc_s2_src pcc_s2_frame pwl(0.00n 0 6002.60n 0 6002.65n {vdd} 6003.85n {vdd} 6003.90n 0 6006.35n 0 6006.40n {vdd} 6007.60n {vdd} 6007.65n 0 6008.85n 0 6008.90n {-vdd} 6012.60n {-vdd} 6012.65n {vdd} 6013.85n {vdd} 6013.90n 0 6016.35n 0 6016.40n {vdd} 6017.60n {vdd} 6017.65n 0 6023.85n 0 6023.90n {-vdd} 6026.35n {-vdd} 6026.40n {vdd} 6027.60n {vdd} 6027.65n 0 6032.60n 0 6032.65n {vdd} 6033.85n {vdd} 6033.90n 0 6036.35n 0 6036.40n {vdd} 6037.60n {vdd} 6037.65n 0 6042.60n 0 6042.65n {vdd} 6043.85n {vdd} 6043.90n 0 6046.35n 0 6046.40n {vdd} 6047.60n {vdd} 6047.65n 0 6048.85n 0 6048.90n {-vdd} 6052.60n {-vdd} 6052.65n {vdd} 6053.85n {vdd} 6053.90n 0 6056.35n 0 6056.40n {vdd} 6057.60n {vdd} 6057.65n 0 6063.85n 0 6063.90n {-vdd} 6066.35n {-vdd} 6066.40n {vdd} 6067.60n {vdd} 6067.65n 0 6072.60n 0 6072.65n {vdd} 6073.85n {vdd} 6073.90n 0 6076.35n 0 6076.40n {vdd} 6077.60n {vdd} 6077.65n 0)
+VPCC_S2 pcc_s2_frame 0 pwl(0.00n 0 0.05n 0 8.85n 0 8.90n {vdd} 11.35n {vdd} 11.40n 0 18.85n 0 18.90n {vdd} 21.35n {vdd} 21.40n 0 40.05n 0) r=0.05n
+VFASTPCC_S2 pcc_s2_src pcc_s2_frame pwl(0.00n 0 6002.60n 0 6002.65n {vdd} 6003.85n {vdd} 6003.90n 0 6006.35n 0 6006.40n {vdd} 6007.60n {vdd} 6007.65n 0 6008.85n 0 6008.90n {-vdd} 6011.35n {-vdd} 6011.40n 0 6012.60n 0 6012.65n {vdd} 6013.85n {vdd} 6013.90n 0 6016.35n 0 6016.40n {vdd} 6017.60n {vdd} 6017.65n 0 6018.85n 0 6018.90n {-vdd} 6021.35n {-vdd} 6021.40n 0 6022.60n 0 6022.65n {vdd} 6023.85n {vdd} 6023.90n 0 6026.35n 0 6026.40n {vdd} 6027.60n {vdd} 6027.65n 0 6032.60n 0 6032.65n {vdd} 6033.85n {vdd} 6033.90n 0 6036.35n 0 6036.40n {vdd} 6037.60n {vdd} 6037.65n 0 6042.60n 0 6042.65n {vdd} 6043.85n {vdd} 6043.90n 0 6046.35n 0 6046.40n {vdd} 6047.60n {vdd} 6047.65n 0 6048.85n 0 6048.90n {-vdd} 6051.35n {-vdd} 6051.40n 0 6052.60n 0 6052.65n {vdd} 6053.85n {vdd} 6053.90n 0 6056.35n 0 6056.40n {vdd} 6057.60n {vdd} 6057.65n 0 6058.85n 0 6058.90n {-vdd} 6061.35n {-vdd} 6061.40n 0 6062.60n 0 6062.65n {vdd} 6063.85n {vdd} 6063.90n 0 6066.35n 0 6066.40n {vdd} 6067.60n {vdd} 6067.65n 0 6072.60n 0 6072.65n {vdd} 6073.85n {vdd} 6073.90n 0 6076.35n 0 6076.40n {vdd} 6077.60n {vdd} 6077.65n 0)
 RPCC_S2 pcc_s2_src pcc_s2 500
-VPCC_S3 pcc_s3_frame 0 pwl(0.00n 0 0.05n 0 12.60n 0 12.65n {vdd} 16.35n {vdd} 16.40n 0 18.85n 0 18.90n {vdd} 22.60n {vdd} 22.65n 0 40.05n 0) r=0.05n
-VFASTPCC_S3 pcc_s3_src pcc_s3_frame pwl(0.00n 0 6012.60n 0 6012.65n {-vdd} 6016.35n {-vdd} 6016.40n 0 6018.85n 0 6018.90n {-vdd} 6022.60n {-vdd} 6022.65n 0 6052.60n 0 6052.65n {-vdd} 6056.35n {-vdd} 6056.40n 0 6058.85n 0 6058.90n {-vdd} 6062.60n {-vdd} 6062.65n 0)
+VPCC_S3 pcc_s3_frame 0 pwl(0.00n 0 0.05n 0 11.35n 0 11.40n {vdd} 13.85n {vdd} 13.90n 0 16.35n 0 16.40n {vdd} 18.85n {vdd} 18.90n 0 40.05n 0) r=0.05n
+VFASTPCC_S3 pcc_s3_src pcc_s3_frame pwl(0.00n 0 6011.35n 0 6011.40n {-vdd} 6013.85n {-vdd} 6013.90n 0 6016.35n 0 6016.40n {-vdd} 6018.85n {-vdd} 6018.90n 0 6051.35n 0 6051.40n {-vdd} 6053.85n {-vdd} 6053.90n 0 6056.35n 0 6056.40n {-vdd} 6058.85n {-vdd} 6058.90n 0)
 RPCC_S3 pcc_s3_src pcc_s3 500
-VPCC_S4 pcc_s4_frame 0 pwl(0.00n 0 0.05n 0 16.35n 0 16.40n {vdd} 18.85n {vdd} 18.90n 0 40.05n 0) r=0.05n
-VFASTPCC_S4 pcc_s4_src pcc_s4_frame pwl(0.00n 0 6003.85n 0 6003.90n {vdd} 6006.35n {vdd} 6006.40n 0 6013.85n 0 6013.90n {vdd} 6016.35n {vdd} 6016.40n {-vdd} 6018.85n {-vdd} 6018.90n 0 6023.85n 0 6023.90n {vdd} 6026.35n {vdd} 6026.40n 0 6033.85n 0 6033.90n {vdd} 6036.35n {vdd} 6036.40n 0 6043.85n 0 6043.90n {vdd} 6046.35n {vdd} 6046.40n 0 6053.85n 0 6053.90n {vdd} 6056.35n {vdd} 6056.40n {-vdd} 6058.85n {-vdd} 6058.90n 0 6063.85n 0 6063.90n {vdd} 6066.35n {vdd} 6066.40n 0 6073.85n 0 6073.90n {vdd} 6076.35n {vdd} 6076.40n 0)
+VPCC_S4 pcc_s4_frame 0 pwl(0.00n 0 0.05n 0 13.85n 0 13.90n {vdd} 16.35n {vdd} 16.40n 0 40.05n 0) r=0.05n
+VFASTPCC_S4 pcc_s4_src pcc_s4_frame pwl(0.00n 0 6003.85n 0 6003.90n {vdd} 6006.35n {vdd} 6006.40n 0 6023.85n 0 6023.90n {vdd} 6026.35n {vdd} 6026.40n 0 6033.85n 0 6033.90n {vdd} 6036.35n {vdd} 6036.40n 0 6043.85n 0 6043.90n {vdd} 6046.35n {vdd} 6046.40n 0 6063.85n 0 6063.90n {vdd} 6066.35n {vdd} 6066.40n 0 6073.85n 0 6073.90n {vdd} 6076.35n {vdd} 6076.40n 0)
 RPCC_S4 pcc_s4_src pcc_s4 500
 
 * power-clock driver
 XPC pcs_s0 pcs_s1 pcs_s2 pcs_s3 pcs_s4 pcc_s0 pcc_s1 pcc_s2 pcc_s3 pcc_s4
 + fast wr_en pcs pcc pcw t1 t2 t3 vddpc vddg 0 pc_driver
-CPCW pcw 0 1.4p  $ 32 data and care lines, one rail each
+CPCW pcw 0 1562f  $ 32 data and care lines, one rail each
 
 * Tanks start discharged. The operating point holds them at VSS.
 .ic v(t1)=0 v(t2)=0 v(t3)=0
@@ -123,52 +123,52 @@ CSL15 sl15 0 52f
 CSLB15 slb15 0 52f
 XPCC0 pcc key keyb pccj0 pccjb0 0 pcc_gate
 CPCC0 pccj0 0 121f
-CPCCB0 pccjb0 0 39f
+CPCCB0 pccjb0 0 41f
 XPCC1 pcc key keyb pccj1 pccjb1 0 pcc_gate
 CPCC1 pccj1 0 121f
-CPCCB1 pccjb1 0 39f
+CPCCB1 pccjb1 0 41f
 XPCC2 pcc key keyb pccj2 pccjb2 0 pcc_gate
 CPCC2 pccj2 0 121f
-CPCCB2 pccjb2 0 39f
+CPCCB2 pccjb2 0 41f
 XPCC3 pcc key keyb pccj3 pccjb3 0 pcc_gate
 CPCC3 pccj3 0 121f
-CPCCB3 pccjb3 0 39f
+CPCCB3 pccjb3 0 41f
 XPCC4 pcc key keyb pccj4 pccjb4 0 pcc_gate
 CPCC4 pccj4 0 121f
-CPCCB4 pccjb4 0 39f
+CPCCB4 pccjb4 0 41f
 XPCC5 pcc key keyb pccj5 pccjb5 0 pcc_gate
 CPCC5 pccj5 0 121f
-CPCCB5 pccjb5 0 39f
+CPCCB5 pccjb5 0 41f
 XPCC6 pcc key keyb pccj6 pccjb6 0 pcc_gate
 CPCC6 pccj6 0 121f
-CPCCB6 pccjb6 0 39f
+CPCCB6 pccjb6 0 41f
 XPCC7 pcc key keyb pccj7 pccjb7 0 pcc_gate
 CPCC7 pccj7 0 121f
-CPCCB7 pccjb7 0 39f
+CPCCB7 pccjb7 0 41f
 XPCC8 pcc key keyb pccj8 pccjb8 0 pcc_gate
 CPCC8 pccj8 0 121f
-CPCCB8 pccjb8 0 39f
+CPCCB8 pccjb8 0 41f
 XPCC9 pcc key keyb pccj9 pccjb9 0 pcc_gate
 CPCC9 pccj9 0 121f
-CPCCB9 pccjb9 0 39f
+CPCCB9 pccjb9 0 41f
 XPCC10 pcc key keyb pccj10 pccjb10 0 pcc_gate
 CPCC10 pccj10 0 121f
-CPCCB10 pccjb10 0 39f
+CPCCB10 pccjb10 0 41f
 XPCC11 pcc key keyb pccj11 pccjb11 0 pcc_gate
 CPCC11 pccj11 0 121f
-CPCCB11 pccjb11 0 39f
+CPCCB11 pccjb11 0 41f
 XPCC12 pcc key keyb pccj12 pccjb12 0 pcc_gate
 CPCC12 pccj12 0 121f
-CPCCB12 pccjb12 0 39f
+CPCCB12 pccjb12 0 41f
 XPCC13 pcc key keyb pccj13 pccjb13 0 pcc_gate
 CPCC13 pccj13 0 121f
-CPCCB13 pccjb13 0 39f
+CPCCB13 pccjb13 0 41f
 XPCC14 pcc key keyb pccj14 pccjb14 0 pcc_gate
 CPCC14 pccj14 0 121f
-CPCCB14 pccjb14 0 39f
+CPCCB14 pccjb14 0 41f
 XPCC15 pcc key keyb pccj15 pccjb15 0 pcc_gate
 CPCC15 pccj15 0 121f
-CPCCB15 pccjb15 0 39f
+CPCCB15 pccjb15 0 41f
 
 .control
 set num_threads=1

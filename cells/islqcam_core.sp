@@ -4,14 +4,14 @@
 * Written by scripts/make_core.py; regenerate with 'make core', do not edit.
 
 .subckt islqcam_core
-+ VDD VDDCOL VDDWL VDDPC VDDG VSS KEY0 KEY1 KEY2 KEY3 KEY4 KEY5 KEY6 KEY7 KEY8 KEY9 KEY10 KEY11 KEY12
-+ KEY13 KEY14 KEY15 KMASK0 KMASK1 KMASK2 KMASK3 KMASK4 KMASK5 KMASK6 KMASK7 KMASK8 KMASK9 KMASK10
-+ KMASK11 KMASK12 KMASK13 KMASK14 KMASK15 WDATA0 WDATA1 WDATA2 WDATA3 WDATA4 WDATA5 WDATA6 WDATA7
-+ WDATA8 WDATA9 WDATA10 WDATA11 WDATA12 WDATA13 WDATA14 WDATA15 WCARE0 WCARE1 WCARE2 WCARE3 WCARE4
-+ WCARE5 WCARE6 WCARE7 WCARE8 WCARE9 WCARE10 WCARE11 WCARE12 WCARE13 WCARE14 WCARE15 WADDR0 WADDR1
-+ WADDR2 WADDR3 PCS_S0 PCS_S1 PCS_S2 PCS_S3 PCS_S4 PCC_S0 PCC_S1 PCC_S2 PCC_S3 PCC_S4 FAST WR_EN WL_EN
-+ PRE_N EVAL SAE SL_EN VREF MATCH0 MATCH1 MATCH2 MATCH3 MATCH4 MATCH5 MATCH6 MATCH7 MATCH8 MATCH9
-+ MATCH10 MATCH11 MATCH12 MATCH13 MATCH14 MATCH15 PCS PCC PCW T1 T2 T3
++ VDD VDDSA VDDCOL VDDWL VDDPC VDDG VSS KEY0 KEY1 KEY2 KEY3 KEY4 KEY5 KEY6 KEY7 KEY8 KEY9 KEY10
++ KEY11 KEY12 KEY13 KEY14 KEY15 KMASK0 KMASK1 KMASK2 KMASK3 KMASK4 KMASK5 KMASK6 KMASK7 KMASK8
++ KMASK9 KMASK10 KMASK11 KMASK12 KMASK13 KMASK14 KMASK15 WDATA0 WDATA1 WDATA2 WDATA3 WDATA4 WDATA5
++ WDATA6 WDATA7 WDATA8 WDATA9 WDATA10 WDATA11 WDATA12 WDATA13 WDATA14 WDATA15 WCARE0 WCARE1 WCARE2
++ WCARE3 WCARE4 WCARE5 WCARE6 WCARE7 WCARE8 WCARE9 WCARE10 WCARE11 WCARE12 WCARE13 WCARE14 WCARE15
++ WADDR0 WADDR1 WADDR2 WADDR3 PCS_S0 PCS_S1 PCS_S2 PCS_S3 PCS_S4 PCC_S0 PCC_S1 PCC_S2 PCC_S3 PCC_S4
++ FAST WR_EN WL_EN PRE_N EVAL SAE CLR SL_EN VREF MATCH0 MATCH1 MATCH2 MATCH3 MATCH4 MATCH5 MATCH6
++ MATCH7 MATCH8 MATCH9 MATCH10 MATCH11 MATCH12 MATCH13 MATCH14 MATCH15 PCS PCC PCW T1 T2 T3
 
 * power clock and reference
 Xpower PCS_S0 PCS_S1 PCS_S2 PCS_S3 PCS_S4 PCC_S0 PCC_S1 PCC_S2 PCC_S3 PCC_S4 FAST WR_EN PCS PCC PCW T1 T2 T3 VDDPC VDDG VSS pc_driver
@@ -123,148 +123,148 @@ Xwires15 sl15 slb15 pcc15 pccb15 dl15 dlb15 cl15 clb15 VSS column_wires
 
 * words
 Xwordline0 waddrb0 waddrb1 waddrb2 waddrb3 WL_EN wl0 VDDWL VSS wl_driver
-Xrow0 wl0 PRE_N EVAL SAE VREFI MATCH0 VDD VSS
-+ sl0 slb0 pcc0 pccb0 dl0 dlb0 cl0 clb0 sl1 slb1 pcc1 pccb1 dl1 dlb1 cl1 clb1 sl2 slb2 pcc2 pccb2 dl2
-+ dlb2 cl2 clb2 sl3 slb3 pcc3 pccb3 dl3 dlb3 cl3 clb3 sl4 slb4 pcc4 pccb4 dl4 dlb4 cl4 clb4 sl5 slb5
-+ pcc5 pccb5 dl5 dlb5 cl5 clb5 sl6 slb6 pcc6 pccb6 dl6 dlb6 cl6 clb6 sl7 slb7 pcc7 pccb7 dl7 dlb7 cl7
-+ clb7 sl8 slb8 pcc8 pccb8 dl8 dlb8 cl8 clb8 sl9 slb9 pcc9 pccb9 dl9 dlb9 cl9 clb9 sl10 slb10 pcc10
-+ pccb10 dl10 dlb10 cl10 clb10 sl11 slb11 pcc11 pccb11 dl11 dlb11 cl11 clb11 sl12 slb12 pcc12 pccb12
-+ dl12 dlb12 cl12 clb12 sl13 slb13 pcc13 pccb13 dl13 dlb13 cl13 clb13 sl14 slb14 pcc14 pccb14 dl14
-+ dlb14 cl14 clb14 sl15 slb15 pcc15 pccb15 dl15 dlb15 cl15 clb15 qat_row
+Xrow0 wl0 PRE_N EVAL SAE CLR VREFI MATCH0 VDD VDDSA VSS
++ sl0 slb0 pcc0 pccb0 dl0 dlb0 cl0 clb0 sl1 slb1 pcc1 pccb1 dl1 dlb1 cl1 clb1 sl2 slb2 pcc2 pccb2
++ dl2 dlb2 cl2 clb2 sl3 slb3 pcc3 pccb3 dl3 dlb3 cl3 clb3 sl4 slb4 pcc4 pccb4 dl4 dlb4 cl4 clb4 sl5
++ slb5 pcc5 pccb5 dl5 dlb5 cl5 clb5 sl6 slb6 pcc6 pccb6 dl6 dlb6 cl6 clb6 sl7 slb7 pcc7 pccb7 dl7
++ dlb7 cl7 clb7 sl8 slb8 pcc8 pccb8 dl8 dlb8 cl8 clb8 sl9 slb9 pcc9 pccb9 dl9 dlb9 cl9 clb9 sl10
++ slb10 pcc10 pccb10 dl10 dlb10 cl10 clb10 sl11 slb11 pcc11 pccb11 dl11 dlb11 cl11 clb11 sl12 slb12
++ pcc12 pccb12 dl12 dlb12 cl12 clb12 sl13 slb13 pcc13 pccb13 dl13 dlb13 cl13 clb13 sl14 slb14 pcc14
++ pccb14 dl14 dlb14 cl14 clb14 sl15 slb15 pcc15 pccb15 dl15 dlb15 cl15 clb15 qat_row
 Xwordline1 WADDR0 waddrb1 waddrb2 waddrb3 WL_EN wl1 VDDWL VSS wl_driver
-Xrow1 wl1 PRE_N EVAL SAE VREFI MATCH1 VDD VSS
-+ sl0 slb0 pcc0 pccb0 dl0 dlb0 cl0 clb0 sl1 slb1 pcc1 pccb1 dl1 dlb1 cl1 clb1 sl2 slb2 pcc2 pccb2 dl2
-+ dlb2 cl2 clb2 sl3 slb3 pcc3 pccb3 dl3 dlb3 cl3 clb3 sl4 slb4 pcc4 pccb4 dl4 dlb4 cl4 clb4 sl5 slb5
-+ pcc5 pccb5 dl5 dlb5 cl5 clb5 sl6 slb6 pcc6 pccb6 dl6 dlb6 cl6 clb6 sl7 slb7 pcc7 pccb7 dl7 dlb7 cl7
-+ clb7 sl8 slb8 pcc8 pccb8 dl8 dlb8 cl8 clb8 sl9 slb9 pcc9 pccb9 dl9 dlb9 cl9 clb9 sl10 slb10 pcc10
-+ pccb10 dl10 dlb10 cl10 clb10 sl11 slb11 pcc11 pccb11 dl11 dlb11 cl11 clb11 sl12 slb12 pcc12 pccb12
-+ dl12 dlb12 cl12 clb12 sl13 slb13 pcc13 pccb13 dl13 dlb13 cl13 clb13 sl14 slb14 pcc14 pccb14 dl14
-+ dlb14 cl14 clb14 sl15 slb15 pcc15 pccb15 dl15 dlb15 cl15 clb15 qat_row
+Xrow1 wl1 PRE_N EVAL SAE CLR VREFI MATCH1 VDD VDDSA VSS
++ sl0 slb0 pcc0 pccb0 dl0 dlb0 cl0 clb0 sl1 slb1 pcc1 pccb1 dl1 dlb1 cl1 clb1 sl2 slb2 pcc2 pccb2
++ dl2 dlb2 cl2 clb2 sl3 slb3 pcc3 pccb3 dl3 dlb3 cl3 clb3 sl4 slb4 pcc4 pccb4 dl4 dlb4 cl4 clb4 sl5
++ slb5 pcc5 pccb5 dl5 dlb5 cl5 clb5 sl6 slb6 pcc6 pccb6 dl6 dlb6 cl6 clb6 sl7 slb7 pcc7 pccb7 dl7
++ dlb7 cl7 clb7 sl8 slb8 pcc8 pccb8 dl8 dlb8 cl8 clb8 sl9 slb9 pcc9 pccb9 dl9 dlb9 cl9 clb9 sl10
++ slb10 pcc10 pccb10 dl10 dlb10 cl10 clb10 sl11 slb11 pcc11 pccb11 dl11 dlb11 cl11 clb11 sl12 slb12
++ pcc12 pccb12 dl12 dlb12 cl12 clb12 sl13 slb13 pcc13 pccb13 dl13 dlb13 cl13 clb13 sl14 slb14 pcc14
++ pccb14 dl14 dlb14 cl14 clb14 sl15 slb15 pcc15 pccb15 dl15 dlb15 cl15 clb15 qat_row
 Xwordline2 waddrb0 WADDR1 waddrb2 waddrb3 WL_EN wl2 VDDWL VSS wl_driver
-Xrow2 wl2 PRE_N EVAL SAE VREFI MATCH2 VDD VSS
-+ sl0 slb0 pcc0 pccb0 dl0 dlb0 cl0 clb0 sl1 slb1 pcc1 pccb1 dl1 dlb1 cl1 clb1 sl2 slb2 pcc2 pccb2 dl2
-+ dlb2 cl2 clb2 sl3 slb3 pcc3 pccb3 dl3 dlb3 cl3 clb3 sl4 slb4 pcc4 pccb4 dl4 dlb4 cl4 clb4 sl5 slb5
-+ pcc5 pccb5 dl5 dlb5 cl5 clb5 sl6 slb6 pcc6 pccb6 dl6 dlb6 cl6 clb6 sl7 slb7 pcc7 pccb7 dl7 dlb7 cl7
-+ clb7 sl8 slb8 pcc8 pccb8 dl8 dlb8 cl8 clb8 sl9 slb9 pcc9 pccb9 dl9 dlb9 cl9 clb9 sl10 slb10 pcc10
-+ pccb10 dl10 dlb10 cl10 clb10 sl11 slb11 pcc11 pccb11 dl11 dlb11 cl11 clb11 sl12 slb12 pcc12 pccb12
-+ dl12 dlb12 cl12 clb12 sl13 slb13 pcc13 pccb13 dl13 dlb13 cl13 clb13 sl14 slb14 pcc14 pccb14 dl14
-+ dlb14 cl14 clb14 sl15 slb15 pcc15 pccb15 dl15 dlb15 cl15 clb15 qat_row
+Xrow2 wl2 PRE_N EVAL SAE CLR VREFI MATCH2 VDD VDDSA VSS
++ sl0 slb0 pcc0 pccb0 dl0 dlb0 cl0 clb0 sl1 slb1 pcc1 pccb1 dl1 dlb1 cl1 clb1 sl2 slb2 pcc2 pccb2
++ dl2 dlb2 cl2 clb2 sl3 slb3 pcc3 pccb3 dl3 dlb3 cl3 clb3 sl4 slb4 pcc4 pccb4 dl4 dlb4 cl4 clb4 sl5
++ slb5 pcc5 pccb5 dl5 dlb5 cl5 clb5 sl6 slb6 pcc6 pccb6 dl6 dlb6 cl6 clb6 sl7 slb7 pcc7 pccb7 dl7
++ dlb7 cl7 clb7 sl8 slb8 pcc8 pccb8 dl8 dlb8 cl8 clb8 sl9 slb9 pcc9 pccb9 dl9 dlb9 cl9 clb9 sl10
++ slb10 pcc10 pccb10 dl10 dlb10 cl10 clb10 sl11 slb11 pcc11 pccb11 dl11 dlb11 cl11 clb11 sl12 slb12
++ pcc12 pccb12 dl12 dlb12 cl12 clb12 sl13 slb13 pcc13 pccb13 dl13 dlb13 cl13 clb13 sl14 slb14 pcc14
++ pccb14 dl14 dlb14 cl14 clb14 sl15 slb15 pcc15 pccb15 dl15 dlb15 cl15 clb15 qat_row
 Xwordline3 WADDR0 WADDR1 waddrb2 waddrb3 WL_EN wl3 VDDWL VSS wl_driver
-Xrow3 wl3 PRE_N EVAL SAE VREFI MATCH3 VDD VSS
-+ sl0 slb0 pcc0 pccb0 dl0 dlb0 cl0 clb0 sl1 slb1 pcc1 pccb1 dl1 dlb1 cl1 clb1 sl2 slb2 pcc2 pccb2 dl2
-+ dlb2 cl2 clb2 sl3 slb3 pcc3 pccb3 dl3 dlb3 cl3 clb3 sl4 slb4 pcc4 pccb4 dl4 dlb4 cl4 clb4 sl5 slb5
-+ pcc5 pccb5 dl5 dlb5 cl5 clb5 sl6 slb6 pcc6 pccb6 dl6 dlb6 cl6 clb6 sl7 slb7 pcc7 pccb7 dl7 dlb7 cl7
-+ clb7 sl8 slb8 pcc8 pccb8 dl8 dlb8 cl8 clb8 sl9 slb9 pcc9 pccb9 dl9 dlb9 cl9 clb9 sl10 slb10 pcc10
-+ pccb10 dl10 dlb10 cl10 clb10 sl11 slb11 pcc11 pccb11 dl11 dlb11 cl11 clb11 sl12 slb12 pcc12 pccb12
-+ dl12 dlb12 cl12 clb12 sl13 slb13 pcc13 pccb13 dl13 dlb13 cl13 clb13 sl14 slb14 pcc14 pccb14 dl14
-+ dlb14 cl14 clb14 sl15 slb15 pcc15 pccb15 dl15 dlb15 cl15 clb15 qat_row
+Xrow3 wl3 PRE_N EVAL SAE CLR VREFI MATCH3 VDD VDDSA VSS
++ sl0 slb0 pcc0 pccb0 dl0 dlb0 cl0 clb0 sl1 slb1 pcc1 pccb1 dl1 dlb1 cl1 clb1 sl2 slb2 pcc2 pccb2
++ dl2 dlb2 cl2 clb2 sl3 slb3 pcc3 pccb3 dl3 dlb3 cl3 clb3 sl4 slb4 pcc4 pccb4 dl4 dlb4 cl4 clb4 sl5
++ slb5 pcc5 pccb5 dl5 dlb5 cl5 clb5 sl6 slb6 pcc6 pccb6 dl6 dlb6 cl6 clb6 sl7 slb7 pcc7 pccb7 dl7
++ dlb7 cl7 clb7 sl8 slb8 pcc8 pccb8 dl8 dlb8 cl8 clb8 sl9 slb9 pcc9 pccb9 dl9 dlb9 cl9 clb9 sl10
++ slb10 pcc10 pccb10 dl10 dlb10 cl10 clb10 sl11 slb11 pcc11 pccb11 dl11 dlb11 cl11 clb11 sl12 slb12
++ pcc12 pccb12 dl12 dlb12 cl12 clb12 sl13 slb13 pcc13 pccb13 dl13 dlb13 cl13 clb13 sl14 slb14 pcc14
++ pccb14 dl14 dlb14 cl14 clb14 sl15 slb15 pcc15 pccb15 dl15 dlb15 cl15 clb15 qat_row
 Xwordline4 waddrb0 waddrb1 WADDR2 waddrb3 WL_EN wl4 VDDWL VSS wl_driver
-Xrow4 wl4 PRE_N EVAL SAE VREFI MATCH4 VDD VSS
-+ sl0 slb0 pcc0 pccb0 dl0 dlb0 cl0 clb0 sl1 slb1 pcc1 pccb1 dl1 dlb1 cl1 clb1 sl2 slb2 pcc2 pccb2 dl2
-+ dlb2 cl2 clb2 sl3 slb3 pcc3 pccb3 dl3 dlb3 cl3 clb3 sl4 slb4 pcc4 pccb4 dl4 dlb4 cl4 clb4 sl5 slb5
-+ pcc5 pccb5 dl5 dlb5 cl5 clb5 sl6 slb6 pcc6 pccb6 dl6 dlb6 cl6 clb6 sl7 slb7 pcc7 pccb7 dl7 dlb7 cl7
-+ clb7 sl8 slb8 pcc8 pccb8 dl8 dlb8 cl8 clb8 sl9 slb9 pcc9 pccb9 dl9 dlb9 cl9 clb9 sl10 slb10 pcc10
-+ pccb10 dl10 dlb10 cl10 clb10 sl11 slb11 pcc11 pccb11 dl11 dlb11 cl11 clb11 sl12 slb12 pcc12 pccb12
-+ dl12 dlb12 cl12 clb12 sl13 slb13 pcc13 pccb13 dl13 dlb13 cl13 clb13 sl14 slb14 pcc14 pccb14 dl14
-+ dlb14 cl14 clb14 sl15 slb15 pcc15 pccb15 dl15 dlb15 cl15 clb15 qat_row
+Xrow4 wl4 PRE_N EVAL SAE CLR VREFI MATCH4 VDD VDDSA VSS
++ sl0 slb0 pcc0 pccb0 dl0 dlb0 cl0 clb0 sl1 slb1 pcc1 pccb1 dl1 dlb1 cl1 clb1 sl2 slb2 pcc2 pccb2
++ dl2 dlb2 cl2 clb2 sl3 slb3 pcc3 pccb3 dl3 dlb3 cl3 clb3 sl4 slb4 pcc4 pccb4 dl4 dlb4 cl4 clb4 sl5
++ slb5 pcc5 pccb5 dl5 dlb5 cl5 clb5 sl6 slb6 pcc6 pccb6 dl6 dlb6 cl6 clb6 sl7 slb7 pcc7 pccb7 dl7
++ dlb7 cl7 clb7 sl8 slb8 pcc8 pccb8 dl8 dlb8 cl8 clb8 sl9 slb9 pcc9 pccb9 dl9 dlb9 cl9 clb9 sl10
++ slb10 pcc10 pccb10 dl10 dlb10 cl10 clb10 sl11 slb11 pcc11 pccb11 dl11 dlb11 cl11 clb11 sl12 slb12
++ pcc12 pccb12 dl12 dlb12 cl12 clb12 sl13 slb13 pcc13 pccb13 dl13 dlb13 cl13 clb13 sl14 slb14 pcc14
++ pccb14 dl14 dlb14 cl14 clb14 sl15 slb15 pcc15 pccb15 dl15 dlb15 cl15 clb15 qat_row
 Xwordline5 WADDR0 waddrb1 WADDR2 waddrb3 WL_EN wl5 VDDWL VSS wl_driver
-Xrow5 wl5 PRE_N EVAL SAE VREFI MATCH5 VDD VSS
-+ sl0 slb0 pcc0 pccb0 dl0 dlb0 cl0 clb0 sl1 slb1 pcc1 pccb1 dl1 dlb1 cl1 clb1 sl2 slb2 pcc2 pccb2 dl2
-+ dlb2 cl2 clb2 sl3 slb3 pcc3 pccb3 dl3 dlb3 cl3 clb3 sl4 slb4 pcc4 pccb4 dl4 dlb4 cl4 clb4 sl5 slb5
-+ pcc5 pccb5 dl5 dlb5 cl5 clb5 sl6 slb6 pcc6 pccb6 dl6 dlb6 cl6 clb6 sl7 slb7 pcc7 pccb7 dl7 dlb7 cl7
-+ clb7 sl8 slb8 pcc8 pccb8 dl8 dlb8 cl8 clb8 sl9 slb9 pcc9 pccb9 dl9 dlb9 cl9 clb9 sl10 slb10 pcc10
-+ pccb10 dl10 dlb10 cl10 clb10 sl11 slb11 pcc11 pccb11 dl11 dlb11 cl11 clb11 sl12 slb12 pcc12 pccb12
-+ dl12 dlb12 cl12 clb12 sl13 slb13 pcc13 pccb13 dl13 dlb13 cl13 clb13 sl14 slb14 pcc14 pccb14 dl14
-+ dlb14 cl14 clb14 sl15 slb15 pcc15 pccb15 dl15 dlb15 cl15 clb15 qat_row
+Xrow5 wl5 PRE_N EVAL SAE CLR VREFI MATCH5 VDD VDDSA VSS
++ sl0 slb0 pcc0 pccb0 dl0 dlb0 cl0 clb0 sl1 slb1 pcc1 pccb1 dl1 dlb1 cl1 clb1 sl2 slb2 pcc2 pccb2
++ dl2 dlb2 cl2 clb2 sl3 slb3 pcc3 pccb3 dl3 dlb3 cl3 clb3 sl4 slb4 pcc4 pccb4 dl4 dlb4 cl4 clb4 sl5
++ slb5 pcc5 pccb5 dl5 dlb5 cl5 clb5 sl6 slb6 pcc6 pccb6 dl6 dlb6 cl6 clb6 sl7 slb7 pcc7 pccb7 dl7
++ dlb7 cl7 clb7 sl8 slb8 pcc8 pccb8 dl8 dlb8 cl8 clb8 sl9 slb9 pcc9 pccb9 dl9 dlb9 cl9 clb9 sl10
++ slb10 pcc10 pccb10 dl10 dlb10 cl10 clb10 sl11 slb11 pcc11 pccb11 dl11 dlb11 cl11 clb11 sl12 slb12
++ pcc12 pccb12 dl12 dlb12 cl12 clb12 sl13 slb13 pcc13 pccb13 dl13 dlb13 cl13 clb13 sl14 slb14 pcc14
++ pccb14 dl14 dlb14 cl14 clb14 sl15 slb15 pcc15 pccb15 dl15 dlb15 cl15 clb15 qat_row
 Xwordline6 waddrb0 WADDR1 WADDR2 waddrb3 WL_EN wl6 VDDWL VSS wl_driver
-Xrow6 wl6 PRE_N EVAL SAE VREFI MATCH6 VDD VSS
-+ sl0 slb0 pcc0 pccb0 dl0 dlb0 cl0 clb0 sl1 slb1 pcc1 pccb1 dl1 dlb1 cl1 clb1 sl2 slb2 pcc2 pccb2 dl2
-+ dlb2 cl2 clb2 sl3 slb3 pcc3 pccb3 dl3 dlb3 cl3 clb3 sl4 slb4 pcc4 pccb4 dl4 dlb4 cl4 clb4 sl5 slb5
-+ pcc5 pccb5 dl5 dlb5 cl5 clb5 sl6 slb6 pcc6 pccb6 dl6 dlb6 cl6 clb6 sl7 slb7 pcc7 pccb7 dl7 dlb7 cl7
-+ clb7 sl8 slb8 pcc8 pccb8 dl8 dlb8 cl8 clb8 sl9 slb9 pcc9 pccb9 dl9 dlb9 cl9 clb9 sl10 slb10 pcc10
-+ pccb10 dl10 dlb10 cl10 clb10 sl11 slb11 pcc11 pccb11 dl11 dlb11 cl11 clb11 sl12 slb12 pcc12 pccb12
-+ dl12 dlb12 cl12 clb12 sl13 slb13 pcc13 pccb13 dl13 dlb13 cl13 clb13 sl14 slb14 pcc14 pccb14 dl14
-+ dlb14 cl14 clb14 sl15 slb15 pcc15 pccb15 dl15 dlb15 cl15 clb15 qat_row
+Xrow6 wl6 PRE_N EVAL SAE CLR VREFI MATCH6 VDD VDDSA VSS
++ sl0 slb0 pcc0 pccb0 dl0 dlb0 cl0 clb0 sl1 slb1 pcc1 pccb1 dl1 dlb1 cl1 clb1 sl2 slb2 pcc2 pccb2
++ dl2 dlb2 cl2 clb2 sl3 slb3 pcc3 pccb3 dl3 dlb3 cl3 clb3 sl4 slb4 pcc4 pccb4 dl4 dlb4 cl4 clb4 sl5
++ slb5 pcc5 pccb5 dl5 dlb5 cl5 clb5 sl6 slb6 pcc6 pccb6 dl6 dlb6 cl6 clb6 sl7 slb7 pcc7 pccb7 dl7
++ dlb7 cl7 clb7 sl8 slb8 pcc8 pccb8 dl8 dlb8 cl8 clb8 sl9 slb9 pcc9 pccb9 dl9 dlb9 cl9 clb9 sl10
++ slb10 pcc10 pccb10 dl10 dlb10 cl10 clb10 sl11 slb11 pcc11 pccb11 dl11 dlb11 cl11 clb11 sl12 slb12
++ pcc12 pccb12 dl12 dlb12 cl12 clb12 sl13 slb13 pcc13 pccb13 dl13 dlb13 cl13 clb13 sl14 slb14 pcc14
++ pccb14 dl14 dlb14 cl14 clb14 sl15 slb15 pcc15 pccb15 dl15 dlb15 cl15 clb15 qat_row
 Xwordline7 WADDR0 WADDR1 WADDR2 waddrb3 WL_EN wl7 VDDWL VSS wl_driver
-Xrow7 wl7 PRE_N EVAL SAE VREFI MATCH7 VDD VSS
-+ sl0 slb0 pcc0 pccb0 dl0 dlb0 cl0 clb0 sl1 slb1 pcc1 pccb1 dl1 dlb1 cl1 clb1 sl2 slb2 pcc2 pccb2 dl2
-+ dlb2 cl2 clb2 sl3 slb3 pcc3 pccb3 dl3 dlb3 cl3 clb3 sl4 slb4 pcc4 pccb4 dl4 dlb4 cl4 clb4 sl5 slb5
-+ pcc5 pccb5 dl5 dlb5 cl5 clb5 sl6 slb6 pcc6 pccb6 dl6 dlb6 cl6 clb6 sl7 slb7 pcc7 pccb7 dl7 dlb7 cl7
-+ clb7 sl8 slb8 pcc8 pccb8 dl8 dlb8 cl8 clb8 sl9 slb9 pcc9 pccb9 dl9 dlb9 cl9 clb9 sl10 slb10 pcc10
-+ pccb10 dl10 dlb10 cl10 clb10 sl11 slb11 pcc11 pccb11 dl11 dlb11 cl11 clb11 sl12 slb12 pcc12 pccb12
-+ dl12 dlb12 cl12 clb12 sl13 slb13 pcc13 pccb13 dl13 dlb13 cl13 clb13 sl14 slb14 pcc14 pccb14 dl14
-+ dlb14 cl14 clb14 sl15 slb15 pcc15 pccb15 dl15 dlb15 cl15 clb15 qat_row
+Xrow7 wl7 PRE_N EVAL SAE CLR VREFI MATCH7 VDD VDDSA VSS
++ sl0 slb0 pcc0 pccb0 dl0 dlb0 cl0 clb0 sl1 slb1 pcc1 pccb1 dl1 dlb1 cl1 clb1 sl2 slb2 pcc2 pccb2
++ dl2 dlb2 cl2 clb2 sl3 slb3 pcc3 pccb3 dl3 dlb3 cl3 clb3 sl4 slb4 pcc4 pccb4 dl4 dlb4 cl4 clb4 sl5
++ slb5 pcc5 pccb5 dl5 dlb5 cl5 clb5 sl6 slb6 pcc6 pccb6 dl6 dlb6 cl6 clb6 sl7 slb7 pcc7 pccb7 dl7
++ dlb7 cl7 clb7 sl8 slb8 pcc8 pccb8 dl8 dlb8 cl8 clb8 sl9 slb9 pcc9 pccb9 dl9 dlb9 cl9 clb9 sl10
++ slb10 pcc10 pccb10 dl10 dlb10 cl10 clb10 sl11 slb11 pcc11 pccb11 dl11 dlb11 cl11 clb11 sl12 slb12
++ pcc12 pccb12 dl12 dlb12 cl12 clb12 sl13 slb13 pcc13 pccb13 dl13 dlb13 cl13 clb13 sl14 slb14 pcc14
++ pccb14 dl14 dlb14 cl14 clb14 sl15 slb15 pcc15 pccb15 dl15 dlb15 cl15 clb15 qat_row
 Xwordline8 waddrb0 waddrb1 waddrb2 WADDR3 WL_EN wl8 VDDWL VSS wl_driver
-Xrow8 wl8 PRE_N EVAL SAE VREFI MATCH8 VDD VSS
-+ sl0 slb0 pcc0 pccb0 dl0 dlb0 cl0 clb0 sl1 slb1 pcc1 pccb1 dl1 dlb1 cl1 clb1 sl2 slb2 pcc2 pccb2 dl2
-+ dlb2 cl2 clb2 sl3 slb3 pcc3 pccb3 dl3 dlb3 cl3 clb3 sl4 slb4 pcc4 pccb4 dl4 dlb4 cl4 clb4 sl5 slb5
-+ pcc5 pccb5 dl5 dlb5 cl5 clb5 sl6 slb6 pcc6 pccb6 dl6 dlb6 cl6 clb6 sl7 slb7 pcc7 pccb7 dl7 dlb7 cl7
-+ clb7 sl8 slb8 pcc8 pccb8 dl8 dlb8 cl8 clb8 sl9 slb9 pcc9 pccb9 dl9 dlb9 cl9 clb9 sl10 slb10 pcc10
-+ pccb10 dl10 dlb10 cl10 clb10 sl11 slb11 pcc11 pccb11 dl11 dlb11 cl11 clb11 sl12 slb12 pcc12 pccb12
-+ dl12 dlb12 cl12 clb12 sl13 slb13 pcc13 pccb13 dl13 dlb13 cl13 clb13 sl14 slb14 pcc14 pccb14 dl14
-+ dlb14 cl14 clb14 sl15 slb15 pcc15 pccb15 dl15 dlb15 cl15 clb15 qat_row
+Xrow8 wl8 PRE_N EVAL SAE CLR VREFI MATCH8 VDD VDDSA VSS
++ sl0 slb0 pcc0 pccb0 dl0 dlb0 cl0 clb0 sl1 slb1 pcc1 pccb1 dl1 dlb1 cl1 clb1 sl2 slb2 pcc2 pccb2
++ dl2 dlb2 cl2 clb2 sl3 slb3 pcc3 pccb3 dl3 dlb3 cl3 clb3 sl4 slb4 pcc4 pccb4 dl4 dlb4 cl4 clb4 sl5
++ slb5 pcc5 pccb5 dl5 dlb5 cl5 clb5 sl6 slb6 pcc6 pccb6 dl6 dlb6 cl6 clb6 sl7 slb7 pcc7 pccb7 dl7
++ dlb7 cl7 clb7 sl8 slb8 pcc8 pccb8 dl8 dlb8 cl8 clb8 sl9 slb9 pcc9 pccb9 dl9 dlb9 cl9 clb9 sl10
++ slb10 pcc10 pccb10 dl10 dlb10 cl10 clb10 sl11 slb11 pcc11 pccb11 dl11 dlb11 cl11 clb11 sl12 slb12
++ pcc12 pccb12 dl12 dlb12 cl12 clb12 sl13 slb13 pcc13 pccb13 dl13 dlb13 cl13 clb13 sl14 slb14 pcc14
++ pccb14 dl14 dlb14 cl14 clb14 sl15 slb15 pcc15 pccb15 dl15 dlb15 cl15 clb15 qat_row
 Xwordline9 WADDR0 waddrb1 waddrb2 WADDR3 WL_EN wl9 VDDWL VSS wl_driver
-Xrow9 wl9 PRE_N EVAL SAE VREFI MATCH9 VDD VSS
-+ sl0 slb0 pcc0 pccb0 dl0 dlb0 cl0 clb0 sl1 slb1 pcc1 pccb1 dl1 dlb1 cl1 clb1 sl2 slb2 pcc2 pccb2 dl2
-+ dlb2 cl2 clb2 sl3 slb3 pcc3 pccb3 dl3 dlb3 cl3 clb3 sl4 slb4 pcc4 pccb4 dl4 dlb4 cl4 clb4 sl5 slb5
-+ pcc5 pccb5 dl5 dlb5 cl5 clb5 sl6 slb6 pcc6 pccb6 dl6 dlb6 cl6 clb6 sl7 slb7 pcc7 pccb7 dl7 dlb7 cl7
-+ clb7 sl8 slb8 pcc8 pccb8 dl8 dlb8 cl8 clb8 sl9 slb9 pcc9 pccb9 dl9 dlb9 cl9 clb9 sl10 slb10 pcc10
-+ pccb10 dl10 dlb10 cl10 clb10 sl11 slb11 pcc11 pccb11 dl11 dlb11 cl11 clb11 sl12 slb12 pcc12 pccb12
-+ dl12 dlb12 cl12 clb12 sl13 slb13 pcc13 pccb13 dl13 dlb13 cl13 clb13 sl14 slb14 pcc14 pccb14 dl14
-+ dlb14 cl14 clb14 sl15 slb15 pcc15 pccb15 dl15 dlb15 cl15 clb15 qat_row
+Xrow9 wl9 PRE_N EVAL SAE CLR VREFI MATCH9 VDD VDDSA VSS
++ sl0 slb0 pcc0 pccb0 dl0 dlb0 cl0 clb0 sl1 slb1 pcc1 pccb1 dl1 dlb1 cl1 clb1 sl2 slb2 pcc2 pccb2
++ dl2 dlb2 cl2 clb2 sl3 slb3 pcc3 pccb3 dl3 dlb3 cl3 clb3 sl4 slb4 pcc4 pccb4 dl4 dlb4 cl4 clb4 sl5
++ slb5 pcc5 pccb5 dl5 dlb5 cl5 clb5 sl6 slb6 pcc6 pccb6 dl6 dlb6 cl6 clb6 sl7 slb7 pcc7 pccb7 dl7
++ dlb7 cl7 clb7 sl8 slb8 pcc8 pccb8 dl8 dlb8 cl8 clb8 sl9 slb9 pcc9 pccb9 dl9 dlb9 cl9 clb9 sl10
++ slb10 pcc10 pccb10 dl10 dlb10 cl10 clb10 sl11 slb11 pcc11 pccb11 dl11 dlb11 cl11 clb11 sl12 slb12
++ pcc12 pccb12 dl12 dlb12 cl12 clb12 sl13 slb13 pcc13 pccb13 dl13 dlb13 cl13 clb13 sl14 slb14 pcc14
++ pccb14 dl14 dlb14 cl14 clb14 sl15 slb15 pcc15 pccb15 dl15 dlb15 cl15 clb15 qat_row
 Xwordline10 waddrb0 WADDR1 waddrb2 WADDR3 WL_EN wl10 VDDWL VSS wl_driver
-Xrow10 wl10 PRE_N EVAL SAE VREFI MATCH10 VDD VSS
-+ sl0 slb0 pcc0 pccb0 dl0 dlb0 cl0 clb0 sl1 slb1 pcc1 pccb1 dl1 dlb1 cl1 clb1 sl2 slb2 pcc2 pccb2 dl2
-+ dlb2 cl2 clb2 sl3 slb3 pcc3 pccb3 dl3 dlb3 cl3 clb3 sl4 slb4 pcc4 pccb4 dl4 dlb4 cl4 clb4 sl5 slb5
-+ pcc5 pccb5 dl5 dlb5 cl5 clb5 sl6 slb6 pcc6 pccb6 dl6 dlb6 cl6 clb6 sl7 slb7 pcc7 pccb7 dl7 dlb7 cl7
-+ clb7 sl8 slb8 pcc8 pccb8 dl8 dlb8 cl8 clb8 sl9 slb9 pcc9 pccb9 dl9 dlb9 cl9 clb9 sl10 slb10 pcc10
-+ pccb10 dl10 dlb10 cl10 clb10 sl11 slb11 pcc11 pccb11 dl11 dlb11 cl11 clb11 sl12 slb12 pcc12 pccb12
-+ dl12 dlb12 cl12 clb12 sl13 slb13 pcc13 pccb13 dl13 dlb13 cl13 clb13 sl14 slb14 pcc14 pccb14 dl14
-+ dlb14 cl14 clb14 sl15 slb15 pcc15 pccb15 dl15 dlb15 cl15 clb15 qat_row
+Xrow10 wl10 PRE_N EVAL SAE CLR VREFI MATCH10 VDD VDDSA VSS
++ sl0 slb0 pcc0 pccb0 dl0 dlb0 cl0 clb0 sl1 slb1 pcc1 pccb1 dl1 dlb1 cl1 clb1 sl2 slb2 pcc2 pccb2
++ dl2 dlb2 cl2 clb2 sl3 slb3 pcc3 pccb3 dl3 dlb3 cl3 clb3 sl4 slb4 pcc4 pccb4 dl4 dlb4 cl4 clb4 sl5
++ slb5 pcc5 pccb5 dl5 dlb5 cl5 clb5 sl6 slb6 pcc6 pccb6 dl6 dlb6 cl6 clb6 sl7 slb7 pcc7 pccb7 dl7
++ dlb7 cl7 clb7 sl8 slb8 pcc8 pccb8 dl8 dlb8 cl8 clb8 sl9 slb9 pcc9 pccb9 dl9 dlb9 cl9 clb9 sl10
++ slb10 pcc10 pccb10 dl10 dlb10 cl10 clb10 sl11 slb11 pcc11 pccb11 dl11 dlb11 cl11 clb11 sl12 slb12
++ pcc12 pccb12 dl12 dlb12 cl12 clb12 sl13 slb13 pcc13 pccb13 dl13 dlb13 cl13 clb13 sl14 slb14 pcc14
++ pccb14 dl14 dlb14 cl14 clb14 sl15 slb15 pcc15 pccb15 dl15 dlb15 cl15 clb15 qat_row
 Xwordline11 WADDR0 WADDR1 waddrb2 WADDR3 WL_EN wl11 VDDWL VSS wl_driver
-Xrow11 wl11 PRE_N EVAL SAE VREFI MATCH11 VDD VSS
-+ sl0 slb0 pcc0 pccb0 dl0 dlb0 cl0 clb0 sl1 slb1 pcc1 pccb1 dl1 dlb1 cl1 clb1 sl2 slb2 pcc2 pccb2 dl2
-+ dlb2 cl2 clb2 sl3 slb3 pcc3 pccb3 dl3 dlb3 cl3 clb3 sl4 slb4 pcc4 pccb4 dl4 dlb4 cl4 clb4 sl5 slb5
-+ pcc5 pccb5 dl5 dlb5 cl5 clb5 sl6 slb6 pcc6 pccb6 dl6 dlb6 cl6 clb6 sl7 slb7 pcc7 pccb7 dl7 dlb7 cl7
-+ clb7 sl8 slb8 pcc8 pccb8 dl8 dlb8 cl8 clb8 sl9 slb9 pcc9 pccb9 dl9 dlb9 cl9 clb9 sl10 slb10 pcc10
-+ pccb10 dl10 dlb10 cl10 clb10 sl11 slb11 pcc11 pccb11 dl11 dlb11 cl11 clb11 sl12 slb12 pcc12 pccb12
-+ dl12 dlb12 cl12 clb12 sl13 slb13 pcc13 pccb13 dl13 dlb13 cl13 clb13 sl14 slb14 pcc14 pccb14 dl14
-+ dlb14 cl14 clb14 sl15 slb15 pcc15 pccb15 dl15 dlb15 cl15 clb15 qat_row
+Xrow11 wl11 PRE_N EVAL SAE CLR VREFI MATCH11 VDD VDDSA VSS
++ sl0 slb0 pcc0 pccb0 dl0 dlb0 cl0 clb0 sl1 slb1 pcc1 pccb1 dl1 dlb1 cl1 clb1 sl2 slb2 pcc2 pccb2
++ dl2 dlb2 cl2 clb2 sl3 slb3 pcc3 pccb3 dl3 dlb3 cl3 clb3 sl4 slb4 pcc4 pccb4 dl4 dlb4 cl4 clb4 sl5
++ slb5 pcc5 pccb5 dl5 dlb5 cl5 clb5 sl6 slb6 pcc6 pccb6 dl6 dlb6 cl6 clb6 sl7 slb7 pcc7 pccb7 dl7
++ dlb7 cl7 clb7 sl8 slb8 pcc8 pccb8 dl8 dlb8 cl8 clb8 sl9 slb9 pcc9 pccb9 dl9 dlb9 cl9 clb9 sl10
++ slb10 pcc10 pccb10 dl10 dlb10 cl10 clb10 sl11 slb11 pcc11 pccb11 dl11 dlb11 cl11 clb11 sl12 slb12
++ pcc12 pccb12 dl12 dlb12 cl12 clb12 sl13 slb13 pcc13 pccb13 dl13 dlb13 cl13 clb13 sl14 slb14 pcc14
++ pccb14 dl14 dlb14 cl14 clb14 sl15 slb15 pcc15 pccb15 dl15 dlb15 cl15 clb15 qat_row
 Xwordline12 waddrb0 waddrb1 WADDR2 WADDR3 WL_EN wl12 VDDWL VSS wl_driver
-Xrow12 wl12 PRE_N EVAL SAE VREFI MATCH12 VDD VSS
-+ sl0 slb0 pcc0 pccb0 dl0 dlb0 cl0 clb0 sl1 slb1 pcc1 pccb1 dl1 dlb1 cl1 clb1 sl2 slb2 pcc2 pccb2 dl2
-+ dlb2 cl2 clb2 sl3 slb3 pcc3 pccb3 dl3 dlb3 cl3 clb3 sl4 slb4 pcc4 pccb4 dl4 dlb4 cl4 clb4 sl5 slb5
-+ pcc5 pccb5 dl5 dlb5 cl5 clb5 sl6 slb6 pcc6 pccb6 dl6 dlb6 cl6 clb6 sl7 slb7 pcc7 pccb7 dl7 dlb7 cl7
-+ clb7 sl8 slb8 pcc8 pccb8 dl8 dlb8 cl8 clb8 sl9 slb9 pcc9 pccb9 dl9 dlb9 cl9 clb9 sl10 slb10 pcc10
-+ pccb10 dl10 dlb10 cl10 clb10 sl11 slb11 pcc11 pccb11 dl11 dlb11 cl11 clb11 sl12 slb12 pcc12 pccb12
-+ dl12 dlb12 cl12 clb12 sl13 slb13 pcc13 pccb13 dl13 dlb13 cl13 clb13 sl14 slb14 pcc14 pccb14 dl14
-+ dlb14 cl14 clb14 sl15 slb15 pcc15 pccb15 dl15 dlb15 cl15 clb15 qat_row
+Xrow12 wl12 PRE_N EVAL SAE CLR VREFI MATCH12 VDD VDDSA VSS
++ sl0 slb0 pcc0 pccb0 dl0 dlb0 cl0 clb0 sl1 slb1 pcc1 pccb1 dl1 dlb1 cl1 clb1 sl2 slb2 pcc2 pccb2
++ dl2 dlb2 cl2 clb2 sl3 slb3 pcc3 pccb3 dl3 dlb3 cl3 clb3 sl4 slb4 pcc4 pccb4 dl4 dlb4 cl4 clb4 sl5
++ slb5 pcc5 pccb5 dl5 dlb5 cl5 clb5 sl6 slb6 pcc6 pccb6 dl6 dlb6 cl6 clb6 sl7 slb7 pcc7 pccb7 dl7
++ dlb7 cl7 clb7 sl8 slb8 pcc8 pccb8 dl8 dlb8 cl8 clb8 sl9 slb9 pcc9 pccb9 dl9 dlb9 cl9 clb9 sl10
++ slb10 pcc10 pccb10 dl10 dlb10 cl10 clb10 sl11 slb11 pcc11 pccb11 dl11 dlb11 cl11 clb11 sl12 slb12
++ pcc12 pccb12 dl12 dlb12 cl12 clb12 sl13 slb13 pcc13 pccb13 dl13 dlb13 cl13 clb13 sl14 slb14 pcc14
++ pccb14 dl14 dlb14 cl14 clb14 sl15 slb15 pcc15 pccb15 dl15 dlb15 cl15 clb15 qat_row
 Xwordline13 WADDR0 waddrb1 WADDR2 WADDR3 WL_EN wl13 VDDWL VSS wl_driver
-Xrow13 wl13 PRE_N EVAL SAE VREFI MATCH13 VDD VSS
-+ sl0 slb0 pcc0 pccb0 dl0 dlb0 cl0 clb0 sl1 slb1 pcc1 pccb1 dl1 dlb1 cl1 clb1 sl2 slb2 pcc2 pccb2 dl2
-+ dlb2 cl2 clb2 sl3 slb3 pcc3 pccb3 dl3 dlb3 cl3 clb3 sl4 slb4 pcc4 pccb4 dl4 dlb4 cl4 clb4 sl5 slb5
-+ pcc5 pccb5 dl5 dlb5 cl5 clb5 sl6 slb6 pcc6 pccb6 dl6 dlb6 cl6 clb6 sl7 slb7 pcc7 pccb7 dl7 dlb7 cl7
-+ clb7 sl8 slb8 pcc8 pccb8 dl8 dlb8 cl8 clb8 sl9 slb9 pcc9 pccb9 dl9 dlb9 cl9 clb9 sl10 slb10 pcc10
-+ pccb10 dl10 dlb10 cl10 clb10 sl11 slb11 pcc11 pccb11 dl11 dlb11 cl11 clb11 sl12 slb12 pcc12 pccb12
-+ dl12 dlb12 cl12 clb12 sl13 slb13 pcc13 pccb13 dl13 dlb13 cl13 clb13 sl14 slb14 pcc14 pccb14 dl14
-+ dlb14 cl14 clb14 sl15 slb15 pcc15 pccb15 dl15 dlb15 cl15 clb15 qat_row
+Xrow13 wl13 PRE_N EVAL SAE CLR VREFI MATCH13 VDD VDDSA VSS
++ sl0 slb0 pcc0 pccb0 dl0 dlb0 cl0 clb0 sl1 slb1 pcc1 pccb1 dl1 dlb1 cl1 clb1 sl2 slb2 pcc2 pccb2
++ dl2 dlb2 cl2 clb2 sl3 slb3 pcc3 pccb3 dl3 dlb3 cl3 clb3 sl4 slb4 pcc4 pccb4 dl4 dlb4 cl4 clb4 sl5
++ slb5 pcc5 pccb5 dl5 dlb5 cl5 clb5 sl6 slb6 pcc6 pccb6 dl6 dlb6 cl6 clb6 sl7 slb7 pcc7 pccb7 dl7
++ dlb7 cl7 clb7 sl8 slb8 pcc8 pccb8 dl8 dlb8 cl8 clb8 sl9 slb9 pcc9 pccb9 dl9 dlb9 cl9 clb9 sl10
++ slb10 pcc10 pccb10 dl10 dlb10 cl10 clb10 sl11 slb11 pcc11 pccb11 dl11 dlb11 cl11 clb11 sl12 slb12
++ pcc12 pccb12 dl12 dlb12 cl12 clb12 sl13 slb13 pcc13 pccb13 dl13 dlb13 cl13 clb13 sl14 slb14 pcc14
++ pccb14 dl14 dlb14 cl14 clb14 sl15 slb15 pcc15 pccb15 dl15 dlb15 cl15 clb15 qat_row
 Xwordline14 waddrb0 WADDR1 WADDR2 WADDR3 WL_EN wl14 VDDWL VSS wl_driver
-Xrow14 wl14 PRE_N EVAL SAE VREFI MATCH14 VDD VSS
-+ sl0 slb0 pcc0 pccb0 dl0 dlb0 cl0 clb0 sl1 slb1 pcc1 pccb1 dl1 dlb1 cl1 clb1 sl2 slb2 pcc2 pccb2 dl2
-+ dlb2 cl2 clb2 sl3 slb3 pcc3 pccb3 dl3 dlb3 cl3 clb3 sl4 slb4 pcc4 pccb4 dl4 dlb4 cl4 clb4 sl5 slb5
-+ pcc5 pccb5 dl5 dlb5 cl5 clb5 sl6 slb6 pcc6 pccb6 dl6 dlb6 cl6 clb6 sl7 slb7 pcc7 pccb7 dl7 dlb7 cl7
-+ clb7 sl8 slb8 pcc8 pccb8 dl8 dlb8 cl8 clb8 sl9 slb9 pcc9 pccb9 dl9 dlb9 cl9 clb9 sl10 slb10 pcc10
-+ pccb10 dl10 dlb10 cl10 clb10 sl11 slb11 pcc11 pccb11 dl11 dlb11 cl11 clb11 sl12 slb12 pcc12 pccb12
-+ dl12 dlb12 cl12 clb12 sl13 slb13 pcc13 pccb13 dl13 dlb13 cl13 clb13 sl14 slb14 pcc14 pccb14 dl14
-+ dlb14 cl14 clb14 sl15 slb15 pcc15 pccb15 dl15 dlb15 cl15 clb15 qat_row
+Xrow14 wl14 PRE_N EVAL SAE CLR VREFI MATCH14 VDD VDDSA VSS
++ sl0 slb0 pcc0 pccb0 dl0 dlb0 cl0 clb0 sl1 slb1 pcc1 pccb1 dl1 dlb1 cl1 clb1 sl2 slb2 pcc2 pccb2
++ dl2 dlb2 cl2 clb2 sl3 slb3 pcc3 pccb3 dl3 dlb3 cl3 clb3 sl4 slb4 pcc4 pccb4 dl4 dlb4 cl4 clb4 sl5
++ slb5 pcc5 pccb5 dl5 dlb5 cl5 clb5 sl6 slb6 pcc6 pccb6 dl6 dlb6 cl6 clb6 sl7 slb7 pcc7 pccb7 dl7
++ dlb7 cl7 clb7 sl8 slb8 pcc8 pccb8 dl8 dlb8 cl8 clb8 sl9 slb9 pcc9 pccb9 dl9 dlb9 cl9 clb9 sl10
++ slb10 pcc10 pccb10 dl10 dlb10 cl10 clb10 sl11 slb11 pcc11 pccb11 dl11 dlb11 cl11 clb11 sl12 slb12
++ pcc12 pccb12 dl12 dlb12 cl12 clb12 sl13 slb13 pcc13 pccb13 dl13 dlb13 cl13 clb13 sl14 slb14 pcc14
++ pccb14 dl14 dlb14 cl14 clb14 sl15 slb15 pcc15 pccb15 dl15 dlb15 cl15 clb15 qat_row
 Xwordline15 WADDR0 WADDR1 WADDR2 WADDR3 WL_EN wl15 VDDWL VSS wl_driver
-Xrow15 wl15 PRE_N EVAL SAE VREFI MATCH15 VDD VSS
-+ sl0 slb0 pcc0 pccb0 dl0 dlb0 cl0 clb0 sl1 slb1 pcc1 pccb1 dl1 dlb1 cl1 clb1 sl2 slb2 pcc2 pccb2 dl2
-+ dlb2 cl2 clb2 sl3 slb3 pcc3 pccb3 dl3 dlb3 cl3 clb3 sl4 slb4 pcc4 pccb4 dl4 dlb4 cl4 clb4 sl5 slb5
-+ pcc5 pccb5 dl5 dlb5 cl5 clb5 sl6 slb6 pcc6 pccb6 dl6 dlb6 cl6 clb6 sl7 slb7 pcc7 pccb7 dl7 dlb7 cl7
-+ clb7 sl8 slb8 pcc8 pccb8 dl8 dlb8 cl8 clb8 sl9 slb9 pcc9 pccb9 dl9 dlb9 cl9 clb9 sl10 slb10 pcc10
-+ pccb10 dl10 dlb10 cl10 clb10 sl11 slb11 pcc11 pccb11 dl11 dlb11 cl11 clb11 sl12 slb12 pcc12 pccb12
-+ dl12 dlb12 cl12 clb12 sl13 slb13 pcc13 pccb13 dl13 dlb13 cl13 clb13 sl14 slb14 pcc14 pccb14 dl14
-+ dlb14 cl14 clb14 sl15 slb15 pcc15 pccb15 dl15 dlb15 cl15 clb15 qat_row
+Xrow15 wl15 PRE_N EVAL SAE CLR VREFI MATCH15 VDD VDDSA VSS
++ sl0 slb0 pcc0 pccb0 dl0 dlb0 cl0 clb0 sl1 slb1 pcc1 pccb1 dl1 dlb1 cl1 clb1 sl2 slb2 pcc2 pccb2
++ dl2 dlb2 cl2 clb2 sl3 slb3 pcc3 pccb3 dl3 dlb3 cl3 clb3 sl4 slb4 pcc4 pccb4 dl4 dlb4 cl4 clb4 sl5
++ slb5 pcc5 pccb5 dl5 dlb5 cl5 clb5 sl6 slb6 pcc6 pccb6 dl6 dlb6 cl6 clb6 sl7 slb7 pcc7 pccb7 dl7
++ dlb7 cl7 clb7 sl8 slb8 pcc8 pccb8 dl8 dlb8 cl8 clb8 sl9 slb9 pcc9 pccb9 dl9 dlb9 cl9 clb9 sl10
++ slb10 pcc10 pccb10 dl10 dlb10 cl10 clb10 sl11 slb11 pcc11 pccb11 dl11 dlb11 cl11 clb11 sl12 slb12
++ pcc12 pccb12 dl12 dlb12 cl12 clb12 sl13 slb13 pcc13 pccb13 dl13 dlb13 cl13 clb13 sl14 slb14 pcc14
++ pccb14 dl14 dlb14 cl14 clb14 sl15 slb15 pcc15 pccb15 dl15 dlb15 cl15 clb15 qat_row
 
 .ends islqcam_core

@@ -4,9 +4,9 @@
 
 .subckt seq_io
 + PCS_S0_IN PCS_S1_IN PCS_S2_IN PCS_S3_IN PCS_S4_IN PCC_S0_IN PCC_S1_IN PCC_S2_IN PCC_S3_IN PCC_S4_IN
-+ FAST_IN WR_EN_IN WL_EN_IN PRE_N_IN EVAL_IN SAE_IN SL_EN_IN VALID_IN
++ FAST_IN WR_EN_IN WL_EN_IN PRE_N_IN EVAL_IN SAE_IN CLR_IN SL_EN_IN VALID_IN
 + PCS_S0 PCS_S1 PCS_S2 PCS_S3 PCS_S4 PCC_S0 PCC_S1 PCC_S2 PCC_S3 PCC_S4
-+ FAST WR_EN WL_EN PRE_N EVAL SAE SL_EN VALID VDD VSS
++ FAST WR_EN WL_EN PRE_N EVAL SAE CLR SL_EN VALID VDD VSS
 
 * step selects
 XPCS0  PCS_S0 PCS_S0_IN VDD VSS sg13g2_buf_1   $ two step-switch selects and 50 um of wire, 15 fF
@@ -29,6 +29,7 @@ XWLEN  WL_EN  WL_EN_IN  VDD VSS sg13g2_buf_4   $ 16 word-line NAND inputs and wi
 XPREN  PRE_N  PRE_N_IN  VDD VSS sg13g2_buf_8   $ 256 precharge gates and 1.2 mm of wire, 0.35 pF by mid-cycle
 XEVAL  EVAL   EVAL_IN   VDD VSS sg13g2_buf_8   $ 16 footers of 2 um and wire, 0.15 pF
 XSAE   SAE    SAE_IN    VDD VSS sg13g2_buf_16  $ 16 sense-amplifier clocks, 0.2 pF, sets the search time
+XCLR   CLR    CLR_IN    VDD VSS sg13g2_buf_8   $ 512 clear gates and 16 row lines, 0.5 pF, off before PCC leaves VSS
 XSLEN  SL_EN  SL_EN_IN  VDD VSS sg13g2_buf_4   $ 32 column latch gates and wire, 0.11 pF by mid-cycle
 XVALID VALID  VALID_IN  VDD VSS sg13g2_buf_1   $ macro output pin, 20 fF
 

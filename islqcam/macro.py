@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from islqcam import energy
+from islqcam import energy, frames, loads, ports
 from islqcam.energy import MeasurementError
 from islqcam.pattern import BITS, WORDS, bit, read_pattern
 from islqcam.schedule import (SAE_CYCLE, bench_schedule, cycle_time, edge_time,
@@ -29,15 +29,14 @@ KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
 
 VREF_BELOW = 0.25                    # VREF source, volts below vdd
 VREF_OHMS = 1000
-TANK_GUESS = (0.440, 0.624, 0.820)   # step voltages over vddpc, tanks bench at typ
+TANK_GUESS = loads.TANK_FRACTIONS["prerun"]
 PRERUN_FRAMES = {"low": 8, "fast": 16}
 POWER_UP_SEED = 1
 
-# Column loads of the pre-run, from the extracted row: 16 row segments with
-# their cells and the periphery run
-LOAD_SL = "54f"
-LOAD_PCC = "84f"
-LOAD_PCCB = "40f"
+# column loads of the pre-run, 16 rows and the periphery run
+LOAD_SL = loads.femto(loads.column_load("sl"))
+LOAD_PCC = loads.femto(loads.column_load("pcc"))
+LOAD_PCCB = loads.femto(loads.column_load("pccb"))
 TSTEP = 25e-12
 TMAX = 250e-12
 
@@ -55,18 +54,15 @@ SOLVER_OPTIONS = ".options klu reltol=1e-3 method=trap rshunt=1e12"
 TRTOL = 15
 
 # Cycles of each frame, counted from cycle 0, that make up its phases
-PHASES = {
-    "fast": {"rise": (0, 2), "evaluate": (2, 5), "fall": (5, 8)},
-    "low": {"rise": (0, 13), "evaluate": (13, 16), "fall": (16, 32)},
-}
+PHASES = {kind: frames.phases(kind) for kind in ("fast", "low")}
 
-SEQUENCER_PINS = ("clk rstn mode srch we pcs_s0 pcs_s1 pcs_s2 pcs_s3 pcs_s4 pcc_s0 pcc_s1 "
-                  "pcc_s2 pcc_s3 pcc_s4 fast wr_en wl_en pre_n eval sae sl_en valid vddseq 0")
+SEQUENCER_PINS = " ".join(ports.SEQUENCER_INPUTS + ports.SEQUENCER_OUTPUTS + ["vddseq", "0"])
 
 # Energy split by block. The core's column and word-line supplies and the
 # sequencer's buffers each have their own bench source at VDD, and the bench's
 # own output loads run from vload, so they are not counted.
-BLOCK_SOURCES = {"array": "vdd", "columns": "vddcol", "wordlines": "vddwl",
+BLOCK_SOURCES = {"array": "vdd", "sense_amplifiers": "vddsa", "columns": "vddcol",
+                 "wordlines": "vddwl",
                  "sequencer_buffers": "vddseq", "power_clock": "vddpc",
                  "power_clock_gates": "vddg"}
 POWER_CLOCK_SOURCES = ("vddpc", "vddg")
@@ -198,20 +194,9 @@ def header_lines(title, corner, includes, folder):
 
 
 def core_instance(words):
-    ports = (["vdd", "vddcol", "vddwl", "vddpc", "vddg", "0"] + [f"key{i}" for i in range(BITS)] + [f"kmask{i}" for i in range(BITS)]
-             + [f"wdata{i}" for i in range(BITS)] + [f"wcare{i}" for i in range(BITS)]
-             + [f"waddr{i}" for i in range(4)]
-             + [f"pcs_s{i}" for i in range(5)] + [f"pcc_s{i}" for i in range(5)]
-             + ["fast", "wr_en", "wl_en", "pre_n", "eval", "sae", "sl_en", "vref"]
-             + [f"match{w}" for w in range(words)]
-             + ["pcs", "pcc", "pcw", "t1", "t2", "t3"])
-    lines, line = [], "Xcore"
-    for port in ports + ["islqcam_core"]:
-        if len(line) + len(port) > 100:
-            lines.append(line)
-            line = "+"
-        line += " " + port
-    return lines + [line]
+    nets = {"VSS": "0"}
+    return ports.wrap([nets.get(port, port.lower()) for port in ports.core_ports(words)]
+                      + ["islqcam_core"], first="Xcore ", indent="+ ")
 
 
 def power_up_words(words, seed=POWER_UP_SEED):

@@ -4,21 +4,21 @@
 
 from dataclasses import dataclass
 
+from islqcam import frames
 from islqcam.pattern import WORDS
 
-CYCLE = 1.25e-9
-FAST150_CYCLE = 0.78125e-9
+CYCLE = frames.CYCLE
+FAST150_CYCLE = frames.FAST150_CYCLE
 EDGE = 50e-12
 
-# Frame lengths of rtl/seq.sv in clock cycles. A fast search right after a
-# low-energy one takes one more cycle, which no schedule here needs.
-FRAME = {"write": 9, "fast": 8, "low": 32}
+# A fast search right after a low-energy one takes one more cycle, which no
+# schedule here needs.
+FRAME = frames.FRAME_CYCLES
 
 # Reset is released before this edge, and the first operation starts here
 FIRST_EDGE = 4
 
-# Cycles of each frame in which SAE rises, counted from cycle 0
-SAE_CYCLE = {"fast": 3, "low": 14}
+SAE_CYCLE = {kind: frames.sae_cycle(kind) for kind in ("fast", "low")}
 
 
 @dataclass(frozen=True)

@@ -8,18 +8,19 @@ from pathlib import Path
 
 import numpy as np
 
+from islqcam import frames
 from islqcam.energy import MeasurementError, read_wrdata, supply_energy
 
-FRAME = 40e-9          # one low-energy search, 32 cycles of 1.25 ns
-SAMPLE_PHASE = 38.5e-9  # cycle 30, both clocks at VSS, before any mode change
+CYCLE = frames.CYCLE
+FRAME = frames.FRAME_CYCLES["low"] * CYCLE
+SAMPLE_PHASE = (frames.FRAME_CYCLES["low"] - 1.2) * CYCLE  # both clocks at VSS
 FRAMES = 150
 TAIL = 20
 BAND = 0.05
 TANKS = ("t1", "t2", "t3")
 
 # fast frames after the turn cycle that ends the low-energy run
-CYCLE = 1.25e-9
-FAST_FRAME = 10e-9
+FAST_FRAME = frames.FRAME_CYCLES["fast"] * CYCLE
 FAST_FRAMES = 8
 FAST_TAIL = 4
 

@@ -18,6 +18,7 @@ module seq (
   output logic       PRE_N,
   output logic       EVAL,
   output logic       SAE,
+  output logic       CLR,
   output logic       SL_EN,
   output logic       VALID
 );
@@ -99,7 +100,7 @@ module seq (
   // changes at the edge that starts its cycle.
   logic [4:0] pcs_next, pcc_next;
   logic       fast_next, wr_en_next, wl_en_next, pre_n_next;
-  logic       eval_next, sae_next, sl_en_next, valid_next;
+  logic       eval_next, sae_next, clr_next, sl_en_next, valid_next;
 
   always_comb begin
     pcs_next   = VSS;
@@ -110,14 +111,18 @@ module seq (
     pre_n_next = 1'b0;
     eval_next  = 1'b0;
     sae_next   = 1'b0;
+    clr_next   = 1'b0;
     sl_en_next = 1'b0;
     valid_next = 1'b0;
 
+    // Between operations the clear follows FAST, so that it is set ahead of
+    // a fast search and never toggles in low-energy mode.
     case (operation_next)
-      IDLE: ;
+      IDLE: clr_next = FAST;
 
       TURN: begin
         fast_next  = 1'b1;
+        clr_next   = 1'b1;
         sl_en_next = 1'b1;
       end
 
@@ -144,35 +149,38 @@ module seq (
         pre_n_next = (cycle_next >= 5'd1) && (cycle_next <= 5'd5);
         eval_next  = (cycle_next == 5'd2) || (cycle_next == 5'd3);
         sae_next   = (cycle_next == 5'd3) || (cycle_next == 5'd4);
+        clr_next   = (cycle_next == 5'd0) || (cycle_next >= 5'd6);
         valid_next = (cycle_next == 5'd4);
       end
 
       // low-energy search
+      // Two cycles a step, each step on an odd cycle, and PCC two steps
+      // behind PCS on the way up. EVAL marks the bucket reset window.
       SEARCH_LOW: begin
         fast_next  = 1'b0;
-        sl_en_next = 1'b1;
+        sl_en_next = (cycle_next <= 5'd23);
         if      (cycle_next <= 5'd0)  pcs_next = VSS;
-        else if (cycle_next <= 5'd3)  pcs_next = T1;
-        else if (cycle_next <= 5'd6)  pcs_next = T2;
-        else if (cycle_next <= 5'd9)  pcs_next = T3;
-        else if (cycle_next <= 5'd17) pcs_next = VDDPC;
-        else if (cycle_next <= 5'd20) pcs_next = T3;
-        else if (cycle_next <= 5'd23) pcs_next = T2;
-        else if (cycle_next <= 5'd26) pcs_next = T1;
+        else if (cycle_next <= 5'd2)  pcs_next = T1;
+        else if (cycle_next <= 5'd4)  pcs_next = T2;
+        else if (cycle_next <= 5'd6)  pcs_next = T3;
+        else if (cycle_next <= 5'd14) pcs_next = VDDPC;
+        else if (cycle_next <= 5'd16) pcs_next = T3;
+        else if (cycle_next <= 5'd18) pcs_next = T2;
+        else if (cycle_next <= 5'd20) pcs_next = T1;
         else                          pcs_next = VSS;
-        if      (cycle_next <= 5'd3)  pcc_next = VSS;
+        if      (cycle_next <= 5'd4)  pcc_next = VSS;
         else if (cycle_next <= 5'd6)  pcc_next = T1;
-        else if (cycle_next <= 5'd9)  pcc_next = T2;
-        else if (cycle_next <= 5'd12) pcc_next = T3;
-        else if (cycle_next <= 5'd14) pcc_next = VDDPC;
-        else if (cycle_next <= 5'd17) pcc_next = T3;
-        else if (cycle_next <= 5'd20) pcc_next = T2;
-        else if (cycle_next <= 5'd23) pcc_next = T1;
+        else if (cycle_next <= 5'd8)  pcc_next = T2;
+        else if (cycle_next <= 5'd10) pcc_next = T3;
+        else if (cycle_next <= 5'd12) pcc_next = VDDPC;
+        else if (cycle_next <= 5'd14) pcc_next = T3;
+        else if (cycle_next <= 5'd16) pcc_next = T2;
+        else if (cycle_next <= 5'd18) pcc_next = T1;
         else                          pcc_next = VSS;
-        pre_n_next = (cycle_next >= 5'd4) && (cycle_next <= 5'd26);
-        eval_next  = (cycle_next == 5'd13) || (cycle_next == 5'd14);
-        sae_next   = (cycle_next == 5'd14) || (cycle_next == 5'd15);
-        valid_next = (cycle_next == 5'd15);
+        pre_n_next = (cycle_next >= 5'd3) && (cycle_next <= 5'd22);
+        eval_next  = (cycle_next == 5'd21);
+        sae_next   = (cycle_next == 5'd12);
+        valid_next = (cycle_next == 5'd13);
       end
 
       // write frame
@@ -180,6 +188,7 @@ module seq (
         fast_next  = 1'b1;
         sl_en_next = 1'b1;
         wr_en_next = 1'b1;
+        clr_next   = 1'b1;
         case (cycle_next)
           5'd1:    pcs_next = T2;
           5'd2:    pcs_next = VDDPC;
@@ -210,6 +219,7 @@ module seq (
       PRE_N <= 1'b0;
       EVAL  <= 1'b0;
       SAE   <= 1'b0;
+      CLR   <= 1'b1;
       SL_EN <= 1'b0;
       VALID <= 1'b0;
     end else begin
@@ -221,6 +231,7 @@ module seq (
       PRE_N <= pre_n_next;
       EVAL  <= eval_next;
       SAE   <= sae_next;
+      CLR   <= clr_next;
       SL_EN <= sl_en_next;
       VALID <= valid_next;
     end

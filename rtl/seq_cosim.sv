@@ -9,11 +9,11 @@
 // input or output list is pins[k] or outputs[k].
 module seq_cosim (
   input  logic [0:4]  pins,
-  output logic [0:17] outputs
+  output logic [0:18] outputs
 );
 
   logic [4:0] pcs_select, pcc_select;
-  logic       fast, wr_en, wl_en, pre_n, eval, sae, sl_en, valid;
+  logic       fast, wr_en, wl_en, pre_n, eval, sae, clr, sl_en, valid;
 
   seq sequencer (
     .CLK   (pins[0]),
@@ -29,6 +29,7 @@ module seq_cosim (
     .PRE_N (pre_n),
     .EVAL  (eval),
     .SAE   (sae),
+    .CLR   (clr),
     .SL_EN (sl_en),
     .VALID (valid)
   );
@@ -36,6 +37,6 @@ module seq_cosim (
   // PCS_S0 to PCS_S4, PCC_S0 to PCC_S4, then the single controls
   assign outputs = {pcs_select[0], pcs_select[1], pcs_select[2], pcs_select[3], pcs_select[4],
                     pcc_select[0], pcc_select[1], pcc_select[2], pcc_select[3], pcc_select[4],
-                    fast, wr_en, wl_en, pre_n, eval, sae, sl_en, valid};
+                    fast, wr_en, wl_en, pre_n, eval, sae, clr, sl_en, valid};
 
 endmodule

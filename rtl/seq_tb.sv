@@ -26,6 +26,7 @@ module seq_tb;
     logic       pre_n;
     logic       eval;
     logic       sae;
+    logic       clr;
     logic       sl_en;
     logic       valid;
   } outputs_t;
@@ -37,7 +38,7 @@ module seq_tb;
   logic WE   = 1'b0;
 
   logic [4:0] PCS_S, PCC_S;
-  logic       FAST_O, WR_EN, WL_EN, PRE_N, EVAL, SAE, SL_EN, VALID;
+  logic       FAST_O, WR_EN, WL_EN, PRE_N, EVAL, SAE, CLR, SL_EN, VALID;
 
   seq dut (
     .CLK   (CLK),
@@ -53,6 +54,7 @@ module seq_tb;
     .PRE_N (PRE_N),
     .EVAL  (EVAL),
     .SAE   (SAE),
+    .CLR   (CLR),
     .SL_EN (SL_EN),
     .VALID (VALID)
   );
@@ -104,6 +106,7 @@ module seq_tb;
     row.pcs  = VSS;
     row.pcc  = VSS;
     row.fast = fast;
+    row.clr  = fast;
     return row;
   endfunction
 
@@ -193,6 +196,7 @@ module seq_tb;
     row.pre_n = PRE_N;
     row.eval  = EVAL;
     row.sae   = SAE;
+    row.clr   = CLR;
     row.sl_en = SL_EN;
     row.valid = VALID;
     return row;
@@ -220,13 +224,13 @@ module seq_tb;
     end
 
     if (now !== expected)
-      fail($sformatf("%s cycle %0d: got pcs %b pcc %b fast %b wr %b wl %b pre_n %b eval %b sae %b sl_en %b valid %b, expected pcs %b pcc %b fast %b wr %b wl %b pre_n %b eval %b sae %b sl_en %b valid %b",
+      fail($sformatf("%s cycle %0d: got pcs %b pcc %b fast %b wr %b wl %b pre_n %b eval %b sae %b clr %b sl_en %b valid %b, expected pcs %b pcc %b fast %b wr %b wl %b pre_n %b eval %b sae %b clr %b sl_en %b valid %b",
                      frame_name(kind), cycle,
                      now.pcs, now.pcc, now.fast, now.wr_en, now.wl_en,
-                     now.pre_n, now.eval, now.sae, now.sl_en, now.valid,
+                     now.pre_n, now.eval, now.sae, now.clr, now.sl_en, now.valid,
                      expected.pcs, expected.pcc, expected.fast, expected.wr_en,
                      expected.wl_en, expected.pre_n, expected.eval,
-                     expected.sae, expected.sl_en, expected.valid));
+                     expected.sae, expected.clr, expected.sl_en, expected.valid));
 
     if (level(now.pcs) < 0 || level(now.pcc) < 0)
       fail("step select not one-hot");
@@ -242,9 +246,15 @@ module seq_tb;
     if (!now.pre_n && (now.eval || now.pcc != VSS))
       fail("PRE_N low with EVAL high or PCC off VSS");
 
-    // rule 4
-    if (now.eval && now.pcc != VDDPC)
+    // rules 4 and 5
+    if (now.fast && now.eval && now.pcc != VDDPC)
       fail("EVAL high before PCC reached its last step");
+    if (!now.fast && now.eval && (now.pcc != VSS || !now.pre_n))
+      fail("bucket reset with PCC off VSS or PRE_N low");
+    if (now.clr && now.pcc != VSS)
+      fail("compare-node clear on with PCC off VSS");
+    if (!now.fast && now.clr)
+      fail("compare-node clear on in low-energy mode");
 
     // rule 6 and the write header
     if (now.wr_en && now.pcc != VSS)
@@ -261,12 +271,19 @@ module seq_tb;
       if (!legal_step(previous.pcc, now.pcc, previous.fast && now.fast))
         fail("PCC skipped a step");
 
-      if (now.sae && !previous.sae && !(previous.eval && now.eval))
-        fail("SAE rose without EVAL high for a cycle");
-      if (!now.eval && previous.eval && !(previous.sae || now.sae))
-        fail("EVAL fell before SAE rose");
-      if (!now.eval && previous.eval && have_previous && before_previous.sae)
-        fail("EVAL fell later than the edge after SAE rose");
+      if (!now.fast && now.pcc != previous.pcc && level(now.pcc) > level(previous.pcc)
+          && now.pcs != VDDPC && level(now.pcs) - level(now.pcc) < 2)
+        fail("PCC less than two steps behind PCS on a low-energy rise");
+      if (now.fast) begin
+        if (now.sae && !previous.sae && !(previous.eval && now.eval))
+          fail("SAE rose without EVAL high for a cycle");
+        if (!now.eval && previous.eval && !(previous.sae || now.sae))
+          fail("EVAL fell before SAE rose");
+        if (!now.eval && previous.eval && have_previous && before_previous.sae)
+          fail("EVAL fell later than the edge after SAE rose");
+      end else if (now.sae && !previous.sae
+                   && !(previous.pcc == VDDPC && before_previous.pcc != VDDPC))
+        fail("low-energy SAE not one cycle after PCC reached VDDPC");
       if (!now.pre_n && previous.pcc != VSS)
         fail("PRE_N low while PCC was still falling");
 
@@ -297,7 +314,7 @@ module seq_tb;
   always @(posedge CLK) last_edge = $realtime;
   always @(negedge RSTN) last_reset = $realtime;
 
-  always @(PCS_S or PCC_S or FAST_O or WR_EN or WL_EN or PRE_N or EVAL or SAE
+  always @(PCS_S or PCC_S or FAST_O or WR_EN or WL_EN or PRE_N or EVAL or SAE or CLR
            or SL_EN or VALID)
     if ($realtime != last_edge && $realtime != last_reset && $realtime > 0)
       fail("output changed between clock edges");

@@ -4,37 +4,14 @@
 # ------------------------------------------------------------------------------
 
 import argparse
+import sys
 from pathlib import Path
 
-WORDS = 16
-BITS = 16
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from islqcam.ports import BITS, COLUMN_NETS, WORDS, bus, core_ports, wrap  # noqa: E402
 
-def bus(name, width):
-    return [f"{name}{index}" for index in range(width)]
-
-
-# Supplies lead every long instance line, because ngspice replaces a node name
-# that equals a .param (vdd, vddpc) when it stands beyond the 100th node.
-# VDDCOL and VDDWL are VDD, and VDDG is VDDPC, at the macro pins. They are
-# separate ports so that a bench can measure the column and word-line drivers
-# and the power clock's gate drive apart from the array and the ladder.
-def ports(words):
-    return (["VDD", "VDDCOL", "VDDWL", "VDDPC", "VDDG", "VSS"] + bus("KEY", BITS) + bus("KMASK", BITS) + bus("WDATA", BITS) + bus("WCARE", BITS)
-            + bus("WADDR", 4) + bus("PCS_S", 5) + bus("PCC_S", 5)
-            + ["FAST", "WR_EN", "WL_EN", "PRE_N", "EVAL", "SAE", "SL_EN", "VREF"]
-            + bus("MATCH", words) + ["PCS", "PCC", "PCW", "T1", "T2", "T3"])
-
-
-def wrap(words, indent="+ "):
-    lines, line = [], ""
-    for word in words:
-        if len(line) + len(word) > 100:
-            lines.append(line.rstrip())
-            line = ""
-        line += word + " "
-    lines.append(line.rstrip())
-    return [indent + text for text in lines]
+PC_DRIVER = " ".join(bus("PCS_S", 5) + bus("PCC_S", 5)) + " FAST WR_EN PCS PCC PCW T1 T2 T3 VDDPC VDDG VSS"
 
 
 def core(words):
@@ -45,11 +22,10 @@ def core(words):
         "* Written by scripts/make_core.py; regenerate with 'make core', do not edit.",
         "",
         ".subckt islqcam_core",
-        *wrap(ports(words)),
+        *wrap(core_ports(words), first="+ "),
         "",
         "* power clock and reference",
-        "Xpower " + " ".join(bus("PCS_S", 5) + bus("PCC_S", 5))
-        + " FAST WR_EN PCS PCC PCW T1 T2 T3 VDDPC VDDG VSS pc_driver",
+        f"Xpower {PC_DRIVER} pc_driver",
         "Xreference VREF VREFI VDD VSS vref_filter",
         "",
         "* address literals",
@@ -69,14 +45,12 @@ def core(words):
             f"Xwires{c} sl{c} slb{c} pcc{c} pccb{c} dl{c} dlb{c} cl{c} clb{c} VSS column_wires",
         ]
     lines += ["", "* words"]
-    columns = []
-    for c in range(BITS):
-        columns += [f"sl{c}", f"slb{c}", f"pcc{c}", f"pccb{c}", f"dl{c}", f"dlb{c}", f"cl{c}", f"clb{c}"]
+    columns = [f"{net}{c}" for c in range(BITS) for net in COLUMN_NETS]
     for word in range(words):
         literals = [f"WADDR{i}" if (word >> i) & 1 else f"waddrb{i}" for i in range(4)]
         lines.append(f"Xwordline{word} {' '.join(literals)} WL_EN wl{word} VDDWL VSS wl_driver")
-        lines.append(f"Xrow{word} wl{word} PRE_N EVAL SAE VREFI MATCH{word} VDD VSS")
-        lines += wrap(columns + ["qat_row"])
+        lines.append(f"Xrow{word} wl{word} PRE_N EVAL SAE CLR VREFI MATCH{word} VDD VDDSA VSS")
+        lines += wrap(columns + ["qat_row"], first="+ ")
     lines += ["", ".ends islqcam_core"]
     return lines
 

@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from islqcam import frames  # noqa: E402
+from islqcam import frames, loads, ports  # noqa: E402
 
 VREF_OFFSET = "0.25"
 VREF_OHMS = 1000
@@ -26,8 +26,7 @@ FIRST = 2          # first frame starts at this cycle
 # sg13g2_dfrbpq_1 less half the bridge edge) plus half the bridge edge.
 SEQUENCER_DELAY = 0.248
 
-# Tank voltages over VDDPC at the start, near their fast-mode steady state
-TANKS = (0.44, 0.68, 0.82)
+TANKS = loads.TANK_FRACTIONS["row"]
 
 D1 = 0xC3A5
 XBITS = (1 << 2) | (1 << 9) | (1 << 13)
@@ -106,13 +105,11 @@ def device_width(path, device):
 # Waveforms
 # ------------------------------------------------------------------------------
 
-CONTROLS = ["pcs_s0", "pcs_s1", "pcs_s2", "pcs_s3", "pcs_s4", "pcc_s0", "pcc_s1", "pcc_s2",
-            "pcc_s3", "pcc_s4", "fast", "wr_en", "wl_en", "pre_n", "eval", "sae", "sl_en",
-            "valid"]
+CONTROLS = ports.SEQUENCER_OUTPUTS
+SINGLES = [name for name in CONTROLS if not name.startswith(("pcs_s", "pcc_s"))]
 control = {name: Wave(0) for name in CONTROLS}
-control["pcs_s0"] = Wave(1)
-control["pcc_s0"] = Wave(1)
-control["fast"] = Wave(1)
+for name in ("pcs_s0", "pcc_s0", "fast", "clr"):
+    control[name] = Wave(1)
 
 pins = {f"{name}{bit}": Wave(0) for bit in range(BITS) for name in ("key", "kmask", "wdata", "wcare")}
 
@@ -122,7 +119,7 @@ def apply(cycle, outputs):
     for rail in ("pcs", "pcc"):
         for step in range(5):
             control[f"{rail}_s{step}"].set(when, int(outputs[rail] == step))
-    for name in ("fast", "wr_en", "wl_en", "pre_n", "eval", "sae", "sl_en", "valid"):
+    for name in SINGLES:
         control[name].set(when, outputs[name])
 
 
@@ -149,15 +146,14 @@ for op in OPS:
     cycle += FRAME[op[0]]
 stop = edge(cycle + 1)
 
-# Column loads of the other 15 rows, from the extracted row: 2.5 fF of wire a
-# row on every line, with the cells' gates and junctions. Rising PCCj also
-# charges MIS or MAT of every cell, about 5 fF.
-OTHER_ROWS = {"sl": "45f", "slb": "45f", "pcc": "110f", "pccb": "35f",
-              "dl": "42f", "dlb": "42f", "cl": "42f", "clb": "42f"}
+# column loads of the other 15 rows
+OTHER_ROWS = {line: loads.femto((WORDS - 1) * per_row) for line, per_row in loads.ROW_LOAD.items()}
 
 # loads of the other 15 words on the row controls
 p3 = device_width("cells/qat_cell.sp", "XP3")
 pre_n_load = (WORDS - 1) * (BITS * p3 * 1.5 + 5)
+n10 = device_width("cells/qat_cell.sp", "XN10")
+clr_load = (WORDS - 1) * (2 * BITS * n10 * 1.5 + 5)
 
 # ------------------------------------------------------------------------------
 # Deck
@@ -239,9 +235,11 @@ w("* ---------------------------------------------------------------------------
 w("* Row controls")
 w("* ------------------------------------------------------------------------------")
 w("")
-w("* The other 15 words load PRE_N with their precharge gates and wire, EVAL with")
-w("* their footers and SAE with their amplifiers (below).")
+w("* The other 15 words load PRE_N with their precharge gates and wire, CLR with")
+w("* their clear gates, EVAL with their footers and SAE with their amplifiers")
+w("* (below).")
 w(f"CPRE_N pre_n 0 {pre_n_load:.0f}f")
+w(f"CCLR   clr 0 {clr_load:.0f}f")
 w("CSAE   sae 0 75f")
 for word in range(1, WORDS):
     w(f"XFOOT{word} vgw_other eval 0 0 sg13_lv_nmos " + re.search(
@@ -276,11 +274,10 @@ w("* ---------------------------------------------------------------------------
 w("* Word under test")
 w("* ------------------------------------------------------------------------------")
 w("")
-ports = ["pre_n", "eval", "sae", "vrefi", "match", "supply", "0"]
-for b in range(BITS):
-    ports += [f"sl{b}", f"slb{b}", f"pcc{b}", f"pccb{b}", f"dl{b}", f"dlb{b}", f"cl{b}", f"clb{b}"]
-line = "XROW wl"
-for p in ports:
+row_nets = {"WL": "wl", "VDD": "supply", "VDDSA": "supply", "VSS": "0"}
+row_ports = [row_nets.get(port, port.lower()) for port in ports.ROW_CONTROLS] + ports.row_columns()
+line = "XROW"
+for p in row_ports:
     if len(line) + len(p) > 90:
         w(line)
         line = "+"
@@ -390,4 +387,4 @@ for label, *_ in searches:
 w(".endc")
 w(".end")
 
-open("benches/row.sp", "w").write("\n".join(out) + "\n")
+open(sys.argv[1] if len(sys.argv) > 1 else "benches/row.sp", "w").write("\n".join(out) + "\n")

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# make_tanks_bench.py   frame tables into the tanks and switches benches
+# make_tanks_bench.py   frame tables into the benches and the testbench
 # ------------------------------------------------------------------------------
 
 import sys
@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from islqcam import frames, tanks  # noqa: E402
+from islqcam import frames, loads, tanks  # noqa: E402
 
 EDGE = 0.10e-9      # select edge after the cycle start, as behind the sequencer's buffers
 RAMP = 0.05e-9
@@ -30,8 +30,10 @@ def switch_gates(output):
 GATES = {output: switch_gates(output) for output in OUTPUTS}
 BOOSTED = ("xpcssmall1", "xpcssmall2", "xpccsmall1", "xpccsmall2")
 
-# tap voltages as fractions of VDDPC, tanks bench at slow_cold
-TAPS = (0.519, 0.654, 0.832)
+TAPS = loads.TANK_FRACTIONS["switches"]
+
+# cycles of one low-energy step
+LOW_STEP = frames.LOW_STEPS[2][0] - frames.LOW_STEPS[1][0]
 
 
 def generated_banner(name, about):
@@ -91,9 +93,8 @@ def fast_enable(rows):
     return pwl(points)
 
 
-# Column loads of 16 extracted rows and the periphery wire. A rising PCCj also
-# charges MIS or MAT in every cell, so that is counted on PCCj.
-LOADS = {"sl": "52f", "pcc": "121f", "pccb": "39f", "pcw": "1.4p"}
+LOADS = {line: loads.femto(loads.column_load(line)) for line in ("sl", "pcc", "pccb")}
+LOADS["pcw"] = loads.femto(loads.pcw_load())
 
 
 def load_lines():
@@ -207,14 +208,14 @@ def resistance_lines():
     """One pc_driver a set, its switches closed one at a time, each output held at the tap."""
     lines = ["* Each set closes its switches one at a time from 1 ns, as in a rising",
              "* ladder, with each output held 10 mV from the tap by a probe source. Each",
-             "* switch is read at the end of its own step, three cycles for the low-energy",
+             f"* switch is read at the end of its own step, {LOW_STEP} cycles for the low-energy",
              "* set and one for the fast set, so that the bootstrap has built up and",
              "* drooped as it does in use.",
              "VEN en_src 0 {vdd}", "REN en_src en 500",
              "VTAP1 tap1 0 {tap1}", "VTAP2 tap2 0 {tap2}", "VTAP3 tap3 0 {tap3}"]
     reads = []
     targets = ("{probe}", "{tap1+probe}", "{tap2+probe}", "{tap3+probe}", "{vddpc-probe}")
-    for switch_set, cycles in (("small", 3), ("fast", 1)):
+    for switch_set, cycles in (("small", LOW_STEP), ("fast", 1)):
         order = sorted(GATES["pcs"][switch_set])
         slot = cycles * frames.CYCLE
         begin = 1e-9
@@ -414,9 +415,56 @@ def svh():
     return lines[:-1]
 
 
+# ------------------------------------------------------------------------------
+# Expected outputs of the d_cosim bench
+# ------------------------------------------------------------------------------
+
+# seq_cosim.sp requests a write at edge 4, a fast search at 13, a low-energy
+# search at 21 and a fast search at 53, which waits one turn cycle.
+COSIM_START = 4
+COSIM_OPERATIONS = ["write", "fast", "low", "fast"]
+COSIM_CYCLES = 63
+COSIM_BEGIN = "* frame tables, one entry a cycle"
+COSIM_END = "* outputs sampled mid-cycle"
+
+
+def idle_row(fast):
+    return {"pcs": "VSS", "pcc": "VSS", "fast": fast, "wr_en": 0, "wl_en": 0, "pre_n": 0,
+            "eval": 0, "sae": 0, "clr": fast, "sl_en": 0, "valid": 0}
+
+
+def cosim_expected():
+    """One expected output row a cycle of the d_cosim bench."""
+    busy = frames.rows(COSIM_OPERATIONS)
+    expected = [idle_row(1)] * COSIM_START + busy
+    while len(expected) < COSIM_CYCLES:
+        expected.append(idle_row(expected[-1]["fast"]))
+    return expected[:COSIM_CYCLES]
+
+
+def cosim_lines():
+    lines = [COSIM_BEGIN + " (cycle k runs from edge k to edge k + 1), written by",
+             "* scripts/make_tanks_bench.py from islqcam/frames.py"]
+    expected = cosim_expected()
+    for output in OUTPUTS:
+        for index in range(len(frames.LEVELS)):
+            values = [int(level(row, output) == index) for row in expected]
+            lines.append(f"compose x_{output}_s{index} values " + " ".join(map(str, values)))
+    for field in frames.FIELDS[2:]:
+        lines.append(f"compose x_{field} values " + " ".join(str(row[field]) for row in expected))
+    return lines + [""]
+
+
+def cosim_deck():
+    text = (ROOT / "benches/seq_cosim.sp").read_text().splitlines()
+    begin = next(k for k, line in enumerate(text) if line.startswith(COSIM_BEGIN))
+    end = next(k for k, line in enumerate(text) if line.startswith(COSIM_END))
+    return text[:begin] + cosim_lines() + text[end:]
+
+
 def main():
     outputs = {"benches/tanks.sp": tanks_deck(), "benches/switches.sp": switches_deck(),
-               "rtl/frame_tables.svh": svh()}
+               "rtl/frame_tables.svh": svh(), "benches/seq_cosim.sp": cosim_deck()}
     for path, lines in outputs.items():
         (ROOT / path).write_text("\n".join(lines) + "\n")
         print(f"wrote {path}")

@@ -161,7 +161,8 @@ def load_generator():
 
 @pytest.mark.parametrize("path, writer", [("benches/tanks.sp", "tanks_deck"),
                                           ("benches/switches.sp", "switches_deck"),
-                                          ("rtl/frame_tables.svh", "svh")])
+                                          ("rtl/frame_tables.svh", "svh"),
+                                          ("benches/seq_cosim.sp", "cosim_deck")])
 def test_generated_files_are_current(path, writer):
     generator = load_generator()
     text = (generator.ROOT / path).read_text()
@@ -172,12 +173,43 @@ def test_low_frame_follows_the_table():
     from islqcam import frames
     generator = load_generator()
     low = frames.frame("low")
-    assert [row["pcs"] for row in low[:13]] == ["VSS"] + ["T1"] * 3 + ["T2"] * 3 + ["T3"] * 3 + ["VDDPC"] * 3
-    assert [row["pcc"] for row in low[13:16]] == ["VDDPC", "VDDPC", "T3"]
-    # PCS_S1 is high from the edge of cycle 1 to that of cycle 4, and from 24 to 27
+    assert [row["pcs"] for row in low[:13]] == ["VSS"] + ["T1"] * 2 + ["T2"] * 2 + ["T3"] * 2 + ["VDDPC"] * 6
+    assert [row["pcc"] for row in low[:14]] == (["VSS"] * 5 + ["T1"] * 2 + ["T2"] * 2 + ["T3"] * 2
+                                                + ["VDDPC"] * 2 + ["T3"])
+    assert [cycle for cycle, row in enumerate(low) if row["sae"]] == [12]
+    assert [cycle for cycle, row in enumerate(low) if row["eval"]] == [21]
+    assert not any(row["clr"] for row in low)
+    # PCS_S1 is high from the edge of cycle 1 to that of cycle 3, and from 19 to 21
     points = generator.pwl_points(generator.select_waveform(low, "pcs", 1))
     rises = [time for (time, value), (_, before) in zip(points[1:], points) if value == 1 and before == 0]
-    assert rises == pytest.approx([1 * 1.25e-9 + 0.15e-9, 24 * 1.25e-9 + 0.15e-9])
+    assert rises == pytest.approx([1 * 1.25e-9 + 0.15e-9, 19 * 1.25e-9 + 0.15e-9])
+
+
+def test_row_bench_is_current(tmp_path):
+    import subprocess
+    import sys
+    from pathlib import Path
+    root = Path(__file__).resolve().parent.parent
+    target = tmp_path / "row.sp"
+    subprocess.run([sys.executable, str(root / "scripts/make_row_bench.py"), str(target)],
+                   cwd=root, check=True)
+    assert target.read_text() == (root / "benches/row.sp").read_text()
+
+
+def test_row_bench_sae_follows_the_fast_table():
+    import re
+    from pathlib import Path
+    from islqcam import frames
+    text = (Path(__file__).resolve().parent.parent / "benches/row.sp").read_text()
+    wave = re.search(r"^VSAE sae_q 0 pwl\((.*?)\)", text, re.M | re.S).group(1)
+    values = [float(v[:-1]) if v.endswith("n") else v for v in wave.replace("+", " ").split()]
+    times = values[0::2]
+    levels = values[1::2]
+    rises = [times[k] for k in range(1, len(levels)) if levels[k] != "0" and levels[k - 1] == "0"]
+    cycle = frames.CYCLE * 1e9
+    # the first search starts at cycle 2 + 9 after a write; SAE rises at its cycle 3
+    first = 0.5 + (2 + len(frames.WRITE_PCS) + frames.sae_cycle("fast")) * cycle
+    assert rises[0] == pytest.approx(first + 0.248 + 0.05, abs=1e-3)
 
 
 def test_turn_cycle_before_a_fast_search():
