@@ -27,20 +27,24 @@ XMRP4  dinn   CLK  VDD  VDD sg13_lv_pmos w=0.3u l=0.13u
 
 * latch buffers
 * Each latch node drives exactly one inverter, so that its load does not
-* depend on the state held in the SR latch, which would add hysteresis.
-XMSP   set    outn VDD  VDD sg13_lv_pmos w=0.6u l=0.13u
-XMSN   set    outn VSS  VSS sg13_lv_nmos w=0.4u l=0.13u
-XMRP   reset  outp VDD  VDD sg13_lv_pmos w=0.6u l=0.13u
-XMRN   reset  outp VSS  VSS sg13_lv_nmos w=0.4u l=0.13u
+* depend on the state held in the SR latch, which would add hysteresis. Only
+* the rising edges of SET and RESET are timed, so the PMOS carries the width.
+XMSP   set    outn VDD  VDD sg13_lv_pmos w=1.2u l=0.13u  $ wider adds latch-node load and offset at fast_hot
+XMSN   set    outn VSS  VSS sg13_lv_nmos w=0.5u l=0.13u  $ falls in reset, untimed
+XMRP   reset  outp VDD  VDD sg13_lv_pmos w=1.2u l=0.13u
+XMRN   reset  outp VSS  VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * SR output latch, holds MATCH until the next SAE
-XMA1   OUT    reset pa  VDD sg13_lv_pmos w=1.2u l=0.13u  $ NOR pull-up stack, twice the NMOS
-XMA2   pa     OUTB VDD  VDD sg13_lv_pmos w=1.2u l=0.13u
-XMA3   OUT    reset VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-XMA4   OUT    OUTB VSS  VSS sg13_lv_nmos w=0.4u l=0.13u
-XMB1   OUTB   set  pb   VDD sg13_lv_pmos w=1.2u l=0.13u
-XMB2   pb     OUT  VDD  VDD sg13_lv_pmos w=1.2u l=0.13u
-XMB3   OUTB   set  VSS  VSS sg13_lv_nmos w=0.4u l=0.13u
-XMB4   OUTB   OUT  VSS  VSS sg13_lv_nmos w=0.4u l=0.13u
+* MATCH falls through XMA3 alone and rises through XMB3 and the XMA1-XMA2
+* stack, so those devices are wide. The holding devices and the MATCHB pull-up
+* stay small, to keep the load on MATCH and the fight at each edge low.
+XMA1   OUT    reset pa  VDD sg13_lv_pmos w=2.4u l=0.13u  $ rising MATCH, inverter and 10 fF of wire
+XMA2   pa     OUTB VDD  VDD sg13_lv_pmos w=2.4u l=0.13u
+XMA3   OUT    reset VSS VSS sg13_lv_nmos w=1.5u l=0.13u  $ falling MATCH
+XMA4   OUT    OUTB VSS  VSS sg13_lv_nmos w=0.3u l=0.13u  $ holds only
+XMB1   OUTB   set  pb   VDD sg13_lv_pmos w=0.6u l=0.13u  $ MATCHB rise is untimed
+XMB2   pb     OUT  VDD  VDD sg13_lv_pmos w=0.6u l=0.13u
+XMB3   OUTB   set  VSS  VSS sg13_lv_nmos w=1.5u l=0.13u  $ first stage of rising MATCH
+XMB4   OUTB   OUT  VSS  VSS sg13_lv_nmos w=0.3u l=0.13u  $ holds only
 
 .ends sense_amp

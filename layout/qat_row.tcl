@@ -6,62 +6,49 @@
 # Device sizes
 # ------------------------------------------------------------------------------
 
-# Widths are totals in um. A device of several fingers appears once per finger
-# in the floor plans and draws w/fingers in each.
-#            device   type  w      l      fingers
-set sizes {
-             MD1      n     0.30   0.13   1
-             MD2      n     0.30   0.13   1
-             MD3      p     0.15   0.13   1
-             MD4      p     0.15   0.13   1
-             MD5      n     0.30   0.13   1
-             MD6      n     0.30   0.13   1
-             MC1      n     0.30   0.13   1
-             MC2      n     0.30   0.13   1
-             MC3      p     0.15   0.13   1
-             MC4      p     0.15   0.13   1
-             MC5      n     0.30   0.13   1
-             MC6      n     0.30   0.13   1
-             P1       p     0.30   0.13   1
-             P2       p     0.30   0.13   1
-             N1       n     0.30   0.13   1
-             N2       n     0.30   0.13   1
-             N3       n     0.30   0.13   1
-             N4       n     0.30   0.13   1
-             N5       n     0.30   0.13   1
-             N6       n     0.30   0.13   1
-             N7       n     1.00   0.13   1
-             N8       n     0.60   0.13   1
-             N9       n     0.15   0.13   1
-             P3       p     0.15   0.13   1
-             MFOOT    n     1.50   0.13   1
-             MTAIL    n     1.00   0.26   2
-             MINP     n     4.00   0.50   4
-             MINN     n     4.00   0.50   4
-             MLN1     n     3.00   0.50   2
-             MLN2     n     3.00   0.50   2
-             MLP1     p     1.50   0.26   2
-             MLP2     p     1.50   0.26   2
-             MRP1     p     0.50   0.13   1
-             MRP2     p     0.50   0.13   1
-             MRP3     p     0.30   0.13   1
-             MRP4     p     0.30   0.13   1
-             MSP      p     0.60   0.13   1
-             MSN      n     0.40   0.13   1
-             MRP      p     0.60   0.13   1
-             MRN      n     0.40   0.13   1
-             MA1      p     1.20   0.13   1
-             MA2      p     1.20   0.13   1
-             MA3      n     0.40   0.13   1
-             MA4      n     0.40   0.13   1
-             MB1      p     1.20   0.13   1
-             MB2      p     1.20   0.13   1
-             MB3      n     0.40   0.13   1
-             MB4      n     0.40   0.13   1
-             DPAIR    n     1.00   0.50   1
-             DLATN    n     1.50   0.50   1
-             DLATP    p     0.75   0.26   1
+# Widths and lengths come from the schematics. A device of several fingers
+# appears once per finger in the floor plans and draws w/fingers in each.
+set fingers {
+    MTAIL    2
+    MINP     4
+    MINN     4
+    MLN1     2
+    MLN2     2
+    MLP1     2
+    MLP2     2
+    MBUCKET  4
 }
+
+# A dummy copies one finger of the device it flanks.
+set dummies {
+    DPAIR    MINP
+    DLATN    MLN1
+    DLATP    MLP1
+}
+
+set cells_dir [file join [file dirname [file dirname [file normalize [info script]]]] cells]
+
+proc read_sizes {files} {
+    global fingers dummies cells_dir
+    set sizes {}
+    foreach name $files {
+        set channel [open [file join $cells_dir $name]]
+        foreach line [split [read $channel] "\n"] {
+            if {![regexp {^X(\S+)\s+\S+\s+\S+\s+\S+\s+\S+\s+sg13_lv_([np])mos\s+w=([0-9.]+)u\s+l=([0-9.]+)u} \
+                    $line -> device type w l]} continue
+            set count [expr {[dict exists $fingers $device] ? [dict get $fingers $device] : 1}]
+            dict set sizes $device [list $type $w $l $count]
+        }
+        close $channel
+    }
+    dict for {dummy device} $dummies {
+        lassign [dict get $sizes $device] type w l count
+        dict set sizes $dummy [list $type [expr {double($w) / $count}] $l 1]
+    }
+    return $sizes
+}
+
+set sizes [read_sizes {qat_cell.sp qat_row.sp sense_amp.sp}]
 
 # ------------------------------------------------------------------------------
 # Floor plans
@@ -69,25 +56,33 @@ set sizes {
 
 # A strip is one diffusion, read left to right as net, device, gate, net, ...
 # Source and drain contacts of a strip go down to the lower channel and gates
-# up to the upper channel.
-set cell_plan {
+# up to the upper channel. The cell has two tiers, the compare gate below and
+# the latches above, drawn upside down so that the two gate channels meet.
+set compare_plan {
+    {well  VDD}
+    {strip VDD P3 PRE_N ML}
+    {tap   VDD}
+    {endwell}
+    {strip KT  N1 SL  VSS  N2 SLB  KC  N6 Q  MAT  N4 QB  KT  N3 Q  MIS  N5 QB  KC}
+    {well  PCC}
+    {strip MIS P1 MAT  PCC  P2 MIS  MAT}
+    {tap   PCC}
+    {endwell}
+    {strip MAT N11 CLR VSS N10 CLR MIS N9 PCCB VSS}
+    {strip MD  N8 MIS  ML}
+    {strip VGW N7 C  MD}
+    {tap   VSS}
+}
+
+set latch_plan {
     {strip DL  MD5 WL  Q  MD1 QB  VSS  MD2 Q  QB  MD6 WL  DLB}
     {well  VDD}
     {strip Q   MD3 QB  VDD  MD4 Q  QB}
     {strip C   MC3 CB  VDD  MC4 C  CB}
     {tap   VDD}
-    {strip VDD P3 PRE_N ML}
     {endwell}
     {strip CL  MC5 WL  C  MC1 CB  VSS  MC2 C  CB  MC6 WL  CLB}
     {tap   VSS}
-    {strip KT  N1 SL  VSS  N2 SLB  KC  N6 Q  MAT  N4 QB  KT  N3 Q  MIS  N5 QB  KC}
-    {strip MIS N9 PCCB VSS}
-    {strip VGW N7 C  MD}
-    {strip MD  N8 MIS  ML}
-    {well  PCC}
-    {strip MIS P1 MAT  PCC  P2 MIS  MAT}
-    {tap   PCC}
-    {endwell}
 }
 
 # The input pair is ABBAABBA in one diffusion and the latch pairs ABBA, with a
@@ -105,31 +100,39 @@ set sense_plan {
     {strip outp MLN2 outn dinn}
     {strip outn MLN1 outp dinp}
     {strip VSS DLATN VSS VSS}
-    {well  VDD}
-    {strip VDD DLATP VDD VDD}
-    {strip outn MLP1 outp VDD  MLP2 outn outp  MLP2 outn VDD  MLP1 outp outn}
-    {strip VDD DLATP VDD VDD}
-    {strip outn MRP1 SAE VDD  MRP2 SAE outp}
-    {strip dinp MRP3 SAE VDD  MRP4 SAE dinn}
-    {tap   VDD}
+    {well  VDDSA}
+    {strip VDDSA DLATP VDDSA VDDSA}
+    {strip outn MLP1 outp VDDSA  MLP2 outn outp  MLP2 outn VDDSA  MLP1 outp outn}
+    {strip VDDSA DLATP VDDSA VDDSA}
+    {strip outn MRP1 SAE VDDSA  MRP2 SAE outp}
+    {strip dinp MRP3 SAE VDDSA  MRP4 SAE dinn}
+    {tap   VDDSA}
     {endwell}
     {strip reset MRN outp VSS  MSN outn set}
-    {well  VDD}
-    {strip reset MRP outp VDD  MSP outn set}
-    {strip MATCH MA1 reset pa  MA2 matchb VDD  MB2 MATCH pb  MB1 set matchb}
-    {tap   VDD}
+    {well  VDDSA}
+    {strip reset MRP outp VDDSA  MSP outn set}
+    {strip MATCH MA1 reset pa  MA2 matchb VDDSA}
+    {strip VDDSA MB2 MATCH pb  MB1 set matchb}
+    {tap   VDDSA}
     {endwell}
-    {strip MATCH MA3 reset VSS  MA4 matchb MATCH}
-    {strip matchb MB3 set VSS  MB4 MATCH matchb}
+    {strip MATCH MA3 reset VSS}
+    {strip VSS MA4 matchb MATCH}
+    {strip matchb MB3 set VSS}
+    {strip VSS MB4 MATCH matchb}
     {tap   VSS}
     {strip VGW MFOOT EVAL VSS}
+    {strip VGW MBUCKET VDD VGW MBUCKET VDD VGW MBUCKET VDD VGW MBUCKET VDD VGW}
+    {tap   VSS}
     {pin   metal5 VREFI}
     {pin   upper EVAL}
 }
 
-# rails that run the whole row, bottom to top in each channel
+# rails that run the whole row, bottom to top in each channel of the compare
+# tier and of the latch tier before it is turned over
 set row_lower   {VGW VSS VDD}
-set row_upper   {WL PRE_N}
+set row_upper   {CLR PRE_N}
+set latch_lower {VSS VDD}
+set latch_upper {WL}
 
 # PRE_N keeps the top track of the upper channel but runs on Metal5, reached
 # from each P3 gate by a via stack. Beside WL on Metal3 it carried 50 fF.
@@ -140,13 +143,20 @@ set upper_metal5 {PRE_N}
 set row_metal5  {ML}
 set column_nets {SL SLB PCC PCCB DL DLB CL CLB}
 
+# nets that cross between the tiers on full-height Metal4 lines
+set tier_nets   {Q QB C VSS VDD}
+set through_nets $column_nets
+set blocked {}
+set passing {}
+
 # ------------------------------------------------------------------------------
 # Rules and pitches
 # ------------------------------------------------------------------------------
 
 set track      0.45    ;# Metal3 track pitch
 set rail_pitch 0.90    ;# between the rails of the row
-set line_pitch 0.90    ;# between Metal4 lines
+set line_pitch 0.90    ;# between Metal4 lines of the amplifier
+set tier_pitch 0.60    ;# between Metal4 lines of the cell
 set edge       0.40    ;# cell edge to first diffusion
 set strip_gap  0.30    ;# diffusion to diffusion between strips
 set tap_gap    0.20    ;# added on each side of a tap, for its implant
@@ -191,8 +201,7 @@ proc device_shape {w l} {
 
 proc device_cell {name} {
     global sizes cells_made
-    set row [lsearch -exact $sizes $name]
-    lassign [lrange $sizes [expr {$row + 1}] [expr {$row + 4}]] type w l fingers
+    lassign [dict get $sizes $name] type w l fingers
     set w [snap [expr {double($w) / $fingers}]]
     set key "$type/$w/$l"
     if {![info exists cells_made($key)]} {
@@ -284,9 +293,9 @@ proc place {plan} {
 # Metal4 carries the column lines and joins the two channels of a net. Each
 # line sits near the contacts of its net, one pitch from the next.
 proc metal4_lines {layout fixed rails} {
-    global column_nets line_pitch row_lower row_upper row_metal5 upper_metal5
+    global through_nets line_pitch row_lower row_upper row_metal5 upper_metal5 blocked
     set reach {}
-    set taken {}
+    set taken $blocked
     foreach stub [dict get $layout stubs] {
         lassign $stub channel net x
         if {($channel eq "lower" && $net in $row_metal5) || ($channel eq "upper" && $net in $upper_metal5)} {
@@ -317,7 +326,7 @@ proc metal4_lines {layout fixed rails} {
     set wanted {}
     dict for {net where} $sides {
         if {[dict exists $lines $net]} continue
-        if {$net in $column_nets || [dict size $where] >= 2} {
+        if {$net in $through_nets || [dict size $where] >= 2} {
             set xs [dict get $reach $net]
             lappend wanted [list $net [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]]
         }
@@ -428,7 +437,8 @@ proc track_y {layout channel net} {
 }
 
 proc draw_cell {name layout rails metal5_y} {
-    global row_lower row_upper row_metal5 upper_metal5 column_nets half_line endcap well_edge
+    global row_lower row_upper row_metal5 upper_metal5 column_nets through_nets passing
+    global half_line endcap well_edge
     load $name
     set y0 [dict get $layout diff_y]
     set width [dict get $layout width]
@@ -558,12 +568,18 @@ proc draw_cell {name layout rails metal5_y} {
             }
             paint_box metal5 $left [expr {$metal5_y - $half_line}] $right [expr {$metal5_y + $half_line}]
         }
-        if {$net in $column_nets} {
+        if {$net in $through_nets} {
             paint_box metal4 [expr {$x - $half_line}] 0 [expr {$x + $half_line}] $height
         } else {
             paint_box metal4 [expr {$x - $half_line}] [expr {[tcl::mathfunc::min {*}$ys] - $endcap}] \
                 [expr {$x + $half_line}] [expr {[tcl::mathfunc::max {*}$ys] + $endcap}]
         }
+    }
+
+    # column lines of the other tier
+    dict for {net x} $passing {
+        if {$net ni $column_nets || [dict exists $layout lines $net]} continue
+        paint_box metal4 [expr {$x - $half_line}] 0 [expr {$x + $half_line}] $height
     }
 }
 
@@ -589,23 +605,66 @@ set pair_centre [expr {([tcl::mathfunc::min {*}$pair] + [tcl::mathfunc::max {*}$
 set risers [dict create ML [expr {$pair_centre - 0.9}] VREFI [expr {$pair_centre + 0.9}]]
 
 set sense [plan_cell $sense_plan $risers $row_lower]
-set cell  [plan_cell $cell_plan {} [concat $row_lower $row_upper]]
-set height [expr {max([dict get $sense height], [dict get $cell height])}]
-puts [format "cell %.2f x %.2f um, sense %.2f x %.2f um" [dict get $cell width] \
-    [dict get $cell height] [dict get $sense width] [dict get $sense height]]
-dict set sense height $height
-dict set cell  height $height
 
-set metal5_y [dict get $cell diff_y]
-draw_cell qat_cell $cell [concat $row_lower $row_upper] $metal5_y
+# The lines of both tiers share one cell width, so they sit closer than in
+# the amplifier. At the amplifier's 0.90 um the cell is 19.5 um wide.
+set line_pitch $tier_pitch
+set through_nets [concat $column_nets $tier_nets]
+set compare [plan_cell $compare_plan {} [concat $row_lower $row_upper]]
+
+# The latch tier keeps clear of every compare line and shares the lines of
+# the nets that cross.
+set compare_lines [dict get $compare lines]
+set blocked [dict values $compare_lines]
+foreach stub [dict get $compare stubs] {
+    lassign $stub channel net x
+    if {($channel eq "lower" && $net in $row_metal5) || ($channel eq "upper" && $net in $upper_metal5)} {
+        lappend blocked $x
+    }
+}
+set shared {}
+foreach net $tier_nets { dict set shared $net [dict get $compare_lines $net] }
+lassign [list $row_lower $row_upper] compare_lower compare_upper
+lassign [list $latch_lower $latch_upper] row_lower row_upper
+set latch [plan_cell $latch_plan $shared [concat $row_lower $row_upper]]
+set wl_y [track_y $latch upper WL]
+set blocked {}
+
+set width [expr {max([dict get $compare width], [dict get $latch width])}]
+dict set compare width $width
+dict set latch width $width
+set cell_height [expr {[dict get $compare height] + [dict get $latch height]}]
+set height [expr {max([dict get $sense height], $cell_height)}]
+puts [format "cell %.2f x %.2f um, sense %.2f x %.2f um" $width $cell_height \
+    [dict get $sense width] [dict get $sense height]]
+dict set sense height $height
+
+set metal5_y [dict get $compare diff_y]
+set passing $compare_lines
+draw_cell qat_latch $latch [concat $row_lower $row_upper] $metal5_y
+lassign [list $compare_lower $compare_upper] row_lower row_upper
+set passing [dict get $latch lines]
+draw_cell qat_compare $compare [concat $row_lower $row_upper] $metal5_y
+set passing {}
+set through_nets $column_nets
 draw_cell qat_sense $sense $row_lower $metal5_y
+
+# cell from the two tiers
+load qat_cell
+box 0 0 0 0
+getcell qat_compare child 0 0 parent 0um 0um
+identify XCOMPARE
+box 0 0 0 0
+getcell qat_latch v child 0 0 parent 0um [snap $cell_height]um
+identify XLATCH
+set lines [dict merge [dict get $latch lines] $compare_lines]
 
 # ------------------------------------------------------------------------------
 # Row
 # ------------------------------------------------------------------------------
 
 load qat_row
-set pitch [dict get $cell width]
+set pitch $width
 for {set column 0} {$column < 16} {incr column} {
     box 0 0 0 0
     getcell qat_cell child 0 0 parent [snap [expr {$column * $pitch}]]um 0um
@@ -620,16 +679,17 @@ identify XSENSE
 set middle [expr {$height / 2.0}]
 for {set column 0} {$column < 16} {incr column} {
     foreach net $column_nets {
-        set x [dict get $cell lines $net]
+        set x [dict get $lines $net]
         port_label $net$column metal4 [expr {$column * $pitch + $x}] $middle
     }
 }
 foreach net $row_upper {
     set layer [expr {$net in $upper_metal5 ? "metal5" : "metal3"}]
-    port_label $net $layer 0.2 [track_y $cell upper $net]
+    port_label $net $layer 0.2 [track_y $compare upper $net]
 }
+port_label WL metal3 0.2 [expr {$cell_height - $wl_y}]
 foreach net {VDD VSS} {
-    port_label $net metal3 0.2 [track_y $cell lower $net]
+    port_label $net metal3 0.2 [track_y $compare lower $net]
 }
 set sense_right [expr {$sense_x + [dict get $sense width]}]
 foreach {net channel} {EVAL upper SAE upper MATCH upper} {
@@ -637,6 +697,8 @@ foreach {net channel} {EVAL upper SAE upper MATCH upper} {
     port_label $net metal3 [expr {$sense_x + [lindex $span 2] - 0.2}] [track_y $sense $channel $net]
 }
 port_label VREFI metal5 [expr {$sense_right - 0.2}] $metal5_y
+set span [dict get $sense lower VDDSA]
+port_label VDDSA metal3 [expr {$sense_x + [lindex $span 2] - 0.2}] [track_y $sense lower VDDSA]
 
 select top cell
 expand
