@@ -73,7 +73,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout: build/layout/qat_row.gds doc/qat_row.png
 
-build/layout/qat_row.gds: layout/qat_row.tcl
+build/layout/qat_row.gds: layout/qat_row.tcl cells/qat_cell.sp cells/qat_row.sp cells/sense_amp.sp
 	mkdir -p build/layout
 	cd build/layout && rm -f *.mag && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/qat_row.tcl > magic.log 2>&1
 	test -s $@

@@ -265,14 +265,14 @@ XPCC0 pcc pca0 pcab0 pcc0 pccb0 0 pcc_gate
 XDL0 pcw dla0 dlab0 dl0 dlb0 0 ecrl_buf
 XCL0 pcw cla0 clab0 cl0 clb0 0 ecrl_buf
 XWIRE0 sl0 slb0 pcc0 pccb0 dl0 dlb0 cl0 clb0 0 column_wires
-CSL0 sl0 0 45f
-CSLB0 slb0 0 45f
-CPCC0 pcc0 0 109f
-CPCCB0 pccb0 0 34f
-CDL0 dl0 0 42f
-CDLB0 dlb0 0 42f
-CCL0 cl0 0 42f
-CCLB0 clb0 0 42f
+CSL0 sl0 0 58f
+CSLB0 slb0 0 58f
+CPCC0 pcc0 0 124f
+CPCCB0 pccb0 0 45f
+CDL0 dl0 0 45f
+CDLB0 dlb0 0 45f
+CCL0 cl0 0 66f
+CCLB0 clb0 0 66f
 
 * column 1
 VKEY1 key1_src 0 pwl(0.000n 0 53.625n 0 53.675n {vdd} 73.625n {vdd} 73.675n 0 94.875n 0 94.925n {vdd}
@@ -291,14 +291,14 @@ XPCC1 pcc pca1 pcab1 pcc1 pccb1 0 pcc_gate
 XDL1 pcw dla1 dlab1 dl1 dlb1 0 ecrl_buf
 XCL1 pcw cla1 clab1 cl1 clb1 0 ecrl_buf
 XWIRE1 sl1 slb1 pcc1 pccb1 dl1 dlb1 cl1 clb1 0 column_wires
-CSL1 sl1 0 45f
-CSLB1 slb1 0 45f
-CPCC1 pcc1 0 109f
-CPCCB1 pccb1 0 34f
-CDL1 dl1 0 42f
-CDLB1 dlb1 0 42f
-CCL1 cl1 0 42f
-CCLB1 clb1 0 42f
+CSL1 sl1 0 58f
+CSLB1 slb1 0 58f
+CPCC1 pcc1 0 124f
+CPCCB1 pccb1 0 45f
+CDL1 dl1 0 45f
+CDLB1 dlb1 0 45f
+CCL1 cl1 0 66f
+CCLB1 clb1 0 66f
 
 * column 2
 VKEY2 key2_src 0 pwl(0.000n 0 13.625n 0 13.675n {vdd} 53.625n {vdd} 53.675n 0 73.625n 0 73.675n {vdd}
@@ -317,14 +317,14 @@ XPCC2 pcc pca2 pcab2 pcc2 pccb2 0 pcc_gate
 XDL2 pcw dla2 dlab2 dl2 dlb2 0 ecrl_buf
 XCL2 pcw cla2 clab2 cl2 clb2 0 ecrl_buf
 XWIRE2 sl2 slb2 pcc2 pccb2 dl2 dlb2 cl2 clb2 0 column_wires
-CSL2 sl2 0 45f
-CSLB2 slb2 0 45f
-CPCC2 pcc2 0 109f
-CPCCB2 pccb2 0 34f
-CDL2 dl2 0 42f
-CDLB2 dlb2 0 42f
-CCL2 cl2 0 42f
-CCLB2 clb2 0 42f
+CSL2 sl2 0 58f
+CSLB2 slb2 0 58f
+CPCC2 pcc2 0 124f
+CPCCB2 pccb2 0 45f
+CDL2 dl2 0 45f
+CDLB2 dlb2 0 45f
+CCL2 cl2 0 66f
+CCLB2 clb2 0 66f
 
 * column 3
 VKEY3 key3_src 0 pwl(0.000n 0 53.625n 0 53.675n {vdd} 73.625n {vdd} 73.675n 0 94.875n 0 94.925n {vdd}
@@ -343,14 +343,14 @@ XPCC3 pcc pca3 pcab3 pcc3 pccb3 0 pcc_gate
 XDL3 pcw dla3 dlab3 dl3 dlb3 0 ecrl_buf
 XCL3 pcw cla3 clab3 cl3 clb3 0 ecrl_buf
 XWIRE3 sl3 slb3 pcc3 pccb3 dl3 dlb3 cl3 clb3 0 column_wires
-CSL3 sl3 0 45f
-CSLB3 slb3 0 45f
-CPCC3 pcc3 0 109f
-CPCCB3 pccb3 0 34f
-CDL3 dl3 0 42f
-CDLB3 dlb3 0 42f
-CCL3 cl3 0 42f
-CCLB3 clb3 0 42f
+CSL3 sl3 0 58f
+CSLB3 slb3 0 58f
+CPCC3 pcc3 0 124f
+CPCCB3 pccb3 0 45f
+CDL3 dl3 0 45f
+CDLB3 dlb3 0 45f
+CCL3 cl3 0 66f
+CCLB3 clb3 0 66f
 
 * column 4
 VKEY4 key4_src 0 pwl(0.000n 0 53.625n 0 53.675n {vdd} 146.125n {vdd} 146.175n 0)
@@ -368,14 +368,14 @@ XPCC4 pcc pca4 pcab4 pcc4 pccb4 0 pcc_gate
 XDL4 pcw dla4 dlab4 dl4 dlb4 0 ecrl_buf
 XCL4 pcw cla4 clab4 cl4 clb4 0 ecrl_buf
 XWIRE4 sl4 slb4 pcc4 pccb4 dl4 dlb4 cl4 clb4 0 column_wires
-CSL4 sl4 0 45f
-CSLB4 slb4 0 45f
-CPCC4 pcc4 0 109f
-CPCCB4 pccb4 0 34f
-CDL4 dl4 0 42f
-CDLB4 dlb4 0 42f
-CCL4 cl4 0 42f
-CCLB4 clb4 0 42f
+CSL4 sl4 0 58f
+CSLB4 slb4 0 58f
+CPCC4 pcc4 0 124f
+CPCCB4 pccb4 0 45f
+CDL4 dl4 0 45f
+CDLB4 dlb4 0 45f
+CCL4 cl4 0 66f
+CCLB4 clb4 0 66f
 
 * column 5
 VKEY5 key5_src 0 pwl(0.000n 0 13.625n 0 13.675n {vdd} 53.625n {vdd} 53.675n 0 73.625n 0 73.675n {vdd}
@@ -394,14 +394,14 @@ XPCC5 pcc pca5 pcab5 pcc5 pccb5 0 pcc_gate
 XDL5 pcw dla5 dlab5 dl5 dlb5 0 ecrl_buf
 XCL5 pcw cla5 clab5 cl5 clb5 0 ecrl_buf
 XWIRE5 sl5 slb5 pcc5 pccb5 dl5 dlb5 cl5 clb5 0 column_wires
-CSL5 sl5 0 45f
-CSLB5 slb5 0 45f
-CPCC5 pcc5 0 109f
-CPCCB5 pccb5 0 34f
-CDL5 dl5 0 42f
-CDLB5 dlb5 0 42f
-CCL5 cl5 0 42f
-CCLB5 clb5 0 42f
+CSL5 sl5 0 58f
+CSLB5 slb5 0 58f
+CPCC5 pcc5 0 124f
+CPCCB5 pccb5 0 45f
+CDL5 dl5 0 45f
+CDLB5 dlb5 0 45f
+CCL5 cl5 0 66f
+CCLB5 clb5 0 66f
 
 * column 6
 VKEY6 key6_src 0 pwl(0.000n 0 53.625n 0 53.675n {vdd} 73.625n {vdd} 73.675n 0 94.875n 0 94.925n {vdd}
@@ -420,14 +420,14 @@ XPCC6 pcc pca6 pcab6 pcc6 pccb6 0 pcc_gate
 XDL6 pcw dla6 dlab6 dl6 dlb6 0 ecrl_buf
 XCL6 pcw cla6 clab6 cl6 clb6 0 ecrl_buf
 XWIRE6 sl6 slb6 pcc6 pccb6 dl6 dlb6 cl6 clb6 0 column_wires
-CSL6 sl6 0 45f
-CSLB6 slb6 0 45f
-CPCC6 pcc6 0 109f
-CPCCB6 pccb6 0 34f
-CDL6 dl6 0 42f
-CDLB6 dlb6 0 42f
-CCL6 cl6 0 42f
-CCLB6 clb6 0 42f
+CSL6 sl6 0 58f
+CSLB6 slb6 0 58f
+CPCC6 pcc6 0 124f
+CPCCB6 pccb6 0 45f
+CDL6 dl6 0 45f
+CDLB6 dlb6 0 45f
+CCL6 cl6 0 66f
+CCLB6 clb6 0 66f
 
 * column 7
 VKEY7 key7_src 0 pwl(0.000n 0 13.625n 0 13.675n {vdd} 43.625n {vdd} 43.675n 0 73.625n 0 73.675n {vdd}
@@ -446,14 +446,14 @@ XPCC7 pcc pca7 pcab7 pcc7 pccb7 0 pcc_gate
 XDL7 pcw dla7 dlab7 dl7 dlb7 0 ecrl_buf
 XCL7 pcw cla7 clab7 cl7 clb7 0 ecrl_buf
 XWIRE7 sl7 slb7 pcc7 pccb7 dl7 dlb7 cl7 clb7 0 column_wires
-CSL7 sl7 0 45f
-CSLB7 slb7 0 45f
-CPCC7 pcc7 0 109f
-CPCCB7 pccb7 0 34f
-CDL7 dl7 0 42f
-CDLB7 dlb7 0 42f
-CCL7 cl7 0 42f
-CCLB7 clb7 0 42f
+CSL7 sl7 0 58f
+CSLB7 slb7 0 58f
+CPCC7 pcc7 0 124f
+CPCCB7 pccb7 0 45f
+CDL7 dl7 0 45f
+CDLB7 dlb7 0 45f
+CCL7 cl7 0 66f
+CCLB7 clb7 0 66f
 
 * column 8
 VKEY8 key8_src 0 pwl(0.000n 0 13.625n 0 13.675n {vdd} 53.625n {vdd} 53.675n 0 73.625n 0 73.675n {vdd}
@@ -472,14 +472,14 @@ XPCC8 pcc pca8 pcab8 pcc8 pccb8 0 pcc_gate
 XDL8 pcw dla8 dlab8 dl8 dlb8 0 ecrl_buf
 XCL8 pcw cla8 clab8 cl8 clb8 0 ecrl_buf
 XWIRE8 sl8 slb8 pcc8 pccb8 dl8 dlb8 cl8 clb8 0 column_wires
-CSL8 sl8 0 45f
-CSLB8 slb8 0 45f
-CPCC8 pcc8 0 109f
-CPCCB8 pccb8 0 34f
-CDL8 dl8 0 42f
-CDLB8 dlb8 0 42f
-CCL8 cl8 0 42f
-CCLB8 clb8 0 42f
+CSL8 sl8 0 58f
+CSLB8 slb8 0 58f
+CPCC8 pcc8 0 124f
+CPCCB8 pccb8 0 45f
+CDL8 dl8 0 45f
+CDLB8 dlb8 0 45f
+CCL8 cl8 0 66f
+CCLB8 clb8 0 66f
 
 * column 9
 VKEY9 key9_src 0 pwl(0.000n 0 13.625n 0 13.675n {vdd} 53.625n {vdd} 53.675n 0 94.875n 0 94.925n {vdd}
@@ -498,14 +498,14 @@ XPCC9 pcc pca9 pcab9 pcc9 pccb9 0 pcc_gate
 XDL9 pcw dla9 dlab9 dl9 dlb9 0 ecrl_buf
 XCL9 pcw cla9 clab9 cl9 clb9 0 ecrl_buf
 XWIRE9 sl9 slb9 pcc9 pccb9 dl9 dlb9 cl9 clb9 0 column_wires
-CSL9 sl9 0 45f
-CSLB9 slb9 0 45f
-CPCC9 pcc9 0 109f
-CPCCB9 pccb9 0 34f
-CDL9 dl9 0 42f
-CDLB9 dlb9 0 42f
-CCL9 cl9 0 42f
-CCLB9 clb9 0 42f
+CSL9 sl9 0 58f
+CSLB9 slb9 0 58f
+CPCC9 pcc9 0 124f
+CPCCB9 pccb9 0 45f
+CDL9 dl9 0 45f
+CDLB9 dlb9 0 45f
+CCL9 cl9 0 66f
+CCLB9 clb9 0 66f
 
 * column 10
 VKEY10 key10_src 0 pwl(0.000n 0 53.625n 0 53.675n {vdd} 73.625n {vdd} 73.675n 0 94.875n 0 94.925n {vdd}
@@ -524,14 +524,14 @@ XPCC10 pcc pca10 pcab10 pcc10 pccb10 0 pcc_gate
 XDL10 pcw dla10 dlab10 dl10 dlb10 0 ecrl_buf
 XCL10 pcw cla10 clab10 cl10 clb10 0 ecrl_buf
 XWIRE10 sl10 slb10 pcc10 pccb10 dl10 dlb10 cl10 clb10 0 column_wires
-CSL10 sl10 0 45f
-CSLB10 slb10 0 45f
-CPCC10 pcc10 0 109f
-CPCCB10 pccb10 0 34f
-CDL10 dl10 0 42f
-CDLB10 dlb10 0 42f
-CCL10 cl10 0 42f
-CCLB10 clb10 0 42f
+CSL10 sl10 0 58f
+CSLB10 slb10 0 58f
+CPCC10 pcc10 0 124f
+CPCCB10 pccb10 0 45f
+CDL10 dl10 0 45f
+CDLB10 dlb10 0 45f
+CCL10 cl10 0 66f
+CCLB10 clb10 0 66f
 
 * column 11
 VKEY11 key11_src 0 pwl(0.000n 0 53.625n 0 53.675n {vdd} 73.625n {vdd} 73.675n 0 94.875n 0 94.925n {vdd}
@@ -550,14 +550,14 @@ XPCC11 pcc pca11 pcab11 pcc11 pccb11 0 pcc_gate
 XDL11 pcw dla11 dlab11 dl11 dlb11 0 ecrl_buf
 XCL11 pcw cla11 clab11 cl11 clb11 0 ecrl_buf
 XWIRE11 sl11 slb11 pcc11 pccb11 dl11 dlb11 cl11 clb11 0 column_wires
-CSL11 sl11 0 45f
-CSLB11 slb11 0 45f
-CPCC11 pcc11 0 109f
-CPCCB11 pccb11 0 34f
-CDL11 dl11 0 42f
-CDLB11 dlb11 0 42f
-CCL11 cl11 0 42f
-CCLB11 clb11 0 42f
+CSL11 sl11 0 58f
+CSLB11 slb11 0 58f
+CPCC11 pcc11 0 124f
+CPCCB11 pccb11 0 45f
+CDL11 dl11 0 45f
+CDLB11 dlb11 0 45f
+CCL11 cl11 0 66f
+CCLB11 clb11 0 66f
 
 * column 12
 VKEY12 key12_src 0 pwl(0.000n 0 53.625n 0 53.675n {vdd} 73.625n {vdd} 73.675n 0 94.875n 0 94.925n {vdd}
@@ -576,14 +576,14 @@ XPCC12 pcc pca12 pcab12 pcc12 pccb12 0 pcc_gate
 XDL12 pcw dla12 dlab12 dl12 dlb12 0 ecrl_buf
 XCL12 pcw cla12 clab12 cl12 clb12 0 ecrl_buf
 XWIRE12 sl12 slb12 pcc12 pccb12 dl12 dlb12 cl12 clb12 0 column_wires
-CSL12 sl12 0 45f
-CSLB12 slb12 0 45f
-CPCC12 pcc12 0 109f
-CPCCB12 pccb12 0 34f
-CDL12 dl12 0 42f
-CDLB12 dlb12 0 42f
-CCL12 cl12 0 42f
-CCLB12 clb12 0 42f
+CSL12 sl12 0 58f
+CSLB12 slb12 0 58f
+CPCC12 pcc12 0 124f
+CPCCB12 pccb12 0 45f
+CDL12 dl12 0 45f
+CDLB12 dlb12 0 45f
+CCL12 cl12 0 66f
+CCLB12 clb12 0 66f
 
 * column 13
 VKEY13 key13_src 0 pwl(0.000n 0 53.625n 0 53.675n {vdd} 73.625n {vdd} 73.675n 0 126.125n 0
@@ -602,14 +602,14 @@ XPCC13 pcc pca13 pcab13 pcc13 pccb13 0 pcc_gate
 XDL13 pcw dla13 dlab13 dl13 dlb13 0 ecrl_buf
 XCL13 pcw cla13 clab13 cl13 clb13 0 ecrl_buf
 XWIRE13 sl13 slb13 pcc13 pccb13 dl13 dlb13 cl13 clb13 0 column_wires
-CSL13 sl13 0 45f
-CSLB13 slb13 0 45f
-CPCC13 pcc13 0 109f
-CPCCB13 pccb13 0 34f
-CDL13 dl13 0 42f
-CDLB13 dlb13 0 42f
-CCL13 cl13 0 42f
-CCLB13 clb13 0 42f
+CSL13 sl13 0 58f
+CSLB13 slb13 0 58f
+CPCC13 pcc13 0 124f
+CPCCB13 pccb13 0 45f
+CDL13 dl13 0 45f
+CDLB13 dlb13 0 45f
+CCL13 cl13 0 66f
+CCLB13 clb13 0 66f
 
 * column 14
 VKEY14 key14_src 0 pwl(0.000n 0 13.625n 0 13.675n {vdd} 53.625n {vdd} 53.675n 0 73.625n 0 73.675n {vdd}
@@ -628,14 +628,14 @@ XPCC14 pcc pca14 pcab14 pcc14 pccb14 0 pcc_gate
 XDL14 pcw dla14 dlab14 dl14 dlb14 0 ecrl_buf
 XCL14 pcw cla14 clab14 cl14 clb14 0 ecrl_buf
 XWIRE14 sl14 slb14 pcc14 pccb14 dl14 dlb14 cl14 clb14 0 column_wires
-CSL14 sl14 0 45f
-CSLB14 slb14 0 45f
-CPCC14 pcc14 0 109f
-CPCCB14 pccb14 0 34f
-CDL14 dl14 0 42f
-CDLB14 dlb14 0 42f
-CCL14 cl14 0 42f
-CCLB14 clb14 0 42f
+CSL14 sl14 0 58f
+CSLB14 slb14 0 58f
+CPCC14 pcc14 0 124f
+CPCCB14 pccb14 0 45f
+CDL14 dl14 0 45f
+CDLB14 dlb14 0 45f
+CCL14 cl14 0 66f
+CCLB14 clb14 0 66f
 
 * column 15
 VKEY15 key15_src 0 pwl(0.000n 0 13.625n 0 13.675n {vdd} 33.625n {vdd} 33.675n 0 43.625n 0 43.675n {vdd}
@@ -655,14 +655,14 @@ XPCC15 pcc pca15 pcab15 pcc15 pccb15 0 pcc_gate
 XDL15 pcw dla15 dlab15 dl15 dlb15 0 ecrl_buf
 XCL15 pcw cla15 clab15 cl15 clb15 0 ecrl_buf
 XWIRE15 sl15 slb15 pcc15 pccb15 dl15 dlb15 cl15 clb15 0 column_wires
-CSL15 sl15 0 45f
-CSLB15 slb15 0 45f
-CPCC15 pcc15 0 109f
-CPCCB15 pccb15 0 34f
-CDL15 dl15 0 42f
-CDLB15 dlb15 0 42f
-CCL15 cl15 0 42f
-CCLB15 clb15 0 42f
+CSL15 sl15 0 58f
+CSLB15 slb15 0 58f
+CPCC15 pcc15 0 124f
+CPCCB15 pccb15 0 45f
+CDL15 dl15 0 45f
+CDLB15 dlb15 0 45f
+CCL15 cl15 0 66f
+CCLB15 clb15 0 66f
 
 * ------------------------------------------------------------------------------
 * Word under test

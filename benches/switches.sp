@@ -20,9 +20,9 @@ VDD   vdd   0 {vdd}
 
 * Tap voltages are the tanks' own step voltages from the tanks bench at
 * slow_cold, as fractions of VDDPC.
-.param tap1 = {0.519*vddpc}
-.param tap2 = {0.654*vddpc}
-.param tap3 = {0.832*vddpc}
+.param tap1 = {0.548*vddpc}
+.param tap2 = {0.642*vddpc}
+.param tap3 = {0.814*vddpc}
 .param probe = 10m
 
 * ------------------------------------------------------------------------------
@@ -100,7 +100,7 @@ RPCC_S4 pcc_s4_src pcc_s4 500
 * power-clock driver, tanks preset at the tap voltages
 XPC pcs_s0 pcs_s1 pcs_s2 pcs_s3 pcs_s4 pcc_s0 pcc_s1 pcc_s2 pcc_s3 pcc_s4
 + fast wr_en pcs pcc pcw t1 t2 t3 vddpc vddg 0 pc_driver
-CPCW pcw 0 1562f  $ 32 data and care lines, one rail each
+CPCW pcw 0 1664f  $ 32 data and care lines, one rail each
 .ic v(t1)={tap1} v(t2)={tap2} v(t3)={tap3}
 
 * column load, 16 search-line pairs and 16 care columns
@@ -124,86 +124,86 @@ XSL12 pcs keyb key  sl12 slb12 0 ecrl_buf
 XSL13 pcs keyb key  sl13 slb13 0 ecrl_buf
 XSL14 pcs keyb key  sl14 slb14 0 ecrl_buf
 XSL15 pcs keyb key  sl15 slb15 0 ecrl_buf
-CSL0 sl0 0 52f
-CSLB0 slb0 0 52f
-CSL1 sl1 0 52f
-CSLB1 slb1 0 52f
-CSL2 sl2 0 52f
-CSLB2 slb2 0 52f
-CSL3 sl3 0 52f
-CSLB3 slb3 0 52f
-CSL4 sl4 0 52f
-CSLB4 slb4 0 52f
-CSL5 sl5 0 52f
-CSLB5 slb5 0 52f
-CSL6 sl6 0 52f
-CSLB6 slb6 0 52f
-CSL7 sl7 0 52f
-CSLB7 slb7 0 52f
-CSL8 sl8 0 52f
-CSLB8 slb8 0 52f
-CSL9 sl9 0 52f
-CSLB9 slb9 0 52f
-CSL10 sl10 0 52f
-CSLB10 slb10 0 52f
-CSL11 sl11 0 52f
-CSLB11 slb11 0 52f
-CSL12 sl12 0 52f
-CSLB12 slb12 0 52f
-CSL13 sl13 0 52f
-CSLB13 slb13 0 52f
-CSL14 sl14 0 52f
-CSLB14 slb14 0 52f
-CSL15 sl15 0 52f
-CSLB15 slb15 0 52f
+CSL0 sl0 0 66f
+CSLB0 slb0 0 66f
+CSL1 sl1 0 66f
+CSLB1 slb1 0 66f
+CSL2 sl2 0 66f
+CSLB2 slb2 0 66f
+CSL3 sl3 0 66f
+CSLB3 slb3 0 66f
+CSL4 sl4 0 66f
+CSLB4 slb4 0 66f
+CSL5 sl5 0 66f
+CSLB5 slb5 0 66f
+CSL6 sl6 0 66f
+CSLB6 slb6 0 66f
+CSL7 sl7 0 66f
+CSLB7 slb7 0 66f
+CSL8 sl8 0 66f
+CSLB8 slb8 0 66f
+CSL9 sl9 0 66f
+CSLB9 slb9 0 66f
+CSL10 sl10 0 66f
+CSLB10 slb10 0 66f
+CSL11 sl11 0 66f
+CSLB11 slb11 0 66f
+CSL12 sl12 0 66f
+CSLB12 slb12 0 66f
+CSL13 sl13 0 66f
+CSLB13 slb13 0 66f
+CSL14 sl14 0 66f
+CSLB14 slb14 0 66f
+CSL15 sl15 0 66f
+CSLB15 slb15 0 66f
 XPCC0 pcc key keyb pccj0 pccjb0 0 pcc_gate
-CPCC0 pccj0 0 121f
-CPCCB0 pccjb0 0 41f
+CPCC0 pccj0 0 137f
+CPCCB0 pccjb0 0 52f
 XPCC1 pcc key keyb pccj1 pccjb1 0 pcc_gate
-CPCC1 pccj1 0 121f
-CPCCB1 pccjb1 0 41f
+CPCC1 pccj1 0 137f
+CPCCB1 pccjb1 0 52f
 XPCC2 pcc key keyb pccj2 pccjb2 0 pcc_gate
-CPCC2 pccj2 0 121f
-CPCCB2 pccjb2 0 41f
+CPCC2 pccj2 0 137f
+CPCCB2 pccjb2 0 52f
 XPCC3 pcc key keyb pccj3 pccjb3 0 pcc_gate
-CPCC3 pccj3 0 121f
-CPCCB3 pccjb3 0 41f
+CPCC3 pccj3 0 137f
+CPCCB3 pccjb3 0 52f
 XPCC4 pcc key keyb pccj4 pccjb4 0 pcc_gate
-CPCC4 pccj4 0 121f
-CPCCB4 pccjb4 0 41f
+CPCC4 pccj4 0 137f
+CPCCB4 pccjb4 0 52f
 XPCC5 pcc key keyb pccj5 pccjb5 0 pcc_gate
-CPCC5 pccj5 0 121f
-CPCCB5 pccjb5 0 41f
+CPCC5 pccj5 0 137f
+CPCCB5 pccjb5 0 52f
 XPCC6 pcc key keyb pccj6 pccjb6 0 pcc_gate
-CPCC6 pccj6 0 121f
-CPCCB6 pccjb6 0 41f
+CPCC6 pccj6 0 137f
+CPCCB6 pccjb6 0 52f
 XPCC7 pcc key keyb pccj7 pccjb7 0 pcc_gate
-CPCC7 pccj7 0 121f
-CPCCB7 pccjb7 0 41f
+CPCC7 pccj7 0 137f
+CPCCB7 pccjb7 0 52f
 XPCC8 pcc key keyb pccj8 pccjb8 0 pcc_gate
-CPCC8 pccj8 0 121f
-CPCCB8 pccjb8 0 41f
+CPCC8 pccj8 0 137f
+CPCCB8 pccjb8 0 52f
 XPCC9 pcc key keyb pccj9 pccjb9 0 pcc_gate
-CPCC9 pccj9 0 121f
-CPCCB9 pccjb9 0 41f
+CPCC9 pccj9 0 137f
+CPCCB9 pccjb9 0 52f
 XPCC10 pcc key keyb pccj10 pccjb10 0 pcc_gate
-CPCC10 pccj10 0 121f
-CPCCB10 pccjb10 0 41f
+CPCC10 pccj10 0 137f
+CPCCB10 pccjb10 0 52f
 XPCC11 pcc key keyb pccj11 pccjb11 0 pcc_gate
-CPCC11 pccj11 0 121f
-CPCCB11 pccjb11 0 41f
+CPCC11 pccj11 0 137f
+CPCCB11 pccjb11 0 52f
 XPCC12 pcc key keyb pccj12 pccjb12 0 pcc_gate
-CPCC12 pccj12 0 121f
-CPCCB12 pccjb12 0 41f
+CPCC12 pccj12 0 137f
+CPCCB12 pccjb12 0 52f
 XPCC13 pcc key keyb pccj13 pccjb13 0 pcc_gate
-CPCC13 pccj13 0 121f
-CPCCB13 pccjb13 0 41f
+CPCC13 pccj13 0 137f
+CPCCB13 pccjb13 0 52f
 XPCC14 pcc key keyb pccj14 pccjb14 0 pcc_gate
-CPCC14 pccj14 0 121f
-CPCCB14 pccjb14 0 41f
+CPCC14 pccj14 0 137f
+CPCCB14 pccjb14 0 52f
 XPCC15 pcc key keyb pccj15 pccjb15 0 pcc_gate
-CPCC15 pccj15 0 121f
-CPCCB15 pccjb15 0 41f
+CPCC15 pccj15 0 137f
+CPCCB15 pccjb15 0 52f
 
 * ------------------------------------------------------------------------------
 * Measurements

@@ -35,7 +35,7 @@ XMWN  hold  WR_EN VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
 XMXP  write hold  VDDG VDDG sg13_lv_pmos w=0.6u l=0.13u
 XMXN  write hold  VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
 
-* Each switch is sized to settle its step at slow_cold, three cycles in the
+* Each switch is sized for its step at slow_cold, two cycles in the
 * low-energy set and one in the fast set, from its resistance at the tap
 * (ohm um at slow_cold: NMOS 860 at VSS, bootstrapped NMOS 1,710 at T1, PMOS
 * 12,400 at T2, 3,850 at T3 and 2,430 at VDDPC). With the drawn row PCC
@@ -67,14 +67,14 @@ XPCSSMALL1 PCS_S1 slow PCS T1 VDDG VSS step_switch wn=2.4u boost=1.7u  $ 850 ohm
 * T2
 * A PMOS at T2 barely conducts at slow_cold, where T2 settles near 0.65 V in
 * the whole macro, so PCS carried its T1 level through the T2 step.
-XPCSSMALL2 PCS_S2 slow PCS T2 VDDG VSS step_switch wn=4u boost=1.8u  $ 870 ohm
+XPCSSMALL2 PCS_S2 slow PCS T2 VDDG VSS step_switch wn=5u boost=2u  $ 700 ohm, for the two-cycle step
 
 * T3
-XMPCSL3A pcs_small3_p PCS_S3 VDDG VDDG sg13_lv_pmos w=1.2u l=0.13u
+XMPCSL3A pcs_small3_p PCS_S3 VDDG VDDG sg13_lv_pmos w=0.9u l=0.13u
 XMPCSL3B pcs_small3_p slow   VDDG VDDG sg13_lv_pmos w=0.6u l=0.13u
-XMPCSL3C pcs_small3_p PCS_S3 pcs_small3_x VSS sg13_lv_nmos w=0.6u l=0.5u  $ slow pull-down, late turn-on
-XMPCSL3D pcs_small3_x slow   VSS  VSS  sg13_lv_nmos w=0.6u l=0.5u
-XMPCSL3S PCS pcs_small3_p T3 VDDPC sg13_lv_pmos w=12u l=0.13u ng=2  $ 310 ohm
+XMPCSL3C pcs_small3_p PCS_S3 pcs_small3_x VSS sg13_lv_nmos w=0.35u l=0.5u  $ slow pull-down, late turn-on, after the T2 switch is off
+XMPCSL3D pcs_small3_x slow   VSS  VSS  sg13_lv_nmos w=0.35u l=0.5u
+XMPCSL3S PCS pcs_small3_p T3 VDDPC sg13_lv_pmos w=9u l=0.13u ng=2  $ 420 ohm
 
 * VDDPC
 XMPCSL4A pcs_small4_p PCS_S4 VDDG VDDG sg13_lv_pmos w=1.2u l=0.13u
@@ -100,21 +100,21 @@ XMPCCL0S PCC pcc_small0_n VSS VSS sg13_lv_nmos w=2.4u l=0.13u  $ 360 ohm
 XPCCSMALL1 PCC_S1 slow PCC T1 VDDG VSS step_switch wn=4.8u boost=2u  $ 360 ohm
 
 * T2
-XPCCSMALL2 PCC_S2 slow PCC T2 VDDG VSS step_switch wn=8u boost=2.5u  $ 440 ohm, and strong on the way up
+XPCCSMALL2 PCC_S2 slow PCC T2 VDDG VSS step_switch wn=9u boost=2.65u  $ 290 ohm, for the two-cycle step
 
 * T3
-XMPCCL3A pcc_small3_p PCC_S3 VDDG VDDG sg13_lv_pmos w=1.2u l=0.13u
+XMPCCL3A pcc_small3_p PCC_S3 VDDG VDDG sg13_lv_pmos w=1.6u l=0.13u  $ early turn-off, ahead of the VDDPC switch
 XMPCCL3B pcc_small3_p slow   VDDG VDDG sg13_lv_pmos w=0.6u l=0.13u
-XMPCCL3C pcc_small3_p PCC_S3 pcc_small3_x VSS sg13_lv_nmos w=1.2u l=0.5u  $ slow pull-down, late turn-on
-XMPCCL3D pcc_small3_x slow   VSS  VSS  sg13_lv_nmos w=1.2u l=0.5u
-XMPCCL3S PCC pcc_small3_p T3 VDDPC sg13_lv_pmos w=24u l=0.13u ng=4  $ 160 ohm
+XMPCCL3C pcc_small3_p PCC_S3 pcc_small3_x VSS sg13_lv_nmos w=0.45u l=0.5u  $ slow pull-down, late turn-on, after the T2 switch is off
+XMPCCL3D pcc_small3_x slow   VSS  VSS  sg13_lv_nmos w=0.45u l=0.5u
+XMPCCL3S PCC pcc_small3_p T3 VDDPC sg13_lv_pmos w=16u l=0.13u ng=4  $ 250 ohm, two steps a frame dominate its gate drive
 
 * VDDPC
-XMPCCL4A pcc_small4_p PCC_S4 VDDG VDDG sg13_lv_pmos w=4u   l=0.13u
+XMPCCL4A pcc_small4_p PCC_S4 VDDG VDDG sg13_lv_pmos w=2.5u l=0.13u
 XMPCCL4B pcc_small4_p slow   VDDG VDDG sg13_lv_pmos w=0.6u l=0.13u
-XMPCCL4C pcc_small4_p PCC_S4 pcc_small4_x VSS sg13_lv_nmos w=2u   l=0.5u  $ slow pull-down, late turn-on
-XMPCCL4D pcc_small4_x slow   VSS  VSS  sg13_lv_nmos w=2u   l=0.5u
-XMPCCL4S PCC pcc_small4_p VDDPC VDDPC sg13_lv_pmos w=36u l=0.13u ng=6  $ 65 ohm, settles in the EVAL cycle
+XMPCCL4C pcc_small4_p PCC_S4 pcc_small4_x VSS sg13_lv_nmos w=0.5u l=0.5u  $ slow pull-down, late turn-on
+XMPCCL4D pcc_small4_x slow   VSS  VSS  sg13_lv_nmos w=0.5u l=0.5u
+XMPCCL4S PCC pcc_small4_p VDDPC VDDPC sg13_lv_pmos w=15u l=0.13u ng=3  $ 150 ohm, within a few millivolts of VDDPC at SAE
 
 * ------------------------------------------------------------------------------
 * PCS fast set
@@ -132,10 +132,10 @@ XMPCSF0S PCS pcs_fast0_n VSS VSS sg13_lv_nmos w=2u l=0.13u  $ 430 ohm
 * T2, plain transmission gate
 * Each half has its own NAND. The PMOS turns on late, after the VDDPC switch
 * is off, and the NMOS early, as it carries the step up from VSS.
-XMPCSF2A pcs_fast2_p PCS_S2 VDDG VDDG sg13_lv_pmos w=3u l=0.13u  $ early turn-off
+XMPCSF2A pcs_fast2_p PCS_S2 VDDG VDDG sg13_lv_pmos w=8u l=0.13u  $ early turn-off
 XMPCSF2B pcs_fast2_p FAST   VDDG VDDG sg13_lv_pmos w=3u l=0.13u
-XMPCSF2C pcs_fast2_p PCS_S2 pcs_fast2_x VSS sg13_lv_nmos w=2u l=0.25u  $ slow pull-down, late turn-on
-XMPCSF2D pcs_fast2_x FAST   VSS  VSS  sg13_lv_nmos w=2u l=0.25u
+XMPCSF2C pcs_fast2_p PCS_S2 pcs_fast2_x VSS sg13_lv_nmos w=2u l=0.35u  $ slow pull-down, late turn-on
+XMPCSF2D pcs_fast2_x FAST   VSS  VSS  sg13_lv_nmos w=2u l=0.35u
 XMPCSF2G pcs_fast2_a PCS_S2 VDDG VDDG sg13_lv_pmos w=0.6u l=0.13u
 XMPCSF2H pcs_fast2_a FAST   VDDG VDDG sg13_lv_pmos w=0.6u l=0.13u
 XMPCSF2I pcs_fast2_a PCS_S2 pcs_fast2_y VSS sg13_lv_nmos w=0.6u l=0.13u
@@ -146,10 +146,10 @@ XMPCSF2P PCS pcs_fast2_p T2 VDDPC sg13_lv_pmos w=40u l=0.13u ng=8  $ final appro
 XMPCSF2N PCS pcs_fast2_n T2 VSS   sg13_lv_nmos w=6u l=0.13u  $ carries the first half of the step up from VSS
 
 * VDDPC
-XMPCSF4A pcs_fast4_p PCS_S4 VDDG VDDG sg13_lv_pmos w=4u   l=0.13u
+XMPCSF4A pcs_fast4_p PCS_S4 VDDG VDDG sg13_lv_pmos w=6u   l=0.13u  $ early turn-off, ahead of the T2 PMOS
 XMPCSF4B pcs_fast4_p FAST   VDDG VDDG sg13_lv_pmos w=2u   l=0.13u
-XMPCSF4C pcs_fast4_p PCS_S4 pcs_fast4_x VSS sg13_lv_nmos w=1.5u l=0.3u  $ just after the T2 switch is off
-XMPCSF4D pcs_fast4_x FAST   VSS  VSS  sg13_lv_nmos w=1.5u l=0.3u
+XMPCSF4C pcs_fast4_p PCS_S4 pcs_fast4_x VSS sg13_lv_nmos w=1.5u l=0.7u  $ after the T2 PMOS is off, whose source follows PCS up
+XMPCSF4D pcs_fast4_x FAST   VSS  VSS  sg13_lv_nmos w=1.5u l=0.7u
 XMPCSF4S PCS pcs_fast4_p VDDPC VDDPC sg13_lv_pmos w=24u l=0.13u ng=4  $ 100 ohm
 
 * ------------------------------------------------------------------------------
@@ -184,12 +184,12 @@ XMPCCF2N PCC pcc_fast2_n T2 VSS   sg13_lv_nmos w=8u l=0.13u  $ carries the first
 * VDDPC
 * The VDDPC switch must reach the columns early in the EVAL cycle, because a
 * single-bit mismatch only discharges its matchline once PCCj passes T2. Its
-* fast turn-on races the T2 NMOS turn-off, which is sized to stay about 1 ps
-* ahead at fast_hot.
+* turn-on is held back by 0.35 um pull-downs, just enough to follow the T2
+* NMOS turn-off at slow_cold.
 XMPCCF4A pcc_fast4_p PCC_S4 VDDG VDDG sg13_lv_pmos w=8u   l=0.13u
 XMPCCF4B pcc_fast4_p FAST   VDDG VDDG sg13_lv_pmos w=4u   l=0.13u
-XMPCCF4C pcc_fast4_p PCC_S4 pcc_fast4_x VSS sg13_lv_nmos w=3u l=0.2u  $ just after the T2 switch is off
-XMPCCF4D pcc_fast4_x FAST   VSS  VSS  sg13_lv_nmos w=3u l=0.2u
+XMPCCF4C pcc_fast4_p PCC_S4 pcc_fast4_x VSS sg13_lv_nmos w=3u l=0.35u  $ just after the T2 switch is off
+XMPCCF4D pcc_fast4_x FAST   VSS  VSS  sg13_lv_nmos w=3u l=0.35u
 XMPCCF4S PCC pcc_fast4_p VDDPC VDDPC sg13_lv_pmos w=48u l=0.13u ng=8  $ 50 ohm, for the search time
 
 * ------------------------------------------------------------------------------

@@ -40,7 +40,7 @@ XCELL15 WL DL15 DLB15 CL15 CLB15 SL15 SLB15 PCC15 PCCB15 ML VGW PRE_N CLR VDD VS
 * the bucket is about 0.9 times the matchline. In fast mode EVAL holds VGW at
 * VSS through the evaluation.
 XMFOOT   VGW EVAL VSS VSS sg13_lv_nmos w=1.5u l=0.13u  $ clears VGW and the bucket within the reset cycle at slow_cold
-XMBUCKET VGW VDD  VGW VSS sg13_lv_nmos w=4u   l=1u     $ gate capacitance to VDD, inverted over the whole VGW swing
+XMBUCKET VGW VDD  VGW VSS sg13_lv_nmos w=4u   l=0.13u  $ VGW wire and N7 already hold about the matchline, this tops it up
 
 * The amplifier has a supply of its own, so that its energy is measured apart.
 XSENSE ML VREFI SAE MATCH matchb VDDSA VSS sense_amp

@@ -2,11 +2,10 @@
 * step_switch.sp   power-clock step switch with bootstrapped NMOS gate
 * ------------------------------------------------------------------------------
 
-* Only the T1 switches and the low-energy PCC T2 switch use this cell. Near T1
-* neither a plain NMOS nor a PMOS conducts at slow_cold, and near T2 a PMOS
-* conducts only weakly on the way up. The gate drivers are skewed so that the
-* switch turns on late and off early, because the one-hot selects change at
-* the same clock edge.
+* The low-energy T1 and T2 switches use this cell. Near T1 neither a plain
+* NMOS nor a PMOS conducts at slow_cold, and near T2 a PMOS conducts only
+* weakly. The gate drivers are skewed so that the switch turns on late and
+* off early, because the one-hot selects change at the same clock edge.
 .subckt step_switch SELECT ENABLE OUT RAIL VDDG VSS wn=1u boost=1.6u
 
 * select and enable NAND
@@ -30,7 +29,7 @@ XMFN  charge_n on       stack VSS   sg13_lv_nmos w=0.3u  l=0.13u
 XMFM  stack    late_n   VSS   VSS   sg13_lv_nmos w=0.3u  l=0.13u
 
 * kick
-XMKP  kick     late_n   VDDG  VDDG  sg13_lv_pmos w=0.3u  l=0.8u  $ slow rise lets the clamp follow, below 1.65 V at fast_hot
+XMKP  kick     late_n   VDDG  VDDG  sg13_lv_pmos w=0.15u l=0.4u  $ slow rise lets the clamp follow, with the drive of 0.3 um by 0.8 um on a quarter of the gate
 XMKN  kick     late_n   VSS   VSS   sg13_lv_nmos w=0.3u  l=0.13u $ holds kick low while gate_n precharges
 
 * boosted NMOS gate

@@ -547,7 +547,7 @@ The reference filter, fed from an ideal source, gives 4.251 nV per root
 hertz at VREFI at 1 MHz at typ, equal to 4kTR of its 1097 ohm resistor, and
 83.0 uV rms over the band, the kT/C of its capacitor. This reference noise
 is common to all rows and is not in the figures above.
-=======
+
 37. Power clock against the drawn row's loads
 ---------------------------------------------
 

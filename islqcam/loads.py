@@ -4,18 +4,18 @@
 
 from islqcam.ports import BITS, WORDS
 
-# Column line load of one extracted row, farads: its wire segment and the
-# gates and junctions of its cell. Rising PCCj also charges MIS or MAT of the
-# cell, so that is counted on PCCj.
+# Column line load of one extracted two-tier row, farads: its wire segment
+# and the gates and junctions of its cell. Rising PCCj also charges MIS or
+# MAT of the cell, so that is counted on PCCj.
 ROW_LOAD = {
-    "sl":   3.0e-15,
-    "slb":  3.0e-15,
-    "pcc":  7.3e-15,
-    "pccb": 2.3e-15,
-    "dl":   2.8e-15,
-    "dlb":  2.8e-15,
-    "cl":   2.8e-15,
-    "clb":  2.8e-15,
+    "sl":   3.9e-15,
+    "slb":  3.9e-15,
+    "pcc":  8.3e-15,
+    "pccb": 3.0e-15,
+    "dl":   3.0e-15,
+    "dlb":  3.0e-15,
+    "cl":   4.4e-15,
+    "clb":  4.4e-15,
 }
 
 # run from the column periphery to the first row (cells/column_wires.sp)
@@ -35,11 +35,12 @@ def pcw_load():
 # Tank voltages over VDDPC, one column a use
 #   prerun     start of the whole-macro pre-run, tanks bench at typ
 #   row        start of the row bench, near the fast-mode steady state
-#   switches   taps of the switches bench, tanks bench at slow_cold
+#   switches   taps of the switches bench, tanks bench at slow_cold on the
+#              two-cycle low-energy frame
 TANK_FRACTIONS = {
     "prerun":   (0.440, 0.624, 0.820),
     "row":      (0.440, 0.680, 0.820),
-    "switches": (0.519, 0.654, 0.832),
+    "switches": (0.548, 0.642, 0.814),
 }
 
 
