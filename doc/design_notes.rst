@@ -799,3 +799,216 @@ The fast-mode figure at sf_cold was met before note 39 (0 words, 208 mV)
 and misses in this run, which points at the wider P1 and P2 against the
 slow compare stacks at that corner. The rows stay in the pending list with
 these figures.
+
+43. Compare-node clear and matchline bucket
+-------------------------------------------
+
+The misses of note 41 are cells that flip from a match to a mismatch with the
+falling ramp's residue on the wrong compare node. Each cell now has two
+minimum NMOS (N10, N11) from MIS and MAT to VSS on a row line CLR. The
+sequencer holds CLR high while PCC is at VSS in fast mode and between
+operations after a fast search or a write, and drops it at the edge at which
+PCC leaves VSS, so every fast evaluation starts from two cleared nodes. CLR
+stays low through low-energy frames, where PCC now lags PCS by two steps and
+the compare stacks clear the residue before PCCj rises. The clear line is
+buffered by a sg13g2_buf_8, because it carries 53 fF of wire a row in the
+two-tier row.
+
+In low-energy mode EVAL is high only in cycle 21, after PCC is back at VSS
+and while PRE_N is high, and VGW floats through the evaluation. The drawn
+VGW already carries 54 fF of wire and the N7 sources, about the matchline's
+own capacitance, so the bucket device (an NMOS with its gate on VDD) was cut
+from 4 um by 1 um to 4 um by 0.13 um. The sequencer does not yet run a reset
+window after RSTN before its first low-energy search (rule 5). The benches
+start with VGW at VSS from the operating point and run two warm-up searches.
+
+44. Low-energy frame with two cycles a step
+-------------------------------------------
+
+The low-energy table of the frame module, ``rtl/seq.sv`` and every deck
+written from the module (``tanks``, ``switches``, ``seq_cosim``, ``row``
+and ``rtl/frame_tables.svh``) now has two cycles a step with each step on
+an odd cycle, PCC two steps behind PCS on the way up and one step ahead on
+the way down, SAE at cycle 12 and the bucket reset at cycle 21. ``seq_reset``
+checks both tables and the rules at every edge, including the two-step lag,
+the one-cycle SAE delay after PCC reaches VDDPC, the bucket window and the
+clear (0 failures over 324 frames). ``seq_cosim`` gave 0 mismatches at
+typical through the output buffers. The frame figures that several files
+need (frame lengths, the SAE cycle, the phases of the energy split, the
+tanks bench's frame and sample phase) are computed from the module, and the
+core's port order, the sequencer's output order and the column loads each
+come from one module (``islqcam/ports.py``, ``islqcam/loads.py``).
+
+45. Two-tier cell
+-----------------
+
+The cell is now drawn in two tiers, the compare devices below and the two
+latches above and mirrored, so that the two gate channels meet in the
+middle. It is 16.40 um by 14.54 um against 25.15 um by 11.22 um for the
+one-line cell with the clear devices, and the row lines are about 35%
+shorter. The compact cell of about 8 um by 6 um was not reached, because the
+strip-and-channel placement of ``layout/qat_row.tcl`` keeps the row lines in
+channels beside the devices. It needs latches with shared vertical poly and
+the row lines over the devices. The table below gives the wire capacitance
+of the extraction (sum of the extracted capacitors on each net,
+``signoff extract signoff/qat_row.toml qat_row``) against section 5 of the
+plan.
+
+.. table:: extracted wire, one row or one column segment
+
+   ============== ============= ============= ==========
+   net            one-line (fF) two-tier (fF) budget
+   ============== ============= ============= ==========
+   ML             46.6          39.7
+   PRE_N          38.1          31.4
+   WL             94.3          72.2
+   VGW            67.5          54.1
+   CLR            67.0          53.2
+   SL0            2.61          3.54
+   PCC0           2.86          3.49
+   PCCB0          1.49          2.18
+   DL0            1.71          1.90
+   CL0            2.50          4.07
+   MIS            4.37          5.39          1.5
+   MAT            3.87          4.20          1.5
+   MIS to MAT     1.25          1.24          0.3
+   ============== ============= ============= ==========
+
+The column segments grew with the taller cell, and MIS and MAT stay about
+three times their budget. A swap of the compare tier's rails that put CLR
+beside WL across the tier boundary gave 21.6 fF between them and was
+undone. Both layouts were DRC clean and LVS matched (``signoff run
+signoff/qat_row.toml --only drc,lvs``), and the layout fault still fails
+LVS with DRC clean.
+
+46. Amplifier output stage
+--------------------------
+
+A bench of its own (``sa_delay``) clocks one amplifier as a fast search does,
+with the wire of the extracted row on its internal nodes, and alternates a
+full match with a 0.45 V mismatch against VREFI fed through ``vref_filter``
+and shared with 15 more amplifiers. At slow_cold the StrongARM reached half
+swing 0.48 ns to 0.64 ns after SAE, and the output stage added 0.4 ns. The
+set and reset inverters now carry their width in the PMOS, whose rising edge
+alone is timed, and in the NOR latch only the devices on the timed path are
+wide. The StrongARM is unchanged. The table below gives the schematic before
+and after (``signoff sim signoff/islqcam.toml sa_delay --corner CORNER`` and
+``sa_offset --samples 30``).
+
+.. table:: amplifier, schematic
+
+   ========= ============ ============ ============ ============
+   corner    delay before delay after  offset       offset
+                                       before       after
+   ========= ============ ============ ============ ============
+   typ       0.732 ns     0.628 ns     22.5 mV      24.0 mV
+   slow_cold 1.046 ns     0.885 ns     19.7 mV      20.4 mV
+   fast_hot  0.645 ns     0.560 ns     29.9 mV      29.6 mV
+   sf_cold   0.872 ns     0.746 ns     19.5 mV      20.9 mV
+   fs_hot    1.003 ns     0.862 ns     23.2 mV      24.5 mV
+   ========= ============ ============ ============ ============
+
+The 0.5 ns budget is still missed by 0.25 ns to 0.39 ns at the slow corners.
+A stronger tail is the largest lever and cannot be taken at fast_hot: 2 um by
+0.13 um gave 0.67 ns at slow_cold and 33.0 mV at fast_hot, 4 um by 0.13 um
+0.60 ns and 37.7 mV (15 seeds each). Larger set and reset inverters gave
+0.84 ns and 30.0 mV at fast_hot and were backed off one step.
+
+The kickback on VREFI is the channel charge that the 16 input devices draw
+when the tail falls: 142 mV at slow_cold and 265 mV at fast_hot in
+``sa_delay``, against 10 mV of budget. It narrows a mismatch decision. With
+100 pF on VREFI it fell to 2 mV, which only bounds the effect. A dummy NMOS
+on each input with source and drain on SAE halved it (71 mV) and doubled the
+SAE energy, so it was not taken. The kickback stays open.
+
+47. Power clock on the two-cycle frame
+--------------------------------------
+
+With two cycles a step the bootstrapped T2 switches ended their steps 31 mV
+(up) and 47 mV (down) short at slow_cold, and break-before-make was negative
+on the PCC T3 switch at every corner (-57 ps at slow_cold) and on two fast
+changes of PCS and one of PCC. The T2 switches are wider (PCS 5 um, PCC
+9 um), the PCC T3 and VDDPC switches and the PCS T3 switch are smaller, with
+their NAND drivers skewed again, the kick PMOS of ``step_switch`` is 0.15 um
+by 0.4 um, and the fast VDDPC switches turn on later. The switches bench
+takes its taps from the tanks bench at slow_cold on the new frame. The table
+below gives the figures after the change.
+
+.. table:: power clock on the two-cycle frame, schematic
+
+   ========= ====== ========= ======= ======= ========== ==========
+   corner    settle max       gate,   ratio   step error bbm small
+             cycles device V  LE (pJ)         LE (mV)    / fast (ps)
+   ========= ====== ========= ======= ======= ========== ==========
+   typ       17     1.613     0.642   0.641   28.2       24.6 / 8.2
+   slow_cold 21     1.567     0.520   0.681   45.2       32.7 / 4.4
+   fast_hot  15     1.648     0.809   0.641   15.9       32.8 / 19.0
+   sf_cold   17     1.501     0.520   0.656
+   fs_hot    16     1.441     0.527   0.651
+   ========= ====== ========= ======= ======= ========== ==========
+
+The tanks runs at typ, slow_cold and fast_hot exceeded the bench's 15
+minutes on the shared machine, so those figures come from the same decks
+run with ngspice and the bench's own post-processing (``python3 -m
+islqcam.tanks``). The low-energy step error at slow_cold stays near 45 mV
+against about 15 mV. Each bootstrap costs about 60 fJ a frame before it
+drives anything, so a wider switch or a faster kick trades against the gate
+drive and the 1.65 V limit (a faster kick lifted the boosted gates to
+1.669 V at fast_hot). The fast-mode T2 step still ends 91 mV short at
+slow_cold. These resized switches were run in the tanks and switches
+benches only before the whole-macro runs of note 48.
+
+48. Whole macro on the two-cycle frame and the two-tier row
+-----------------------------------------------------------
+
+The ``fast`` and ``lowe`` benches ran at the five corners on the two-tier row
+with the clear, the bucket, the new amplifier output stage and the resized
+power clock (``signoff sim`` on the working tree of this landing with the
+bench time-outs tripled, extracted row). The table below gives the figures
+against those of the CI run on 894600c (one-line row, no clear, no bucket).
+
+.. table:: whole macro, extracted row
+
+   ===================== ========= ============ ============
+   figure                corner    894600c      this run
+   ===================== ========= ============ ============
+   fast, wrong words     typ       0            0
+   fast, wrong words     fast_hot  0            0
+   fast, wrong words     sf_cold   1            13
+   fast, wrong words     fs_hot    2            1
+   fast, wrong words     slow_cold 12           26
+   fast, margin          sf_cold   92 mV        220 mV
+   fast, margin          fs_hot    -66 mV       77 mV
+   fast, margin          slow_cold -61 mV       -31 mV
+   fast, search time     slow_cold 5.18 ns      6.47 ns
+   fast, search time     fs_hot    5.97 ns      5.11 ns
+   lowe, wrong words     sf_cold   0            37
+   lowe, wrong words     fs_hot    0            57
+   lowe, wrong words     slow_cold 12           82
+   lowe, margin          slow_cold -20 mV       -46 mV
+   ===================== ========= ============ ============
+
+The clear raised the fast-mode margin at sf_cold and fs_hot, but the
+1.08 V corners still miss, and the slow_cold search time grew. The
+low-energy searches fail at every 1.08 V corner. In the ``lowe`` run at
+slow_cold almost every mismatching matchline still stands at 1.17 V to
+1.23 V at SAE, so the matchlines did not discharge at all. The likely cause
+is the floating VGW, which fills through the N8 and N7 stacks of cells whose
+MIS holds the residue during the 14 ns of precharge and the first steps, up
+to where N7 cuts off, so that no bucket is left when the key is applied. VGW
+was not saved in that run, so this is not yet confirmed. A reset window just
+before PCC leaves VSS, or the clear in low-energy mode as well, would remove
+it, and both change the binding low-energy table or the clear's energy. The
+``lowe`` runs at typ and fast_hot had not finished when this note was
+written.
+
+The run also measured the simulation cost on this machine. ``fast`` took 55
+to 60 minutes of CPU a corner and ``lowe`` more than 60, against 23 to 27 in
+the CI run on 894600c, and the ``row`` bench 8.6 minutes against about 5. A
+chain of 500 inverters (1,000 PSP devices, 4,231 accepted points, KLU, one
+thread) took 177 s, where the facts give 62 s for 1,000 devices and 4,100
+points. The clear and the bucket do not account for it: the ``row`` deck
+with CLR held low, or without the bucket, took the same time (516 s, 523 s
+and 525 s). At this speed the whole CI run, with 15 runs of the drawn row,
+the macro bench and the five corners of every whole-macro bench, needs
+about 1,100 CPU-minutes, more than 120 minutes on 8 cores.

@@ -146,3 +146,94 @@ table below with the run that covers each.
      - KLU, trap at reltol 1e-3 and a tstep chosen from the edges in every whole-core deck, the tanks bench at 150 frames from an explicit discharged state.
      - CPU time of one run with the extracted row: ``macro`` 43 min at typical, ``fast`` 21 to 22 min and ``lowe`` 22 to 24 min a corner, ``tanks`` about 6 min, ``row`` about 5 min. Meters on the core's supply pins through ngspice's ``.probe`` more than doubled the time of ``lowe``, so each block has its own bench source instead.
 
+
+A review of the drawn row found five faults in the plan (E1 to E5), and a
+reading of the clean-clone CI run and the layout five more (D1 to D5). A
+review of the revised plan found five more (F1 to F5). They are listed in
+the table below with the run that covers each. Figures marked "run of this
+session" come from ``signoff sim`` runs on the working tree of that
+landing, not from a clean-clone CI run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, and result
+   * - E1
+     - A divide-by-two timebase cannot time the old low-energy steps at cycles 1, 4, 7 and 10.
+     - major
+     - Low-energy table with two cycles a step, every step on an odd cycle, 24 busy cycles of 32.
+     - ``seq_reset`` checks the new table and rules at every edge (0 failures over 324 frames). The sequencer built for energy and its transistor-level energy are not built yet (pending list).
+   * - E2
+     - No amplifier that meets the offset row fits a 0.40 pJ line, so the energy budget cannot close.
+     - critical
+     - Budget rebuilt from the measured split and the computed floor. energy_le is pursued to its floor and then carried as out of reach.
+     - The amplifiers have a supply of their own (VDDSA), and ``macro`` and ``lowe`` print their energy as a line of the split. Not measured on the two-tier row in this landing, because the macro bench did not run (design note 48).
+   * - E3
+     - The fast-mode power leaves out the sequencer.
+     - major
+     - Sequencer at most 2.2 pJ a fast search.
+     - Not built yet. ``power_fast`` stays in the pending list.
+   * - E4
+     - The footer does not limit the swing, and a bucket reset while PRE_N is low fights the MIS residue.
+     - major
+     - VGW as a charge bucket in low-energy mode, reset in cycle 21 while PRE_N is high and PCC at VSS, floating otherwise.
+     - ``seq_reset`` checks the window at every edge. In ``lowe`` (run of this landing) the mismatching matchlines at the 1.08 V corners stay near VDD at SAE, most likely because VGW fills before the evaluation (37 to 82 wrong words, design note 48, open).
+   * - E5
+     - One-cycle low-energy steps lift the gate drive and do not settle at slow_cold.
+     - major
+     - Steps of two cycles.
+     - ``tanks`` on the two-cycle frame: gate drive 0.642 pJ a low-energy frame and ratio 0.641 at typ, settled in 15 to 21 cycles at the five corners. ``switches``: the low-energy step ends 45 mV short at slow_cold (open, design note 47).
+   * - D1
+     - The drawn row's margin row was judged at typical only.
+     - critical
+     - The locked row holds the five corners with three samples each.
+     - ``signoff/qat_row.limits.toml`` is the locked copy. ``row`` (run of this landing, two-tier row): 154 mV at slow_cold (three samples, 0 wrong searches), 957 mV at typ and 1273 mV at fast_hot against 200 mV. sf_cold and fs_hot were not run (open).
+   * - D2
+     - The cell drawn in one line makes every row line long and loads MIS, MAT and PCC.
+     - critical
+     - A compact cell with the lines over the devices, and the extracted loads tabulated against the budgets.
+     - The cell is drawn in two tiers (16.40 um by 14.54 um). ML fell from 46.6 fF to 39.7 fF of wire, PRE_N from 38.1 to 31.4, WL from 94.3 to 72.2 and VGW from 67.5 to 54.1 fF, while the column segments and MIS (5.4 fF) grew. The 8 um by 6 um cell is not reached (design note 45, open).
+   * - D3
+     - A cell that flips from a match to a mismatch regenerates the old result from the residue.
+     - critical
+     - Two-step PCC lag in low-energy mode, both compare nodes cleared before each fast evaluation.
+     - ``fast`` (run of this landing): margin 220 mV at sf_cold and 77 mV at fs_hot against -66 and 92 mV before, but 13, 1 and 26 wrong words at sf_cold, fs_hot and slow_cold. ``lowe`` fails at the 1.08 V corners through the bucket (E4). Open.
+   * - D4
+     - The frame timing was typed in five places.
+     - major
+     - Every frame figure from the frame module.
+     - ``tests/test_tanks.py`` regenerates ``rtl/frame_tables.svh``, the ``tanks``, ``switches``, ``seq_cosim`` and ``row`` decks and compares them with the committed files, and checks the SAE edges of the row deck against the fast table.
+   * - D5
+     - The extracted amplifier takes about 0.9 ns from SAE to MATCH.
+     - major
+     - Output latch sized to its load.
+     - ``sa_delay`` on the schematic with the extracted wire: 0.885 ns at slow_cold, 0.862 ns at fs_hot, 0.628 ns at typ, against 0.5 ns (open, design note 46). The drawn row with the new sizes gives a search time of 5.06 to 5.10 ns at slow_cold in ``row``.
+   * - F1
+     - Fast-mode power misses on the plan's own figures.
+     - major
+     - The bucket may serve fast mode too, and the power budget is split by block.
+     - The bucket serves low-energy mode only. ``power_fast`` needs the sequencer on transistors and stays in the pending list.
+   * - F2
+     - The sequencer's floor left out the clock-gate cells.
+     - major
+     - Floor 2.5 pJ with the gates counted.
+     - Not built yet (pending list).
+   * - F3
+     - The CPU budgets did not fit the CI budget.
+     - major
+     - Per-bench budgets cut and their sum stated.
+     - On this machine the benches take about 2.4 times their CPU of the CI run on 894600c (``fast`` 55 to 60 minutes a corner), so the CI run cannot meet 120 minutes (design note 48, pending list).
+   * - F4
+     - Four energy lines were budgeted below their floors.
+     - major
+     - Every line at its floor.
+     - The macro and lowe benches print the split by block in the lines of section 5 of the plan. Not measured on the two-tier row (design note 48).
+   * - F5
+     - Rule 2 asked for a two-step lead on the way down.
+     - minor
+     - Two steps behind on the way up, one ahead on the way down.
+     - ``seq_reset`` checks the two-step lag on the way up and the table's one-step lead on the way down (0 failures).

@@ -12,7 +12,7 @@ search lines are worth carrying into the next classifier.
  KEY KMASK WDATA WCARE WADDR          CLK 800 MHz, RSTN, MODE, SRCH, WE
         |                                        |
         |                                  +-----v-----+
-        |                                  |    seq    |-- PRE_N EVAL SAE SL_EN WR_EN WL_EN
+        |                                  |    seq    |-- PRE_N EVAL SAE CLR SL_EN WR_EN WL_EN
         |                                  +-----+-----+
         |                                        | PCS_S PCC_S FAST
         |        VDDPC                     +-----v---------------------+
@@ -31,77 +31,53 @@ search lines are worth carrying into the next classifier.
 
 ## 1. Results
 
-The whole macro, with all 256 cells and every analog block as transistors and
-the sequencer acting in d_cosim, writes its 16 words and searches them in both
-modes. The critical row is drawn (`layout/qat_row.tcl`, picture in
-`doc/qat_row.png`), passes DRC and LVS in its own configuration
-(`signoff/qat_row.toml`), and its extracted netlist stands in every word of
-every bench. The extracted row carries about four times the estimated wire on its row
-lines and doubles the load on PCC, so the power clock was resized for it
-(design notes 37 to 41). The macro now searches every word correctly at
-typical in both modes, and in low-energy mode at every corner but
-slow_cold. At slow_cold, and in fast mode at fs_hot and sf_cold, cells that
-change from a match to a mismatch between two searches keep a residue on
-their compare nodes and resolve too late for SAE (design note 41). Every
-row not met is listed in `signoff/pending` with its figure.
-
-The table below gives the figures of the clean-clone CI run (`.ci/run` on
-commit 894600c, 2026-12-23), all from the extracted row except the
-sense-amplifier offset, which the specification sets on the schematic, and
-the tanks bench, which holds no row. That run ended SIGNOFF PASS for
-`signoff/qat_row.toml` and SIGNOFF FAIL for `signoff/islqcam.toml` on one
-item only: search_typ was met while it still stood in the pending list. The
-next commit removed that row and changed only the pending list and
-documents; the clean-clone CI has not been rerun since. Corners are those
-of `signoff/islqcam.limits.toml`.
+The table below gives the figures of this landing at the corners of
+`signoff/islqcam.limits.toml`. The whole-macro and row figures come from
+`signoff sim` runs on the working tree of this landing with the extracted
+two-tier row and the bench time-outs tripled (design note 48). The
+clean-clone CI has not been run on this landing, because on this machine it
+needs about 1,100 CPU-minutes, more than its 120 minutes on 8 cores.
+"not finished" marks a run that was still running when the figures were taken.
 
 | figure | limit | typ | fast_hot | sf_cold | fs_hot | slow_cold | bench |
 |---|---|---|---|---|---|---|---|
-| wrong words, fast | 0 | 0 | 0 | 1 | 2 | 12 | fast |
-| search time, fast, cycle-0 edge to MATCH | 5 ns | 4.87 | 4.62 | 5.71 | 5.97 | 5.18 | fast |
-| sense margin, fast | 200 mV | 474 | 1091 | 92 | -66 | -61 | fast |
-| wrong words, low-energy | 0 | 0 | 0 | 0 | 0 | 12 | lowe |
-| sense margin, low-energy | 200 mV | 1114 | 1358 | 199 | 457 | -20 | lowe |
-| sense-amplifier offset, larger side of mean and 3 sigma of 30 seeds (schematic) | 30 mV | 22.5 | 29.9 | 19.5 | 23.2 | 19.7 | sa_offset |
-| tank settling from discharged tanks (schematic) | 100 frames | 19 | 16 | 19 | 18 | 23 | tanks |
-| largest pc_driver device voltage (schematic, own row) | 1.65 V | 1.613 | 1.644 | 1.491 | 1.438 | 1.570 | tanks |
-| one word: wrong words, sense margin, search time | 0 | 0, 993 mV, 4.70 ns | 0, 1331 mV, 4.57 ns | 0, 566 mV, 4.83 ns | 0, 342 mV, 4.95 ns | 0, 129 mV, 6.59 ns | row |
-| wrong words at 150 MS/s, stretch | 0 | 8 | 0 | 15 | 23 | 38 | fast150 |
+| wrong words, fast | 0 | 0 | 0 | 13 | 1 | 26 | fast |
+| search time, fast, cycle-0 edge to MATCH (ns) | 5 | 4.66 | 4.55 | 4.88 | 5.11 | 6.47 | fast |
+| sense margin, fast (mV) | 200 | 471 | 880 | 220 | 77 | -31 | fast |
+| wrong words, low-energy | 0 | not finished | not finished | 37 | 57 | 82 | lowe |
+| sense margin, low-energy (mV) | 200 | not finished | not finished | -12 | -12 | -46 | lowe |
+| sense margin, drawn row, worst of 3 mismatch samples (mV) | 200 | 957 | 1273 | not run | not run | 154 | row |
+| sense-amplifier offset, 3 sigma of 30 seeds, schematic (mV) | 30 | 24.0 | 29.6 | 20.9 | 24.5 | 20.4 | sa_offset |
+| SAE to MATCH, schematic with extracted wire (ns) | 0.5 (budget) | 0.63 | 0.56 | 0.75 | 0.86 | 0.89 | sa_delay |
+| tank settling from discharged tanks, schematic (cycles) | 100 | 17 | 15 | 17 | 16 | 21 | tanks |
+| largest pc_driver device voltage, schematic (V) | 1.65 | 1.613 | 1.648 | 1.501 | 1.441 | 1.567 | tanks |
 
-At typical the macro bench gave 0 wrong words, 9.06 pJ a low-energy search
-against 3.5 pJ, a power-clock ratio of 0.59 against 0.75 and 1.06 mW in
-fast mode against 1.0 mW. The standby current at fast_hot was 7.16 uA
-against the 3 uA stretch limit (leakage bench). The drawn row alone passes
-its own configuration (`signoff/qat_row.toml`, SIGNOFF PASS).
+Every cell now clears both compare nodes before each fast evaluation (N10
+and N11 on the row line CLR), VGW is a charge bucket in low-energy mode, the
+low-energy frame has two cycles a step with PCC two steps behind PCS, and
+the sense amplifiers have a supply pin of their own (VDDSA in the core) so
+that their energy is measured apart. The cell is drawn in two tiers
+(16.40 um by 14.54 um, `doc/qat_row.png`), which shortens the row lines by
+about 35%, and passes DRC and LVS in `signoff/qat_row.toml`. The compact
+cell of about 8 um by 6 um is not reached (design note 45).
 
-The energy of one low-energy search at typical splits by block as follows
-(macro bench, same run). Each block has its own bench source at its pin's
-voltage. The sequencer's registers run as RTL in d_cosim and draw no supply
-current, so they are not counted. Its output buffers are transistors and are
-counted.
+The clear lifted the fast-mode margin at sf_cold and fs_hot, but the 1.08 V
+corners still give wrong words in fast mode, and the low-energy searches
+fail at every 1.08 V corner, most likely because the floating VGW fills
+before the evaluation (design note 48). The macro bench, which gives the
+energy per search, the power-clock ratio and the fast-mode power, was not
+run on this design, because it takes about 110 minutes of CPU here. Its last
+figures, from the CI run on 894600c with the one-line row, were 9.06 pJ a
+low-energy search against 3.5 pJ, a ratio of 0.59 and 1.06 mW in fast mode,
+with the sequencer's registers not counted. Every row not met is listed in
+`signoff/pending` with its figure.
 
-| block | energy (pJ) |
-|---|---|
-| array: cells, matchlines, sense amplifiers | 3.18 |
-| sequencer output buffers and pin buffers | 2.54 |
-| power-clock ladder (VDDPC) | 1.75 |
-| power-clock gate drive (VDDG) | 0.76 |
-| column inputs | 0.68 |
-| word-line drivers | 0.00 |
-| less the energy left in the tanks | -0.14 |
-| total | 9.06 |
-
-The figures below come from runs outside CI, named by bench and corner
-(`signoff sim signoff/islqcam.toml BENCH --corner CORNER`).
-
-| figure | value | corner | bench | source |
-|---|---|---|---|---|
-| key setup time before the cycle-0 edge | -350 ps (the key may arrive 350 ps after the edge) | typ | key_setup | schematic |
-| drain capacitance of a 0.3 um device, areas left to the kit against given | 0.283 fF and 0.283 fF | typ | junction | schematic |
-| step switch on-resistance, low-energy set, PCS at T1, T2, T3 (taps from the earlier tank voltages) | 1746, 429, 1078 ohm; 1660, 1013, 1569 ohm | typ; slow_cold | switches | schematic |
-| power-clock energy a low-energy frame, ladder and gate drive, before the PCC switch changes of design note 35 | 0.430 and 0.428 pJ | typ | tanks | schematic |
-
-The CPU time of one run on one thread in the CI run on 894600c was 49 min for macro, 23 to 25 min a corner for fast, 25 to 27 min for lowe, 10 to 11 min for fast150 and 2 min for leakage. The whole run took 77 min of wall time on 8 cores, both faults included, while it shared the machine with the crossings run (`make crossings`, three simulations at a time, doc/crossings.rst).
+The schematic figures of the sense amplifier (design note 46) and the power
+clock (design note 47) were taken before the whole-macro runs, the
+amplifier with `sa_delay` and `sa_offset`, the power clock with `tanks` and
+`switches`. On the two-cycle frame the power clock's gate drive is
+0.642 pJ a low-energy frame at typ against a 0.65 pJ budget, and the ratio
+of power-clock energy between the modes is 0.641 in the `tanks` bench.
 
 ## 2. Use
 
