@@ -982,6 +982,7 @@ against those of the CI run on 894600c (one-line row, no clear, no bucket).
    fast, margin          slow_cold -61 mV       -31 mV
    fast, search time     slow_cold 5.18 ns      6.47 ns
    fast, search time     fs_hot    5.97 ns      5.11 ns
+   lowe, wrong words     typ       0            3
    lowe, wrong words     sf_cold   0            37
    lowe, wrong words     fs_hot    0            57
    lowe, wrong words     slow_cold 12           82
@@ -999,8 +1000,10 @@ to where N7 cuts off, so that no bucket is left when the key is applied. VGW
 was not saved in that run, so this is not yet confirmed. A reset window just
 before PCC leaves VSS, or the clear in low-energy mode as well, would remove
 it, and both change the binding low-energy table or the clear's energy. The
-``lowe`` runs at typ and fast_hot had not finished when this note was
-written.
+``lowe`` runs at typ and fast_hot gave 3 and 0 wrong words, with margins of
+215 mV and 774 mV, and the low-energy search at typ took 8.97 pJ (sequencer
+registers not counted), of which the matchline restore took 0.79 pJ against
+about 2 pJ on the one-line row.
 
 The run also measured the simulation cost on this machine. ``fast`` took 55
 to 60 minutes of CPU a corner and ``lowe`` more than 60, against 23 to 27 in

@@ -37,15 +37,14 @@ The table below gives the figures of this landing at the corners of
 two-tier row and the bench time-outs tripled (design note 48). The
 clean-clone CI has not been run on this landing, because on this machine it
 needs about 1,100 CPU-minutes, more than its 120 minutes on 8 cores.
-"not finished" marks a run that was still running when the figures were taken.
 
 | figure | limit | typ | fast_hot | sf_cold | fs_hot | slow_cold | bench |
 |---|---|---|---|---|---|---|---|
 | wrong words, fast | 0 | 0 | 0 | 13 | 1 | 26 | fast |
 | search time, fast, cycle-0 edge to MATCH (ns) | 5 | 4.66 | 4.55 | 4.88 | 5.11 | 6.47 | fast |
 | sense margin, fast (mV) | 200 | 471 | 880 | 220 | 77 | -31 | fast |
-| wrong words, low-energy | 0 | not finished | not finished | 37 | 57 | 82 | lowe |
-| sense margin, low-energy (mV) | 200 | not finished | not finished | -12 | -12 | -46 | lowe |
+| wrong words, low-energy | 0 | 3 | 0 | 37 | 57 | 82 | lowe |
+| sense margin, low-energy (mV) | 200 | 215 | 774 | -12 | -12 | -46 | lowe |
 | sense margin, drawn row, worst of 3 mismatch samples (mV) | 200 | 957 | 1273 | not run | not run | 154 | row |
 | sense-amplifier offset, 3 sigma of 30 seeds, schematic (mV) | 30 | 24.0 | 29.6 | 20.9 | 24.5 | 20.4 | sa_offset |
 | SAE to MATCH, schematic with extracted wire (ns) | 0.5 (budget) | 0.63 | 0.56 | 0.75 | 0.86 | 0.89 | sa_delay |
@@ -63,8 +62,9 @@ cell of about 8 um by 6 um is not reached (design note 45).
 
 The clear lifted the fast-mode margin at sf_cold and fs_hot, but the 1.08 V
 corners still give wrong words in fast mode, and the low-energy searches
-fail at every 1.08 V corner, most likely because the floating VGW fills
-before the evaluation (design note 48). The macro bench, which gives the
+fail at every 1.08 V corner and give 3 wrong words at typ, most likely
+because the floating VGW fills before the evaluation (design note 48). The
+macro bench, which gives the
 energy per search, the power-clock ratio and the fast-mode power, was not
 run on this design, because it takes about 110 minutes of CPU here. Its last
 figures, from the CI run on 894600c with the one-line row, were 9.06 pJ a
@@ -72,12 +72,36 @@ low-energy search against 3.5 pJ, a ratio of 0.59 and 1.06 mW in fast mode,
 with the sequencer's registers not counted. Every row not met is listed in
 `signoff/pending` with its figure.
 
-The schematic figures of the sense amplifier (design note 46) and the power
-clock (design note 47) were taken before the whole-macro runs, the
-amplifier with `sa_delay` and `sa_offset`, the power clock with `tanks` and
-`switches`. On the two-cycle frame the power clock's gate drive is
-0.642 pJ a low-energy frame at typ against a 0.65 pJ budget, and the ratio
-of power-clock energy between the modes is 0.641 in the `tanks` bench.
+The energy of one low-energy search at typ splits by block as follows
+(`lowe` bench of the same run, extracted two-tier row, 3 wrong words). The
+sequencer's registers run as RTL in d_cosim and are not counted. Each block
+has its own bench source, and the budget is that of section 5 of the plan.
+
+| block | energy (pJ) | budget (pJ) |
+|---|---|---|
+| sense amplifiers (VDDSA) | 2.18 | 1.10 |
+| matchline restore and cell latches (VDD) | 0.79 | 0.50 |
+| sequencer output and pin buffers | 2.41 | 1.05 |
+| power-clock ladder (VDDPC) | 2.25 | 1.00 |
+| power-clock gate drive (VDDG) | 0.67 | 0.65 |
+| column inputs | 0.69 | 0.60 |
+| word-line drivers | 0.00 | |
+| less the energy left in the tanks | -0.02 | |
+| total, without the sequencer's registers | 8.97 | 4.90 |
+
+The matchline restore fell from about 2 pJ on the one-line row, where every
+mismatching matchline swung to VSS, to 0.79 pJ with the bucket. The
+amplifiers take 136 fJ a decision with the drawn wire and the wider output
+latch, and the ladder takes more on the two-cycle frame than the 1.75 pJ of
+the one-line row. The schematic figures of the sense amplifier (design note
+46) and the power clock (design note 47) were taken before the whole-macro
+runs. On the two-cycle frame the power clock's gate drive is 0.642 pJ a
+low-energy frame at typ in the `tanks` bench, and its ratio of power-clock
+energy between the modes is 0.641.
+
+The CPU time of one run on one thread was 55 to 60 minutes a corner for
+`fast` and 61 to 66 minutes for `lowe`, about 2.4 times that of the CI run
+on 894600c on an earlier machine (design note 48).
 
 ## 2. Use
 
