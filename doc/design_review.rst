@@ -151,7 +151,7 @@ A review of the drawn row found five faults in the plan (E1 to E5), and a
 reading of the clean-clone CI run and the layout five more (D1 to D5). A
 review of the revised plan found five more (F1 to F5). They are listed in
 the table below with the run that covers each. Figures marked "run of this
-session" come from ``signoff sim`` runs on the working tree of that
+landing" come from ``signoff sim`` runs on the working tree of that
 landing, not from a clean-clone CI run.
 
 .. list-table::
