@@ -993,17 +993,17 @@ The clear raised the fast-mode margin at sf_cold and fs_hot, but the
 1.08 V corners still miss, and the slow_cold search time grew. The
 low-energy searches fail at every 1.08 V corner. In the ``lowe`` run at
 slow_cold almost every mismatching matchline still stands at 1.17 V to
-1.23 V at SAE, so the matchlines did not discharge at all. The likely cause
-is the floating VGW, which fills through the N8 and N7 stacks of cells whose
-MIS holds the residue during the 14 ns of precharge and the first steps, up
-to where N7 cuts off, so that no bucket is left when the key is applied. VGW
-was not saved in that run, so this is not yet confirmed. A reset window just
-before PCC leaves VSS, or the clear in low-energy mode as well, would remove
-it, and both change the binding low-energy table or the clear's energy. The
-``lowe`` runs at typ and fast_hot gave 3 and 0 wrong words, with margins of
-215 mV and 774 mV, and the low-energy search at typ took 8.97 pJ (sequencer
-registers not counted), of which the matchline restore took 0.79 pJ against
-about 2 pJ on the one-line row.
+1.23 V at SAE. A copy of that deck run over the first four frames with VGW,
+ML, PCC and one MIS saved shows why. VGW is back at VSS before every
+evaluation (at most 0.08 V), so the bucket is not the cause. PCC lags its
+steps: it stands at 0.60 V at cycle 10, where T3 is about 0.85 V, and at
+0.64 V to 0.73 V at cycle 11.5, and it passes 0.85 V only after the SAE
+edge of cycle 12. MIS of a mismatching cell therefore rises only after SAE
+(0.49 V at cycle 12.5, 0.98 V at cycle 14), and the matchline falls after
+the decision. The PCC T3 and VDDPC switches of the low-energy set were cut
+from 24 um and 36 um to 16 um and 15 um to save gate drive (design note 47)
+and were run against capacitor loads only, and SAE follows PCC's last step
+by one cycle. Wider PCC switches at T3 and VDDPC are the next step.
 
 The run also measured the simulation cost on this machine. ``fast`` took 55
 to 60 minutes of CPU a corner and ``lowe`` more than 60, against 23 to 27 in

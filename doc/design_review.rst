@@ -181,7 +181,7 @@ landing, not from a clean-clone CI run.
      - The footer does not limit the swing, and a bucket reset while PRE_N is low fights the MIS residue.
      - major
      - VGW as a charge bucket in low-energy mode, reset in cycle 21 while PRE_N is high and PCC at VSS, floating otherwise.
-     - ``seq_reset`` checks the window at every edge. In ``lowe`` (run of this landing) the mismatching matchlines at the 1.08 V corners stay near VDD at SAE, most likely because VGW fills before the evaluation (37 to 82 wrong words, design note 48, open).
+     - ``seq_reset`` checks the window at every edge. In ``lowe`` (run of this landing) VGW is back at VSS before every evaluation at slow_cold. The 37 to 82 wrong words at the 1.08 V corners come from PCC reaching its top step after SAE (design note 48, open).
    * - E5
      - One-cycle low-energy steps lift the gate drive and do not settle at slow_cold.
      - major
@@ -201,7 +201,7 @@ landing, not from a clean-clone CI run.
      - A cell that flips from a match to a mismatch regenerates the old result from the residue.
      - critical
      - Two-step PCC lag in low-energy mode, both compare nodes cleared before each fast evaluation.
-     - ``fast`` (run of this landing): margin 220 mV at sf_cold and 77 mV at fs_hot against -66 and 92 mV before, but 13, 1 and 26 wrong words at sf_cold, fs_hot and slow_cold. ``lowe`` fails at the 1.08 V corners through the bucket (E4). Open.
+     - ``fast`` (run of this landing): margin 220 mV at sf_cold and 77 mV at fs_hot against -66 and 92 mV before, but 13, 1 and 26 wrong words at sf_cold, fs_hot and slow_cold. ``lowe`` fails at the 1.08 V corners through the slow PCC steps (E4). Open.
    * - D4
      - The frame timing was typed in five places.
      - major

@@ -62,8 +62,9 @@ cell of about 8 um by 6 um is not reached (design note 45).
 
 The clear lifted the fast-mode margin at sf_cold and fs_hot, but the 1.08 V
 corners still give wrong words in fast mode, and the low-energy searches
-fail at every 1.08 V corner and give 3 wrong words at typ, most likely
-because the floating VGW fills before the evaluation (design note 48). The
+fail at every 1.08 V corner and give 3 wrong words at typ, because PCC
+reaches its top step only after SAE with the low-energy PCC switches cut for
+gate drive (design note 48). The
 macro bench, which gives the
 energy per search, the power-clock ratio and the fast-mode power, was not
 run on this design, because it takes about 110 minutes of CPU here. Its last
