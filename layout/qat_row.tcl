@@ -290,6 +290,12 @@ proc place {plan} {
 # Tracks
 # ------------------------------------------------------------------------------
 
+# A contact of a Metal5 net rises on a via stack and takes a Metal4 place.
+proc on_via_stack {channel net} {
+    global row_metal5 upper_metal5
+    return [expr {($channel eq "lower" && $net in $row_metal5) || ($channel eq "upper" && $net in $upper_metal5)}]
+}
+
 # Metal4 carries the column lines and joins the two channels of a net. Each
 # line sits near the contacts of its net, one pitch from the next.
 proc metal4_lines {layout fixed rails} {
@@ -298,7 +304,7 @@ proc metal4_lines {layout fixed rails} {
     set taken $blocked
     foreach stub [dict get $layout stubs] {
         lassign $stub channel net x
-        if {($channel eq "lower" && $net in $row_metal5) || ($channel eq "upper" && $net in $upper_metal5)} {
+        if {[on_via_stack $channel $net]} {
             lappend taken $x
             continue
         }
@@ -618,7 +624,7 @@ set compare_lines [dict get $compare lines]
 set blocked [dict values $compare_lines]
 foreach stub [dict get $compare stubs] {
     lassign $stub channel net x
-    if {($channel eq "lower" && $net in $row_metal5) || ($channel eq "upper" && $net in $upper_metal5)} {
+    if {[on_via_stack $channel $net]} {
         lappend blocked $x
     }
 }
