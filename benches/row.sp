@@ -707,7 +707,7 @@ XSA15 ml_other vrefi sae match15 matchb15 supply 0 sense_amp
 set num_threads=1
 save v(xrow.ml) v(xrow.vgw) v(match) v(sae) v(pre_n) v(eval) v(vrefi) v(supply) v(pcc)
 + v(pcs) v(pcc0) v(sl0) v(xrow.xcell0.mis) v(t2)
-tran 10p 158.00n 0 50p
+tran 10p 158.00n 0 250p
 
 * per search
 let vhalf = v(supply)[0] / 2

@@ -103,18 +103,18 @@ XPCCSMALL1 PCC_S1 slow PCC T1 VDDG VSS step_switch wn=4.8u boost=2u  $ 360 ohm
 XPCCSMALL2 PCC_S2 slow PCC T2 VDDG VSS step_switch wn=9u boost=2.65u  $ 290 ohm, for the two-cycle step
 
 * T3
-XMPCCL3A pcc_small3_p PCC_S3 VDDG VDDG sg13_lv_pmos w=1.6u l=0.13u  $ early turn-off, ahead of the VDDPC switch
+XMPCCL3A pcc_small3_p PCC_S3 VDDG VDDG sg13_lv_pmos w=3u   l=0.13u  $ early turn-off, ahead of the VDDPC switch
 XMPCCL3B pcc_small3_p slow   VDDG VDDG sg13_lv_pmos w=0.6u l=0.13u
-XMPCCL3C pcc_small3_p PCC_S3 pcc_small3_x VSS sg13_lv_nmos w=0.45u l=0.5u  $ slow pull-down, late turn-on, after the T2 switch is off
-XMPCCL3D pcc_small3_x slow   VSS  VSS  sg13_lv_nmos w=0.45u l=0.5u
-XMPCCL3S PCC pcc_small3_p T3 VDDPC sg13_lv_pmos w=16u l=0.13u ng=4  $ 250 ohm, two steps a frame dominate its gate drive
+XMPCCL3C pcc_small3_p PCC_S3 pcc_small3_x VSS sg13_lv_nmos w=0.9u l=0.5u  $ late turn-on, after the T2 switch is off
+XMPCCL3D pcc_small3_x slow   VSS  VSS  sg13_lv_nmos w=0.9u l=0.5u
+XMPCCL3S PCC pcc_small3_p T3 VDDPC sg13_lv_pmos w=24u l=0.13u ng=4  $ 160 ohm, T3 step within two cycles at slow_cold on 2 pF
 
 * VDDPC
-XMPCCL4A pcc_small4_p PCC_S4 VDDG VDDG sg13_lv_pmos w=2.5u l=0.13u
+XMPCCL4A pcc_small4_p PCC_S4 VDDG VDDG sg13_lv_pmos w=8u   l=0.13u  $ early turn-off, ahead of the T3 switch on the way down
 XMPCCL4B pcc_small4_p slow   VDDG VDDG sg13_lv_pmos w=0.6u l=0.13u
-XMPCCL4C pcc_small4_p PCC_S4 pcc_small4_x VSS sg13_lv_nmos w=0.5u l=0.5u  $ slow pull-down, late turn-on
-XMPCCL4D pcc_small4_x slow   VSS  VSS  sg13_lv_nmos w=0.5u l=0.5u
-XMPCCL4S PCC pcc_small4_p VDDPC VDDPC sg13_lv_pmos w=15u l=0.13u ng=3  $ 150 ohm, within a few millivolts of VDDPC at SAE
+XMPCCL4C pcc_small4_p PCC_S4 pcc_small4_x VSS sg13_lv_nmos w=2u   l=0.5u  $ late turn-on, on within a cycle at slow_cold
+XMPCCL4D pcc_small4_x slow   VSS  VSS  sg13_lv_nmos w=2u   l=0.5u
+XMPCCL4S PCC pcc_small4_p VDDPC VDDPC sg13_lv_pmos w=36u l=0.13u ng=6  $ 65 ohm, PCC at VDDPC one cycle after its step starts, at slow_cold
 
 * ------------------------------------------------------------------------------
 * PCS fast set

@@ -1015,3 +1015,32 @@ with CLR held low, or without the bucket, took the same time (516 s, 523 s
 and 525 s). At this speed the whole CI run, with 15 runs of the drawn row,
 the macro bench and the five corners of every whole-macro bench, needs
 about 1,100 CPU-minutes, more than 120 minutes on 8 cores.
+
+49. Low-energy PCC switches for the whole macro
+-----------------------------------------------
+
+A copy of the ``tanks`` deck at slow_cold, started from tanks near their
+step voltages (T1 0.59 V, T2 0.69 V, T3 0.88 V) and run over five
+low-energy frames with PCC saved, reproduces the lag of note 48 on the
+bench's own column loads: in the fourth frame PCC stands at 0.76 V at cycle
+10.9 (T3 0.81 V), 0.81 V at cycle 11.5 and 0.99 V at the SAE edge of cycle
+12, against VDDPC at 1.08 V. The T3 and VDDPC switches of the PCC
+low-energy set turn on late through NAND drivers whose pull-down stacks had
+been cut with the switches (0.45 um and 0.5 um by 0.5 um), and the 15 um
+VDDPC switch leaves a time constant near 0.3 ns on about 2 pF.
+
+The switches are back at 24 um (T3) and 36 um (VDDPC), with driver
+pull-downs of 0.9 um and 2 um by 0.5 um for a late turn-on, and pull-ups of
+3 um and 8 um for an early turn-off. In the same deck PCC then stands at
+0.78 V at cycle 10.9, 0.96 V at 11.5 and 1.073 V at the SAE edge.
+Driver pull-downs of 1.2 um on the T3 switch and a 4 um pull-up on the
+VDDPC switch had made break-before-make negative (down to -52 ps at
+slow_cold, T2 off against T3 on, and -47 ps VDDPC off against T3 on);
+with the sizes above the ``switches`` bench gives 11.8, 3.9, 17.3, 25.4 and
+19.0 ps (typ, slow_cold, sf_cold, fs_hot, fast_hot; schematic, ``signoff
+sim`` of this change). The ``tanks`` bench gives a low-energy gate drive of
+0.730 pJ at typ (0.642 before, budget 0.65), a power-clock ratio of 0.648,
+largest device voltage 1.612 V (typ) and 1.568 V (slow_cold), and tanks
+settled in 15 and 18 cycles (schematic, ``signoff sim`` at typ and
+slow_cold). The gate drive is over its budget by 0.08 pJ; this is the price
+of PCC at VDDPC before SAE at 1.08 V.

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import argparse
+from concurrent.futures import ThreadPoolExecutor
 import os
 import random
 import re
@@ -51,6 +52,19 @@ TMAX = 250e-12
 # from every node to ground. It raised the standby figure at fast_hot by 5.5 nA
 # (7.1231 to 7.1286 uA), which is 0.2 fJ over a 40 ns search.
 SOLVER_OPTIONS = ".options klu reltol=1e-3 method=trap rshunt=1e12"
+
+# The transient starts from the .ic values (uic) instead of an operating
+# point. With one node of each latch held by .ic and its partner only a
+# nodeset, the operating point of the whole core went into gmin stepping and
+# took 485 s of 880 s for the first 30 ns at typ. Every latch now has both
+# nodes given, and nodes without an .ic start at 0 V with the supplies up and
+# settle in the reset cycles before the first operation. On the two-word
+# core at typ the macro bench gave the same figures with and without the
+# operating point (energy 3.2074 against 3.2067 pJ, margin 889.87 against
+# 889.96 mV, search time 4.5419 against 4.5402 ns, the same wrong word) in
+# 1,286 against 1,345 s of CPU. The leakage bench measures a DC current, so
+# it keeps the operating point, in which nodes held only by leakage settle.
+START = "uic"
 TRTOL = 15
 
 # Cycles of each frame, counted from cycle 0, that make up its phases
@@ -72,10 +86,18 @@ class Bench:
     prerun: str = None      # mode of the tank pre-run, None for no pre-run
     preload: bool = False   # words set by initial condition instead of writes
     clock: bool = True
+    parts: tuple = ()       # benches run side by side that make up this one
 
 
+# The macro bench runs as two transients side by side: the 16 writes with the
+# 8 fast searches (the fast bench's deck), and the 2 warm-up and 8 low-energy
+# searches on the written words held by .ic, from tanks pre-run in low-energy
+# mode (the lowe bench's deck). As one transient of 534 cycles it took about
+# 105 minutes of CPU at typ on this machine, past its 75-minute limit; the
+# halves take about half each, on two cores. The mode change between them is
+# exercised by seq_reset in logic, not here.
 BENCHES = {
-    "macro": Bench(prerun="low"),
+    "macro": Bench(parts=("fast", "lowe")),
     "fast": Bench(prerun="fast"),
     "lowe": Bench(prerun="low", preload=True),
     "fast150": Bench(prerun="fast", preload=True),
@@ -115,22 +137,34 @@ def corner_from_environment():
     return Corner(folder, header, netlist, vdd, vddpc)
 
 
+def mim_units(text, subckt, node):
+    """Instance names of the cap_cmim units from node to VSS inside a subcircuit."""
+    body = re.search(rf"^\.subckt\s+{subckt}\b(.*?)^\.ends", text, re.S | re.M | re.I)
+    if body is None:
+        raise BenchError(f"{subckt} is not in the netlist")
+    units = []
+    for line in body.group(1).splitlines():
+        fields = line.split()
+        if (len(fields) >= 4 and fields[0][0] in "xX" and fields[3].lower() == "cap_cmim"
+                and fields[1].lower() == node and fields[2].lower() == "vss"):
+            units.append(fields[0].lower())
+    if not units:
+        raise BenchError(f"{subckt} has no cap_cmim from {node} to VSS")
+    return units
+
+
 def tank_capacitors(netlist):
     """Instance names of the cap_cmim units on T1, T2 and T3 inside pc_driver."""
     text = Path(netlist).read_text()
-    body = re.search(r"^\.subckt\s+pc_driver\b(.*?)^\.ends", text, re.S | re.M | re.I)
-    if body is None:
-        raise BenchError("pc_driver is not in the netlist")
-    tanks = {name: [] for name in ("t1", "t2", "t3")}
-    for line in body.group(1).splitlines():
-        fields = line.split()
-        if len(fields) >= 4 and fields[0][0] in "xX" and fields[3].lower() == "cap_cmim":
-            node = fields[1].lower()
-            if node in tanks and fields[2].lower() == "vss":
-                tanks[node].append(fields[0].lower())
-    if not all(tanks.values()):
-        raise BenchError(f"a tank has no cap_cmim in pc_driver: {tanks}")
-    return tanks
+    return {tank: mim_units(text, "pc_driver", tank) for tank in ("t1", "t2", "t3")}
+
+
+def mim_start(node, prefix, units, volts):
+    """.ic of a node held by cap_cmim units. The kit's cap_cmim puts 55 mohm in
+    series with its capacitor, so under uic the inner plate, left at 0 V,
+    would discharge the node in the first step; it is given the same voltage."""
+    plates = " ".join(f"v({prefix}{unit}.1)={volts:.4f}" for unit in units)
+    return f".ic v({node})={volts:.4f} {plates}"
 
 
 # ------------------------------------------------------------------------------
@@ -222,22 +256,21 @@ def latch_lines(contents, words, vdd, separator="."):
 
     A symmetric latch left to the operating point sits at its metastable point,
     and 512 of them resolving together stopped the transient with a time step
-    too small, so every latch starts from a defined state. A nodeset alone was
-    lost in the operating point's gmin stepping, so one node of each cell
-    latch is held by .ic and its partner is only a nodeset.
+    too small, so every latch starts from a defined state. The transient
+    starts from these values (uic, see START), so both nodes of every latch
+    are given.
     """
     lines = []
     for word in range(words):
-        lines.append(f".ic v(match{word})=0")
-        lines.append(f".nodeset v(xcore.xrow{word}.matchb)={vdd:g}")
+        lines.append(f".ic v(match{word})=0 v(xcore.xrow{word}.matchb)={vdd:g}")
         stored = contents[word]
         for column in range(BITS):
             value = bit(stored, column)
             data = vdd if value == "1" else 0.0
             care = 0.0 if value == "X" else vdd
             node = f"xcore.xrow{word}.xcell{column}{separator}"
-            lines.append(f".ic v({node}q)={data:g} v({node}c)={care:g}")
-            lines.append(f".nodeset v({node}qb)={vdd - data:g} v({node}cb)={vdd - care:g}")
+            lines.append(f".ic v({node}q)={data:g} v({node}c)={care:g}"
+                         f" v({node}qb)={vdd - data:g} v({node}cb)={vdd - care:g}")
     return lines
 
 
@@ -260,9 +293,10 @@ def prerun_deck(kind, corner, folder, guess):
                   f"CPCCB{column} pccb{column} 0 {LOAD_PCCB}"]
     lines += ["VKEY key_src 0 {vdd}", "RKEY key_src key_one 500",
               "VKEYB keyb_src 0 0", "RKEYB keyb_src key_zero 500", "",
-              ".ic " + " ".join(f"v(t{k + 1})={guess[k]:.4f}" for k in range(3)),
+              *[mim_start(f"t{k + 1}", "xpower.", units, guess[k])
+                for k, units in enumerate(tank_capacitors(corner.netlist).values())],
               "", ".control", "set num_threads=1", f"set xtrtol={TRTOL}", "save v(t1) v(t2) v(t3)",
-              f"tran {TSTEP:.3g} {stop:.4g} 0 {TMAX:.3g}",
+              f"tran {TSTEP:.3g} {stop:.4g} 0 {TMAX:.3g} {START}",
               "set wr_singlescale", "set wr_vecnames",
               "wrdata prerun.txt v(t1) v(t2) v(t3)", ".endc", ".end"]
     return lines, stop
@@ -284,7 +318,10 @@ def main_deck(name, bench, corner, folder, pattern, words, tanks, capacitors):
     lines += ["VLOAD vload 0 {vdd}"]
     lines += [f"XLOAD{w} match_load{w} match{w} vload 0 sg13g2_inv_1" for w in range(words)]
     lines += ["XLOADVALID valid_load valid vload 0 sg13g2_inv_1", "", "* initial state"]
-    lines.append(".ic " + " ".join(f"v(t{k + 1})={tanks[k]:.4f}" for k in range(3)))
+    lines += [mim_start(f"t{k + 1}", "xcore.xpower.", units, tanks[k])
+              for k, units in enumerate(capacitors.values())]
+    lines.append(mim_start("xcore.vrefi", "xcore.xreference.",
+                           mim_units(netlist_text, "vref_filter", "vrefi"), corner.vdd - VREF_BELOW))
     contents = pattern.words if bench.preload else power_up_words(WORDS)
     lines += latch_lines(contents, words, corner.vdd, cell_separator(row_text))
     vectors = ([f"i({net})" for net in BLOCK_SOURCES.values()]
@@ -293,7 +330,7 @@ def main_deck(name, bench, corner, folder, pattern, words, tanks, capacitors):
                + [f"v(xcore.xrow{w}.ml)" for w in range(words)])
     lines += ["", ".control", "set num_threads=1", f"set xtrtol={TRTOL}",
               "save " + " ".join(vectors),
-              f"tran {TSTEP:.3g} {stop:.4g} 0 {TMAX:.3g}",
+              f"tran {TSTEP:.3g} {stop:.4g} 0 {TMAX:.3g} {START if bench.clock else ''}",
               "set wr_singlescale", "set wr_vecnames",
               f"wrdata {name}.txt " + " ".join(vectors)]
     for tank, names in capacitors.items():
@@ -498,21 +535,59 @@ def figures(name, data, operations, pattern, words, corner, capacitance):
         return (sum(split["supply"][s] for s in supplies) - split["tanks"]) / split["searches"]
 
     # The low-energy bench prints its energy too, as a figure that no row binds.
-    if name in ("macro", "lowe"):
+    if name == "lowe":
         low = mode_energy(data, operations, "low", period, corner, capacitance)
         energy_report("le", low)
         report("energy_le_pj", per_search(low) * 1e12)
-    if name == "macro":
-        fast = mode_energy(data, operations, "fast", period, corner, capacitance)
-        energy_report("fast", fast)
-        report("energy_fast_pj", per_search(fast) * 1e12)
-        report("pc_energy_ratio", per_search(low, ("vddpc",)) / per_search(fast, ("vddpc",)))
-        report("power_fast_mw", per_search(fast) * fast["searches"] / fast["seconds"] * 1e3)
 
 
 # ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
+
+def simulate(name, corner, folder, pattern, words, capacitors):
+    """Pre-run and main transient of one bench in folder."""
+    bench = BENCHES[name]
+    tanks = prerun(bench.prerun, corner, folder)
+    deck, operations, vectors, stop = main_deck(name, bench, corner, folder, pattern, words,
+                                                tanks, capacitors)
+    log = run_ngspice(deck, folder, name)
+    capacitance = tank_values(log)
+    data = energy.read_table(folder / f"{name}.txt", vectors)
+    if data["time"][-1] < stop * 0.999:
+        raise BenchError(f"{name} stopped at {data['time'][-1]:.3e} s of {stop:.3e} s")
+    return tanks, data, operations, capacitance
+
+
+def macro_figures(results, pattern, words, corner):
+    """Figures of the macro bench from its fast and low-energy halves."""
+    errors, matches, singles, delays = 0, [], [], []
+    for name, (_, data, operations, _) in results.items():
+        found = search_figures(data, operations, pattern, words, cycle_time(name), corner.vdd)
+        errors += found[0]
+        matches += found[1]
+        singles += found[2]
+        delays += found[3]
+    report("errors", errors)
+    if matches and singles:
+        report("sense_margin_mv", energy.sense_margin(matches, singles) * 1e3)
+    if delays:
+        report("search_time_ns", max(delays) * 1e9)
+
+    def per_search(split, supplies=("vdd", "vddpc")):
+        return (sum(split["supply"][s] for s in supplies) - split["tanks"]) / split["searches"]
+
+    _, data, operations, capacitance = results["lowe"]
+    low = mode_energy(data, operations, "low", cycle_time("lowe"), corner, capacitance)
+    _, data, operations, capacitance = results["fast"]
+    fast = mode_energy(data, operations, "fast", cycle_time("fast"), corner, capacitance)
+    energy_report("le", low)
+    report("energy_le_pj", per_search(low) * 1e12)
+    energy_report("fast", fast)
+    report("energy_fast_pj", per_search(fast) * 1e12)
+    report("pc_energy_ratio", per_search(low, ("vddpc",)) / per_search(fast, ("vddpc",)))
+    report("power_fast_mw", per_search(fast) * fast["searches"] / fast["seconds"] * 1e3)
+
 
 def run(name, words):
     bench = BENCHES[name]
@@ -521,18 +596,24 @@ def run(name, words):
     pattern = read_pattern(PATTERN)
     capacitors = tank_capacitors(corner.netlist)
 
-    tanks = prerun(bench.prerun, corner, folder)
-    for k, volts in enumerate(tanks, start=1):
-        report(f"tank_start_t{k}_v", volts)
-
-    deck, operations, vectors, stop = main_deck(name, bench, corner, folder, pattern, words,
-                                                tanks, capacitors)
-    log = run_ngspice(deck, folder, name)
-    capacitance = tank_values(log)
-    data = energy.read_table(folder / f"{name}.txt", vectors)
-    if data["time"][-1] < stop * 0.999:
-        raise BenchError(f"{name} stopped at {data['time'][-1]:.3e} s of {stop:.3e} s")
-    figures(name, data, operations, pattern, words, corner, capacitance)
+    if bench.parts:
+        folders = {part: folder / part for part in bench.parts}
+        for path in folders.values():
+            path.mkdir(exist_ok=True)
+        with ThreadPoolExecutor(max_workers=len(bench.parts)) as pool:
+            jobs = {part: pool.submit(simulate, part, corner, folders[part], pattern, words,
+                                      capacitors) for part in bench.parts}
+            results = {part: job.result() for part, job in jobs.items()}
+        for part, (tanks, *_) in results.items():
+            for k, volts in enumerate(tanks, start=1):
+                report(f"tank_start_{part}_t{k}_v", volts)
+        macro_figures(results, pattern, words, corner)
+    else:
+        tanks, data, operations, capacitance = simulate(name, corner, folder, pattern, words,
+                                                        capacitors)
+        for k, volts in enumerate(tanks, start=1):
+            report(f"tank_start_t{k}_v", volts)
+        figures(name, data, operations, pattern, words, corner, capacitance)
     report("cpu_s", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime)
 
 

@@ -49,7 +49,6 @@ def bench_schedule(bench, keys):
     warm = [("low", key, False) for key in range(2)]
     low = [("low", key, True) for key in range(keys)]
     items = {
-        "macro": writes + fast + warm + low,
         "fast": writes + fast,
         "lowe": warm + low,
         "fast150": [("fast", key, False) for key in range(2)] + fast,

@@ -300,7 +300,11 @@ w(".control")
 w("set num_threads=1")
 w("save v(xrow.ml) v(xrow.vgw) v(match) v(sae) v(pre_n) v(eval) v(vrefi) v(supply) v(pcc)")
 w("+ v(pcs) v(pcc0) v(sl0) v(xrow.xcell0.mis) v(t2)")
-w(f"tran 10p {stop:.2f}n 0 50p")
+# The largest step is 250 ps, as in the whole-macro benches. Against 50 ps it
+# cut the run at typ from 467 s to 363 s; the matchline readings at SAE moved
+# by at most 12 mV (a stored-X mismatch, 254 against 265 mV) and the others
+# by under 1 mV.
+w(f"tran 10p {stop:.2f}n 0 250p")
 w("")
 w("* per search")
 w("let vhalf = v(supply)[0] / 2")

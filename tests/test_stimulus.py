@@ -44,7 +44,7 @@ def test_masked_key_keeps_its_last_level():
 
 
 def test_write_sets_address_and_care():
-    operations = bench_schedule("macro", len(PATTERN.keys))
+    operations = bench_schedule("fast", len(PATTERN.keys))
     pins, _ = waveforms(operations, PATTERN, CYCLE)
     write = next(op for op in operations if op.kind == "write" and op.index == 9)
     sampling = edge_time(write.edge, CYCLE)
