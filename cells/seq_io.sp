@@ -17,8 +17,8 @@ XPCS4  PCS_S4 PCS_S4_IN VDD VSS sg13g2_buf_1   $ as PCS_S0
 XPCC0  PCC_S0 PCC_S0_IN VDD VSS sg13g2_buf_1   $ as PCS_S0
 XPCC1  PCC_S1 PCC_S1_IN VDD VSS sg13g2_buf_1   $ as PCS_S1
 XPCC2  PCC_S2 PCC_S2_IN VDD VSS sg13g2_buf_1   $ as PCS_S0
-XPCC3  PCC_S3 PCC_S3_IN VDD VSS sg13g2_buf_1   $ as PCS_S1
-XPCC4  PCC_S4 PCC_S4_IN VDD VSS sg13g2_buf_1   $ as PCS_S0
+XPCC3  PCC_S3 PCC_S3_IN VDD VSS sg13g2_buf_2   $ drivers of the 24 um T3 switch, about 16 fF
+XPCC4  PCC_S4 PCC_S4_IN VDD VSS sg13g2_buf_2   $ drivers of both VDDPC switches, about 25 fF; with buf_1 the fast PCC step came late at slow_cold
 
 * mode and write controls
 XFAST  FAST   FAST_IN   VDD VSS sg13g2_buf_2   $ set-enable inverter and six fast-switch enables, 25 fF

@@ -1044,3 +1044,75 @@ largest device voltage 1.612 V (typ) and 1.568 V (slow_cold), and tanks
 settled in 15 and 18 cycles (schematic, ``signoff sim`` at typ and
 slow_cold). The gate drive is over its budget by 0.08 pJ; this is the price
 of PCC at VDDPC before SAE at 1.08 V.
+
+The first clean-clone CI run with these switches failed the drawn row at
+slow_cold: margins of 114, 100 and 97 mV on the three mismatch samples, with
+3 and 2 wrong searches on samples 2 and 3, against 154 to 171 mV and none
+before. The larger drivers load the PCC_S3 and PCC_S4 selects, which the
+fast set shares, and the ``sg13g2_buf_1`` of ``seq_io`` then brought the
+fast PCC steps late. On sample 2 at slow_cold (``row`` deck run by hand):
+the former power clock 159 mV, 0 wrong, 5.048 ns; the new one 100 mV, 3
+wrong, 5.380 ns; the new one with ``sg13g2_buf_2`` on PCC_S3 and PCC_S4
+207 mV, 0 wrong, 5.028 ns. ``sg13g2_buf_2`` on PCS_S2, PCS_S4 and PCC_S2 as
+well gave 206 mV and 5.029 ns, so those stay ``sg13g2_buf_1``.
+
+50. Simulation cost of the whole-macro benches
+----------------------------------------------
+
+The CI run of the previous landing stopped at its 120 minutes, so the cost
+of each run was measured before any change. The figures below are ngspice's
+own accounting (``rusage all``) on copies of the bench decks, one thread,
+on this machine.
+
+- The first 30 ns of the ``fast`` deck at typ on the 16-word core took
+  880 s, of which 485 s went to the operating point (gmin stepping), 26 s to
+  subcircuit expansion and 15 s to parsing. The transient needed 5.5 Newton
+  iterations an accepted point at 0.077 s an iteration (31,892 equations),
+  83% of it device evaluation. On the two-word core the operating point took
+  314 s of 405 s for 40 ns.
+- Skipping the first direct Newton attempt (``noopiter``) cut the operating
+  point to 215 s. Holding both nodes of every cell latch and amplifier latch
+  by .ic, instead of one node by .ic and the other by a nodeset, removes the
+  gmin stepping; the benches now also start from these values (uic). On the
+  two-word core the macro bench gave the same figures with and without the
+  operating point (table below) in 1,286 s and 1,345 s of CPU.
+- The kit's cap_cmim has 55 mohm in series with its capacitor. Under uic its
+  inner plate started at 0 V and emptied the tank in the first step (T1 and
+  T3 at 0.4 mV and 4.7 mV after the fast pre-run), so the inner plates of the
+  tank and VREFI capacitors get the same .ic as their nodes.
+- Tried and not taken: without the breakpoint at every rising CLK edge the
+  sequencer's bridge took some edges late again (search time 4.5942 against
+  4.5419 ns, margin 925.34 against 889.87 mV, one wrong word fewer), for 11%
+  fewer iterations; with a relative tolerance of 2e-3 as well the low-energy
+  energy fell by 1.7% and the fast power by 2.1%. Gear integration took 25%
+  more points. Hysteresis on the sequencer's input bridge (0.3 and 0.7 VDD)
+  and a different iteration limit a time point (itl4 of 6 or 30) changed
+  nothing. In ``sa_offset`` a 5 ns decision period instead of 10 ns moved
+  each offset by 0.05 mV but saved only 10%, because the points follow the
+  320 decisions, not the period, so it was not taken either.
+- The ``row`` deck spends nothing in its operating point. Its largest step of
+  50 ps gave 4,480 accepted points in 158 ns; at 250 ps it took 363 s
+  against 467 s at typ, and the matchline readings at SAE moved by at most
+  12 mV (a stored-X mismatch, 254 against 265 mV), the others by under 1 mV.
+  It now runs at 250 ps, as the whole-macro benches do.
+- The macro bench ran 534 cycles in one transient, about 105 minutes of CPU
+  at typ, past its 75-minute limit. It now runs its two halves side by side
+  on two cores: the 16 writes with the 8 fast searches (the ``fast`` deck)
+  and the 2 warm-up and 8 low-energy searches on the written words held by
+  .ic (the ``lowe`` deck), each from its own tank pre-run. The mode change
+  between the halves is not simulated on transistors; the sequencer's logic
+  for it is checked by ``seq_reset``.
+- The drawn row's function (``row_function``) is judged on the fifteen runs
+  of ``row_margin`` in ``signoff/qat_row.toml``, so the row bench no longer
+  runs five more times in the macro configuration.
+
+.. table:: macro bench, two-word core, schematic row, typ (signoff sim)
+
+   ====================== ====== =========== ========= ===========
+   run                    wrong  margin (mV) search    low-energy
+                          words              time (ns) energy (pJ)
+   ====================== ====== =========== ========= ===========
+   operating point        1      889.96      4.5402    3.2067
+   uic                    1      889.87      4.5419    3.2074
+   uic, no CLK breakpoint 0      925.34      4.5942    3.1903
+   ====================== ====== =========== ========= ===========
