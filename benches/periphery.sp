@@ -65,22 +65,22 @@ RWLEN wl_en_src wl_en 500
 XWORD a0 a1 a2 a3 wl_en wl vdd 0 wl_driver
 
 * one word of cells on the word line, written to 0, and its wire
-XCELL0  wl 0 vdd 0 vdd 0 0 0 0 vdd 0 vdd vdd 0 qat_cell
-XCELL1  wl 0 vdd 0 vdd 0 0 0 0 vdd 0 vdd vdd 0 qat_cell
-XCELL2  wl 0 vdd 0 vdd 0 0 0 0 vdd 0 vdd vdd 0 qat_cell
-XCELL3  wl 0 vdd 0 vdd 0 0 0 0 vdd 0 vdd vdd 0 qat_cell
-XCELL4  wl 0 vdd 0 vdd 0 0 0 0 vdd 0 vdd vdd 0 qat_cell
-XCELL5  wl 0 vdd 0 vdd 0 0 0 0 vdd 0 vdd vdd 0 qat_cell
-XCELL6  wl 0 vdd 0 vdd 0 0 0 0 vdd 0 vdd vdd 0 qat_cell
-XCELL7  wl 0 vdd 0 vdd 0 0 0 0 vdd 0 vdd vdd 0 qat_cell
-XCELL8  wl 0 vdd 0 vdd 0 0 0 0 vdd 0 vdd vdd 0 qat_cell
-XCELL9  wl 0 vdd 0 vdd 0 0 0 0 vdd 0 vdd vdd 0 qat_cell
-XCELL10 wl 0 vdd 0 vdd 0 0 0 0 vdd 0 vdd vdd 0 qat_cell
-XCELL11 wl 0 vdd 0 vdd 0 0 0 0 vdd 0 vdd vdd 0 qat_cell
-XCELL12 wl 0 vdd 0 vdd 0 0 0 0 vdd 0 vdd vdd 0 qat_cell
-XCELL13 wl 0 vdd 0 vdd 0 0 0 0 vdd 0 vdd vdd 0 qat_cell
-XCELL14 wl 0 vdd 0 vdd 0 0 0 0 vdd 0 vdd vdd 0 qat_cell
-XCELL15 wl 0 vdd 0 vdd 0 0 0 0 vdd 0 vdd vdd 0 qat_cell
+XCELL0  wl 0 vdd 0 vdd 0 0 0 0 vdd 0 vdd vdd vdd 0 qat_cell
+XCELL1  wl 0 vdd 0 vdd 0 0 0 0 vdd 0 vdd vdd vdd 0 qat_cell
+XCELL2  wl 0 vdd 0 vdd 0 0 0 0 vdd 0 vdd vdd vdd 0 qat_cell
+XCELL3  wl 0 vdd 0 vdd 0 0 0 0 vdd 0 vdd vdd vdd 0 qat_cell
+XCELL4  wl 0 vdd 0 vdd 0 0 0 0 vdd 0 vdd vdd vdd 0 qat_cell
+XCELL5  wl 0 vdd 0 vdd 0 0 0 0 vdd 0 vdd vdd vdd 0 qat_cell
+XCELL6  wl 0 vdd 0 vdd 0 0 0 0 vdd 0 vdd vdd vdd 0 qat_cell
+XCELL7  wl 0 vdd 0 vdd 0 0 0 0 vdd 0 vdd vdd vdd 0 qat_cell
+XCELL8  wl 0 vdd 0 vdd 0 0 0 0 vdd 0 vdd vdd vdd 0 qat_cell
+XCELL9  wl 0 vdd 0 vdd 0 0 0 0 vdd 0 vdd vdd vdd 0 qat_cell
+XCELL10 wl 0 vdd 0 vdd 0 0 0 0 vdd 0 vdd vdd vdd 0 qat_cell
+XCELL11 wl 0 vdd 0 vdd 0 0 0 0 vdd 0 vdd vdd vdd 0 qat_cell
+XCELL12 wl 0 vdd 0 vdd 0 0 0 0 vdd 0 vdd vdd vdd 0 qat_cell
+XCELL13 wl 0 vdd 0 vdd 0 0 0 0 vdd 0 vdd vdd vdd 0 qat_cell
+XCELL14 wl 0 vdd 0 vdd 0 0 0 0 vdd 0 vdd vdd vdd 0 qat_cell
+XCELL15 wl 0 vdd 0 vdd 0 0 0 0 vdd 0 vdd vdd vdd 0 qat_cell
 CWL wl 0 20f
 
 .control

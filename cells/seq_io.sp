@@ -29,7 +29,7 @@ XWLEN  WL_EN  WL_EN_IN  VDD VSS sg13g2_buf_4   $ 16 word-line NAND inputs and wi
 XPREN  PRE_N  PRE_N_IN  VDD VSS sg13g2_buf_8   $ 256 precharge gates and 1.2 mm of wire, 0.35 pF by mid-cycle
 XEVAL  EVAL   EVAL_IN   VDD VSS sg13g2_buf_8   $ 16 footers of 2 um and wire, 0.15 pF
 XSAE   SAE    SAE_IN    VDD VSS sg13g2_buf_16  $ 16 sense-amplifier clocks, 0.2 pF, sets the search time
-XCLR   CLR    CLR_IN    VDD VSS sg13g2_buf_8   $ 512 clear gates and 16 row lines, 0.5 pF, off before PCC leaves VSS
+XCLR   CLR    CLR_IN    VDD VSS sg13g2_buf_16  $ 512 clear gates and 16 row lines, 0.5 pF; buf_8 took 420 ps to fall at slow_cold, past mid-cycle
 XSLEN  SL_EN  SL_EN_IN  VDD VSS sg13g2_buf_4   $ 32 column latch gates and wire, 0.11 pF by mid-cycle
 XVALID VALID  VALID_IN  VDD VSS sg13g2_buf_1   $ macro output pin, 20 fF
 

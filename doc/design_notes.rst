@@ -1116,3 +1116,63 @@ on this machine.
    uic                    1      889.87      4.5419    3.2074
    uic, no CLK breakpoint 0      925.34      4.5942    3.1903
    ====================== ====== =========== ========= ===========
+
+51. Clean-clone CI run of f1008e7
+---------------------------------
+
+``.ci/run`` ran on a clean clone of f1008e7 with an empty HOME on this
+machine, from 04:40. The drawn row's configuration took 19 minutes and
+ended SIGNOFF OPEN (``row_margin`` below). The macro configuration then ran
+eight or nine simulations at a time on the eight cores. When this note was
+written, about 85 minutes in, it had finished ``fast`` at all corners and the
+macro bench, had stopped ``lowe`` at typ and slow_cold at its 60-minute
+limit, and had not reached ``fast150``, ``tanks``, ``leakage`` or the fault;
+at that pace the whole run needs about 145 minutes against 120.
+
+.. table:: clean-clone CI run of f1008e7, extracted two-tier row
+
+   ======================= ======= ======== ======= ======= =========
+   figure                  typ     fast_hot sf_cold fs_hot  slow_cold
+   ======================= ======= ======== ======= ======= =========
+   fast, wrong words       0       0        13      0       26
+   fast, margin (mV)       511     931      245     144     -33
+   fast, search time (ns)  4.66    4.51     4.87    5.43    5.12
+   fast, CPU (min)         48.4    49.4     51.4    48.5    46.9
+   row margin, worst of 3  972     1271     553     382     199.4
+   row, wrong searches     0       0        0       0       0
+   ======================= ======= ======== ======= ======= =========
+
+The macro bench at typ gave 0 wrong words in both halves (low-energy margin
+539 mV, fast 511 mV), 9.06 pJ a low-energy search, 13.97 pJ a fast search,
+a power-clock ratio of 0.468 and 1.40 mW in fast mode, in 107 minutes of CPU
+on two cores. With the PCC switches of note 49 the low-energy searches at
+typ are all correct (3 wrong words before). ``search_typ`` and
+``pc_energy_ratio`` are met.
+
+At sf_cold all 13 wrong words, and at slow_cold 13 of the 26, are in the
+first search after the 16 writes, whose key is all ones. No matchline
+discharges in that search: a word that mismatches in all 16 bits stands at
+1.02 V at SAE at slow_cold, where the next mismatching search takes it to
+0.22 V. T2 stands at 0.82 V at the start of that search, 0.74 V and 0.67 V
+at the next two. The key latch, the search lines and VGW of that first
+search were not saved in this run; they are the next thing to look at.
+The other 13 wrong words at slow_cold are spread over keys 2 to 6 (single
+and multiple mismatches read as matches).
+
+The ``lowe`` runs at typ and slow_cold were stopped at 60 minutes of wall
+time, with about 52 minutes of CPU each while nine simulations shared eight
+cores, so the low-energy rows have no figure from this run; the macro
+bench's low-energy half, the same deck at typ, took about 58 minutes of CPU (6,420 s for both halves less about 2,900 s for the fast half).
+
+Two block benches that the CI run had not reached yet were run by hand with
+``signoff sim`` at the five corners on the schematic. ``periphery`` no
+longer loaded: its word-line load cells still had the fourteen ports of the
+cell before the clear line, so it stopped with too few parameters for
+``qat_cell``; the clear line is now tied on in those load cells, and it
+gives 0 failures at every corner. ``seq_cosim`` gave 6 failures at
+slow_cold, every one a CLR edge: ``sg13g2_buf_8`` into the 0.5 pF of the
+clear line took 543 ps to rise and 420 ps to fall, so CLR crossed half
+VDD after mid-cycle, and in fast mode it was still falling while PCC rose
+towards T2 in cycle 1. With ``sg13g2_buf_16`` it gives 0 failures at every
+corner. Whether the slow CLR edge had a part in the fast-mode misses of
+the 1.08 V corners was not run.

@@ -171,7 +171,7 @@ landing, not from a clean-clone CI run.
      - No amplifier that meets the offset row fits a 0.40 pJ line, so the energy budget cannot close.
      - critical
      - Budget rebuilt from the measured split and the computed floor. energy_le is pursued to its floor and then carried as out of reach.
-     - The amplifiers have a supply of their own (VDDSA), and ``macro`` and ``lowe`` print their energy as a line of the split. Not measured on the two-tier row in this landing, because the macro bench did not run (design note 48).
+     - The amplifiers have a supply of their own (VDDSA), and ``macro`` and ``lowe`` print their energy as a line of the split: 2.16 pJ a low-energy search at typ in the macro bench of the CI run of f1008e7, against 1.10 pJ (README section 1).
    * - E3
      - The fast-mode power leaves out the sequencer.
      - major
@@ -191,7 +191,7 @@ landing, not from a clean-clone CI run.
      - The drawn row's margin row was judged at typical only.
      - critical
      - The locked row holds the five corners with three samples each.
-     - ``signoff/qat_row.limits.toml`` is the locked copy. ``row`` (run of this landing, two-tier row): 154 mV at slow_cold (three samples, 0 wrong searches), 957 mV at typ and 1273 mV at fast_hot against 200 mV. sf_cold and fs_hot were not run (open).
+     - ``signoff/qat_row.limits.toml`` is the locked copy. ``row`` in the clean-clone CI run of f1008e7 (two-tier row, three samples a corner, 0 wrong searches in 15 runs): 199.4 mV at slow_cold, 382 mV at fs_hot, 553 mV at sf_cold, 972 mV at typ and 1271 mV at fast_hot against 200 mV (open by 0.6 mV).
    * - D2
      - The cell drawn in one line makes every row line long and loads MIS, MAT and PCC.
      - critical
@@ -226,12 +226,12 @@ landing, not from a clean-clone CI run.
      - The CPU budgets did not fit the CI budget.
      - major
      - Per-bench budgets cut and their sum stated.
-     - On this machine the benches take about 2.4 times their CPU of the CI run on 894600c (``fast`` 55 to 60 minutes a corner), so the CI run cannot meet 120 minutes (design note 48, pending list).
+     - Whole-macro benches start from a full set of initial conditions, the macro bench runs its two halves side by side, the row bench steps at up to 250 ps and the row's function is judged on the drawn row's runs (design note 50). In the clean-clone CI run of f1008e7 on this machine ``fast`` still took 47 to 51 minutes of CPU a corner, the macro bench 107 minutes on two cores and ``lowe`` more than its 60 minutes, so the run needs about 145 minutes against 120 (design note 51, pending list).
    * - F4
      - Four energy lines were budgeted below their floors.
      - major
      - Every line at its floor.
-     - The macro and lowe benches print the split by block in the lines of section 5 of the plan. Not measured on the two-tier row (design note 48).
+     - The macro bench prints the split by block in the lines of section 5 of the plan: 9.06 pJ a low-energy search at typ on the two-tier row in the CI run of f1008e7 (README section 1, design note 51).
    * - F5
      - Rule 2 asked for a two-step lead on the way down.
      - minor

@@ -32,77 +32,67 @@ search lines are worth carrying into the next classifier.
 ## 1. Results
 
 The table below gives the figures of this landing at the corners of
-`signoff/islqcam.limits.toml`. The whole-macro and row figures come from
-`signoff sim` runs on the working tree of this landing with the extracted
-two-tier row and the bench time-outs tripled (design note 48). The
-clean-clone CI has not been run on this landing, because on this machine it
-needs about 1,100 CPU-minutes, more than its 120 minutes on 8 cores.
+`signoff/islqcam.limits.toml`, from the clean-clone CI run of f1008e7 on
+this machine (extracted two-tier row, design note 51) unless the bench
+column says otherwise. That run did not finish within 120 minutes: after
+about 85 minutes it had the drawn row, `fast` at every corner and the macro
+bench, and had stopped `lowe` at typ and slow_cold at its 60-minute limit.
 
 | figure | limit | typ | fast_hot | sf_cold | fs_hot | slow_cold | bench |
 |---|---|---|---|---|---|---|---|
-| wrong words, fast | 0 | 0 | 0 | 13 | 1 | 26 | fast |
-| search time, fast, cycle-0 edge to MATCH (ns) | 5 | 4.66 | 4.55 | 4.88 | 5.11 | 6.47 | fast |
-| sense margin, fast (mV) | 200 | 471 | 880 | 220 | 77 | -31 | fast |
-| wrong words, low-energy | 0 | 3 | 0 | 37 | 57 | 82 | lowe |
-| sense margin, low-energy (mV) | 200 | 215 | 774 | -12 | -12 | -46 | lowe |
-| sense margin, drawn row, worst of 3 mismatch samples (mV) | 200 | 957 | 1273 | not run | not run | 154 | row |
-| sense-amplifier offset, 3 sigma of 30 seeds, schematic (mV) | 30 | 24.0 | 29.6 | 20.9 | 24.5 | 20.4 | sa_offset |
-| SAE to MATCH, schematic with extracted wire (ns) | 0.5 (budget) | 0.63 | 0.56 | 0.75 | 0.86 | 0.89 | sa_delay |
-| tank settling from discharged tanks, schematic (cycles) | 100 | 17 | 15 | 17 | 16 | 21 | tanks |
-| largest pc_driver device voltage, schematic (V) | 1.65 | 1.613 | 1.648 | 1.501 | 1.441 | 1.567 | tanks |
+| wrong words, fast | 0 | 0 | 0 | 13 | 0 | 26 | fast |
+| search time, fast, cycle-0 edge to MATCH (ns) | 5 | 4.66 | 4.51 | 4.87 | 5.43 | 5.12 | fast |
+| sense margin, fast (mV) | 200 | 511 | 931 | 245 | 144 | -33 | fast |
+| wrong words, low-energy | 0 | 0 (macro bench; lowe stopped at 60 min) | running when read | running when read | running when read | stopped at 60 min | lowe |
+| sense margin, low-energy (mV) | 200 | 539 (macro bench; lowe stopped at 60 min) | running when read | running when read | running when read | stopped at 60 min | lowe |
+| wrong words, 16 writes then 8 searches a mode | 0 | 0 | | | | | macro |
+| sense margin, drawn row, worst of 3 mismatch samples (mV) | 200 | 972 | 1271 | 553 | 382 | 199.4 | row |
+| wrong searches, drawn row, 15 runs | 0 | 0 | 0 | 0 | 0 | 0 | row |
+| power-clock energy, low energy over fast | 0.75 | 0.468 | | | | | macro |
+| sense-amplifier offset, 3 sigma of 30 seeds, schematic (mV) | 30 | 24.0 | 29.6 | 20.9 | 24.5 | 20.4 | sa_offset, earlier run (design note 46) |
+| tank settling from discharged tanks, schematic (cycles) | 100 | 15 | | | | 18 | tanks, `signoff sim` (design note 49) |
+| largest pc_driver device voltage, schematic (V) | 1.65 | 1.612 | | | | 1.568 | tanks, `signoff sim` (design note 49) |
 
-Every cell now clears both compare nodes before each fast evaluation (N10
-and N11 on the row line CLR), VGW is a charge bucket in low-energy mode, the
+Every cell clears both compare nodes before each fast evaluation (N10 and
+N11 on the row line CLR), VGW is a charge bucket in low-energy mode, the
 low-energy frame has two cycles a step with PCC two steps behind PCS, and
-the sense amplifiers have a supply pin of their own (VDDSA in the core) so
-that their energy is measured apart. The cell is drawn in two tiers
-(16.40 um by 14.54 um, `doc/qat_row.png`), which shortens the row lines by
-about 35%, and passes DRC and LVS in `signoff/qat_row.toml`. The compact
-cell of about 8 um by 6 um is not reached (design note 45).
+the sense amplifiers have a supply pin of their own (VDDSA in the core). The
+cell is drawn in two tiers (16.40 um by 14.54 um, `doc/qat_row.png`) and
+passes DRC and LVS in `signoff/qat_row.toml`; the compact cell of about
+8 um by 6 um is not reached (design note 45).
 
-The clear lifted the fast-mode margin at sf_cold and fs_hot, but the 1.08 V
-corners still give wrong words in fast mode, and the low-energy searches
-fail at every 1.08 V corner and give 3 wrong words at typ, because PCC
-reaches its top step only after SAE with the low-energy PCC switches cut for
-gate drive (design note 48). The
-macro bench, which gives the
-energy per search, the power-clock ratio and the fast-mode power, was not
-run on this design, because it takes about 110 minutes of CPU here. Its last
-figures, from the CI run on 894600c with the one-line row, were 9.06 pJ a
-low-energy search against 3.5 pJ, a ratio of 0.59 and 1.06 mW in fast mode,
-with the sequencer's registers not counted. Every row not met is listed in
+With the low-energy PCC switches back at 24 um and 36 um (design note 49)
+the macro bench at typ has no wrong word in either mode, and `search_typ`
+and `pc_energy_ratio` are met. The drawn row misses its 200 mV by 0.6 mV on
+one mismatch sample at slow_cold. In the whole macro the fast mode still
+gives wrong words at slow_cold and sf_cold; at sf_cold all of them, and at
+slow_cold half of them, are in the first search after the writes, in which
+no matchline discharges (design note 51). Every row not met is listed in
 `signoff/pending` with its figure.
 
-The energy of one low-energy search at typ splits by block as follows
-(`lowe` bench of the same run, extracted two-tier row, 3 wrong words). The
-sequencer's registers run as RTL in d_cosim and are not counted. Each block
-has its own bench source, and the budget is that of section 5 of the plan.
+The energy of one search at typ splits by block as follows (macro bench of
+the CI run, extracted two-tier row, no wrong word). The sequencer's
+registers run as RTL in d_cosim and are not counted. Each block has its own
+bench source, and the budget is that of section 5 of the plan.
 
-| block | energy (pJ) | budget (pJ) |
-|---|---|---|
-| sense amplifiers (VDDSA) | 2.18 | 1.10 |
-| matchline restore and cell latches (VDD) | 0.79 | 0.50 |
-| sequencer output and pin buffers | 2.41 | 1.05 |
-| power-clock ladder (VDDPC) | 2.25 | 1.00 |
-| power-clock gate drive (VDDG) | 0.67 | 0.65 |
-| column inputs | 0.69 | 0.60 |
-| word-line drivers | 0.00 | |
-| less the energy left in the tanks | -0.02 | |
-| total, without the sequencer's registers | 8.97 | 4.90 |
+| block | low-energy search (pJ) | budget (pJ) | fast search (pJ) |
+|---|---|---|---|
+| sense amplifiers (VDDSA) | 2.16 | 1.10 | 2.01 |
+| matchline restore and cell latches (VDD) | 0.79 | 0.50 | 1.15 |
+| sequencer output and pin buffers | 2.46 | 1.05 | 3.79 |
+| power-clock ladder (VDDPC) | 2.17 | 1.00 | 5.45 |
+| power-clock gate drive (VDDG) | 0.76 | 0.65 | 0.83 |
+| column inputs | 0.69 | 0.60 | 0.69 |
+| word-line drivers | 0.00 | | 0.00 |
+| less the energy left in the tanks | -0.03 | | -0.04 |
+| total, without the sequencer's registers | 9.06 (limit 3.5) | 4.90 | 13.97 (1.40 mW at 100 MS/s, limit 1.0 mW) |
 
-The matchline restore fell from about 2 pJ on the one-line row, where every
-mismatching matchline swung to VSS, to 0.79 pJ with the bucket. The
-amplifiers take 136 fJ a decision with the drawn wire and the wider output
-latch, and the ladder takes more on the two-cycle frame than the 1.75 pJ of
-the one-line row. The schematic figures of the sense amplifier (design note
-46) and the power clock (design note 47) were taken before the whole-macro
-runs. On the two-cycle frame the power clock's gate drive is 0.642 pJ a
-low-energy frame at typ in the `tanks` bench, and its ratio of power-clock
-energy between the modes is 0.641.
-
-The CPU time of one run on one thread was 55 to 60 minutes a corner for
-`fast` and 61 to 66 minutes for `lowe`, about 2.4 times that of the CI run
-on 894600c on an earlier machine (design note 48).
+CPU time of one run on one thread in that CI run (eight or nine runs on the
+eight cores): `fast` 47 to 51 minutes a corner, the macro bench 107 minutes
+on two cores (its halves side by side), `lowe` more than its 60 minutes, the
+drawn row about 7.5 minutes a run, against the budgets of section 5 of the
+plan (30, 40, 25 and 5). The ways the cost was cut, and those tried and not
+taken, are in design note 50.
 
 ## 2. Use
 
