@@ -147,6 +147,17 @@ def sense_margin(full_match_volts, single_mismatch_volts):
     return float(min(full_match_volts) - max(single_mismatch_volts))
 
 
+def worst_margin(levels_by_mode):
+    """Worst sense margin over modes, each mode against its own levels.
+
+    levels_by_mode maps a mode to (full-match volts, single-mismatch volts);
+    the levels of different modes are never compared with each other.
+    """
+    if not levels_by_mode:
+        raise MeasurementError("no mode gave matchline levels")
+    return min(sense_margin(matches, singles) for matches, singles in levels_by_mode.values())
+
+
 def match_errors(expected, measured, threshold):
     """Count words whose latched output is on the wrong side of the threshold."""
     if len(expected) != len(measured):

@@ -561,17 +561,16 @@ def simulate(name, corner, folder, pattern, words, capacitors):
 
 def macro_figures(results, pattern, words, corner):
     """Figures of the macro bench from its fast and low-energy halves."""
-    errors, margins, delays = 0, [], []
+    errors, levels, delays = 0, {}, []
     for name, (_, data, operations, _) in results.items():
         found = search_figures(data, operations, pattern, words, cycle_time(name), corner.vdd)
         errors += found[0]
         if found[1] and found[2]:
-            # each mode against its own levels, the worst mode reported
-            margins.append(energy.sense_margin(found[1], found[2]))
+            levels[name] = (found[1], found[2])
         delays += found[3]
     report("errors", errors)
-    if margins:
-        report("sense_margin_mv", min(margins) * 1e3)
+    if levels:
+        report("sense_margin_mv", energy.worst_margin(levels) * 1e3)
     if delays:
         report("search_time_ns", max(delays) * 1e9)
 

@@ -96,6 +96,22 @@ def test_energy_per_operation():
 # Worst cases in both orders
 # ------------------------------------------------------------------------------
 
+def test_worst_margin_keeps_each_mode_to_its_own_levels():
+    # fast: 1.05 - 0.55 = 0.50 V; low: 1.27 - 0.73 = 0.54 V. Pooling the two
+    # would give 1.05 - 0.73 = 0.32 V, which neither mode has.
+    fast = ([1.10, 1.05], [0.40, 0.55])
+    low = ([1.27, 1.30], [0.73, 0.60])
+    assert energy.worst_margin({"fast": fast, "low": low}) == pytest.approx(0.50)
+    assert energy.worst_margin({"low": low, "fast": fast}) == pytest.approx(0.50)
+
+
+def test_worst_margin_fails_without_levels():
+    with pytest.raises(MeasurementError):
+        energy.worst_margin({})
+    with pytest.raises(MeasurementError):
+        energy.worst_margin({"fast": ([1.1], [])})
+
+
 def test_sense_margin_takes_the_worst_of_each_side():
     assert energy.sense_margin([1.10, 1.05], [0.60, 0.75]) == pytest.approx(0.30)
     assert energy.sense_margin([1.05, 1.10], [0.75, 0.60]) == pytest.approx(0.30)
