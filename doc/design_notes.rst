@@ -1176,3 +1176,9 @@ VDD after mid-cycle, and in fast mode it was still falling while PCC rose
 towards T2 in cycle 1. With ``sg13g2_buf_16`` it gives 0 failures at every
 corner. Whether the slow CLR edge had a part in the fast-mode misses of
 the 1.08 V corners was not run.
+
+The ``fast`` bench on the two-word core with the schematic row at
+slow_cold (``signoff sim``, with the key latch, search line, PCC, VGW and
+compare nodes of word 0 saved) gave 0 wrong words, 1157 mV and 4.73 ns, so
+the first-search miss needs the loads of the 16-word core with the
+extracted row to appear.
