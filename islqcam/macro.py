@@ -274,7 +274,7 @@ def latch_lines(contents, words, vdd, separator="."):
     return lines
 
 
-def prerun_deck(kind, corner, folder, guess):
+def prerun_deck(kind, corner, folder, guess, capacitors):
     """pc_driver under a column-like load, driven by the sequencer in one mode."""
     operations = prerun_schedule(kind, PRERUN_FRAMES[kind])
     sources, stop = source_lines(operations, read_pattern(PATTERN), cycle_time(kind))
@@ -294,7 +294,7 @@ def prerun_deck(kind, corner, folder, guess):
     lines += ["VKEY key_src 0 {vdd}", "RKEY key_src key_one 500",
               "VKEYB keyb_src 0 0", "RKEYB keyb_src key_zero 500", "",
               *[mim_start(f"t{k + 1}", "xpower.", units, guess[k])
-                for k, units in enumerate(tank_capacitors(corner.netlist).values())],
+                for k, units in enumerate(capacitors.values())],
               "", ".control", "set num_threads=1", f"set xtrtol={TRTOL}", "save v(t1) v(t2) v(t3)",
               f"tran {TSTEP:.3g} {stop:.4g} 0 {TMAX:.3g} {START}",
               "set wr_singlescale", "set wr_vecnames",
@@ -365,11 +365,11 @@ def run_ngspice(deck, folder, stem):
     return text
 
 
-def prerun(kind, corner, folder):
+def prerun(kind, corner, folder, capacitors):
     guess = [fraction * corner.vddpc for fraction in TANK_GUESS]
     if kind is None:
         return guess
-    deck, stop = prerun_deck(kind, corner, folder, guess)
+    deck, stop = prerun_deck(kind, corner, folder, guess, capacitors)
     run_ngspice(deck, folder, "prerun")
     data = energy.read_table(folder / "prerun.txt", ["v(t1)", "v(t2)", "v(t3)"])
     if data["time"][-1] < stop * 0.999:
@@ -508,6 +508,11 @@ def energy_report(kind, split):
         report(f"tank_{kind}_t{k}_after_v", after)
 
 
+def per_search(split, supplies=("vdd", "vddpc")):
+    """Energy of one search of a mode split, from the given supplies, less what the tanks kept."""
+    return (sum(split["supply"][s] for s in supplies) - split["tanks"]) / split["searches"]
+
+
 def figures(name, data, operations, pattern, words, corner, capacitance):
     period = cycle_time(name)
     if name == "leakage":
@@ -531,9 +536,6 @@ def figures(name, data, operations, pattern, words, corner, capacitance):
     if delays:
         report("search_time_ns", max(delays) * 1e9)
 
-    def per_search(split, supplies=("vdd", "vddpc")):
-        return (sum(split["supply"][s] for s in supplies) - split["tanks"]) / split["searches"]
-
     # The low-energy bench prints its energy too, as a figure that no row binds.
     if name == "lowe":
         low = mode_energy(data, operations, "low", period, corner, capacitance)
@@ -548,7 +550,7 @@ def figures(name, data, operations, pattern, words, corner, capacitance):
 def simulate(name, corner, folder, pattern, words, capacitors):
     """Pre-run and main transient of one bench in folder."""
     bench = BENCHES[name]
-    tanks = prerun(bench.prerun, corner, folder)
+    tanks = prerun(bench.prerun, corner, folder, capacitors)
     deck, operations, vectors, stop = main_deck(name, bench, corner, folder, pattern, words,
                                                 tanks, capacitors)
     log = run_ngspice(deck, folder, name)
@@ -573,9 +575,6 @@ def macro_figures(results, pattern, words, corner):
         report("sense_margin_mv", energy.worst_margin(levels) * 1e3)
     if delays:
         report("search_time_ns", max(delays) * 1e9)
-
-    def per_search(split, supplies=("vdd", "vddpc")):
-        return (sum(split["supply"][s] for s in supplies) - split["tanks"]) / split["searches"]
 
     _, data, operations, capacitance = results["lowe"]
     low = mode_energy(data, operations, "low", cycle_time("lowe"), corner, capacitance)
