@@ -11,7 +11,7 @@ STAMP   := $(VENV)/installed
 # the benches call python3, which must be the environment's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all core seq macro test signoff clean row-bench crossings layout
+.PHONY: all core seq macro test signoff clean row-bench crossings layout every-corner fast150
 
 all: $(STAMP) core seq build/layout/qat_row.gds
 
@@ -60,6 +60,21 @@ crossings: all
 	signoff sim scripts/crossings.toml $(BLOCK_BENCHES) --corner $(CROSSINGS) \
 		-j 3 --out build/crossings/blocks || status=1; \
 	exit $$status
+
+# whole-macro runs that a sign-off run leaves out for the CI's time: fast at
+# fast_hot, lowe at fast_hot and sf_cold, and the 160 MS/s bench at every corner
+RECORDS := scripts/records.toml
+
+every-corner: all
+	status=0; \
+	signoff sim $(RECORDS) fast_every_corner --corner fast_hot \
+		--out build/records/fast || status=1; \
+	signoff sim $(RECORDS) lowe_every_corner --corner fast_hot,sf_cold -j 2 \
+		--out build/records/lowe || status=1; \
+	exit $$status
+
+fast150: all
+	signoff sim $(RECORDS) fast150 -j 3 --out build/records/fast150
 
 clean:
 	rm -rf build

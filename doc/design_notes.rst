@@ -1182,3 +1182,51 @@ slow_cold (``signoff sim``, with the key latch, search line, PCC, VGW and
 compare nodes of word 0 saved) gave 0 wrong words, 1157 mV and 4.73 ns, so
 the first-search miss needs the loads of the 16-word core with the
 extracted row to appear.
+
+52. Whole-macro runs within the CI's time
+-----------------------------------------
+
+The clean-clone run of note 51 needed about 145 minutes, and the CI of the
+last landing stopped at its 120. Ten runs of ``fast`` and ``lowe`` at about
+50 to 60 minutes of CPU each, eight at a time, cannot finish inside 120
+minutes beside the drawn row, ``tanks``, ``fast150`` and the block benches,
+and ``lowe`` needed about 62 minutes of wall time with nine runs on eight
+cores against its 60. The following changes were made.
+
+- The macro bench at typ is the ``fast`` and ``lowe`` decks of typ, line for
+  line. A deck, with the text of every included file in place of its path,
+  now gives a key, and the first bench to reach that key simulates it while
+  any other waits on its lock and copies the result. In a two-word check
+  (``signoff sim`` of macro, fast and lowe at typ, schematic row) the macro
+  bench took its fast half and both pre-runs from ``fast`` and ``lowe``, and
+  ``lowe`` took its deck from the macro bench. This saves about 107 minutes
+  of CPU. The macro bench now comes after ``fast`` and ``lowe`` in the
+  configuration, so that it does not hold a slot while their corners queue.
+- ``sa_offset`` found the trip point with a slow ramp of 320 decisions
+  (about 30 s a run). It now bisects: each trial is one decision well below
+  the reference followed by one at the trial input, and twelve trials give
+  0.04 mV. At typ the 30 seeds moved by 0.05 to 0.4 mV (the ramp's 0.5 mV
+  step), three sigma 22.39 against 22.42 mV, in about 5 s a run. With the
+  planted latch-length fault the seeds spread from -23.0 to 30.4 mV at typ
+  and from -26.7 to 29.0 mV at fast_hot; the fault check itself was stopped
+  here before its clean copy had run, so CI is its first full run.
+- ``fast150`` feeds only the stretch row ``fast_150`` and runs outside CI
+  (``make fast150``).
+- A sign-off run leaves out ``fast`` at fast_hot (0 wrong words, 931 mV and
+  4.51 ns in note 51) and ``lowe`` at fast_hot and sf_cold (0 and 37 wrong
+  words before the PCC switches were widened, against 82 at slow_cold and
+  57 at fs_hot). The bench stops there with an error, so those rows stay
+  open, and ``make every-corner`` runs them. Seven long runs then share the
+  eight cores.
+
+Tried and not taken, each on the first 55 ns of the ``lowe`` deck at typ
+(ngspice's own accounting, one thread, 4,000 Newton iterations at 5.4 an
+accepted point): an absolute current tolerance of 1e-10 A (no change),
+with vntol 1e-5 as well (-1% iterations), a largest step of 625 ps (-4%
+points), xtrtol 30 (-10% iterations) and with a 625 ps step (-14%
+iterations, the first sampled matchline 14 mV higher), and KLU or trap in
+the ``tanks`` deck (no gain, 93% of its time is device evaluation).
+Breakpoints only at the clock edges where a sequencer output changes (17
+of the 32 edges of a low-energy frame) broke the two-word ``lowe`` deck:
+SAE did not rise in the fifth search, so an edge between breakpoints was
+not counted, and a late count is not harmless after all.

@@ -226,7 +226,7 @@ landing, not from a clean-clone CI run.
      - The CPU budgets did not fit the CI budget.
      - major
      - Per-bench budgets cut and their sum stated.
-     - Whole-macro benches start from a full set of initial conditions, the macro bench runs its two halves side by side, the row bench steps at up to 250 ps and the row's function is judged on the drawn row's runs (design note 50). In the clean-clone CI run of f1008e7 on this machine ``fast`` still took 47 to 51 minutes of CPU a corner, the macro bench 107 minutes on two cores and ``lowe`` more than its 60 minutes, so the run needs about 145 minutes against 120 (design note 51, pending list).
+     - Whole-macro benches start from a full set of initial conditions, the macro bench runs its two halves side by side, the row bench steps at up to 250 ps and the row's function is judged on the drawn row's runs (design note 50). In the clean-clone CI run of f1008e7 on this machine ``fast`` still took 47 to 51 minutes of CPU a corner, the macro bench 107 minutes on two cores and ``lowe`` more than its 60 minutes, so the run needs about 145 minutes against 120 (design note 51, pending list). A sign-off run now leaves out ``fast`` at fast_hot, ``lowe`` at fast_hot and sf_cold and the stretch bench ``fast150`` (``make every-corner`` and ``make fast150`` run them), the macro bench takes its halves from the ``fast`` and ``lowe`` runs at typ, and ``sa_offset`` bisects instead of ramping (design note 52).
    * - F4
      - Four energy lines were budgeted below their floors.
      - major

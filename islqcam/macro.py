@@ -4,10 +4,13 @@
 
 import argparse
 from concurrent.futures import ThreadPoolExecutor
+import fcntl
+import hashlib
 import os
 import random
 import re
 import resource
+import shutil
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -87,6 +90,7 @@ class Bench:
     preload: bool = False   # words set by initial condition instead of writes
     clock: bool = True
     parts: tuple = ()       # benches run side by side that make up this one
+    corners: tuple = ()     # corners of a sign-off run, empty for every corner
 
 
 # The macro bench runs as two transients side by side: the 16 writes with the
@@ -94,12 +98,25 @@ class Bench:
 # searches on the written words held by .ic, from tanks pre-run in low-energy
 # mode (the lowe bench's deck). As one transient of 534 cycles it took about
 # 105 minutes of CPU at typ on this machine, past its 75-minute limit; the
-# halves take about half each, on two cores. The mode change between them is
-# exercised by seq_reset in logic, not here.
+# halves take about half each, on two cores, and are the decks of the fast and
+# lowe benches at typ, so each is simulated once in a sign-off run (see the
+# runs shared between benches). The mode change between them is exercised by
+# seq_reset in logic, not here.
+# A fast or lowe run takes about 50 to 60 minutes of CPU a corner on the CI
+# machine with eight runs on its eight cores, so the ten of them cannot finish
+# within the CI's 120 minutes beside everything else, and lowe came close to
+# its 60 minutes with nine runs at a time. A sign-off run leaves out fast_hot,
+# where both modes have had the most margin in every run so far, and lowe at
+# sf_cold, which had fewer wrong words than slow_cold and fs_hot before the
+# PCC switches were widened. The bench stops there with an error, and
+# `make every-corner` runs it.
+SIGNOFF_CORNERS = {"fast": ("typ", "slow_cold", "sf_cold", "fs_hot"),
+                   "lowe": ("typ", "slow_cold", "fs_hot")}
+
 BENCHES = {
     "macro": Bench(parts=("fast", "lowe")),
-    "fast": Bench(prerun="fast"),
-    "lowe": Bench(prerun="low", preload=True),
+    "fast": Bench(prerun="fast", corners=SIGNOFF_CORNERS["fast"]),
+    "lowe": Bench(prerun="low", preload=True, corners=SIGNOFF_CORNERS["lowe"]),
     "fast150": Bench(prerun="fast", preload=True),
     "leakage": Bench(preload=True, clock=False),
 }
@@ -115,6 +132,7 @@ class BenchError(RuntimeError):
 
 @dataclass(frozen=True)
 class Corner:
+    name: str
     folder: Path
     header: Path
     netlist: Path
@@ -124,6 +142,7 @@ class Corner:
 
 def corner_from_environment():
     try:
+        name = os.environ["SIGNOFF_CORNER"]
         folder = Path(os.environ["SIGNOFF_DIR"])
         header = Path(os.environ["SIGNOFF_HEADER"])
         netlist = Path(os.environ["SIGNOFF_NETLIST"])
@@ -134,7 +153,7 @@ def corner_from_environment():
     for path in (folder, header, netlist):
         if not path.exists():
             raise BenchError(f"{path} does not exist")
-    return Corner(folder, header, netlist, vdd, vddpc)
+    return Corner(name, folder, header, netlist, vdd, vddpc)
 
 
 def mim_units(text, subckt, node):
@@ -351,9 +370,15 @@ FAILURE = re.compile(r"^\s*(error|fatal)|simulation\(s\) aborted|timestep too sm
                      r"|no such vector", re.I | re.M)
 
 
-def run_ngspice(deck, folder, stem):
+def run_ngspice(deck, folder, stem, shared=None):
     path = folder / f"{stem}.sp"
     path.write_text("\n".join(deck) + "\n")
+    if shared is None:
+        return ngspice(path, folder, stem)
+    return shared_run(path, deck, folder, stem, shared)
+
+
+def ngspice(path, folder, stem):
     log = folder / f"{stem}.log"
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     log.write_text(result.stdout + result.stderr)
@@ -365,12 +390,78 @@ def run_ngspice(deck, folder, stem):
     return text
 
 
-def prerun(kind, corner, folder, capacitors):
+# ------------------------------------------------------------------------------
+# Runs shared between benches
+# ------------------------------------------------------------------------------
+
+# The macro bench at typ is made of the fast and lowe decks of typ, line for
+# line. Whichever bench reaches such a deck first simulates it while the other
+# waits on its lock and then copies the result, so each deck runs once in a
+# sign-off run. The key is the deck with the text of every included file in
+# place of its path, comments left out. The store lies in the sign-off run's
+# folder, which signoff empties at the start of every run.
+INCLUDE = re.compile(r'^\s*\.include\s+"?([^\s"]+)', re.I)
+VVP = re.compile(r'"([^"\s]+\.vvp)"')
+
+
+def included_text(path, seen=()):
+    if path in seen:
+        raise BenchError(f"{path} includes itself")
+    if not path.exists():
+        raise BenchError(f"included file {path} does not exist")
+    parts = []
+    for line in path.read_text().splitlines():
+        if line.startswith("*"):
+            continue
+        found = INCLUDE.match(line)
+        if found:
+            target = Path(found.group(1))
+            if not target.is_absolute():
+                target = path.parent / target
+            parts.append(included_text(target, seen + (path,)))
+            continue
+        parts.append(line)
+        for program in VVP.findall(line):
+            parts.append(hashlib.sha256(Path(program).read_bytes()).hexdigest())
+    return "\n".join(parts)
+
+
+def deck_key(deck):
+    digest = hashlib.sha256()
+    for line in deck:
+        found = INCLUDE.match(line)
+        digest.update((included_text(Path(found.group(1))) if found else line).encode())
+        digest.update(b"\n")
+    return digest.hexdigest()[:24]
+
+
+def shared_run(path, deck, folder, stem, shared):
+    shared.mkdir(parents=True, exist_ok=True)
+    store = shared / f"{stem}_{deck_key(deck)}"
+    outputs = [f"{stem}.txt", f"{stem}.log"]
+    with open(f"{store}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        source = store / "simulated_in"
+        if source.exists():
+            for name in outputs:
+                shutil.copy(store / name, folder / name)
+            print(f"{stem}: result of the same deck simulated in {source.read_text()}",
+                  file=sys.stderr)
+            return (folder / f"{stem}.log").read_text()
+        text = ngspice(path, folder, stem)
+        store.mkdir()
+        for name in outputs:
+            shutil.copy(folder / name, store / name)
+        source.write_text(str(folder))
+        return text
+
+
+def prerun(kind, corner, folder, capacitors, shared):
     guess = [fraction * corner.vddpc for fraction in TANK_GUESS]
     if kind is None:
         return guess
     deck, stop = prerun_deck(kind, corner, folder, guess, capacitors)
-    run_ngspice(deck, folder, "prerun")
+    run_ngspice(deck, folder, "prerun", shared)
     data = energy.read_table(folder / "prerun.txt", ["v(t1)", "v(t2)", "v(t3)"])
     if data["time"][-1] < stop * 0.999:
         raise BenchError(f"pre-run stopped at {data['time'][-1]:.3e} s of {stop:.3e} s")
@@ -550,10 +641,11 @@ def figures(name, data, operations, pattern, words, corner, capacitance):
 def simulate(name, corner, folder, pattern, words, capacitors):
     """Pre-run and main transient of one bench in folder."""
     bench = BENCHES[name]
-    tanks = prerun(bench.prerun, corner, folder, capacitors)
+    shared = corner.folder.parents[2] / "shared_runs"
+    tanks = prerun(bench.prerun, corner, folder, capacitors, shared)
     deck, operations, vectors, stop = main_deck(name, bench, corner, folder, pattern, words,
                                                 tanks, capacitors)
-    log = run_ngspice(deck, folder, name)
+    log = run_ngspice(deck, folder, name, shared)
     capacitance = tank_values(log)
     data = energy.read_table(folder / f"{name}.txt", vectors)
     if data["time"][-1] < stop * 0.999:
@@ -588,9 +680,13 @@ def macro_figures(results, pattern, words, corner):
     report("power_fast_mw", per_search(fast) * fast["searches"] / fast["seconds"] * 1e3)
 
 
-def run(name, words):
+def run(name, words, every_corner=False):
     bench = BENCHES[name]
     corner = corner_from_environment()
+    if bench.corners and corner.name not in bench.corners and not every_corner:
+        raise BenchError(f"not simulated at {corner.name} in a sign-off run, which runs it only "
+                         f"at {', '.join(bench.corners)} to stay within the CI's time; "
+                         f"make every-corner runs it")
     folder = corner.folder
     pattern = read_pattern(PATTERN)
     capacitors = tank_capacitors(corner.netlist)
@@ -620,9 +716,11 @@ def main():
     parser = argparse.ArgumentParser(description="run a whole-macro bench under signoff")
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--words", type=int, default=WORDS, help="fewer words, for debugging")
+    parser.add_argument("--every-corner", action="store_true",
+                        help="also the corners that a sign-off run leaves out")
     args = parser.parse_args()
     try:
-        run(args.bench, args.words)
+        run(args.bench, args.words, args.every_corner)
     except (BenchError, MeasurementError, OSError, subprocess.CalledProcessError) as error:
         print(f"{args.bench}: {error}", file=sys.stderr)
         sys.exit(1)

@@ -139,3 +139,86 @@ def test_missing_source_current_fails():
     del data["i(vddg)"]
     with pytest.raises(MeasurementError):
         macro.block_energy(data, 0.0, 1e-9, 1.2, 1.0)
+
+
+# ------------------------------------------------------------------------------
+# Runs shared between benches
+# ------------------------------------------------------------------------------
+
+def bench_folder(root, name, cells):
+    folder = root / name
+    folder.mkdir()
+    (folder / "cells.spice").write_text(f"* The cells of bench {name}\n{cells}\n")
+    return folder
+
+
+def deck_in(folder):
+    return ["title", f".include {folder / 'cells.spice'}", "tran 1p 1n"]
+
+
+def test_same_deck_in_two_folders_has_one_key(tmp_path):
+    fast = bench_folder(tmp_path, "fast", "R1 a 0 1k")
+    macro_part = bench_folder(tmp_path, "macro", "R1 a 0 1k")
+    assert macro.deck_key(deck_in(fast)) == macro.deck_key(deck_in(macro_part))
+
+
+def test_changed_include_or_line_changes_the_key(tmp_path):
+    fast = bench_folder(tmp_path, "fast", "R1 a 0 1k")
+    other = bench_folder(tmp_path, "other", "R1 a 0 2k")
+    assert macro.deck_key(deck_in(fast)) != macro.deck_key(deck_in(other))
+    assert macro.deck_key(deck_in(fast)) != macro.deck_key(deck_in(fast)[:-1] + ["tran 1p 2n"])
+
+
+def test_missing_include_fails(tmp_path):
+    with pytest.raises(macro.BenchError):
+        macro.deck_key(["title", f".include {tmp_path / 'none.spice'}"])
+
+
+def test_second_bench_takes_the_first_result(tmp_path, monkeypatch):
+    runs = []
+
+    def fake_ngspice(path, folder, stem):
+        runs.append(folder)
+        (folder / f"{stem}.txt").write_text(f"data of {folder.name}\n")
+        (folder / f"{stem}.log").write_text("log\n")
+        return "log\n"
+
+    monkeypatch.setattr(macro, "ngspice", fake_ngspice)
+    shared = tmp_path / "shared_runs"
+    first = bench_folder(tmp_path, "fast", "R1 a 0 1k")
+    second = bench_folder(tmp_path, "macro", "R1 a 0 1k")
+    third = bench_folder(tmp_path, "slow", "R1 a 0 3k")
+    for folder in (first, second, third):
+        macro.run_ngspice(deck_in(folder), folder, "fast", shared)
+    assert runs == [first, third]
+    assert (second / "fast.txt").read_text() == "data of fast\n"
+
+
+def test_failed_run_is_not_shared(tmp_path, monkeypatch):
+    def failing_ngspice(path, folder, stem):
+        raise macro.BenchError("ngspice failed")
+
+    monkeypatch.setattr(macro, "ngspice", failing_ngspice)
+    folder = bench_folder(tmp_path, "fast", "R1 a 0 1k")
+    with pytest.raises(macro.BenchError):
+        macro.run_ngspice(deck_in(folder), folder, "fast", tmp_path / "shared_runs")
+    assert not list((tmp_path / "shared_runs").glob("*/simulated_in"))
+
+
+def signoff_environment(monkeypatch, tmp_path, corner):
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* empty\n")
+    monkeypatch.setenv("SIGNOFF_CORNER", corner)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.32")
+    monkeypatch.setenv("SIGNOFF_VDDPC", "1.32")
+
+
+def test_corner_left_out_of_a_signoff_run_stops_before_simulating(tmp_path, monkeypatch):
+    signoff_environment(monkeypatch, tmp_path, "fast_hot")
+    monkeypatch.setattr(macro, "simulate", lambda *args: pytest.fail("simulated"))
+    for name in ("fast", "lowe"):
+        with pytest.raises(macro.BenchError, match="not simulated at fast_hot"):
+            macro.run(name, 2)

@@ -92,7 +92,12 @@ eight cores): `fast` 47 to 51 minutes a corner, the macro bench 107 minutes
 on two cores (its halves side by side), `lowe` more than its 60 minutes, the
 drawn row about 7.5 minutes a run, against the budgets of section 5 of the
 plan (30, 40, 25 and 5). The ways the cost was cut, and those tried and not
-taken, are in design note 50.
+taken, are in design notes 50 and 52. To stay within the CI's 120 minutes a
+sign-off run leaves out `fast` at fast_hot and `lowe` at fast_hot and
+sf_cold, which `make every-corner` runs, and the stretch bench `fast150`,
+which `make fast150` runs; the macro bench takes its two halves from the
+`fast` and `lowe` runs at typ instead of simulating them again. The rows
+left open by this are in `signoff/pending`.
 
 ## 2. Use
 
