@@ -4,6 +4,8 @@
 
 CONFIG  := signoff/islqcam.toml
 SEQ_VVP := build/seq/seq_cosim.vvp
+SEQ_SYNTH := build/seq/seq_synth.v
+SEQ_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 VENV    := build/venv
 PYTHON  := $(VENV)/bin/python3
 STAMP   := $(VENV)/installed
@@ -26,11 +28,19 @@ core: $(STAMP)
 	$(PYTHON) scripts/make_core.py cells/islqcam_core.sp
 
 # sequencer for d_cosim
-seq: $(SEQ_VVP)
+seq: $(SEQ_VVP) $(SEQ_SYNTH)
 
 $(SEQ_VVP): rtl/seq.sv rtl/seq_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ rtl/seq_cosim.sv rtl/seq.sv
+
+# gate netlist of the sequencer, whose energy the macro bench measures
+$(SEQ_SYNTH): rtl/seq.sv
+	mkdir -p $(dir $@)
+	yosys -q -l build/seq/seq_synth.log -p "read_verilog -sv rtl/seq.sv; \
+		synth -top seq -flatten; dfflibmap -liberty $(SEQ_LIB); abc -liberty $(SEQ_LIB); \
+		opt_clean -purge; hilomap -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; \
+		stat -liberty $(SEQ_LIB); write_verilog -noattr -noexpr $@"
 
 # main job: the whole macro at typical
 macro: all

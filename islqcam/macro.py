@@ -18,7 +18,7 @@ from pathlib import Path
 
 import numpy as np
 
-from islqcam import energy, frames, loads, ports
+from islqcam import energy, frames, gates, loads, ports
 from islqcam.energy import MeasurementError
 from islqcam.pattern import BITS, WORDS, bit, read_pattern
 from islqcam.schedule import (SAE_CYCLE, bench_schedule, cycle_time, edge_time,
@@ -28,6 +28,7 @@ from islqcam.stimulus import source_lines
 ROOT = Path.cwd()
 PATTERN = ROOT / "tests/cases/search_pattern.txt"
 SEQUENCER = ROOT / "benches/sequencer.inc"
+SYNTHESISED = ROOT / "build/seq/seq_synth.v"
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
     "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
@@ -112,6 +113,9 @@ class Bench:
 # `make every-corner` runs it.
 SIGNOFF_CORNERS = {"fast": ("typ", "slow_cold", "sf_cold", "fs_hot"),
                    "lowe": ("typ", "slow_cold", "fs_hot")}
+
+# the macro bench's half whose operations each register deck repeats
+REGISTER_HALVES = {"fast": "fast", "low": "lowe"}
 
 BENCHES = {
     "macro": Bench(parts=("fast", "lowe")),
@@ -357,6 +361,66 @@ def main_deck(name, bench, corner, folder, pattern, words, tanks, capacitors):
         lines += [f"let tank_{tank} = {total}", f'echo "tank_capacitance_{tank} $&tank_{tank}"']
     lines += [".endc", ".end"]
     return lines, operations, vectors, stop
+
+
+def registers_deck(kind, corner, folder, pattern):
+    """The sequencer's synthesised netlist alone, on the operations of one half."""
+    if not SYNTHESISED.exists():
+        raise BenchError(f"{SYNTHESISED} is missing; make builds it from rtl/seq.sv")
+    name = REGISTER_HALVES[kind]
+    netlist = folder / "seq_registers.sp"
+    netlist.write_text(gates.subcircuit(SYNTHESISED.read_text(), KIT_CELLS.read_text(),
+                                        "seq_registers"))
+    period = cycle_time(name)
+    operations = bench_schedule(name, len(pattern.keys))
+    sources, stop = source_lines(operations, pattern, period)
+    inputs = [f"{pin}_pin" for pin in ports.SEQUENCER_INPUTS]
+    outputs = [f"{pin}_q" for pin in ports.SEQUENCER_OUTPUTS]
+    lines = header_lines(f"islqcam sequencer registers, {name} operations", corner,
+                         [netlist], folder)
+    lines += ["VDDREG vddreg 0 {vdd}", "VLOAD vload 0 {vdd}", ""] + sources
+    # The pin buffers and output buffers are counted in the core decks, so they
+    # run from vload here and only load the registers as they do there.
+    lines += ["", "* pin buffers, registers and output buffers"]
+    lines += [f"X{pin.upper()}BUF {pin}_pin {pin} vload 0 sg13g2_buf_1"
+              for pin in ports.SEQUENCER_INPUTS]
+    lines += ports.wrap(inputs + outputs + ["vddreg", "0", "seq_registers"],
+                        first="Xregisters ", indent="+ ")
+    lines += ports.wrap(outputs + [f"{pin}_out" for pin in ports.SEQUENCER_OUTPUTS]
+                        + ["vload", "0", "seq_io"], first="Xio ", indent="+ ")
+    vectors = ["i(vddreg)", "v(clk)", "v(sae_q)"]
+    lines += ["", ".control", "set num_threads=1", "save " + " ".join(vectors),
+              f"tran {TSTEP:.3g} {stop:.4g} 0 {TMAX:.3g}",
+              "set wr_singlescale", "set wr_vecnames",
+              f"wrdata registers_{kind}.txt " + " ".join(vectors), ".endc", ".end"]
+    return lines, operations, vectors, stop
+
+
+def register_energy(data, operations, kind, period, vdd):
+    """Energy of the sequencer's registers and gates a measured search of one mode."""
+    measured = [op for op in operations if op.kind == kind and op.measured]
+    if not measured:
+        raise MeasurementError(f"no measured {kind} searches")
+    for op in measured:
+        sampled = edge_time(op.edge + SAE_CYCLE[kind], period) + period / 2
+        if energy.sample(data["time"], data["v(sae_q)"], sampled) < vdd / 2:
+            raise MeasurementError(f"the synthesised sequencer gave no SAE in the {kind} "
+                                   f"search at edge {op.edge}")
+    start = edge_time(measured[0].edge, period)
+    stop = edge_time(measured[-1].edge + measured[-1].cycles, period)
+    time = data["time"]
+    joules = energy.supply_energy(time, np.full_like(time, vdd), data["i(vddreg)"], start, stop)
+    return joules / len(measured)
+
+
+def simulate_registers(kind, corner, folder, pattern):
+    deck, operations, vectors, stop = registers_deck(kind, corner, folder, pattern)
+    run_ngspice(deck, folder, f"registers_{kind}")
+    data = energy.read_table(folder / f"registers_{kind}.txt", vectors)
+    if data["time"][-1] < stop * 0.999:
+        raise BenchError(f"registers_{kind} stopped at {data['time'][-1]:.3e} s of {stop:.3e} s")
+    return register_energy(data, operations, kind, cycle_time(REGISTER_HALVES[kind]),
+                           corner.vdd)
 
 
 # ------------------------------------------------------------------------------
@@ -653,8 +717,8 @@ def simulate(name, corner, folder, pattern, words, capacitors):
     return tanks, data, operations, capacitance
 
 
-def macro_figures(results, pattern, words, corner):
-    """Figures of the macro bench from its fast and low-energy halves."""
+def macro_figures(results, registers, pattern, words, corner):
+    """Figures of the macro bench from its fast and low-energy halves and the registers."""
     errors, levels, delays = 0, {}, []
     for name, (_, data, operations, _) in results.items():
         found = search_figures(data, operations, pattern, words, cycle_time(name), corner.vdd)
@@ -673,11 +737,14 @@ def macro_figures(results, pattern, words, corner):
     _, data, operations, capacitance = results["fast"]
     fast = mode_energy(data, operations, "fast", cycle_time("fast"), corner, capacitance)
     energy_report("le", low)
-    report("energy_le_pj", per_search(low) * 1e12)
+    report("energy_le_sequencer_registers_pj", registers["low"] * 1e12)
+    report("energy_le_pj", (per_search(low) + registers["low"]) * 1e12)
     energy_report("fast", fast)
-    report("energy_fast_pj", per_search(fast) * 1e12)
+    report("energy_fast_sequencer_registers_pj", registers["fast"] * 1e12)
+    fast_search = per_search(fast) + registers["fast"]
+    report("energy_fast_pj", fast_search * 1e12)
     report("pc_energy_ratio", per_search(low, ("vddpc",)) / per_search(fast, ("vddpc",)))
-    report("power_fast_mw", per_search(fast) * fast["searches"] / fast["seconds"] * 1e3)
+    report("power_fast_mw", fast_search * fast["searches"] / fast["seconds"] * 1e3)
 
 
 def run(name, words, every_corner=False):
@@ -693,16 +760,20 @@ def run(name, words, every_corner=False):
 
     if bench.parts:
         folders = {part: folder / part for part in bench.parts}
+        folders.update({kind: folder / f"registers_{kind}" for kind in REGISTER_HALVES})
         for path in folders.values():
             path.mkdir(exist_ok=True)
-        with ThreadPoolExecutor(max_workers=len(bench.parts)) as pool:
+        with ThreadPoolExecutor(max_workers=len(folders)) as pool:
             jobs = {part: pool.submit(simulate, part, corner, folders[part], pattern, words,
                                       capacitors) for part in bench.parts}
+            register_jobs = {kind: pool.submit(simulate_registers, kind, corner, folders[kind],
+                                               pattern) for kind in REGISTER_HALVES}
             results = {part: job.result() for part, job in jobs.items()}
+            registers = {kind: job.result() for kind, job in register_jobs.items()}
         for part, (tanks, *_) in results.items():
             for k, volts in enumerate(tanks, start=1):
                 report(f"tank_start_{part}_t{k}_v", volts)
-        macro_figures(results, pattern, words, corner)
+        macro_figures(results, registers, pattern, words, corner)
     else:
         tanks, data, operations, capacitance = simulate(name, corner, folder, pattern, words,
                                                         capacitors)

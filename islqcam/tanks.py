@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# tanks.py   tank step voltages and settling from the tanks bench
+# tanks.py   tank settling and power-clock energy of the tanks bench
 # ------------------------------------------------------------------------------
 
 import os
@@ -23,6 +23,10 @@ TANKS = ("t1", "t2", "t3")
 FAST_FRAME = frames.FRAME_CYCLES["fast"] * CYCLE
 FAST_FRAMES = 8
 FAST_TAIL = 4
+
+# one-step frames after the fast frames, on the fast frame's timing
+ONE_STEP_FRAMES = 6
+ONE_STEP_TAIL = 4
 
 
 def samples(time, volts, frames=FRAMES, frame=FRAME, phase=SAMPLE_PHASE):
@@ -60,24 +64,35 @@ def tank_figures(data, tanks=TANKS):
 
 
 def energy_windows():
-    """Start and stop of the low-energy and the fast energy windows."""
+    """Start, stop and frame count of the low-energy, fast and one-step energy windows."""
     low_stop = (FRAMES - 1) * FRAME + SAMPLE_PHASE
     fast_stop = FRAMES * FRAME + CYCLE + FAST_FRAMES * FAST_FRAME
+    one_step_stop = fast_stop + ONE_STEP_FRAMES * FAST_FRAME
     return {"le": (low_stop - TAIL * FRAME, low_stop, TAIL),
-            "fast": (fast_stop - FAST_TAIL * FAST_FRAME, fast_stop, FAST_TAIL)}
+            "fast": (fast_stop - FAST_TAIL * FAST_FRAME, fast_stop, FAST_TAIL),
+            "one_step": (one_step_stop - ONE_STEP_TAIL * FAST_FRAME, one_step_stop, ONE_STEP_TAIL)}
 
 
-def frame_energies(data, vddpc):
-    """Ladder (VDDPC) and gate-drive (VDDG) energy a frame in each mode, in joules."""
-    if data["time"][-1] < energy_windows()["fast"][1]:
-        raise MeasurementError("data end before the last fast frame")
+def frame_energies(data, vddpc, windows=None):
+    """Ladder (VDDPC) and gate-drive (VDDG) energy a frame in each window, in joules."""
+    windows = energy_windows() if windows is None else windows
+    for mode, (start, stop, count) in windows.items():
+        if data["time"][-1] < stop:
+            raise MeasurementError(f"data end before the last {mode} frame")
     supply = np.full_like(data["time"], vddpc)
     result = {}
-    for mode, (start, stop, count) in energy_windows().items():
+    for mode, (start, stop, count) in windows.items():
         for part, column in (("ladder", "i_vddpc"), ("gate", "i_vddg")):
             result[f"{part}_{mode}"] = supply_energy(data["time"], supply, data[column],
                                                      start, stop) / count
     return result
+
+
+def saving_pct(energy, reference):
+    """Energy saved against a reference drive, in percent of the reference."""
+    if not (energy > 0 and reference > 0):
+        raise MeasurementError(f"frame energies {energy} and {reference} must both be positive")
+    return 100.0 * (1.0 - energy / reference)
 
 
 def main():
@@ -95,11 +110,19 @@ def main():
         print(f"pc_{name}_pj = {joules * 1e12:.4f}")
     low = energy["ladder_le"] + energy["gate_le"]
     fast = energy["ladder_fast"] + energy["gate_fast"]
+    one_step = energy["ladder_one_step"] + energy["gate_one_step"]
     if not fast > 0:
         raise MeasurementError(f"fast-frame energy {fast} is not positive")
     print(f"pc_energy_per_frame_pj = {low * 1e12:.4f}")
     print(f"pc_energy_fast_pj = {fast * 1e12:.4f}")
     print(f"pc_ratio = {low / fast:.4f}")
+
+    # ladder against a one-step drive of the same loads
+    ladder_saving = saving_pct(low, one_step)
+    fast_saving = saving_pct(fast, one_step)
+    print(f"pc_energy_one_step_pj = {one_step * 1e12:.4f}")
+    print(f"ladder_saving_pct = {ladder_saving:.2f}")
+    print(f"fast_saving_pct = {fast_saving:.2f}")
     print(f"settle_cycles = {settle}")
 
 

@@ -4,9 +4,15 @@
 
 `timescale 1ps/1ps
 
-module seq_tb;
+// The frame tables and the checker below are shared with the macro model's
+// testbench, which includes this file with SEQ_CHECK_ONLY defined to leave
+// out the stimulus module.
 
-  localparam int PERIOD = 1250;
+// -----------------------------------------------------------------------------
+// Binding frame tables
+// -----------------------------------------------------------------------------
+
+package seq_frames;
 
   // level codes of the one-hot step selects
   localparam logic [4:0] VSS   = 5'b00001;
@@ -31,51 +37,6 @@ module seq_tb;
     logic       valid;
   } outputs_t;
 
-  logic CLK  = 1'b0;
-  logic RSTN = 1'b0;
-  logic MODE = 1'b0;
-  logic SRCH = 1'b0;
-  logic WE   = 1'b0;
-
-  logic [4:0] PCS_S, PCC_S;
-  logic       FAST_O, WR_EN, WL_EN, PRE_N, EVAL, SAE, CLR, SL_EN, VALID;
-
-  seq dut (
-    .CLK   (CLK),
-    .RSTN  (RSTN),
-    .MODE  (MODE),
-    .SRCH  (SRCH),
-    .WE    (WE),
-    .PCS_S (PCS_S),
-    .PCC_S (PCC_S),
-    .FAST  (FAST_O),
-    .WR_EN (WR_EN),
-    .WL_EN (WL_EN),
-    .PRE_N (PRE_N),
-    .EVAL  (EVAL),
-    .SAE   (SAE),
-    .CLR   (CLR),
-    .SL_EN (SL_EN),
-    .VALID (VALID)
-  );
-
-  always #(PERIOD / 2) CLK = ~CLK;
-
-  int failures        = 0;
-  int unknown_outputs = 0;
-  int frames          = 0;
-  int checked         = 0;
-
-  task automatic fail(input string what);
-    failures++;
-    if (failures <= 40)
-      $display("FAIL at %0t ps: %s", $time, what);
-  endtask
-
-  // ---------------------------------------------------------------------------
-  // Binding frame tables
-  // ---------------------------------------------------------------------------
-
   // Written from islqcam/frames.py by scripts/make_tanks_bench.py, which also
   // writes the select waveforms of the tanks and switches benches.
   `include "rtl/frame_tables.svh"
@@ -89,17 +50,6 @@ module seq_tb;
       default: return 1;
     endcase
   endfunction
-
-  // ---------------------------------------------------------------------------
-  // Reference model
-  // ---------------------------------------------------------------------------
-
-  // Requests are taken only between frames. WE wins over SRCH, and a fast
-  // search that follows a low-energy frame waits one cycle with FAST set.
-  frame_t   kind      = NONE;
-  int       cycle     = 0;
-  logic     fast_held = 1'b1;
-  outputs_t expected;
 
   function automatic outputs_t idle_row(input logic fast);
     outputs_t row = '0;
@@ -122,6 +72,82 @@ module seq_tb;
     endcase
     return row;
   endfunction
+
+  function automatic int level(input logic [4:0] select);
+    case (select)
+      VSS:     return 0;
+      T1:      return 1;
+      T2:      return 2;
+      T3:      return 3;
+      VDDPC:   return 4;
+      default: return -1;
+    endcase
+  endfunction
+
+  function automatic string frame_name(input frame_t kind);
+    case (kind)
+      WRITE:   return "write";
+      FAST:    return "fast search";
+      LOW:     return "low-energy search";
+      TURN:    return "turn";
+      default: return "idle";
+    endcase
+  endfunction
+
+  // One step at a time, or VSS, T2 and VDDPC on the fast switch set.
+  function automatic logic legal_step(input logic [4:0] earlier, input logic [4:0] later,
+                                      input logic fast);
+    int change = level(later) - level(earlier);
+    if (change < 0)
+      change = -change;
+    return change <= 1 || (fast && change == 2);
+  endfunction
+
+endpackage
+
+// -----------------------------------------------------------------------------
+// Checker against the tables and the sequence rules
+// -----------------------------------------------------------------------------
+
+module seq_check (
+  input logic       CLK,
+  input logic       RSTN,
+  input logic       MODE,
+  input logic       SRCH,
+  input logic       WE,
+  input logic [4:0] PCS_S,
+  input logic [4:0] PCC_S,
+  input logic       FAST_O,
+  input logic       WR_EN,
+  input logic       WL_EN,
+  input logic       PRE_N,
+  input logic       EVAL,
+  input logic       SAE,
+  input logic       CLR,
+  input logic       SL_EN,
+  input logic       VALID
+);
+
+  import seq_frames::*;
+
+  int failures        = 0;
+  int unknown_outputs = 0;
+  int frames          = 0;
+  int checked         = 0;
+
+  task automatic fail(input string what);
+    failures++;
+    if (failures <= 40)
+      $display("FAIL at %0t ps: %s", $time, what);
+  endtask
+
+  // reference model
+  // Requests are taken only between frames. WE wins over SRCH, and a fast
+  // search that follows a low-energy frame waits one cycle with FAST set.
+  frame_t   kind      = NONE;
+  int       cycle     = 0;
+  logic     fast_held = 1'b1;
+  outputs_t expected;
 
   // Advances the model at a rising edge, with the inputs seen before it.
   task automatic model_edge(input logic we, input logic srch, input logic mode);
@@ -161,31 +187,6 @@ module seq_tb;
     expected  = idle_row(1'b1);
   endtask
 
-  // ---------------------------------------------------------------------------
-  // Checks against the model and the sequence rules
-  // ---------------------------------------------------------------------------
-
-  function automatic int level(input logic [4:0] select);
-    case (select)
-      VSS:     return 0;
-      T1:      return 1;
-      T2:      return 2;
-      T3:      return 3;
-      VDDPC:   return 4;
-      default: return -1;
-    endcase
-  endfunction
-
-  function automatic string frame_name(input frame_t kind);
-    case (kind)
-      WRITE:   return "write";
-      FAST:    return "fast search";
-      LOW:     return "low-energy search";
-      TURN:    return "turn";
-      default: return "idle";
-    endcase
-  endfunction
-
   function automatic outputs_t observed();
     outputs_t row;
     row.pcs   = PCS_S;
@@ -200,15 +201,6 @@ module seq_tb;
     row.sl_en = SL_EN;
     row.valid = VALID;
     return row;
-  endfunction
-
-  // One step at a time, or VSS, T2 and VDDPC on the fast switch set.
-  function automatic logic legal_step(input logic [4:0] earlier, input logic [4:0] later,
-                                      input logic fast);
-    int change = level(later) - level(earlier);
-    if (change < 0)
-      change = -change;
-    return change <= 1 || (fast && change == 2);
   endfunction
 
   outputs_t previous, before_previous;
@@ -306,13 +298,33 @@ module seq_tb;
     have_previous   = 1'b1;
   endtask
 
+  // Called by the stimulus while RSTN is low.
+  // The outputs are copied to a variable first, because Icarus 13 took
+  // $isunknown(observed()) in this condition as true, with every output
+  // known, when the model's testbench called the task.
+  task automatic check_reset();
+    outputs_t now = observed();
+    if ($isunknown(now)) begin
+      unknown_outputs++;
+      fail("unknown output in reset");
+    end
+    if (PCS_S !== VSS || PCC_S !== VSS || WR_EN !== 0 || WL_EN !== 0 || PRE_N !== 0
+        || EVAL !== 0 || SAE !== 0 || SL_EN !== 0 || VALID !== 0 || FAST_O !== 1)
+      fail("outputs not at their reset levels");
+  endtask
+
   // Outputs are registered, so they may change only at a rising edge or
   // on reset.
   realtime last_edge = 0;
   realtime last_reset = 0;
 
   always @(posedge CLK) last_edge = $realtime;
-  always @(negedge RSTN) last_reset = $realtime;
+
+  always @(negedge RSTN) begin
+    last_reset    = $realtime;
+    have_previous = 1'b0;
+    model_reset();
+  end
 
   always @(PCS_S or PCC_S or FAST_O or WR_EN or WL_EN or PRE_N or EVAL or SAE or CLR
            or SL_EN or VALID)
@@ -321,6 +333,8 @@ module seq_tb;
 
   // Inputs are sampled by the model just before each edge, and the outputs
   // are checked at the falling edge in the middle of each cycle.
+  initial model_reset();
+
   always @(posedge CLK) begin
     if (RSTN) begin
       model_edge(WE, SRCH, MODE);
@@ -331,6 +345,69 @@ module seq_tb;
     if (RSTN)
       check_cycle();
   end
+
+endmodule
+
+`ifndef SEQ_CHECK_ONLY
+
+// -----------------------------------------------------------------------------
+// Sequencer testbench
+// -----------------------------------------------------------------------------
+
+module seq_tb;
+
+  import seq_frames::*;
+
+  localparam int PERIOD = 1250;
+
+  logic CLK  = 1'b0;
+  logic RSTN = 1'b0;
+  logic MODE = 1'b0;
+  logic SRCH = 1'b0;
+  logic WE   = 1'b0;
+
+  logic [4:0] PCS_S, PCC_S;
+  logic       FAST_O, WR_EN, WL_EN, PRE_N, EVAL, SAE, CLR, SL_EN, VALID;
+
+  seq dut (
+    .CLK   (CLK),
+    .RSTN  (RSTN),
+    .MODE  (MODE),
+    .SRCH  (SRCH),
+    .WE    (WE),
+    .PCS_S (PCS_S),
+    .PCC_S (PCC_S),
+    .FAST  (FAST_O),
+    .WR_EN (WR_EN),
+    .WL_EN (WL_EN),
+    .PRE_N (PRE_N),
+    .EVAL  (EVAL),
+    .SAE   (SAE),
+    .CLR   (CLR),
+    .SL_EN (SL_EN),
+    .VALID (VALID)
+  );
+
+  seq_check check (
+    .CLK    (CLK),
+    .RSTN   (RSTN),
+    .MODE   (MODE),
+    .SRCH   (SRCH),
+    .WE     (WE),
+    .PCS_S  (PCS_S),
+    .PCC_S  (PCC_S),
+    .FAST_O (FAST_O),
+    .WR_EN  (WR_EN),
+    .WL_EN  (WL_EN),
+    .PRE_N  (PRE_N),
+    .EVAL   (EVAL),
+    .SAE    (SAE),
+    .CLR    (CLR),
+    .SL_EN  (SL_EN),
+    .VALID  (VALID)
+  );
+
+  always #(PERIOD / 2) CLK = ~CLK;
 
   // ---------------------------------------------------------------------------
   // Stimulus
@@ -354,7 +431,7 @@ module seq_tb;
   // One operation, followed by the given number of idle cycles.
   task automatic operation(input frame_t what, input int gap);
     int length = frame_length(what);
-    if (what == FAST && !fast_held)
+    if (what == FAST && !check.fast_held)
       length++;
     request(what);
     wait_cycles(length - 2 + gap);
@@ -363,13 +440,8 @@ module seq_tb;
   task automatic reset_pulse();
     @(negedge CLK);
     RSTN <= 1'b0;
-    #1;
-    model_reset();
-    have_previous = 1'b0;
     @(negedge CLK);
-    if (PCS_S !== VSS || PCC_S !== VSS || WR_EN !== 0 || WL_EN !== 0 || PRE_N !== 0
-        || EVAL !== 0 || SAE !== 0 || SL_EN !== 0 || VALID !== 0 || FAST_O !== 1)
-      fail("outputs not at their reset levels");
+    check.check_reset();
     RSTN <= 1'b1;
   endtask
 
@@ -377,14 +449,10 @@ module seq_tb;
     integer seed;
     int     pick, gap;
     seed = 7;
-    model_reset();
 
     // reset
     repeat (3) @(negedge CLK);
-    if ($isunknown(observed())) begin
-      unknown_outputs++;
-      fail("unknown output in reset");
-    end
+    check.check_reset();
     RSTN <= 1'b1;
     wait_cycles(3);
 
@@ -451,13 +519,15 @@ module seq_tb;
     end
 
     wait_cycles(4);
-    if (checked < 1000)
-      fail($sformatf("only %0d cycles checked", checked));
-    $display("frames = %0d", frames);
-    $display("cycles = %0d", checked);
-    $display("unknown_outputs = %0d", unknown_outputs);
-    $display("failures = %0d", failures);
+    if (check.checked < 1000)
+      check.fail($sformatf("only %0d cycles checked", check.checked));
+    $display("frames = %0d", check.frames);
+    $display("cycles = %0d", check.checked);
+    $display("unknown_outputs = %0d", check.unknown_outputs);
+    $display("failures = %0d", check.failures);
     $finish;
   end
 
 endmodule
+
+`endif

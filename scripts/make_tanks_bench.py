@@ -131,25 +131,46 @@ DRIVER = ["XPC pcs_s0 pcs_s1 pcs_s2 pcs_s3 pcs_s4 pcc_s0 pcc_s1 pcc_s2 pcc_s3 pc
 # Tanks bench
 # ------------------------------------------------------------------------------
 
+def one_step_frame():
+    """The fast frame with every output at VSS wherever the fast frame holds it below VDDPC."""
+    # FAST stays high, so the fast set drives each one-cycle step. PRE_N, EVAL,
+    # SAE and CLR are kept as in the fast frame, which still meets rules 3 and 4
+    # with this PCC. The bench drives none of them, because it has no cell or
+    # sense load.
+    result = []
+    for row in frames.frame("fast"):
+        result.append(row | {output: "VDDPC" if row[output] == "VDDPC" else "VSS" for output in OUTPUTS})
+    return result
+
+
+def tanks_sequence():
+    """Low-energy frames from discharged tanks, then fast frames, then one-step frames."""
+    sequence = frames.rows(["low"] * tanks.FRAMES + ["fast"] * tanks.FAST_FRAMES)
+    return sequence + one_step_frame() * tanks.ONE_STEP_FRAMES
+
+
 def tanks_deck():
     low = frames.frame("low")
-    sequence = frames.rows(["low"] * tanks.FRAMES + ["fast"] * tanks.FAST_FRAMES)
+    sequence = tanks_sequence()
     tail_start = tanks.FRAMES * len(low)
     tail = sequence[tail_start:]
     stop = len(sequence) * frames.CYCLE + EDGE
     frame_time = len(low) * frames.CYCLE
+    fast_end = (len(sequence) - tanks.ONE_STEP_FRAMES * len(one_step_frame())) * frames.CYCLE
 
-    lines = header_lines(f"islqcam power-clock tanks from discharged, {tanks.FRAMES} low-energy frames "
-                         f"then {tanks.FAST_FRAMES} fast frames", "tanks.sp",
-                         "tank settling and power-clock energy")
+    lines = header_lines(f"islqcam power-clock tanks from discharged, {tanks.FRAMES} low-energy frames, "
+                         f"{tanks.FAST_FRAMES} fast frames and {tanks.ONE_STEP_FRAMES} one-step frames",
+                         "tanks.sp", "tank settling and power-clock energy")
     lines += ["", "* mode and write enable",
               f"VFAST fast_src 0 {fast_enable(sequence)}", "RFAST fast_src fast 500",
               "VWREN wr_en_src 0 0", "RWREN wr_en_src wr_en 500", "",
               "* one-hot step selects",
               "* The low-energy frame repeats from the first ramp. A series source adds the",
-              "* turn and fast frames less the repeated frame from the end of the last",
-              "* low-energy frame. Every select starts low, so that no boosted gate floats",
-              "* in the operating point."]
+              "* turn, fast and one-step frames less the repeated frame from the end of the",
+              "* last low-energy frame. Every select starts low, so that no boosted gate",
+              "* floats in the operating point. The one-step frames take each output from",
+              "* VSS straight to VDDPC and back, as a CMOS driver would, to measure the",
+              "* ladder's saving on the same loads."]
     for output in OUTPUTS:
         for index in range(len(frames.LEVELS)):
             name = f"{output}_s{index}"
@@ -179,23 +200,24 @@ def tanks_deck():
               "* node other than a boosted gate_n stays between VSS and VDDPC, so a pair",
               "* exceeds VDDPC only through gate_n: against VSS (the NMOS bulks) when high,",
               "* against VDDG when it dips below VSS at turn-off.",
-              "let rail = vecmax(v(vddpc))",
-              "let max_device_v_le = rail",
-              "let max_device_v_fast = rail",
-              f"foreach switch {' '.join(BOOSTED)}",
-              f"  meas tran le_high_$switch max v(xpc.{{$switch}}.gate_n) from=0 to={ns(low_end)} > /dev/null",
-              f"  meas tran le_low_$switch min v(xpc.{{$switch}}.gate_n) from=0 to={ns(low_end)} > /dev/null",
-              f"  meas tran fast_high_$switch max v(xpc.{{$switch}}.gate_n) from={ns(low_end)} to={ns(stop)} > /dev/null",
-              f"  meas tran fast_low_$switch min v(xpc.{{$switch}}.gate_n) from={ns(low_end)} to={ns(stop)} > /dev/null",
-              "  let pair = (le_high_$switch + rail - le_low_$switch + abs(le_high_$switch - rail + le_low_$switch)) / 2",
-              "  let max_device_v_le = (max_device_v_le + pair + abs(max_device_v_le - pair)) / 2",
-              "  let pair = (fast_high_$switch + rail - fast_low_$switch + abs(fast_high_$switch - rail + fast_low_$switch)) / 2",
-              "  let max_device_v_fast = (max_device_v_fast + pair + abs(max_device_v_fast - pair)) / 2",
-              "end",
-              "let max_device_v = (max_device_v_le + max_device_v_fast + abs(max_device_v_le - max_device_v_fast)) / 2",
-              'echo "max_device_v_le = $&max_device_v_le"',
-              'echo "max_device_v_fast = $&max_device_v_fast"',
-              'echo "max_device_v = $&max_device_v"',
+              "* The one-step frames are not a mode of the product, so max_device_v leaves",
+              "* them out and they get a figure of their own.",
+              "let rail = vecmax(v(vddpc))"]
+    windows = (("le", 0.0, low_end), ("fast", low_end, fast_end), ("one_step", fast_end, stop))
+    lines += [f"let max_device_v_{window} = rail" for window, _, _ in windows]
+    lines.append(f"foreach switch {' '.join(BOOSTED)}")
+    for window, start, end in windows:
+        span = f"from={ns(start) if start else 0} to={ns(end)}"
+        lines += [f"  meas tran {window}_high_$switch max v(xpc.{{$switch}}.gate_n) {span} > /dev/null",
+                  f"  meas tran {window}_low_$switch min v(xpc.{{$switch}}.gate_n) {span} > /dev/null"]
+    for window, _, _ in windows:
+        top, bottom, peak = f"{window}_high_$switch", f"{window}_low_$switch", f"max_device_v_{window}"
+        lines += [f"  let pair = ({top} + rail - {bottom} + abs({top} - rail + {bottom})) / 2",
+                  f"  let {peak} = ({peak} + pair + abs({peak} - pair)) / 2"]
+    lines += ["end",
+              "let max_device_v = (max_device_v_le + max_device_v_fast + abs(max_device_v_le - max_device_v_fast)) / 2"]
+    lines += [f'echo "max_device_v_{window} = $&max_device_v_{window}"' for window, _, _ in windows]
+    lines += ['echo "max_device_v = $&max_device_v"',
               ".endc", ".end"]
     return lines
 

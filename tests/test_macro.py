@@ -222,3 +222,32 @@ def test_corner_left_out_of_a_signoff_run_stops_before_simulating(tmp_path, monk
     for name in ("fast", "lowe"):
         with pytest.raises(macro.BenchError, match="not simulated at fast_hot"):
             macro.run(name, 2)
+
+
+# ------------------------------------------------------------------------------
+# Sequencer registers
+# ------------------------------------------------------------------------------
+
+def register_data(kind, amperes, sae_high=True):
+    operations = bench_schedule(macro.REGISTER_HALVES[kind], len(PATTERN.keys))
+    time = np.linspace(0, edge_time(operations[-1].edge + operations[-1].cycles + 1, CYCLE),
+                       200001)
+    sae = np.zeros_like(time)
+    if sae_high:
+        for op in operations:
+            rise = edge_time(op.edge + macro.SAE_CYCLE.get(op.kind, 0), CYCLE)
+            sae[(time > rise) & (time < rise + CYCLE)] = VDD
+    return operations, {"time": time, "i(vddreg)": np.full_like(time, -amperes), "v(sae_q)": sae}
+
+
+def test_register_energy_of_a_steady_current():
+    for kind, cycles in (("low", 32), ("fast", 8)):
+        operations, data = register_data(kind, 1e-3)
+        joules = macro.register_energy(data, operations, kind, CYCLE, VDD)
+        assert joules == pytest.approx(VDD * 1e-3 * cycles * CYCLE, rel=1e-3)
+
+
+def test_register_energy_without_sae_fails():
+    operations, data = register_data("low", 1e-3, sae_high=False)
+    with pytest.raises(MeasurementError, match="no SAE"):
+        macro.register_energy(data, operations, "low", CYCLE, VDD)

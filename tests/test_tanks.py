@@ -1,6 +1,8 @@
 # ------------------------------------------------------------------------------
-# test_tanks.py   known-answer tests of tank settling
+# test_tanks.py   known-answer tests of tank settling and energy
 # ------------------------------------------------------------------------------
+
+import re
 
 import numpy as np
 import pytest
@@ -110,18 +112,23 @@ def test_garbled_file_fails(tmp_path, monkeypatch):
 # Whole script
 # ------------------------------------------------------------------------------
 
-def test_main_prints_known_figures(tmp_path, monkeypatch, capsys):
-    stop = tanks.energy_windows()["fast"][1] + tanks.FAST_FRAME
+def bench_file(path, one_step_ladder=-8e-3, one_step_gate=-1e-3):
+    """A tanks.txt with constant supply currents in each part of the run."""
+    stop = tanks.energy_windows()["one_step"][1] + tanks.FAST_FRAME
     time = np.linspace(0.0, stop, 30001)
     t2 = 0.7 * (1 - np.exp(-time / (10.0 * tanks.FRAME)))
     t1 = 0.5 * (1 - np.exp(-time / (5.0 * tanks.FRAME)))
     t3 = 0.95 * (1 - np.exp(-time / (5.0 * tanks.FRAME)))
     # From a 1.2 V supply over 40 ns, 1 mA is 48 pJ a frame, and over 10 ns 12 pJ.
     low_end = tanks.FRAMES * tanks.FRAME
-    ladder = np.where(time < low_end, -1e-3, -2e-3)
-    gate = np.where(time < low_end, -0.25e-3, -1e-3)
-    text = wrdata_text(time, [t1, t2, t3, ladder, gate])
-    (tmp_path / "tanks.txt").write_text(text)
+    one_step_start = tanks.energy_windows()["fast"][1] + tanks.FAST_FRAME
+    ladder = np.select([time < low_end, time < one_step_start], [-1e-3, -2e-3], one_step_ladder)
+    gate = np.select([time < low_end, time < one_step_start], [-0.25e-3, -1e-3], one_step_gate)
+    path.write_text(wrdata_text(time, [t1, t2, t3, ladder, gate]))
+
+
+def test_main_prints_known_figures(tmp_path, monkeypatch, capsys):
+    bench_file(tmp_path / "tanks.txt")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDDPC", "1.2")
     tanks.main()
@@ -136,6 +143,21 @@ def test_main_prints_known_figures(tmp_path, monkeypatch, capsys):
     assert float(printed["pc_energy_per_frame_pj"]) == pytest.approx(60.0, rel=1e-3)
     assert float(printed["pc_ratio"]) == pytest.approx(60.0 / 36.0, rel=1e-3)
     assert int(printed["settle_cycles"]) == 30
+    assert float(printed["pc_ladder_one_step_pj"]) == pytest.approx(96.0, rel=1e-3)
+    assert float(printed["pc_gate_one_step_pj"]) == pytest.approx(12.0, rel=1e-3)
+    assert float(printed["pc_energy_one_step_pj"]) == pytest.approx(108.0, rel=1e-3)
+    assert float(printed["ladder_saving_pct"]) == pytest.approx(100 * (1 - 60.0 / 108.0), abs=0.01)
+    assert float(printed["fast_saving_pct"]) == pytest.approx(100 * (1 - 36.0 / 108.0), abs=0.01)
+
+
+def test_one_step_drive_drawing_nothing_fails(tmp_path, monkeypatch):
+    # a one-step window with no supply current, or with charge flowing back
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDDPC", "1.2")
+    for current in (0.0, 8e-3):
+        bench_file(tmp_path / "tanks.txt", one_step_ladder=current, one_step_gate=current)
+        with pytest.raises(MeasurementError):
+            tanks.main()
 
 
 def test_data_ending_in_the_fast_frames_fails():
@@ -143,6 +165,86 @@ def test_data_ending_in_the_fast_frames_fails():
     data = {"time": time, "i_vddpc": np.zeros_like(time), "i_vddg": np.zeros_like(time)}
     with pytest.raises(MeasurementError):
         tanks.frame_energies(data, 1.2)
+
+
+# ------------------------------------------------------------------------------
+# Ladder against a one-step drive
+# ------------------------------------------------------------------------------
+
+LOAD = 2e-12
+SUPPLY = 1.2
+TAU = 0.02e-9
+
+
+def frame_starts():
+    """Start of every low-energy, fast and one-step frame of the bench."""
+    low = [frame * tanks.FRAME for frame in range(tanks.FRAMES)]
+    fast_start = tanks.FRAMES * tanks.FRAME + tanks.CYCLE
+    fast = [fast_start + frame * tanks.FAST_FRAME for frame in range(tanks.FAST_FRAMES)]
+    one_start = fast_start + tanks.FAST_FRAMES * tanks.FAST_FRAME
+    one_step = [one_start + frame * tanks.FAST_FRAME for frame in range(tanks.ONE_STEP_FRAMES)]
+    return low, fast, one_step
+
+
+def ideal_ladder():
+    """VDDPC current of an ideal capacitor charged from ideal tanks.
+
+    Only the last step of a rise draws on the supply, a charge C V / N for N
+    equal steps, so a frame costs C V^2 / N: four steps in the low-energy
+    frame, two in the fast frame and one in the one-step frame.
+    """
+    low, fast, one_step = frame_starts()
+    pulses = ([(start + 7 * tanks.CYCLE, 4) for start in low]
+              + [(start + tanks.CYCLE, 2) for start in fast]
+              + [(start + tanks.CYCLE, 1) for start in one_step])
+    local = np.linspace(0.0, 25 * TAU, 801)
+    times, currents = [np.array([0.0])], [np.array([0.0])]
+    for start, steps in pulses:
+        charge = LOAD * SUPPLY / steps
+        times += [np.array([start - 1e-15]), start + local]
+        currents += [np.array([0.0]), -charge / TAU * np.exp(-local / TAU)]
+    end = one_step[-1] + 2 * tanks.FAST_FRAME
+    time = np.concatenate(times + [np.array([end])])
+    current = np.concatenate(currents + [np.array([0.0])])
+    return {"time": time, "i_vddpc": current, "i_vddg": np.zeros_like(time)}
+
+
+def test_ideal_ladder_costs_cv2_over_the_steps():
+    energy = tanks.frame_energies(ideal_ladder(), SUPPLY)
+    full = LOAD * SUPPLY ** 2
+    assert energy["ladder_one_step"] == pytest.approx(full, rel=1e-3)
+    assert energy["ladder_fast"] == pytest.approx(full / 2, rel=1e-3)
+    assert energy["ladder_le"] == pytest.approx(full / 4, rel=1e-3)
+    assert energy["gate_one_step"] == pytest.approx(0.0, abs=1e-18)
+    low = energy["ladder_le"] + energy["gate_le"]
+    one_step = energy["ladder_one_step"] + energy["gate_one_step"]
+    assert tanks.saving_pct(low, one_step) == pytest.approx(75.0, abs=0.1)
+
+
+def test_one_step_window_holds_the_one_step_frames():
+    _, fast, one_step = frame_starts()
+    start, stop, count = tanks.energy_windows()["one_step"]
+    assert start >= fast[-1] + tanks.FAST_FRAME
+    assert stop == pytest.approx(one_step[-1] + tanks.FAST_FRAME)
+    assert (stop - start) == pytest.approx(count * tanks.FAST_FRAME)
+
+
+def test_swapped_or_missing_one_step_window_fails():
+    data = ideal_ladder()
+    start, stop, count = tanks.energy_windows()["one_step"]
+    with pytest.raises(MeasurementError):
+        tanks.frame_energies(data, SUPPLY, {"one_step": (stop, start, count)})
+    short = data["time"] < start
+    with pytest.raises(MeasurementError):
+        tanks.frame_energies({name: values[short] for name, values in data.items()}, SUPPLY)
+
+
+def test_saving_needs_both_energies():
+    assert tanks.saving_pct(1.0, 4.0) == pytest.approx(75.0)
+    assert tanks.saving_pct(4.0, 1.0) == pytest.approx(-300.0)
+    for energy, reference in ((0.0, 4.0), (1.0, 0.0), (1.0, -4.0), (float("nan"), 4.0)):
+        with pytest.raises(MeasurementError):
+            tanks.saving_pct(energy, reference)
 
 
 # ------------------------------------------------------------------------------
@@ -183,6 +285,60 @@ def test_low_frame_follows_the_table():
     points = generator.pwl_points(generator.select_waveform(low, "pcs", 1))
     rises = [time for (time, value), (_, before) in zip(points[1:], points) if value == 1 and before == 0]
     assert rises == pytest.approx([1 * 1.25e-9 + 0.15e-9, 19 * 1.25e-9 + 0.15e-9])
+
+
+def select_levels(text, output, index, instant):
+    """Select level at an instant of the tanks deck, repeated frame and series source summed."""
+    def points(name):
+        wave = re.search(rf"^V{name} \S+ \S+ pwl\((.*?)\)", text, re.M).group(1).split()
+        return [(float(time[:-1]) * 1e-9, {"0": 0, "{vdd}": 1, "{-vdd}": -1}[value])
+                for time, value in zip(wave[0::2], wave[1::2])]
+
+    def value(corners, time):
+        return float(np.interp(time, [t for t, _ in corners], [v for _, v in corners]))
+
+    frame = points(f"{output.upper()}_S{index}")
+    repeat, end = frame[1][0], frame[-1][0]
+    folded = instant if instant <= end else repeat + (instant - end) % (end - repeat)
+    return value(frame, folded) + value(points(f"FAST{output.upper()}_S{index}"), instant)
+
+
+def test_one_step_frames_drive_the_rails_only():
+    from islqcam import frames
+    generator = load_generator()
+    text = (generator.ROOT / "benches/tanks.sp").read_text()
+    sequence = generator.tanks_sequence()
+    one_step = generator.one_step_frame()
+    first = len(sequence) - tanks.ONE_STEP_FRAMES * len(one_step)
+    for cycle in range(first, len(sequence)):
+        instant = (cycle + 0.6) * frames.CYCLE
+        row = sequence[cycle]
+        for output in ("pcs", "pcc"):
+            levels = [select_levels(text, output, index, instant) for index in range(5)]
+            wanted = [int(frames.LEVELS[index] == row[output]) for index in range(5)]
+            assert levels == pytest.approx(wanted, abs=1e-9), (cycle, output)
+            assert row[output] in ("VSS", "VDDPC")
+    assert [row["pcs"] for row in one_step] == ["VSS"] + ["VDDPC"] * 4 + ["VSS"] * 3
+    assert [row["pcc"] for row in one_step] == ["VSS"] * 2 + ["VDDPC"] * 2 + ["VSS"] * 4
+    assert all(row["fast"] for row in one_step)
+
+
+def test_pcc_rises_only_to_a_level_pcs_has_reached():
+    from islqcam import frames
+    levels = [(frames.LEVELS.index(row["pcs"]), frames.LEVELS.index(row["pcc"]))
+              for row in load_generator().tanks_sequence()]
+    for (pcs_before, pcc_before), (pcs, pcc) in zip(levels, levels[1:]):
+        assert pcc <= pcs
+        if pcc > pcc_before:
+            assert pcs_before >= pcc
+
+
+def test_max_device_v_leaves_out_the_one_step_frames():
+    text = "\n".join(load_generator().tanks_deck())
+    line = re.search(r"^let max_device_v = (.*)$", text, re.M).group(1)
+    assert "max_device_v_le" in line and "max_device_v_fast" in line
+    assert "one_step" not in line
+    assert 'echo "max_device_v_one_step = $&max_device_v_one_step"' in text
 
 
 def test_row_bench_is_current(tmp_path):
