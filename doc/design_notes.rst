@@ -1230,3 +1230,13 @@ Breakpoints only at the clock edges where a sequencer output changes (17
 of the 32 edges of a low-energy frame) broke the two-word ``lowe`` deck:
 SAE did not rise in the fifth search, so an edge between breakpoints was
 not counted, and a late count is not harmless after all.
+
+The clean-clone CI run of b44fa93 on this machine (empty HOME) passed in
+88 minutes 37 seconds, both configurations SIGNOFF OPEN. ``fast`` took 2,914
+to 3,054 s of CPU a corner and ``lowe`` 3,228 and 3,271 s at fs_hot and
+slow_cold. The ``lowe`` bench at typ stopped at its 60 minutes: it waited for
+the same deck in the macro bench, which simulated it, so a waiting bench
+still needs the whole run inside its own limit. The macro bench gave 0 wrong
+words, 9.06 pJ a low-energy search and 1.40 mW in fast mode. The low-energy
+searches gave 14 wrong words at slow_cold (margin -22.5 mV) and 3 at fs_hot
+(198.9 mV), the first figures of that mode away from typ on this design.
