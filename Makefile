@@ -13,7 +13,7 @@ STAMP   := $(VENV)/installed
 # the benches call python3, which must be the environment's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all core seq macro test signoff clean row-bench crossings layout every-corner fast150
+.PHONY: all core seq macro test signoff clean row-bench crossings layout every-corner fast150 model
 
 all: $(STAMP) core seq build/layout/qat_row.gds
 
@@ -37,7 +37,7 @@ $(SEQ_VVP): rtl/seq.sv rtl/seq_cosim.sv
 # gate netlist of the sequencer, whose energy the macro bench measures
 $(SEQ_SYNTH): rtl/seq.sv
 	mkdir -p $(dir $@)
-	yosys -q -l build/seq/seq_synth.log -p "read_verilog -sv rtl/seq.sv; \
+	yosys -q -l build/seq/seq_synth.log -p "read_liberty -lib $(SEQ_LIB); read_verilog -sv rtl/seq.sv; \
 		synth -top seq -flatten; dfflibmap -liberty $(SEQ_LIB); abc -liberty $(SEQ_LIB); \
 		opt_clean -purge; hilomap -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; \
 		stat -liberty $(SEQ_LIB); write_verilog -noattr -noexpr $@"
@@ -77,11 +77,18 @@ RECORDS := scripts/records.toml
 
 every-corner: all
 	status=0; \
-	signoff sim $(RECORDS) fast_every_corner --corner fast_hot \
+	signoff sim $(RECORDS) fast_every_corner \
+		--corner $$($(PYTHON) -m islqcam.macro fast --left-out) \
 		--out build/records/fast || status=1; \
-	signoff sim $(RECORDS) lowe_every_corner --corner fast_hot,sf_cold -j 2 \
+	signoff sim $(RECORDS) lowe_every_corner \
+		--corner $$($(PYTHON) -m islqcam.macro lowe --left-out) -j 2 \
 		--out build/records/lowe || status=1; \
 	exit $$status
+
+model: all
+	signoff sim $(RECORDS) lowe_model -j 3 \
+		--corner $$($(PYTHON) -c 'from islqcam.macro import SIGNOFF_CORNERS; print(",".join(SIGNOFF_CORNERS["lowe"]))') \
+		--out build/records/model
 
 fast150: all
 	signoff sim $(RECORDS) fast150 -j 3 --out build/records/fast150
@@ -105,3 +112,12 @@ build/layout/qat_row.gds: layout/qat_row.tcl cells/qat_cell.sp cells/qat_row.sp 
 
 doc/qat_row.png: build/layout/qat_row.gds scripts/plot_layout.py
 	$(PYTHON_EXE) scripts/plot_layout.py $< $@ --bands 6
+
+# datasheet plots from the benches' outputs in a sign-off run folder
+PLOT_RUN   ?= build/signoff
+PLOT_LABEL ?= run folder $(PLOT_RUN)
+
+.PHONY: plots
+
+plots: $(STAMP) doc/qat_row.png
+	$(PYTHON) scripts/make_plots.py $(PLOT_RUN) --label "$(PLOT_LABEL)"

@@ -12,6 +12,7 @@ islqcam sense amplifier offset, slow ramp across the trip point
 * as in a slow ramp, and the second at the trial input. A bisection over
 * twelve trials finds the trip point to 0.04 mV.
 .param vref={vdd-0.25} span=0.08 trial=0 period=10n high=2.45n
+.csparam span = {span}
 
 * supplies
 VDD  vdd 0 {vdd}
@@ -43,15 +44,18 @@ option method=gear reltol=1e-4
 save v(out)
 
 * both ends of the range, with SAE high from 11 to 13.45 ns
+let bottom = -span
+set bottom = $&bottom
+set top = $&span
 set outside = 0
-alterparam trial = -0.08
+alterparam trial = $bottom
 reset
 tran 50p 13.4n 0 250p
 meas tran out_low find v(out) at=13n
 if out_low > 0.5
   set outside = 1
 end
-alterparam trial = 0.08
+alterparam trial = $top
 reset
 tran 50p 13.4n 0 250p
 meas tran out_high find v(out) at=13n
@@ -61,8 +65,8 @@ end
 
 * bisection between a trial that stays low and one that trips
 if $outside = 0
-  set low = -0.08
-  set high = 0.08
+  set low = $bottom
+  set high = $top
   repeat 12
     let middle = ($low + $high) / 2
     set middle = $&middle

@@ -1240,3 +1240,82 @@ still needs the whole run inside its own limit. The macro bench gave 0 wrong
 words, 9.06 pJ a low-energy search and 1.40 mW in fast mode. The low-energy
 searches gave 14 wrong words at slow_cold (margin -22.5 mV) and 3 at fs_hot
 (198.9 mV), the first figures of that mode away from typ on this design.
+
+53. The sequencer's registers on transistors
+---------------------------------------------
+
+The macro bench now simulates the sequencer's synthesised netlist
+(``build/seq/seq_synth.v``, Yosys on the typical Liberty) as kit cells in a
+deck of its own, with the pins behind sg13g2_buf_1 and the outputs loaded by
+``seq_io`` as in the core decks, and adds its supply energy to energy_le and
+power_fast.
+
+The first deck ran the macro bench's whole schedule with the benches'
+smooth clock and stopped with a time step too small at the clock node,
+after 111 to 150 ns of 267 ns in four variants (trap or gear, with or
+without 20 fF on the clock). A 50 ps pulse clock, the pins' own edge, runs
+through. The deck now uses it, and repeats only the frames of one mode: a
+warm-up write and search and two measured searches in fast mode, a warm-up
+and two measured searches in low-energy mode. The sequencer sees no key,
+word or data, so its searches of one mode are alike. On the first-cut
+netlist the whole fast schedule with the pulse clock gave 8.39 pJ a fast
+search (807 s of CPU) and the short one 8.54 pJ (151 s).
+
+SAE from the netlist crosses half of VDD about 0.6 ns after its edge at typ,
+because the one pin buffer drives every clock pin and the netlist has no
+clock tree. The deck's check that each measured search has its SAE therefore
+looks at the whole SAE cycle instead of its middle.
+
+The figure leaves out the flow's clock tree and its repair buffers, which
+the synthesised netlist does not have.
+
+Attempt 1, the first-cut rtl/seq.sv (167 cells, 29 sg13g2_dfrbpq_1), typ:
+29.62 pJ a low-energy search (346 s of CPU) and 8.54 pJ a fast search,
+against the budgets of 2.5 and 2.2 pJ. With it energy_le would be about
+38.7 pJ.
+
+Attempt 2, the sequencer restructured with five sg13g2_lgcp_1 groups (24
+registers, 162 cells): 16.30 pJ a low-energy search at typ. Its fast deck
+first gave no SAE in the measured searches, because gates.py dropped the
+bus assigns of PCS_S and PCC_S and left those ports floating at about
+0.53 V. gates.py now takes bus assigns and concatenations and stops on a
+port that reaches no cell. The fast deck of that version still put SAE one
+cycle late on transistors, and it was not taken.
+
+Attempt 3, the version in rtl/seq.sv (four gated groups, the phase flop on
+CLK, the enables from registered state alone): 15.14 pJ a low-energy search
+and 6.86 pJ a fast one at typ, against the budgets of 2.5 and 2.2 pJ. A
+variant with 14.52 and 6.75 pJ had 0.03 ns less setup slack at slow and was
+not taken. Every register that sees an edge costs about 45 fJ when it
+toggles and about 20 fJ when it holds, and a gate on CLK about 0.5 pJ over
+a low-energy frame, so the budgets look out of reach with the kit's cells.
+
+54. Sequencer timing and the model's cost
+------------------------------------------
+
+The first-cut rtl/seq.sv failed setup by 1.118 ns at the slow corner in
+the stock flow (0.82 ns already after synthesis), with its outputs decoded
+from the next state. The request inputs arrive 0.50 ns after the edge, and
+cycle 0's outputs must change at the edge that samples SRCH, so the
+restructure precomputes each register's next value from registered state
+and lets SRCH, WE and MODE select only in the D path. The flow gives
+violations 0, hold slack +0.261 ns slow and +0.148 ns fast, setup +0.268
+ns fast and -0.352 ns slow (from -1.118, then -0.509 and -0.435 on the way).
+The worst paths are the clock-gate enables, which are launched behind a
+gate and due at the gate's own CLK pin, about 0.3 ns ahead of its registers.
+Only CLK gets a clock tree (CTS -clk_nets CLK), because trees behind the
+gates added about 0.3 ns, and only outputs are buffered at the ports. The
+cure is enables straight from flip-flops, one cycle ahead; enable registers
+on the ungated clock would cost about 3 pJ a low-energy search.
+
+The real-number model takes its low-energy parameters from a one-word and a
+two-word core at the bench's corner, fitted per block as a fixed part plus
+a per-row part (matching and mismatching rows apart for the array and the
+amplifiers), and the registers' deck. One hand run of the lowe bench at typ
+on the extracted row gave 25.54 pJ against 26.33 pJ on transistors (2.99%)
+with the registers of an earlier netlist on both sides, and 8.68% without
+them. The power clock is the largest miss (1.67 against 2.20 pJ), because
+its energy grows faster than linearly with the words. The block decks cost
+about 22 CPU-minutes a corner and the registers deck about 5, and beside the
+other long runs they would push lowe and fast past their 60 minutes, so a
+sign-off run leaves them out and make model runs them.

@@ -6,8 +6,9 @@ import re
 
 INSTANCE = re.compile(r"^\s*(\w+)\s+(\\?\S+)\s*\((.*?)\)\s*;", re.M | re.S)
 CONNECTION = re.compile(r"\.(\w+)\s*\(\s*([^()]*?)\s*\)")
-ASSIGN = re.compile(r"^\s*assign\s+(\S+)\s*=\s*(\S+)\s*;", re.M)
+ASSIGN = re.compile(r"^\s*assign\s+(.+?)\s*=\s*(.+?)\s*;", re.M | re.S)
 PORTS = re.compile(r"^\s*(input|output)\s+(?:\[(\d+):(\d+)\]\s+)?(\w+)\s*;", re.M)
+DECLARATIONS = re.compile(r"^\s*(?:input|output|wire)\s+\[(\d+):(\d+)\]\s+(\w+)\s*;", re.M)
 KEYWORDS = {"module", "input", "output", "wire", "assign", "endmodule"}
 
 
@@ -24,6 +25,20 @@ def net_name(name):
     if not re.fullmatch(r"[\w$.]+", name):
         raise NetlistError(f"net '{name}' is not a single wire")
     return name
+
+
+def bits(term, ranges):
+    """The nets of one side of an assign, most significant first."""
+    term = term.strip()
+    if term.startswith("{"):
+        if not term.endswith("}"):
+            raise NetlistError(f"concatenation '{term}' is not closed")
+        return [net for part in term[1:-1].split(",") for net in bits(part, ranges)]
+    if term in ranges:
+        high, low = ranges[term]
+        step = -1 if high >= low else 1
+        return [f"{term}{bit}" for bit in range(high, low + step, step)]
+    return [net_name(term)]
 
 
 def cell_pins(library):
@@ -55,8 +70,13 @@ def subcircuit(verilog, library, name, supply="VDD", ground="VSS"):
             wire = alias[wire]
         return wire
 
+    ranges = {name: (int(high), int(low)) for high, low, name in DECLARATIONS.findall(verilog)}
     for target, source in ASSIGN.findall(verilog):
-        alias[net_name(target)] = net_name(source)
+        targets, sources = bits(target, ranges), bits(source, ranges)
+        if len(targets) != len(sources):
+            raise NetlistError(f"assign {target} = {source} joins {len(targets)} bits "
+                               f"to {len(sources)}")
+        alias.update(zip(targets, sources))
 
     lines = []
     for cell, instance, body in INSTANCE.findall(verilog):
@@ -84,6 +104,10 @@ def subcircuit(verilog, library, name, supply="VDD", ground="VSS"):
         raise NetlistError("the netlist has no cell instances")
 
     outside = ports(verilog)
+    used = {node for line in lines for node in line.split()[1:-1]}
+    loose = [port for port in outside if port not in used and port not in alias]
+    if loose:
+        raise NetlistError(f"ports {loose} reach no cell")
     missing = [port for port in outside if port in alias]
     head = [f".subckt {name} {' '.join(outside)} {supply} {ground}"]
     # an output driven through an assign keeps its port name by a zero-volt source

@@ -13,16 +13,17 @@ import resource
 import shutil
 import subprocess
 import sys
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from islqcam import energy, frames, gates, loads, ports
+from islqcam import energy, frames, gates, loads, model, ports
 from islqcam.energy import MeasurementError
 from islqcam.pattern import BITS, WORDS, bit, read_pattern
 from islqcam.schedule import (SAE_CYCLE, bench_schedule, cycle_time, edge_time,
-                              prerun_schedule)
+                              prerun_schedule, registers_schedule)
 from islqcam.stimulus import source_lines
 
 ROOT = Path.cwd()
@@ -113,6 +114,19 @@ class Bench:
 # `make every-corner` runs it.
 SIGNOFF_CORNERS = {"fast": ("typ", "slow_cold", "sf_cold", "fs_hot"),
                    "lowe": ("typ", "slow_cold", "fs_hot")}
+LIMITS = ROOT / "signoff/islqcam.limits.toml"
+
+
+def left_out(bench):
+    """Corners of the specification that a sign-off run leaves out of a bench."""
+    if bench not in SIGNOFF_CORNERS:
+        raise BenchError(f"{bench} leaves no corner out of a sign-off run")
+    with LIMITS.open("rb") as file:
+        corners = [corner["name"] for corner in tomllib.load(file)["corner"]]
+    unknown = set(SIGNOFF_CORNERS[bench]) - set(corners)
+    if unknown:
+        raise BenchError(f"{sorted(unknown)} are no corners of {LIMITS.name}")
+    return [name for name in corners if name not in SIGNOFF_CORNERS[bench]]
 
 # the macro bench's half whose operations each register deck repeats
 REGISTER_HALVES = {"fast": "fast", "low": "lowe"}
@@ -372,8 +386,8 @@ def registers_deck(kind, corner, folder, pattern):
     netlist.write_text(gates.subcircuit(SYNTHESISED.read_text(), KIT_CELLS.read_text(),
                                         "seq_registers"))
     period = cycle_time(name)
-    operations = bench_schedule(name, len(pattern.keys))
-    sources, stop = source_lines(operations, pattern, period)
+    operations = registers_schedule(kind)
+    sources, stop = source_lines(operations, pattern, period, pulse_clock=True)
     inputs = [f"{pin}_pin" for pin in ports.SEQUENCER_INPUTS]
     outputs = [f"{pin}_q" for pin in ports.SEQUENCER_OUTPUTS]
     lines = header_lines(f"islqcam sequencer registers, {name} operations", corner,
@@ -401,9 +415,13 @@ def register_energy(data, operations, kind, period, vdd):
     measured = [op for op in operations if op.kind == kind and op.measured]
     if not measured:
         raise MeasurementError(f"no measured {kind} searches")
+    # The netlist has no clock tree, so SAE can come late in its cycle, and
+    # it counts if it is high anywhere in that cycle.
+    time, sae = data["time"], data["v(sae_q)"]
     for op in measured:
-        sampled = edge_time(op.edge + SAE_CYCLE[kind], period) + period / 2
-        if energy.sample(data["time"], data["v(sae_q)"], sampled) < vdd / 2:
+        rise = edge_time(op.edge + SAE_CYCLE[kind], period)
+        cycle = sae[(time >= rise) & (time <= rise + period)]
+        if rise + period > time[-1] or cycle.size == 0 or cycle.max() < vdd / 2:
             raise MeasurementError(f"the synthesised sequencer gave no SAE in the {kind} "
                                    f"search at edge {op.edge}")
     start = edge_time(measured[0].edge, period)
@@ -747,7 +765,7 @@ def macro_figures(results, registers, pattern, words, corner):
     report("power_fast_mw", fast_search * fast["searches"] / fast["seconds"] * 1e3)
 
 
-def run(name, words, every_corner=False):
+def run(name, words, every_corner=False, with_model=False):
     bench = BENCHES[name]
     corner = corner_from_environment()
     if bench.corners and corner.name not in bench.corners and not every_corner:
@@ -774,6 +792,16 @@ def run(name, words, every_corner=False):
             for k, volts in enumerate(tanks, start=1):
                 report(f"tank_start_{part}_t{k}_v", volts)
         macro_figures(results, registers, pattern, words, corner)
+    elif name == "lowe" and with_model:
+        # The model's block decks take about 28 CPU-minutes a corner more, so a
+        # sign-off run leaves them out and make model runs them.
+        this = sys.modules[__name__]
+        main, runs = model.lowe_runs(this, corner, pattern, words, capacitors)
+        tanks, data, operations, capacitance = main
+        for k, volts in enumerate(tanks, start=1):
+            report(f"tank_start_t{k}_v", volts)
+        figures(name, data, operations, pattern, words, corner, capacitance)
+        model.lowe_figures(this, main, runs, pattern, words, corner)
     else:
         tanks, data, operations, capacitance = simulate(name, corner, folder, pattern, words,
                                                         capacitors)
@@ -789,9 +817,18 @@ def main():
     parser.add_argument("--words", type=int, default=WORDS, help="fewer words, for debugging")
     parser.add_argument("--every-corner", action="store_true",
                         help="also the corners that a sign-off run leaves out")
+    parser.add_argument("--model", action="store_true",
+                        help="lowe only: also the block decks and the real-number model")
+    parser.add_argument("--left-out", action="store_true",
+                        help="print the corners that a sign-off run leaves out, and stop")
     args = parser.parse_args()
     try:
-        run(args.bench, args.words, args.every_corner)
+        if args.left_out:
+            print(",".join(left_out(args.bench)))
+            return
+        if args.model and args.bench != "lowe":
+            raise BenchError("--model belongs to the lowe bench")
+        run(args.bench, args.words, args.every_corner, args.model)
     except (BenchError, MeasurementError, OSError, subprocess.CalledProcessError) as error:
         print(f"{args.bench}: {error}", file=sys.stderr)
         sys.exit(1)

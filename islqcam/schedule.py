@@ -59,6 +59,19 @@ def bench_schedule(bench, keys):
     return _sequence(items[bench])
 
 
+def registers_schedule(kind):
+    """Frames of one search mode for the sequencer's netlist alone.
+
+    The sequencer sees no key, word or data, so every search of one mode
+    clocks its registers alike, and two measured searches after a warm-up
+    stand for the macro bench's eight.
+    """
+    warm = {"fast": [("write", 0, False), ("fast", 0, False)], "low": [("low", 0, False)]}
+    if kind not in warm:
+        raise ValueError(f"no registers schedule for '{kind}'")
+    return _sequence(warm[kind] + [(kind, key, True) for key in range(2)])
+
+
 def prerun_schedule(kind, frames):
     """Back-to-back searches of one mode that charge the tanks before a bench."""
     return _sequence([(kind, 0, False)] * frames)

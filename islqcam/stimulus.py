@@ -90,11 +90,17 @@ def clock_ticks(period, stop):
             "RTICK tick 0 1k"]
 
 
-def source_lines(operations, pattern, period, clock=True):
+def source_lines(operations, pattern, period, clock=True, pulse_clock=False):
     """Clock and pin sources, each behind SOURCE_OHMS, and the stop time."""
     pins, stop = waveforms(operations, pattern, period)
     lines = ["* clock, rising at half a period, held low for the first quarter"]
-    if clock:
+    if clock and pulse_clock:
+        # The smooth clock stalls the registers' deck with a time step too
+        # small, so that deck takes a pulse with the pins' own edges.
+        delay, high = period / 2 - EDGE / 2, period / 2 - EDGE
+        lines.append(f"VCLK clk_src 0 pulse(0 {{vdd}} {delay:.6e} {EDGE:.3e} {EDGE:.3e} "
+                     f"{high:.6e} {period:.6e})")
+    elif clock:
         lines.append(f"BCLK clk_src 0 v={{time < {period / 4:.6e} ? 0 : vdd/2*(1+tanh("
                      f"{CLOCK_SHARPNESS}*sin(6.283185307*time/{period:.6e}-3.141592654)))}}")
     else:

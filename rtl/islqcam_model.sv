@@ -11,14 +11,31 @@ module islqcam_model #(
   parameter real MATCH_DELAY_FAST = 0.91,
   parameter real MATCH_DELAY_LOW  = 0.91,
 
-  // low-energy search by block, pJ
-  parameter real LOW_SENSE_PJ         = 2.16,
-  parameter real LOW_RESTORE_PJ       = 0.79,
-  parameter real LOW_BUFFERS_PJ       = 2.46,
-  parameter real LOW_LADDER_PJ        = 2.17,
-  parameter real LOW_GATE_DRIVE_PJ    = 0.76,
-  parameter real LOW_COLUMNS_PJ       = 0.69,
-  parameter real LOW_REGISTERS_PJ     = 2.50,
+  // low-energy search by block, pJ: a fixed part, and each row by its result
+  // The defaults are the fit to the 1-word and 2-word cores at typ and the
+  // registers' simulation at typ. The lowe bench passes those of its corner.
+  parameter real LOW_ARRAY_FIXED_PJ                = 0.0003,
+  parameter real LOW_ARRAY_MATCH_PJ                = 0.0010,
+  parameter real LOW_ARRAY_MISMATCH_PJ             = 0.0667,
+  parameter real LOW_SENSE_AMPLIFIERS_FIXED_PJ     = 0.0067,
+  parameter real LOW_SENSE_AMPLIFIERS_MATCH_PJ     = 0.1342,
+  parameter real LOW_SENSE_AMPLIFIERS_MISMATCH_PJ  = 0.1333,
+  parameter real LOW_COLUMNS_FIXED_PJ              = 0.6960,
+  parameter real LOW_COLUMNS_MATCH_PJ              = -0.0051,
+  parameter real LOW_COLUMNS_MISMATCH_PJ           = -0.0051,
+  parameter real LOW_WORDLINES_FIXED_PJ            = 0.0000,
+  parameter real LOW_WORDLINES_MATCH_PJ            = 0.0000,
+  parameter real LOW_WORDLINES_MISMATCH_PJ         = 0.0000,
+  parameter real LOW_SEQUENCER_BUFFERS_FIXED_PJ    = 1.2821,
+  parameter real LOW_SEQUENCER_BUFFERS_MATCH_PJ    = 0.0626,
+  parameter real LOW_SEQUENCER_BUFFERS_MISMATCH_PJ = 0.0626,
+  parameter real LOW_POWER_CLOCK_FIXED_PJ          = 0.2171,
+  parameter real LOW_POWER_CLOCK_MATCH_PJ          = 0.0907,
+  parameter real LOW_POWER_CLOCK_MISMATCH_PJ       = 0.0907,
+  parameter real LOW_POWER_CLOCK_GATES_FIXED_PJ    = 0.7604,
+  parameter real LOW_POWER_CLOCK_GATES_MATCH_PJ    = 0.0013,
+  parameter real LOW_POWER_CLOCK_GATES_MISMATCH_PJ = 0.0013,
+  parameter real LOW_REGISTERS_PJ                  = 17.27,
 
   // fast search by block, pJ
   parameter real FAST_SENSE_PJ        = 2.01,
@@ -130,9 +147,26 @@ module islqcam_model #(
   // Energy
   // ---------------------------------------------------------------------------
 
-  localparam real LOW_SEARCH_PJ = LOW_SENSE_PJ + LOW_RESTORE_PJ + LOW_BUFFERS_PJ
-                                  + LOW_LADDER_PJ + LOW_GATE_DRIVE_PJ + LOW_COLUMNS_PJ
-                                  + LOW_REGISTERS_PJ;
+  // low-energy search: the fixed parts, each row by its result, the registers
+  localparam real LOW_FIXED_PJ = LOW_ARRAY_FIXED_PJ + LOW_SENSE_AMPLIFIERS_FIXED_PJ
+                                 + LOW_COLUMNS_FIXED_PJ + LOW_WORDLINES_FIXED_PJ
+                                 + LOW_SEQUENCER_BUFFERS_FIXED_PJ + LOW_POWER_CLOCK_FIXED_PJ
+                                 + LOW_POWER_CLOCK_GATES_FIXED_PJ + LOW_REGISTERS_PJ;
+
+  localparam real LOW_MATCH_PJ = LOW_ARRAY_MATCH_PJ + LOW_SENSE_AMPLIFIERS_MATCH_PJ
+                                 + LOW_COLUMNS_MATCH_PJ + LOW_WORDLINES_MATCH_PJ
+                                 + LOW_SEQUENCER_BUFFERS_MATCH_PJ + LOW_POWER_CLOCK_MATCH_PJ
+                                 + LOW_POWER_CLOCK_GATES_MATCH_PJ;
+
+  localparam real LOW_MISMATCH_PJ = LOW_ARRAY_MISMATCH_PJ + LOW_SENSE_AMPLIFIERS_MISMATCH_PJ
+                                    + LOW_COLUMNS_MISMATCH_PJ + LOW_WORDLINES_MISMATCH_PJ
+                                    + LOW_SEQUENCER_BUFFERS_MISMATCH_PJ
+                                    + LOW_POWER_CLOCK_MISMATCH_PJ
+                                    + LOW_POWER_CLOCK_GATES_MISMATCH_PJ;
+
+  function automatic real low_search_pj(input int matched);
+    return LOW_FIXED_PJ + matched * LOW_MATCH_PJ + (WORDS - matched) * LOW_MISMATCH_PJ;
+  endfunction
 
   localparam real FAST_SEARCH_PJ = FAST_SENSE_PJ + FAST_RESTORE_PJ + FAST_BUFFERS_PJ
                                    + FAST_LADDER_PJ + FAST_GATE_DRIVE_PJ + FAST_COLUMNS_PJ
@@ -143,6 +177,7 @@ module islqcam_model #(
                              + WRITE_REGISTERS_PJ;
 
   int  low_searches    = 0;
+  int  low_matches     = 0;
   int  fast_searches   = 0;
   int  writes          = 0;
   real low_energy_pj   = 0.0;
@@ -151,16 +186,26 @@ module islqcam_model #(
   real total_energy_pj = 0.0;
 
   // Operations are counted at SAE and at the word line, so a frame that a
-  // reset cuts short before them adds nothing.
+  // reset cuts short before them adds nothing. low_matches counts the rows
+  // that matched, over all low-energy searches.
+  //
+  // The compare result goes through a variable, because Icarus 13 counts the
+  // ones of a function's result wrongly (23 for a 16-bit all-ones result).
+  logic [WORDS-1:0] compared;
+  int               rows;
+
   always @(posedge sae)
     if (fast) begin
       fast_searches++;
       fast_energy_pj  += FAST_SEARCH_PJ;
       total_energy_pj += FAST_SEARCH_PJ;
     end else begin
+      compared = compare();
+      rows     = $countones(compared);
       low_searches++;
-      low_energy_pj   += LOW_SEARCH_PJ;
-      total_energy_pj += LOW_SEARCH_PJ;
+      low_matches     += rows;
+      low_energy_pj   += low_search_pj(rows);
+      total_energy_pj += low_search_pj(rows);
     end
 
   always @(posedge wl_en) begin

@@ -4,6 +4,39 @@
 
 `timescale 1ps/1ps
 
+// -----------------------------------------------------------------------------
+// Clock gate
+// -----------------------------------------------------------------------------
+
+// The kit's latch-based gate in synthesis, and a model of it in simulation.
+module seq_clock_gate (
+  input  logic CLK,
+  input  logic ENABLE,
+  output logic GCLK
+);
+
+`ifdef SYNTHESIS
+  sg13g2_lgcp_1 gate (
+    .CLK  (CLK),
+    .GATE (ENABLE),
+    .GCLK (GCLK)
+  );
+`else
+  logic enabled;
+
+  always @(CLK or ENABLE)
+    if (!CLK)
+      enabled = ENABLE;
+
+  assign GCLK = CLK & enabled;
+`endif
+
+endmodule
+
+// -----------------------------------------------------------------------------
+// Sequencer
+// -----------------------------------------------------------------------------
+
 module seq (
   input  logic       CLK,
   input  logic       RSTN,
@@ -24,217 +57,258 @@ module seq (
 );
 
   // ---------------------------------------------------------------------------
-  // Levels and operations
+  // Levels
   // ---------------------------------------------------------------------------
 
   localparam logic [4:0] VSS   = 5'b00001;
-  localparam logic [4:0] T1    = 5'b00010;
   localparam logic [4:0] T2    = 5'b00100;
-  localparam logic [4:0] T3    = 5'b01000;
   localparam logic [4:0] VDDPC = 5'b10000;
 
-  typedef enum logic [2:0] {
-    IDLE,
-    TURN,
-    SEARCH_FAST,
-    SEARCH_LOW,
-    WRITE
-  } operation_t;
-
-  // last busy cycle of each frame, one idle cycle follows
-  localparam logic [4:0] LAST_FAST  = 5'd6;
-  localparam logic [4:0] LAST_LOW   = 5'd30;
-  localparam logic [4:0] LAST_WRITE = 5'd7;
-
-  operation_t operation, operation_next;
-  logic [4:0] cycle, cycle_next;
+  // Gray count of the idle low-energy cycles
+  localparam logic [1:0] TAIL_FIRST = 2'b00;
+  localparam logic [1:0] TAIL_LAST  = 2'b10;
 
   // ---------------------------------------------------------------------------
-  // Frame control
+  // State
   // ---------------------------------------------------------------------------
 
-  // A fast search after a low-energy one spends one TURN cycle at VSS first,
+  // The outputs carry most of the frame position. The phase is the cycle's
+  // parity, down marks the falling half of a low-energy search, and the tail
+  // counts the idle cycles 24 to 31 of the low-energy period. No frame is in
+  // progress in the cycles in which a request is taken. The search flags hold
+  // the decode of FAST, SL_EN and WR_EN, which the gate enables cannot wait for.
+  logic       frame;
+  logic       fast_search;
+  logic       low_search;
+  logic       phase;
+  logic       down;
+  logic [1:0] tail;
+
+  logic pcs_vss, pcs_t1, pcs_t2, pcs_t3, pcs_top;
+  logic pcc_vss, pcc_t1, pcc_t2, pcc_t3, pcc_top;
+
+  assign {pcs_top, pcs_t3, pcs_t2, pcs_t1, pcs_vss} = PCS_S;
+  assign {pcc_top, pcc_t3, pcc_t2, pcc_t1, pcc_vss} = PCC_S;
+
+  // kind of frame
+  logic idle, low_busy, tail_busy, fast_busy, write_busy, ready_fast;
+
+  assign idle       = !frame;
+  assign low_busy   = low_search;
+  assign tail_busy  = frame && !SL_EN;
+  assign fast_busy  = fast_search;
+  assign write_busy = WR_EN;
+  assign ready_fast = !frame && FAST;
+
+  // requests
+  logic request, start_fast, start_low;
+
+  assign request    = SRCH || WE;
+  assign start_fast = SRCH && !WE && !MODE;
+  assign start_low  = SRCH && !WE && MODE;
+
+  // ---------------------------------------------------------------------------
+  // Cycles in which each register group changes
+  // ---------------------------------------------------------------------------
+
+  // The enables are decoded from registered state alone, because a request
+  // arrives too late for a gate. Between frames the groups that change at a
+  // frame's first edge are clocked on every edge, and the request selects
+  // their next values instead.
+  logic pcs_change, pcc_change, control_change, sense_change;
+
+  assign pcs_change =
+      (low_busy && !phase && (pcs_t1 || pcs_t2 || pcs_t3 || (pcs_vss && !down)
+                              || (pcs_top && pcc_t3 && down)))
+   || (write_busy && ((pcs_vss && !phase) || pcs_t2 || (pcs_top && phase && !WL_EN)))
+   || (fast_busy && ((pcs_vss && phase) || pcs_t2 || (pcs_top && pcc_t2 && VALID)));
+
+  assign pcc_change =
+      (pcc_vss && pcs_t2 && !down && !phase && !WR_EN)
+   || (low_busy && !phase && !pcc_vss)
+   || (fast_busy && (pcc_t2 || (pcc_top && phase)));
+
+  // The flag down is set only in a low-energy search, so it needs no decode.
+  assign control_change =
+      (pcs_t1 && !down && !phase)
+   || (pcs_vss && down && !EVAL)
+   || (tail_busy && !phase && (tail == TAIL_LAST))
+   || (write_busy && pcs_vss && phase)
+   || (fast_busy && (pcs_t2 || (pcs_vss && !PRE_N && !phase)));
+
+  assign sense_change =
+      EVAL || SAE || VALID
+   || (pcc_top && phase)
+   || (pcs_t1 && down && !phase)
+   || (pcs_vss && down && phase)
+   || (tail_busy && phase)
+   || (write_busy && pcs_top && !phase)
+   || (fast_busy && pcc_t2 && pcs_top);
+
+  logic pcs_enable, pcc_enable, control_enable, sense_enable;
+
+  assign pcs_enable     = pcs_change || ready_fast;
+  assign pcc_enable     = pcc_change;
+  assign control_enable = control_change || idle;
+  assign sense_enable   = sense_change;
+
+  // ---------------------------------------------------------------------------
+  // Next values
+  // ---------------------------------------------------------------------------
+
+  // Each value below is the register's next value in the cycles in which its
+  // group is clocked, and is not used in the others.
+  logic [4:0] pcs_next, pcc_next;
+  logic       phase_next, pcs_rise;
+
+  assign pcs_rise = write_busy ? phase : !PRE_N;
+
+  assign pcs_next = idle ? (start_fast ? T2 : VSS)
+                  : FAST ? (pcs_t2 ? (pcs_rise ? VDDPC : VSS) : T2)
+                  : down ? {1'b0, pcs_top, pcs_t3, pcs_t2, pcs_t1}
+                  : {pcs_t3, pcs_t2, pcs_t1, pcs_vss, 1'b0};
+
+  assign pcc_next = fast_busy ? (pcc_t2 ? (VALID ? VSS : VDDPC) : T2)
+                  : down ? {1'b0, pcc_top, pcc_t3, pcc_t2, pcc_t1}
+                  : {pcc_t3, pcc_t2, pcc_t1, pcc_vss, 1'b0};
+
+  // A fast search after a low-energy one spends one turn cycle at VSS first,
   // because FAST must change while PCS and PCC are at VSS and the fast frame
-  // leaves VSS at its first edge.
-  always_comb begin
-    operation_next = operation;
-    cycle_next     = cycle + 5'd1;
-    case (operation)
-      IDLE: begin
-        cycle_next = 5'd0;
-        if (WE)
-          operation_next = WRITE;
-        else if (SRCH && MODE)
-          operation_next = SEARCH_LOW;
-        else if (SRCH && !FAST)
-          operation_next = TURN;
-        else if (SRCH)
-          operation_next = SEARCH_FAST;
-      end
-      TURN: begin
-        operation_next = SEARCH_FAST;
-        cycle_next     = 5'd0;
-      end
-      SEARCH_FAST: if (cycle == LAST_FAST)  operation_next = IDLE;
-      SEARCH_LOW:  if (cycle == LAST_LOW)   operation_next = IDLE;
-      WRITE:       if (cycle == LAST_WRITE) operation_next = IDLE;
-      default:     operation_next = IDLE;
-    endcase
-  end
+  // leaves VSS at its first edge. The turn cycle has an odd phase, which sets
+  // it apart from cycle 6 of a fast search.
+  assign phase_next = idle ? (start_fast && !FAST) : !phase;
 
-  always_ff @(posedge CLK or negedge RSTN) begin
-    if (!RSTN) begin
-      operation <= IDLE;
-      cycle     <= 5'd0;
+  logic fast_next, wr_en_next, pre_n_next, clr_next, sl_en_next, frame_next;
+  logic fast_search_next, low_search_next;
+
+  always_comb begin
+    if (idle) begin
+      frame_next       = request;
+      fast_next        = WE || (SRCH ? !MODE : FAST);
+      wr_en_next       = WE;
+      pre_n_next       = 1'b0;
+      sl_en_next       = request;
+      fast_search_next = start_fast;
+      low_search_next  = start_low;
     end else begin
-      operation <= operation_next;
-      cycle     <= cycle_next;
+      frame_next       = !tail_busy && !(pcs_vss && FAST);
+      fast_next        = FAST;
+      wr_en_next       = write_busy && !pcs_vss;
+      pre_n_next       = fast_busy ? (pcs_t2 ^ PRE_N) : (low_busy && pcs_t1);
+      sl_en_next       = !tail_busy && !(pcs_vss && (FAST || phase));
+      fast_search_next = fast_search && sl_en_next;
+      low_search_next  = low_search && sl_en_next;
     end
   end
 
-  // ---------------------------------------------------------------------------
-  // Output tables
-  // ---------------------------------------------------------------------------
+  // Between operations the clear follows FAST, so that it is set ahead of a
+  // fast search and never toggles in low-energy mode.
+  assign clr_next = fast_next && !pre_n_next;
 
-  // Outputs are decoded from the next state and registered, so every output
-  // changes at the edge that starts its cycle.
-  logic [4:0] pcs_next, pcc_next;
-  logic       fast_next, wr_en_next, wl_en_next, pre_n_next;
-  logic       eval_next, sae_next, clr_next, sl_en_next, valid_next;
+  logic       eval_next, sae_next, valid_next, down_next, wl_en_next;
+  logic [1:0] tail_next;
 
-  always_comb begin
-    pcs_next   = VSS;
-    pcc_next   = VSS;
-    fast_next  = FAST;
-    wr_en_next = 1'b0;
-    wl_en_next = 1'b0;
-    pre_n_next = 1'b0;
-    eval_next  = 1'b0;
-    sae_next   = 1'b0;
-    clr_next   = 1'b0;
-    sl_en_next = 1'b0;
-    valid_next = 1'b0;
-
-    // Between operations the clear follows FAST, so that it is set ahead of
-    // a fast search and never toggles in low-energy mode.
-    case (operation_next)
-      IDLE: clr_next = FAST;
-
-      TURN: begin
-        fast_next  = 1'b1;
-        clr_next   = 1'b1;
-        sl_en_next = 1'b1;
-      end
-
-      // fast search
-      SEARCH_FAST: begin
-        fast_next  = 1'b1;
-        sl_en_next = 1'b1;
-        case (cycle_next)
-          5'd0:    pcs_next = T2;
-          5'd1:    pcs_next = VDDPC;
-          5'd2:    pcs_next = VDDPC;
-          5'd3:    pcs_next = VDDPC;
-          5'd4:    pcs_next = VDDPC;
-          5'd5:    pcs_next = T2;
-          default: pcs_next = VSS;
-        endcase
-        case (cycle_next)
-          5'd1:    pcc_next = T2;
-          5'd2:    pcc_next = VDDPC;
-          5'd3:    pcc_next = VDDPC;
-          5'd4:    pcc_next = T2;
-          default: pcc_next = VSS;
-        endcase
-        pre_n_next = (cycle_next >= 5'd1) && (cycle_next <= 5'd5);
-        eval_next  = (cycle_next == 5'd2) || (cycle_next == 5'd3);
-        sae_next   = (cycle_next == 5'd3) || (cycle_next == 5'd4);
-        clr_next   = (cycle_next == 5'd0) || (cycle_next >= 5'd6);
-        valid_next = (cycle_next == 5'd4);
-      end
-
-      // low-energy search
-      // Two cycles a step, each step on an odd cycle, and PCC two steps
-      // behind PCS on the way up. EVAL marks the bucket reset window.
-      SEARCH_LOW: begin
-        fast_next  = 1'b0;
-        sl_en_next = (cycle_next <= 5'd23);
-        if      (cycle_next <= 5'd0)  pcs_next = VSS;
-        else if (cycle_next <= 5'd2)  pcs_next = T1;
-        else if (cycle_next <= 5'd4)  pcs_next = T2;
-        else if (cycle_next <= 5'd6)  pcs_next = T3;
-        else if (cycle_next <= 5'd14) pcs_next = VDDPC;
-        else if (cycle_next <= 5'd16) pcs_next = T3;
-        else if (cycle_next <= 5'd18) pcs_next = T2;
-        else if (cycle_next <= 5'd20) pcs_next = T1;
-        else                          pcs_next = VSS;
-        if      (cycle_next <= 5'd4)  pcc_next = VSS;
-        else if (cycle_next <= 5'd6)  pcc_next = T1;
-        else if (cycle_next <= 5'd8)  pcc_next = T2;
-        else if (cycle_next <= 5'd10) pcc_next = T3;
-        else if (cycle_next <= 5'd12) pcc_next = VDDPC;
-        else if (cycle_next <= 5'd14) pcc_next = T3;
-        else if (cycle_next <= 5'd16) pcc_next = T2;
-        else if (cycle_next <= 5'd18) pcc_next = T1;
-        else                          pcc_next = VSS;
-        pre_n_next = (cycle_next >= 5'd3) && (cycle_next <= 5'd22);
-        eval_next  = (cycle_next == 5'd21);
-        sae_next   = (cycle_next == 5'd12);
-        valid_next = (cycle_next == 5'd13);
-      end
-
-      // write frame
-      WRITE: begin
-        fast_next  = 1'b1;
-        sl_en_next = 1'b1;
-        wr_en_next = 1'b1;
-        clr_next   = 1'b1;
-        case (cycle_next)
-          5'd1:    pcs_next = T2;
-          5'd2:    pcs_next = VDDPC;
-          5'd3:    pcs_next = VDDPC;
-          5'd4:    pcs_next = VDDPC;
-          5'd5:    pcs_next = VDDPC;
-          5'd6:    pcs_next = T2;
-          default: pcs_next = VSS;
-        endcase
-        wl_en_next = (cycle_next == 5'd3) || (cycle_next == 5'd4);
-      end
-
-      default: ;
-    endcase
-  end
+  assign eval_next  = fast_busy ? (EVAL ? !phase : (pcc_t2 && pcs_top && !VALID)) : pcs_t1;
+  assign sae_next   = fast_busy ? EVAL : (pcc_top && !SAE);
+  assign valid_next = fast_busy ? (EVAL && phase) : SAE;
+  assign down_next  = !fast_busy && (pcc_top || (down && PRE_N));
+  assign wl_en_next = write_busy && pcs_top && !WL_EN;
+  assign tail_next  = tail_busy ? {tail[0], !tail[1]} : TAIL_FIRST;
 
   // ---------------------------------------------------------------------------
-  // Output registers
+  // Clock gates
   // ---------------------------------------------------------------------------
 
-  always_ff @(posedge CLK or negedge RSTN) begin
-    if (!RSTN) begin
+  logic pcs_clock, pcc_clock, control_clock, sense_clock;
+
+  seq_clock_gate pcs_gate (
+    .CLK    (CLK),
+    .ENABLE (pcs_enable),
+    .GCLK   (pcs_clock)
+  );
+
+  seq_clock_gate pcc_gate (
+    .CLK    (CLK),
+    .ENABLE (pcc_enable),
+    .GCLK   (pcc_clock)
+  );
+
+  seq_clock_gate control_gate (
+    .CLK    (CLK),
+    .ENABLE (control_enable),
+    .GCLK   (control_clock)
+  );
+
+  seq_clock_gate sense_gate (
+    .CLK    (CLK),
+    .ENABLE (sense_enable),
+    .GCLK   (sense_clock)
+  );
+
+  // ---------------------------------------------------------------------------
+  // Registers
+  // ---------------------------------------------------------------------------
+
+  // timebase
+  // Ungated and without reset, because a gate would be open on every edge
+  // anyway and every frame sets the phase at its first edge.
+  always_ff @(posedge CLK)
+    phase <= phase_next;
+
+  // step selects
+  always_ff @(posedge pcs_clock or negedge RSTN)
+    if (!RSTN)
       PCS_S <= VSS;
+    else
+      PCS_S <= pcs_next;
+
+  always_ff @(posedge pcc_clock or negedge RSTN)
+    if (!RSTN)
       PCC_S <= VSS;
+    else
+      PCC_S <= pcc_next;
+
+  // frame controls
+  always_ff @(posedge control_clock or negedge RSTN)
+    if (!RSTN) begin
+      frame       <= 1'b0;
+      fast_search <= 1'b0;
+      low_search  <= 1'b0;
       FAST  <= 1'b1;
       WR_EN <= 1'b0;
-      WL_EN <= 1'b0;
       PRE_N <= 1'b0;
-      EVAL  <= 1'b0;
-      SAE   <= 1'b0;
       CLR   <= 1'b1;
       SL_EN <= 1'b0;
-      VALID <= 1'b0;
     end else begin
-      PCS_S <= pcs_next;
-      PCC_S <= pcc_next;
+      frame       <= frame_next;
+      fast_search <= fast_search_next;
+      low_search  <= low_search_next;
       FAST  <= fast_next;
       WR_EN <= wr_en_next;
-      WL_EN <= wl_en_next;
       PRE_N <= pre_n_next;
-      EVAL  <= eval_next;
-      SAE   <= sae_next;
       CLR   <= clr_next;
       SL_EN <= sl_en_next;
-      VALID <= valid_next;
     end
-  end
+
+  // evaluation, sensing, word line and the low-energy count
+  always_ff @(posedge sense_clock or negedge RSTN)
+    if (!RSTN) begin
+      EVAL  <= 1'b0;
+      SAE   <= 1'b0;
+      VALID <= 1'b0;
+      WL_EN <= 1'b0;
+      down  <= 1'b0;
+    end else begin
+      EVAL  <= eval_next;
+      SAE   <= sae_next;
+      VALID <= valid_next;
+      WL_EN <= wl_en_next;
+      down  <= down_next;
+    end
+
+  // No reset, because the tail is read only in the idle low-energy cycles and
+  // every clocking before them clears it.
+  always_ff @(posedge sense_clock)
+    tail <= tail_next;
 
 endmodule

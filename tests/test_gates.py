@@ -63,3 +63,24 @@ def test_constant_or_empty_netlist_fails():
         subcircuit(VERILOG.replace(".B(RSTN)", ".B(1'h1)"), LIBRARY, "r")
     with pytest.raises(NetlistError, match="no cell"):
         subcircuit("module seq(A);\n  input A;\nendmodule\n", LIBRARY, "r")
+
+
+def test_a_bus_assigned_from_a_concatenation_keeps_its_bit_order():
+    verilog = VERILOG.replace("  assign OUT[0] = _1_;\n",
+                              "  wire low;\n  assign low = _1_;\n"
+                              "  wire [1:0] both;\n  assign both = { OUT[1], low };\n"
+                              "  output [1:0] COPY;\n  assign COPY = both;\n"
+                              "  assign OUT[0] = COPY[0];\n")
+    verilog = verilog.replace("module seq(CLK, RSTN, OUT);", "module seq(CLK, RSTN, OUT, COPY);")
+    lines = subcircuit(verilog, LIBRARY, "registers").splitlines()
+    assert "VCOPY1 COPY1 OUT1 0" in lines
+    assert "VCOPY0 COPY0 _1_ 0" in lines
+    assert "VOUT0 OUT0 _1_ 0" in lines
+
+
+def test_a_port_that_reaches_no_cell_fails():
+    with pytest.raises(NetlistError, match="OUT0"):
+        subcircuit(VERILOG.replace("  assign OUT[0] = _1_;\n", ""), LIBRARY, "r")
+    with pytest.raises(NetlistError, match="joins 2 bits to 1"):
+        subcircuit(VERILOG.replace("  assign OUT[0] = _1_;\n", "  assign OUT = _1_;\n"),
+                   LIBRARY, "r")

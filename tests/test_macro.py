@@ -8,7 +8,7 @@ import pytest
 from islqcam import macro
 from islqcam.energy import MeasurementError
 from islqcam.pattern import read_pattern
-from islqcam.schedule import CYCLE, bench_schedule, edge_time
+from islqcam.schedule import CYCLE, bench_schedule, edge_time, registers_schedule
 
 VDD = 1.2
 PATTERN = read_pattern("tests/cases/search_pattern.txt")
@@ -228,14 +228,14 @@ def test_corner_left_out_of_a_signoff_run_stops_before_simulating(tmp_path, monk
 # Sequencer registers
 # ------------------------------------------------------------------------------
 
-def register_data(kind, amperes, sae_high=True):
-    operations = bench_schedule(macro.REGISTER_HALVES[kind], len(PATTERN.keys))
+def register_data(kind, amperes, sae_high=True, delay=0.0):
+    operations = registers_schedule(kind)
     time = np.linspace(0, edge_time(operations[-1].edge + operations[-1].cycles + 1, CYCLE),
                        200001)
     sae = np.zeros_like(time)
     if sae_high:
         for op in operations:
-            rise = edge_time(op.edge + macro.SAE_CYCLE.get(op.kind, 0), CYCLE)
+            rise = edge_time(op.edge + macro.SAE_CYCLE.get(op.kind, 0), CYCLE) + delay
             sae[(time > rise) & (time < rise + CYCLE)] = VDD
     return operations, {"time": time, "i(vddreg)": np.full_like(time, -amperes), "v(sae_q)": sae}
 
@@ -247,7 +247,39 @@ def test_register_energy_of_a_steady_current():
         assert joules == pytest.approx(VDD * 1e-3 * cycles * CYCLE, rel=1e-3)
 
 
+def test_register_sae_late_in_its_cycle_counts_and_a_cycle_late_fails():
+    operations, data = register_data("fast", 1e-3, delay=0.9 * CYCLE)
+    assert macro.register_energy(data, operations, "fast", CYCLE, VDD) > 0
+    operations, data = register_data("fast", 1e-3, delay=1.1 * CYCLE)
+    with pytest.raises(MeasurementError, match="no SAE"):
+        macro.register_energy(data, operations, "fast", CYCLE, VDD)
+
+
+def test_register_schedule_measures_two_searches_after_a_warm_up():
+    for kind in ("fast", "low"):
+        operations = registers_schedule(kind)
+        assert [op.kind for op in operations if op.measured] == [kind, kind]
+        assert not operations[0].measured
+    with pytest.raises(ValueError):
+        registers_schedule("write")
+
+
 def test_register_energy_without_sae_fails():
     operations, data = register_data("low", 1e-3, sae_high=False)
     with pytest.raises(MeasurementError, match="no SAE"):
         macro.register_energy(data, operations, "low", CYCLE, VDD)
+
+
+def test_left_out_corners_come_from_the_limits(tmp_path, monkeypatch):
+    assert macro.left_out("fast") == ["fast_hot"]
+    assert macro.left_out("lowe") == ["fast_hot", "sf_cold"]
+    with pytest.raises(macro.BenchError, match="leaves no corner out"):
+        macro.left_out("macro")
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[corner]]\nname = "typ"\n')
+    monkeypatch.setattr(macro, "LIMITS", limits)
+    with pytest.raises(macro.BenchError, match="no corners of"):
+        macro.left_out("fast")
+    limits.write_text("[[corner]\n")
+    with pytest.raises(Exception):
+        macro.left_out("fast")

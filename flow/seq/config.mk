@@ -36,6 +36,10 @@ override export DONT_USE_CELLS = sg13g2_sighold sg13g2_dfrbp_2
 export CORE_UTILIZATION = 40
 export MAKE_TRACKS      = $(SEQ_FLOW_DIR)/make_tracks.tcl
 
+# The input pins are not buffered, because a request would lose about a
+# tenth of a nanosecond to a buffer at the pin at the slow corner.
+export BUFFER_PORTS_ARGS = -outputs
+
 # ------------------------------------------------------------------------------
 # Clock tree
 # ------------------------------------------------------------------------------
@@ -43,6 +47,13 @@ export MAKE_TRACKS      = $(SEQ_FLOW_DIR)/make_tracks.tcl
 # The Liberty fanout limit of 8 applies to the tree too.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+
+# Only CLK gets a tree, and each clock gate drives its own register group
+# directly. A tree behind a gate would clock the group later, while the gate's
+# enable, launched by those registers, is due at the gate.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
+  -distance_between_buffers $(CTS_BUF_DISTANCE) -sink_clustering_size $(CTS_CLUSTER_SIZE) \
+  -clk_nets CLK
 
 # ------------------------------------------------------------------------------
 # Routing and fill

@@ -8,6 +8,8 @@ a low-energy mode (four steps, 25 MS/s) or a fast mode (two steps through the
 middle tank, 100 MS/s). The macro exists to decide whether energy-recovery
 search lines are worth carrying into the next classifier.
 
+The datasheet, with every figure's run and source, is `doc/datasheet.rst`.
+
 ```
  KEY KMASK WDATA WCARE WADDR          CLK 800 MHz, RSTN, MODE, SRCH, WE
         |                                        |
