@@ -140,8 +140,8 @@ edge to MATCH crossing half of VDD.
 ================================================ =========== ========================== =============
 figure                                           value       run                        source
 ================================================ =========== ========================== =============
-fast search time, typ                            4.66 ns     CI run of b44fa93          extracted row
-fast search time, worst corner (slow_cold)       5.06 ns     CI run of b44fa93          extracted row
+fast search time, typ                            4.66 ns     CI run of 4b87e31          extracted row
+fast search time, worst corner (slow_cold)       5.06 ns     CI run of 4b87e31          extracted row
 key setup before the cycle-0 edge, worst corner  -0.35 ns    key_setup bench outside CI schematic
 key hold after the cycle-0 edge                  not
                                                  measured
@@ -155,15 +155,15 @@ steps the key's lead by 25 ps and gave -0.35 ns at typ and fast_hot and
 -0.40 ns at slow_cold, sf_cold and fs_hot. It was run with ``signoff sim`` at
 the five corners outside CI, with a key path (``col_in``, ``ecrl_buf``, the
 sequencer's RTL and its SL_EN buffer) equal to that of commit 088110a. The
-bench is not part of a sign-off run, so no CI run has this figure.
+sequencer's RTL has been restructured since, with the same outputs at every
+edge. The bench is not part of a sign-off run, so no CI run has this figure.
 
 5. Results
 ----------
 
-The figures below come from the clean-clone CI run of commit b44fa93
-(``.ci/run`` in an empty clone, both configurations SIGNOFF OPEN). The
-circuits, the drawn row and the sequencer's RTL of commit 088110a are those
-of b44fa93. In the whole-macro benches (macro, fast, lowe, leakage) the
+The figures below come from the clean-clone CI run of commit 4b87e31
+(``.ci/run`` in an empty clone on this machine, 81 minutes, both
+configurations SIGNOFF OPEN). In the whole-macro benches (macro, fast, lowe, leakage) the
 extracted two-tier row stands in every word and every other block is a
 schematic with estimated wire loads, so those figures are marked "extracted
 row". The row figures come from the drawn row's own configuration, with the
@@ -179,31 +179,26 @@ figure                                    limit typ      slow_cold fast_hot sf_c
 ========================================= ===== ======== ========= ======== ======== ======== =============
 wrong words, fast, 16 writes, 8 searches  0     0        27        not run  13       3        extracted row
 fast search time (ns)                     5.0   4.66     5.06      not run  4.93     5.01     extracted row
-sense margin, fast (mV)                   200   506.4    -34.6     not run  197.3    101.3    extracted row
-wrong words, low energy, 8 searches       0     0 (1)    14        not run  not run  3        extracted row
-sense margin, low energy (mV)             200   at least -22.5     not run  not run  198.9    extracted row
-                                                506.4
-                                                (1)
+sense margin, fast (mV)                   200   507.1    -32.2     not run  197.4    101.3    extracted row
+wrong words, low energy, 8 searches       0     0        14        not run  not run  3        extracted row
+sense margin, low energy (mV)             200   539.1    -22.2     not run  not run  198.9    extracted row
 wrong words, macro bench, both modes      0     0                                             extracted row
-low-energy energy a search (pJ)           3.5   9.06 (2)                                      extracted row
+low-energy energy a search (pJ)           3.5   24.20 (1)                                     extracted row
 power-clock energy, low energy over fast  0.75  0.463                                         extracted row
-fast-mode power (mW)                      1.0   1.40 (2)                                      extracted row
+fast-mode power (mW)                      1.0   2.09 (1)                                      extracted row
 sense-amplifier offset, 3 sigma (mV)      30    23.7     20.0      29.3     20.6     24.3     schematic
 tank settling, discharged start (cycles)  100   15       18        13       15       14       schematic
 standby leakage, stretch (uA)             3                        8.14                       extracted row
 wrong words at 160 MS/s, stretch          0     not run  not run   not run  not run  not run
-model energy against transistors (%)      15    not      not       not      not      not
-                                                measured measured  measured measured measured
+model energy against transistors (%)      15    not run  not run   not run  not run  not run
+                                                (2)      (2)       (2)      (2)      (2)
 ========================================= ===== ======== ========= ======== ======== ======== =============
 
-(1) The ``lowe`` bench at typ stopped at its 60 minutes while it waited for
-the same deck in the macro bench. The macro bench's low-energy half is that
-deck, and it gave 0 wrong words. The macro bench prints only the worse of the
-two modes' margins (506.4 mV), so the low-energy margin at typ is at least
-that.
+(1) With the sequencer's registers and clock gates, simulated as the
+synthesised netlist on the kit's standard-cell SPICE (section 6).
 
-(2) Without the sequencer's registers and clock gates, which run as RTL in
-d_cosim and draw no supply current (section 6).
+(2) A sign-off run leaves out the model's block decks for the CI's time, and
+``make model`` runs them. One run by hand at typ gave 2.99% (section 9).
 
 The offset is taken over 30 seeds a corner. The project's own rows and the
 drawn row's rows are listed below.
@@ -238,7 +233,7 @@ full match and the margin is negative.
 
 .. figure:: plots/matchline_slow_cold.png
 
-   Matchline at the sampling edge, fast mode, slow_cold (CI run of b44fa93,
+   Matchline at the sampling edge, fast mode, slow_cold (CI run of 4b87e31,
    ``fast`` bench, extracted row).
 
 The offsets of the 30 seeds at each corner are shown below, with the three
@@ -246,7 +241,7 @@ sigma bounds that the sign-off tool computed from them.
 
 .. figure:: plots/sa_offset.png
 
-   Sense-amplifier offset (CI run of b44fa93, ``sa_offset`` bench,
+   Sense-amplifier offset (CI run of 4b87e31, ``sa_offset`` bench,
    schematic).
 
 6. Energy by block
@@ -255,42 +250,47 @@ sigma bounds that the sign-off tool computed from them.
 The energy of one search at typ is split below by block and mode. Each block
 has its own bench source, and the energy counts the supply energy less the
 change of energy in the tanks over the eight measured searches of each mode
-(CI run of b44fa93, macro bench, extracted row). The budgets are those of the
+(CI run of 4b87e31, macro bench, extracted row). The budgets are those of the
 islqcam architecture, section 5. The sequencer's registers and clock gates
-are the one line not measured yet, and its figure replaces the marked cells
-once the synthesised netlist has been simulated on transistors.
+are its synthesised netlist (Yosys on the typical Liberty, 24 flip-flops and
+four sg13g2_lgcp_1) simulated on the kit's standard-cell SPICE in a deck of
+their own, over a warm-up and two measured searches of each mode. That
+figure leaves out the clock tree and the repair buffers that the stock flow
+adds.
 
 =========================================== ===== ========== ======== ====== ==========
 block                                       pin   low energy share    budget fast
                                                   (pJ)                (pJ)   (pJ)
 =========================================== ===== ========== ======== ====== ==========
-sense amplifiers                            VDD   2.16       23.9%    1.10   2.01
-matchline restore and cell latches          VDD   0.79       8.7%     0.50   1.08
-sequencer output buffers                    VDD   2.46       27.2%    1.05   3.85
-power-clock ladder                          VDDPC 2.17       24.0%    1.00   5.52
-step-switch gate drive                      VDDPC 0.76       8.4%     0.65   0.83
-column inputs                               VDD   0.69       7.6%     0.60   0.69
+sense amplifiers                            VDD   2.16       8.9%     1.10   2.01
+matchline restore and cell latches          VDD   0.79       3.3%     0.50   1.08
+sequencer output buffers                    VDD   2.46       10.2%    1.05   3.85
+power-clock ladder                          VDDPC 2.17       9.0%     1.00   5.52
+step-switch gate drive                      VDDPC 0.76       3.1%     0.65   0.83
+column inputs                               VDD   0.69       2.9%     0.60   0.69
 word-line drivers                           VDD   0.00       0.0%            0.00
-drawn from the tanks                              0.02       0.3%            0.04
-**sequencer registers and clock gates**     VDD   **not      **not    2.50   **not
-                                                  measured   measured (fast  measured
-                                                  yet**      yet**    2.20)  yet**
-total                                             9.06       100%     7.45   14.02
-                                                  without             (limit
-                                                  registers           3.5)
+drawn from the tanks                              0.02       0.1%            0.04
+sequencer registers and clock gates         VDD   15.14      62.6%    2.50   6.86
+                                                                      (fast
+                                                                      2.20)
+total                                             24.20      100%     7.45   20.88
+                                                                      (limit
+                                                                      3.5)
 =========================================== ===== ========== ======== ====== ==========
 
 The sequencer's output buffers drive PRE_N, EVAL, SAE, CLR, SL_EN and the
 step selects into the core. Leakage is contained in each line, and its
-budget of 0.05 pJ a search is in the budget total. The shares are of the
-9.06 pJ measured without the registers. The fast search at 100 MS/s gives
-1.40 mW. The sense amplifiers, the sequencer's buffers and the column inputs
-(5.3 pJ) are not power-clocked, so none of their charge can be recovered by
-the ladder.
+budget of 0.05 pJ a search is in the budget total. The fast search at
+100 MS/s gives 2.09 mW. The sense amplifiers, the sequencer and the column
+inputs (20.4 pJ) are not power-clocked, so none of their charge can be
+recovered by the ladder. The sequencer's registers take six times their
+budget, because every register that sees an 800 MHz edge draws about 20 fJ
+holding and 45 fJ toggling, and each clock gate on CLK about 0.5 pJ over a
+low-energy frame (design note 53).
 
 .. figure:: plots/energy_split.png
 
-   Energy per search by block (CI run of b44fa93, macro bench at typ,
+   Energy per search by block (CI run of 4b87e31, macro bench at typ,
    extracted row).
 
 7. Against a one-step drive
@@ -298,11 +298,8 @@ the ladder.
 
 The tanks bench has a one-step frame that drives the same power-clocked loads
 (search lines, compare nodes and PCCj lines) from VSS to VDDPC in one step, as
-a plain CMOS driver would. Its figures below come from one run of the tanks
-bench at typ on the development branch after b44fa93, outside CI, with the
-schematic column loads of that bench. They are not CI figures. The same run
-gave the low-energy and fast frames of the CI run to the last digit
-(2.0463 pJ and 3.1128 pJ).
+a plain CMOS driver would. Its figures below come from the tanks bench at
+typ in the CI run of 4b87e31, with the schematic column loads of that bench.
 
 ========================================= =========== ==============================
 frame of the tanks bench, typ             energy (pJ) against the one-step frame
@@ -314,12 +311,13 @@ low energy, four steps                    2.0463      52.30% less
 
 The ladder thus saves 2.24 pJ a frame on these loads in low-energy mode. In
 the whole macro the power-clocked loads take 2.93 pJ (ladder and gate drive)
-of the 9.06 pJ of a low-energy search, a share of 32%, and 6.35 pJ of the
-14.02 pJ of a fast search, a share of 45% (CI run of b44fa93, macro bench,
+of the 24.20 pJ of a low-energy search, a share of 12%, and 6.35 pJ of the
+20.88 pJ of a fast search, a share of 30% (CI run of 4b87e31, macro bench,
 extracted row). If the macro's power-clocked loads kept the tanks bench's
 ratio of 2.10 between a one-step and a four-step drive, a one-step search
-would take about 12.3 pJ, and the ladder saves about 26% of it. That is an
-estimate from the two runs above, not a simulation of the macro with a
+would take about 27.4 pJ, and the ladder saves about 12% of it (26% of the
+12.3 pJ that the search would take without the sequencer's registers). That
+is an estimate from the two runs above, not a simulation of the macro with a
 one-step driver.
 
 8. Power clock and step switches
@@ -382,17 +380,17 @@ with the once-per-cycle sample, the step voltages and their 5% bands.
 
 .. figure:: plots/tanks_startup.png
 
-   Tank start-up (CI run of b44fa93, ``tanks`` bench at typ, schematic).
+   Tank start-up (CI run of 4b87e31, ``tanks`` bench at typ, schematic).
 
 9. Rows not met
 ---------------
 
 The rows below are not met, and each stands in ``signoff/pending`` with its
-best figure. The figures are from the CI run of b44fa93 unless the row says
+best figure. The figures are from the CI run of 4b87e31 unless the row says
 otherwise. The floor of the low-energy search that the islqcam architecture,
 section 5, computes for this plan is about 7.4 pJ, above the 3.5 pJ limit.
 The energy is pursued toward that floor, and the attempts so far on energy,
-power and the corner rows are in design notes 42, 48 and 49.
+power and the corner rows are in design notes 42, 48, 49, 53 and 54.
 
 .. list-table::
    :header-rows: 1
@@ -402,16 +400,16 @@ power and the corner rows are in design notes 42, 48 and 49.
      - best figure
      - reason
    * - energy_le
-     - 9.06 pJ at typ against 3.5 pJ
-     - The sense amplifiers, the sequencer's buffers and the column inputs
-       alone take 5.3 pJ and cannot be recovered by the ladder. The
-       sequencer's registers are not counted yet.
+     - 24.20 pJ at typ against 3.5 pJ
+     - The sequencer's registers take 15.14 pJ against a 2.50 pJ budget,
+       and with the amplifiers, the sequencer's buffers and the column
+       inputs 20.4 pJ is not power-clocked (section 6, design note 53).
    * - power_fast
-     - 1.40 mW at typ against 1.0 mW
-     - 14.02 pJ a fast search, of which the ladder takes 5.52 pJ and the
-       sequencer's buffers 3.85 pJ.
+     - 2.09 mW at typ against 1.0 mW
+     - 20.88 pJ a fast search, of which the sequencer's registers take
+       6.86 pJ, the ladder 5.52 pJ and the sequencer's buffers 3.85 pJ.
    * - search_fast, sense_margin_fast
-     - 27 wrong words and -34.6 mV at slow_cold, 13 words and 197.3 mV at
+     - 27 wrong words and -32.2 mV at slow_cold, 13 words and 197.3 mV at
        sf_cold, 3 words and 101.3 mV at fs_hot
      - At slow_cold every single-bit mismatch still stands above 1.10 V
        when SAE rises, against a lowest full match of 1.158 V (section 5).
@@ -422,27 +420,25 @@ power and the corner rows are in design notes 42, 48 and 49.
      - The amplifier takes 0.89 ns from SAE to MATCH at slow_cold against a
        0.5 ns budget (``sa_delay``, schematic, design note 46).
    * - search_le, sense_margin_le
-     - 14 wrong words and -22.5 mV at slow_cold, 3 words and 198.9 mV at
+     - 14 wrong words and -22.2 mV at slow_cold, 3 words and 198.9 mV at
        fs_hot
      - The wrong words are at slow_cold and fs_hot, the two 1.08 V corners
-       that were run. The bench at typ ran past its 60 minutes while it
-       waited for the macro bench, whose low-energy half gave 0 wrong words.
+       that were run. At typ the bench gave 0 wrong words and 539.1 mV.
    * - row_margin (drawn row)
      - 184.3 mV at slow_cold on mismatch sample 3 against 200 mV
      - The other 14 runs give 200.6 mV to 1280.4 mV, with no wrong search.
    * - model_energy
-     - not measured yet
-     - The real-number model's energy parameters from block simulations are
-       not in place yet.
-   * - seq_routed, seq_setup_slow, seq_hold_slow, seq_setup_fast,
-       seq_hold_fast
-     - not measured yet
-     - The stock-flow run of the sequencer is not part of the sign-off
-       configuration yet.
-   * - sequencer energy
-     - not measured yet
-     - The registers run as RTL in d_cosim, and their synthesised netlist has
-       not been simulated on transistors.
+     - 2.99% at typ in one run of ``make model``'s bench by hand (8.68%
+       without the registers, which enter both sides)
+     - The model's block decks cost about 27 CPU-minutes a corner, which a
+       sign-off run cannot take beside the long runs, so the lowe bench of
+       a sign-off run does not print the figure (design note 54).
+   * - seq_setup_slow
+     - -0.352 ns at the slow corner
+     - The clock-gate enables are launched behind each gate and due at the
+       gate's own CLK pin, which leaves about two gate levels at slow
+       (design note 54). Routing, hold at both corners and setup at fast
+       are met.
    * - standby_leakage (stretch)
      - 8.14 uA at fast_hot against 3 uA
      - Printed only, the row gates nothing.
@@ -484,12 +480,13 @@ the same list.
      - Not rerun on the two-tier row, the clear, the bucket and the
        two-cycle frame.
    * - CPU time
-     - ``fast`` took 48.6 to 50.9 minutes of CPU a corner against 30 and
-       ``lowe`` 53.8 and 54.5 minutes against 25, so a sign-off run leaves
+     - ``fast`` took 41.7 to 46.4 minutes of CPU a corner against 30 and
+       ``lowe`` 49.7 and 52.0 minutes against 25, so a sign-off run leaves
        out ``fast`` at fast_hot and ``lowe`` at fast_hot and sf_cold, which
        ``make every-corner`` runs (design note 52).
    * - circuit fault that moves a model figure
-     - Comes with the model's energy parameters.
+     - Not built yet. The sequencer fault (fast SAE one cycle late) is
+       caught by ``seq_bench``.
 
 10. Plots
 ---------
@@ -498,5 +495,5 @@ The plots in ``doc/plots`` are made by ``scripts/make_plots.py`` from the
 bench outputs in a sign-off run folder, and ``make plots`` runs it on
 ``build/signoff`` unless PLOT_RUN names another folder. The script stops with
 an error on a missing or garbled input. The plots above were made by the
-script on a copy of the run folder of the CI run of b44fa93, and each names
+script on a copy of the run folder of the CI run of 4b87e31, and each names
 that run in its title. The layout picture comes from ``make layout``.

@@ -1319,3 +1319,15 @@ its energy grows faster than linearly with the words. The block decks cost
 about 22 CPU-minutes a corner and the registers deck about 5, and beside the
 other long runs they would push lowe and fast past their 60 minutes, so a
 sign-off run leaves them out and make model runs them.
+
+The clean-clone CI run of 4b87e31 on this machine (empty HOME) passed in 81
+minutes 22 seconds, both configurations SIGNOFF OPEN, with 14 of the 23
+specification items of islqcam met and both planted faults caught. The
+macro bench gave 0 wrong words, 15.14 pJ of registers in a low-energy
+search and 6.86 pJ in a fast one, 24.20 pJ a low-energy search and 2.09 mW
+in fast mode. The lowe bench at typ took the macro bench's copy of its deck
+inside its 60 minutes this time and gave 0 wrong words and 539.1 mV. The
+macro bench's register decks share their folder names with its halves (the
+fast registers deck and the fast half both write kit_cells.spice in
+registers_fast), and the run came through only because the registers deck
+had read its copy first; the folders are to be renamed.

@@ -328,7 +328,7 @@ def plot_energy(spec, label, out):
     registers = "" if low_registers and fast_registers else "sequencer registers not measured, "
     axes.set_title(f"Energy per search by block, typ, extracted row\n{registers}{label}",
                    fontsize=9)
-    axes.legend(fontsize=8, loc="lower right")
+    axes.legend(fontsize=8, loc="center right")
     save(figure, out / "energy_split.png")
 
 
