@@ -420,10 +420,14 @@ power and the corner rows are in design notes 42, 48, 49, 53 and 54.
      - The amplifier takes 0.89 ns from SAE to MATCH at slow_cold against a
        0.5 ns budget (``sa_delay``, schematic, design note 46).
    * - search_le, sense_margin_le
-     - 14 wrong words and -22.2 mV at slow_cold, 3 words and 198.9 mV at
-       fs_hot
-     - The wrong words are at slow_cold and fs_hot, the two 1.08 V corners
-       that were run. At typ the bench gave 0 wrong words and 539.1 mV.
+     - 12 wrong words and -87.4 mV at typ in the first low-energy search
+       after an idle period, 14 wrong words and -22.2 mV at slow_cold and
+       3 words and 198.9 mV at fs_hot in the searches that follow
+     - The first low-energy search after an idle period or RSTN reads every
+       mismatching word as a match, because VGW floats between searches
+       and leaks up to about half a volt, and it is reset only after the
+       evaluation (``lowe`` at typ, outside CI). The other wrong words are
+       at slow_cold and fs_hot, the two 1.08 V corners that were run.
    * - row_margin (drawn row)
      - 184.3 mV at slow_cold on mismatch sample 3 against 200 mV
      - The other 14 runs give 200.6 mV to 1280.4 mV, with no wrong search.

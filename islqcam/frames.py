@@ -109,6 +109,11 @@ def sae_cycle(kind):
     return next(cycle for cycle, row in enumerate(frame(kind)) if row["sae"])
 
 
+def pcc_rise_cycle(kind):
+    """Cycle of a search frame at whose edge PCC leaves VSS."""
+    return next(cycle for cycle, row in enumerate(frame(kind)) if row["pcc"] != "VSS")
+
+
 def phases(kind):
     """Cycle windows of a search frame: PCC rising, at VDDPC, and falling with the rest."""
     held = [cycle for cycle, row in enumerate(frame(kind)) if row["pcc"] == "VDDPC"]

@@ -74,6 +74,7 @@ TRTOL = 15
 
 # Cycles of each frame, counted from cycle 0, that make up its phases
 PHASES = {kind: frames.phases(kind) for kind in ("fast", "low")}
+EVALUATION_START = {kind: frames.pcc_rise_cycle(kind) for kind in ("fast", "low")}
 
 SEQUENCER_PINS = " ".join(ports.SEQUENCER_INPUTS + ports.SEQUENCER_OUTPUTS + ["vddseq", "0"])
 
@@ -93,6 +94,7 @@ class Bench:
     clock: bool = True
     parts: tuple = ()       # benches run side by side that make up this one
     corners: tuple = ()     # corners of a sign-off run, empty for every corner
+    idle_start: bool = False  # matchlines and word grounds start at their idle levels
 
 
 # The macro bench runs as two transients side by side: the 16 writes with the
@@ -134,7 +136,8 @@ REGISTER_HALVES = {"fast": "fast", "low": "lowe"}
 BENCHES = {
     "macro": Bench(parts=("fast", "lowe")),
     "fast": Bench(prerun="fast", corners=SIGNOFF_CORNERS["fast"]),
-    "lowe": Bench(prerun="low", preload=True, corners=SIGNOFF_CORNERS["lowe"]),
+    "lowe": Bench(prerun="low", preload=True, corners=SIGNOFF_CORNERS["lowe"],
+                  idle_start=True),
     "fast150": Bench(prerun="fast", preload=True),
     "leakage": Bench(preload=True, clock=False),
 }
@@ -288,7 +291,7 @@ def cell_separator(netlist_text):
     raise BenchError("qat_row holds neither qat_cell instances nor extracted cell nodes")
 
 
-def latch_lines(contents, words, vdd, separator="."):
+def latch_lines(contents, words, vdd, separator=".", prefix="xcore."):
     """Initial state of every cell latch and every sense-amplifier output latch.
 
     A symmetric latch left to the operating point sits at its metastable point,
@@ -299,13 +302,13 @@ def latch_lines(contents, words, vdd, separator="."):
     """
     lines = []
     for word in range(words):
-        lines.append(f".ic v(match{word})=0 v(xcore.xrow{word}.matchb)={vdd:g}")
+        lines.append(f".ic v(match{word})=0 v({prefix}xrow{word}.matchb)={vdd:g}")
         stored = contents[word]
         for column in range(BITS):
             value = bit(stored, column)
             data = vdd if value == "1" else 0.0
             care = 0.0 if value == "X" else vdd
-            node = f"xcore.xrow{word}.xcell{column}{separator}"
+            node = f"{prefix}xrow{word}.xcell{column}{separator}"
             lines.append(f".ic v({node}q)={data:g} v({node}c)={care:g}"
                          f" v({node}qb)={vdd - data:g} v({node}cb)={vdd - care:g}")
     return lines
@@ -339,9 +342,9 @@ def prerun_deck(kind, corner, folder, guess, capacitors):
     return lines, stop
 
 
-def main_deck(name, bench, corner, folder, pattern, words, tanks, capacitors):
+def main_deck(name, bench, corner, folder, pattern, words, tanks, capacitors, idle=None):
     period = cycle_time(name)
-    operations = bench_schedule(name, len(pattern.keys))
+    operations = bench_schedule(name, pattern)
     sources, stop = source_lines(operations, pattern, period, clock=bench.clock)
     netlist_text = corner.netlist.read_text()
     row = [] if "qat_row" in defined_subcircuits(netlist_text) else [ROOT / "cells/qat_row.sp"]
@@ -361,10 +364,13 @@ def main_deck(name, bench, corner, folder, pattern, words, tanks, capacitors):
                            mim_units(netlist_text, "vref_filter", "vrefi"), corner.vdd - VREF_BELOW))
     contents = pattern.words if bench.preload else power_up_words(WORDS)
     lines += latch_lines(contents, words, corner.vdd, cell_separator(row_text))
+    if idle is not None:
+        lines += [f".ic v(xcore.{node})={volts:.4f}" for node, volts in idle.items()]
     vectors = ([f"i({net})" for net in BLOCK_SOURCES.values()]
                + ["v(clk)", "v(sae)", "v(valid)", "v(t1)", "v(t2)", "v(t3)"]
                + [f"v(match{w})" for w in range(words)]
-               + [f"v(xcore.xrow{w}.ml)" for w in range(words)])
+               + [f"v(xcore.xrow{w}.ml)" for w in range(words)]
+               + [f"v(xcore.xrow{w}.vgw)" for w in range(words)])
     lines += ["", ".control", "set num_threads=1", f"set xtrtol={TRTOL}",
               "save " + " ".join(vectors),
               f"tran {TSTEP:.3g} {stop:.4g} 0 {TMAX:.3g} {START if bench.clock else ''}",
@@ -550,6 +556,67 @@ def prerun(kind, corner, folder, capacitors, shared):
     return [float(data[f"v(t{k})"][-1]) for k in (1, 2, 3)]
 
 
+# Between operations PRE_N holds every matchline at VDD, EVAL is low and VGW
+# floats, and leakage through the N7 and N8 stacks lifts it until the footer's
+# own leakage balances it. The rows alone are solved for that operating point,
+# with every column line at VSS, where the column buffers hold it while their
+# power clocks stand at VSS. At typ the rows alone gave VGW of 0.318 to
+# 0.486 V, within 1 mV of the whole idle core with the sequencer in reset, in
+# about 35 s of CPU against 480 s. The deck has no rshunt, which bleeds VGW:
+# with its 1 Tohm the level at slow_cold fell from 0.69 V to 0.32 V.
+IDLE_STOP = 1e-9
+IDLE_OPTIONS = ".options klu reltol=1e-3 method=trap"
+
+
+def idle_deck(corner, folder, pattern, words):
+    """The stored rows alone at their idle operating point."""
+    netlist_text = corner.netlist.read_text()
+    row = [] if "qat_row" in defined_subcircuits(netlist_text) else [ROOT / "cells/qat_row.sp"]
+    row_text = row[0].read_text() if row else netlist_text
+    lines = ["islqcam idle rows", f".include {corner.header}", f".include {corner.netlist}"]
+    lines += [f".include {path}" for path in row]
+    lines += [IDLE_OPTIONS, "", "* supplies and idle controls", "VDD vdd 0 {vdd}",
+              "VDDSA vddsa 0 {vdd}", f"VREFI vrefi 0 {{vdd-{VREF_BELOW}}}", "", "* rows"]
+    controls = {"WL": "0", "PRE_N": "0", "EVAL": "0", "SAE": "0", "CLR": "0", "VREFI": "vrefi",
+                "VDD": "vdd", "VDDSA": "vddsa", "VSS": "0"}
+    for word in range(words):
+        nets = [(controls | {"MATCH": f"match{word}"})[port] for port in ports.ROW_CONTROLS]
+        lines += ports.wrap(nets + ["0"] * len(ports.row_columns()) + ["qat_row"],
+                            first=f"Xrow{word} ", indent="+ ")
+    lines += ["", "* stored words"]
+    lines += latch_lines(pattern.words, words, corner.vdd, cell_separator(row_text), prefix="")
+    vectors = [f"v({node})" for node in idle_nodes(words, cell_separator(row_text))]
+    lines += ["", ".control", "set num_threads=1", "save " + " ".join(vectors),
+              f"tran {IDLE_STOP / 10:.3g} {IDLE_STOP:.3g}",
+              "set wr_singlescale", "set wr_vecnames", "wrdata idle.txt " + " ".join(vectors),
+              ".endc", ".end"]
+    return lines, vectors
+
+
+def idle_nodes(words, separator):
+    """Matchline, word ground and every cell's N7-N8 node of each row.
+
+    All three are given, because a matchline that starts at VSS and a cell
+    node left at VSS would move VGW by coupling and charge sharing in the
+    first time step.
+    """
+    nodes = []
+    for word in range(words):
+        nodes += [f"xrow{word}.ml", f"xrow{word}.vgw"]
+        nodes += [f"xrow{word}.xcell{column}{separator}md" for column in range(BITS)]
+    return nodes
+
+
+def idle_levels(corner, folder, pattern, words, shared):
+    """Levels of the idle nodes at the idle operating point, by node below the core."""
+    deck, vectors = idle_deck(corner, folder, pattern, words)
+    run_ngspice(deck, folder, "idle", shared)
+    data = energy.read_table(folder / "idle.txt", vectors)
+    if data["time"][-1] < IDLE_STOP * 0.999:
+        raise BenchError(f"idle run stopped at {data['time'][-1]:.3e} s of {IDLE_STOP:.3e} s")
+    return {vector[2:-1]: float(data[vector][0]) for vector in vectors}
+
+
 def tank_values(log):
     values = {}
     for tank in ("t1", "t2", "t3"):
@@ -571,7 +638,7 @@ def search_figures(data, operations, pattern, words, period, vdd):
     half = vdd / 2
     errors, matches, singles, delays = 0, [], [], []
     for operation in operations:
-        if operation.kind == "write" or not operation.measured:
+        if operation.kind == "write" or not operation.checked:
             continue
         start = edge_time(operation.edge, period)
         end = edge_time(operation.edge + operation.cycles, period)
@@ -686,6 +753,56 @@ def per_search(split, supplies=("vdd", "vddpc")):
     return (sum(split["supply"][s] for s in supplies) - split["tanks"]) / split["searches"]
 
 
+def ground_levels(data, operations, words, period):
+    """Highest VGW at the first search's cycle-0 edge and where PCC leaves VSS in any search."""
+    searches = [op for op in operations if op.kind == "low" and op.checked]
+    if not searches:
+        raise MeasurementError("no checked low-energy search")
+    rising = EVALUATION_START["low"]
+    missing = [w for w in range(words) if f"v(xcore.xrow{w}.vgw)" not in data]
+    if missing:
+        raise MeasurementError(f"no VGW of words {missing}")
+
+    def highest(edge):
+        instant = edge_time(edge, period)
+        return max(energy.sample(data["time"], data[f"v(xcore.xrow{w}.vgw)"], instant)
+                   for w in range(words))
+
+    first = highest(searches[0].edge)
+    evaluation = max(highest(op.edge + rising) for op in searches)
+    return first, evaluation
+
+
+# The transient starts with uic, and a floating node on PSP devices drifts
+# from its .ic in the first femtoseconds (a 40 fF node on the bucket device
+# alone went from 0.486 V to 0.608 V), so VGW reaches the first search above
+# its idle level. The search then tests a fuller bucket than an idle row has,
+# and a word that started below its idle level would not test the idle case.
+IDLE_TOLERANCE = 1e-3
+
+
+def idle_start_check(data, operations, idle, words, period):
+    """Fail unless every VGW stands at or above its idle level when the first search starts."""
+    searches = [op for op in operations if op.kind == "low" and op.checked]
+    if not searches:
+        raise MeasurementError("no checked low-energy search")
+    instant = edge_time(searches[0].edge, period)
+    for word in range(words):
+        node = f"xrow{word}.vgw"
+        if node not in idle or f"v(xcore.{node})" not in data:
+            raise MeasurementError(f"no idle level or no VGW of word {word}")
+        volts = energy.sample(data["time"], data[f"v(xcore.{node})"], instant)
+        if volts < idle[node] - IDLE_TOLERANCE:
+            raise MeasurementError(f"VGW of word {word} starts the first search at {volts:.3f} V, "
+                                   f"below its idle level of {idle[node]:.3f} V")
+
+
+def ground_report(data, operations, words, period):
+    first, evaluation = ground_levels(data, operations, words, period)
+    report("vgw_first_search_v", first)
+    report("vgw_evaluation_start_v", evaluation)
+
+
 def figures(name, data, operations, pattern, words, corner, capacitance):
     period = cycle_time(name)
     if name == "leakage":
@@ -711,6 +828,7 @@ def figures(name, data, operations, pattern, words, corner, capacitance):
 
     # The low-energy bench prints its energy too, as a figure that no row binds.
     if name == "lowe":
+        ground_report(data, operations, words, period)
         low = mode_energy(data, operations, "low", period, corner, capacitance)
         energy_report("le", low)
         report("energy_le_pj", per_search(low) * 1e12)
@@ -725,13 +843,16 @@ def simulate(name, corner, folder, pattern, words, capacitors):
     bench = BENCHES[name]
     shared = corner.folder.parents[2] / "shared_runs"
     tanks = prerun(bench.prerun, corner, folder, capacitors, shared)
+    idle = idle_levels(corner, folder, pattern, words, shared) if bench.idle_start else None
     deck, operations, vectors, stop = main_deck(name, bench, corner, folder, pattern, words,
-                                                tanks, capacitors)
+                                                tanks, capacitors, idle)
     log = run_ngspice(deck, folder, name, shared)
     capacitance = tank_values(log)
     data = energy.read_table(folder / f"{name}.txt", vectors)
     if data["time"][-1] < stop * 0.999:
         raise BenchError(f"{name} stopped at {data['time'][-1]:.3e} s of {stop:.3e} s")
+    if idle is not None:
+        idle_start_check(data, operations, idle, words, cycle_time(name))
     return tanks, data, operations, capacitance
 
 

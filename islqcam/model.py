@@ -200,7 +200,7 @@ def operation_lines(pattern):
         lines.append(f"write {hexadecimal(text, '1')} {hexadecimal(care, '1')} {word} "
                      f"{FRAME['write']}")
     levels = ["0"] * BITS
-    for op in bench_schedule("lowe", len(pattern.keys)):
+    for op in bench_schedule("lowe", pattern):
         if op.kind != "low":
             raise ModelError(f"the lowe schedule holds a {op.kind} operation")
         key = pattern.keys[op.index]
@@ -215,7 +215,7 @@ def parse_model(text, pattern):
     failures = MODEL_FAILURES.search(text)
     if failures is None or int(failures.group(1)) != 0:
         raise ModelError(f"model_lowe did not finish cleanly:\n{text}")
-    measured = [op for op in bench_schedule("lowe", len(pattern.keys)) if op.measured]
+    measured = [op for op in bench_schedule("lowe", pattern) if op.measured]
     searches = MODEL_SEARCH.findall(text)
     if len(searches) != len(measured):
         raise ModelError(f"model_lowe printed {len(searches)} searches, "

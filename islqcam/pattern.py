@@ -27,6 +27,14 @@ class Pattern:
     def expected(self, key):
         return [int(self.mismatches(word, key) == 0) for word in range(WORDS)]
 
+    def sensing_key(self):
+        """First key that gives both a full match and a single-bit mismatch."""
+        for key in range(len(self.keys)):
+            kinds = {self.kind(word, key) for word in range(WORDS)}
+            if {"match", "single"} <= kinds:
+                return key
+        raise PatternError("no key gives both a full match and a single-bit mismatch")
+
     def kind(self, word, key):
         count = self.mismatches(word, key)
         return {0: "match", 1: "single"}.get(count, "multiple")

@@ -26,7 +26,8 @@ class Operation:
     kind: str              # write, fast or low
     edge: int              # clock edge that starts cycle 0
     index: int             # word for a write, key for a search
-    measured: bool = True  # warm-up searches are not measured
+    measured: bool = True  # energy counted, not in warm-up searches
+    checked: bool = True   # match outputs and sense margin counted
 
     @property
     def cycles(self):
@@ -36,21 +37,26 @@ class Operation:
 def _sequence(items, first_edge=FIRST_EDGE):
     operations = []
     edge = first_edge
-    for kind, index, measured in items:
-        operations.append(Operation(kind, edge, index, measured))
+    for kind, index, measured, *checked in items:
+        operations.append(Operation(kind, edge, index, measured, *(checked or [measured])))
         edge += FRAME[kind]
     return operations
 
 
-def bench_schedule(bench, keys):
-    """Operations of a bench, in order, for a pattern with the given number of keys."""
+def bench_schedule(bench, pattern):
+    """Operations of a bench, in order, for a search pattern."""
+    keys = len(pattern.keys)
     writes = [("write", word, True) for word in range(WORDS)]
     fast = [("fast", key, True) for key in range(keys)]
-    warm = [("low", key, False) for key in range(2)]
     low = [("low", key, True) for key in range(keys)]
+
+    # The first low-energy search starts with VGW at the level that an idle
+    # row leaks it to, so it is checked but, being no steady-state search,
+    # not counted in the energy. The second is a plain warm-up.
+    idle = [("low", pattern.sensing_key(), False, True), ("low", 1, False)]
     items = {
         "fast": writes + fast,
-        "lowe": warm + low,
+        "lowe": idle + low,
         "fast150": [("fast", key, False) for key in range(2)] + fast,
         "leakage": [],
     }

@@ -183,10 +183,10 @@ def energy_split(log, mode):
 
 
 def matchline_levels(data, operations, pattern, vdd, period=schedule.CYCLE):
-    """Every word's matchline at the SAE edge of every measured search."""
+    """Every word's matchline at the SAE edge of every checked search."""
     levels = []
     for operation in operations:
-        if operation.kind == "write" or not operation.measured:
+        if operation.kind == "write" or not operation.checked:
             continue
         start = schedule.edge_time(operation.edge, period)
         launch = schedule.edge_time(operation.edge + schedule.SAE_CYCLE[operation.kind], period)
@@ -275,7 +275,7 @@ def plot_matchline(spec, corner, label, out):
         raise PlotError(f"{folder / 'fast.txt'}: no column {', '.join(missing)}")
     try:
         data = energy.read_table(folder / "fast.txt", columns)
-        operations = schedule.bench_schedule("fast", len(pattern.keys))
+        operations = schedule.bench_schedule("fast", pattern)
         match, single = worst_cases(matchline_levels(data, operations, pattern, vdd))
     except energy.MeasurementError as error:
         raise PlotError(str(error)) from None

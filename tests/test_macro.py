@@ -12,7 +12,7 @@ from islqcam.schedule import CYCLE, bench_schedule, edge_time, registers_schedul
 
 VDD = 1.2
 PATTERN = read_pattern("tests/cases/search_pattern.txt")
-OPERATIONS = [op for op in bench_schedule("fast", len(PATTERN.keys)) if op.kind == "fast"][:2]
+OPERATIONS = [op for op in bench_schedule("fast", PATTERN) if op.kind == "fast"][:2]
 
 
 def step(time, at, before, after):
@@ -283,3 +283,95 @@ def test_left_out_corners_come_from_the_limits(tmp_path, monkeypatch):
     limits.write_text("[[corner]\n")
     with pytest.raises(Exception):
         macro.left_out("fast")
+
+
+# ------------------------------------------------------------------------------
+# First search from the idle word ground
+# ------------------------------------------------------------------------------
+
+LOW = bench_schedule("lowe", PATTERN)
+
+
+def test_first_low_energy_search_is_checked_but_not_measured():
+    first, warm, *rest = LOW
+    assert first.checked and not first.measured
+    assert PATTERN.kind(15, first.index) == "single"
+    assert not warm.checked and not warm.measured
+    assert all(op.checked and op.measured for op in rest)
+    assert [op.index for op in rest] == list(range(len(PATTERN.keys)))
+
+
+def test_pattern_without_a_sensing_key_fails():
+    plain = type(PATTERN)(PATTERN.words, ("X" * 16,))
+    with pytest.raises(ValueError, match="single-bit"):
+        plain.sensing_key()
+
+
+def ground_data(first_levels, evaluation_levels):
+    """VGW of two words: levels at the first search's cycle 0, then at each evaluation start."""
+    time = np.linspace(0.0, edge_time(LOW[-1].edge + 32, CYCLE), 40001)
+    data = {"time": time}
+    for word in range(2):
+        volts = np.zeros_like(time)
+        volts[time < edge_time(LOW[0].edge + 1, CYCLE)] = first_levels[word]
+        for op, level in zip([op for op in LOW if op.checked], evaluation_levels[word]):
+            at = edge_time(op.edge + macro.EVALUATION_START["low"], CYCLE)
+            volts[(time > at - 0.2e-9) & (time < at + 0.2e-9)] = level
+        data[f"v(xcore.xrow{word}.vgw)"] = volts
+    return data
+
+
+def test_ground_levels_take_the_highest_word_and_search():
+    searches = len([op for op in LOW if op.checked])
+    lows = [0.0] * searches
+    for first in ([0.49, 0.22], [0.22, 0.49]):
+        evaluation = [lows, lows[:3] + [0.31] + lows[4:]]
+        found = macro.ground_levels(ground_data(first, evaluation), LOW, 2, CYCLE)
+        assert found == (pytest.approx(0.49), pytest.approx(0.31))
+        found = macro.ground_levels(ground_data(first, evaluation[::-1]), LOW, 2, CYCLE)
+        assert found == (pytest.approx(0.49), pytest.approx(0.31))
+
+
+def test_ground_levels_without_vgw_fail():
+    data = ground_data([0.4, 0.4], [[0.0] * 9, [0.0] * 9])
+    del data["v(xcore.xrow1.vgw)"]
+    with pytest.raises(MeasurementError, match="no VGW"):
+        macro.ground_levels(data, LOW, 2, CYCLE)
+    with pytest.raises(MeasurementError, match="no checked"):
+        macro.ground_levels(data, [op for op in LOW if not op.checked], 1, CYCLE)
+
+
+def test_unchecked_search_counts_no_error():
+    first, warm = LOW[:2]
+    time = np.linspace(0.0, edge_time(warm.edge + 33, CYCLE), 20001)
+    data = {"time": time, "v(clk)": np.zeros_like(time), "v(xcore.xrow0.ml)": np.zeros_like(time)}
+    sae = np.zeros_like(time)
+    rise = edge_time(first.edge + macro.SAE_CYCLE["low"], CYCLE)
+    sae[(time > rise) & (time < rise + CYCLE)] = VDD
+    data["v(sae)"] = sae
+    # Word 0 mismatches the first key and matches the all-X warm-up key. Held
+    # low, it is right in the first search and wrong only in the warm-up.
+    data["v(match0)"] = np.zeros_like(time)
+    assert macro.search_figures(data, [first, warm], PATTERN, 1, CYCLE, VDD)[0] == 0
+    data["v(match0)"] = np.full_like(time, VDD)
+    assert macro.search_figures(data, [first, warm], PATTERN, 1, CYCLE, VDD)[0] == 1
+
+
+def test_idle_nodes_of_schematic_and_extracted_rows():
+    for separator in (".", "_"):
+        nodes = macro.idle_nodes(2, separator)
+        assert len(nodes) == 2 * (2 + 16)
+        assert nodes[:3] == ["xrow0.ml", "xrow0.vgw", f"xrow0.xcell0{separator}md"]
+        assert nodes[-1] == f"xrow1.xcell15{separator}md"
+
+
+def test_idle_start_below_the_idle_level_fails():
+    data = ground_data([0.49, 0.22], [[0.0] * 9, [0.0] * 9])
+    idle = {"xrow0.vgw": 0.45, "xrow1.vgw": 0.20}
+    macro.idle_start_check(data, LOW, idle, 2, CYCLE)
+    for low_word in (0, 1):
+        lifted = dict(idle, **{f"xrow{low_word}.vgw": 0.60})
+        with pytest.raises(MeasurementError, match=f"word {low_word} starts"):
+            macro.idle_start_check(data, LOW, lifted, 2, CYCLE)
+    with pytest.raises(MeasurementError, match="no idle level"):
+        macro.idle_start_check(data, LOW, {"xrow0.vgw": 0.45}, 2, CYCLE)

@@ -121,7 +121,7 @@ def test_model_energy_adds_fixed_rows_and_registers():
 # ------------------------------------------------------------------------------
 
 def test_search_blocks_takes_the_tank_change_from_the_power_clock():
-    operations = bench_schedule("lowe", len(PATTERN.keys))
+    operations = bench_schedule("lowe", PATTERN)
     end = edge_time(operations[-1].edge + operations[-1].cycles, CYCLE) + CYCLE
     time = np.linspace(0, end, 40001)
     currents = {"vdd": 1e-4, "vddsa": 2e-4, "vddcol": 0.0, "vddwl": 0.0, "vddseq": 0.0,
@@ -149,7 +149,7 @@ def test_search_blocks_takes_the_tank_change_from_the_power_clock():
 
 
 def test_search_blocks_refuses_a_run_without_measured_searches():
-    operations = [op for op in bench_schedule("lowe", len(PATTERN.keys)) if not op.measured]
+    operations = [op for op in bench_schedule("lowe", PATTERN) if not op.measured]
     corner = macro.Corner("typ", Path("."), Path("."), Path("."), 1.2, 1.2)
     with pytest.raises(ModelError):
         model.search_blocks(macro, (None, {}, operations, {}), corner)

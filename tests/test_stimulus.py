@@ -20,7 +20,7 @@ def level_at(wave, time):
 
 
 def test_request_straddles_the_sampling_edge():
-    operations = bench_schedule("fast", len(PATTERN.keys))
+    operations = bench_schedule("fast", PATTERN)
     pins, _ = waveforms(operations, PATTERN, CYCLE)
     search = next(op for op in operations if op.kind == "fast")
     sampling = edge_time(search.edge, CYCLE)
@@ -32,7 +32,7 @@ def test_request_straddles_the_sampling_edge():
 
 
 def test_masked_key_keeps_its_last_level():
-    operations = bench_schedule("fast", len(PATTERN.keys))
+    operations = bench_schedule("fast", PATTERN)
     pins, _ = waveforms(operations, PATTERN, CYCLE)
     searches = [op for op in operations if op.kind == "fast"]
     assert PATTERN.keys[0] == "1" * 16 and PATTERN.keys[1] == "X" * 16
@@ -44,7 +44,7 @@ def test_masked_key_keeps_its_last_level():
 
 
 def test_write_sets_address_and_care():
-    operations = bench_schedule("fast", len(PATTERN.keys))
+    operations = bench_schedule("fast", PATTERN)
     pins, _ = waveforms(operations, PATTERN, CYCLE)
     write = next(op for op in operations if op.kind == "write" and op.index == 9)
     sampling = edge_time(write.edge, CYCLE)
@@ -55,7 +55,7 @@ def test_write_sets_address_and_care():
 
 
 def test_overlapping_changes_fail():
-    operations = bench_schedule("fast", len(PATTERN.keys))
+    operations = bench_schedule("fast", PATTERN)
     with pytest.raises(ValueError):
         waveforms(operations, PATTERN, EDGE / 2)
 
