@@ -33,12 +33,12 @@ XCELL14 WL DL14 DLB14 CL14 CLB14 SL14 SLB14 PCC14 PCCB14 ML VGW PRE_N CLR VDD VS
 XCELL15 WL DL15 DLB15 CL15 CLB15 SL15 SLB15 PCC15 PCCB15 ML VGW PRE_N CLR VDD VSS qat_cell
 
 * footer, bucket and sense
-* In low-energy mode EVAL is high only in the reset window after the search,
-* and VGW floats while the matchline evaluates, so a mismatching matchline
-* falls only until it has shared its charge with VGW and the bucket. N7 and N8
-* stop filling VGW near VDD less a threshold (about 0.48 V at slow_cold), so
-* the bucket is about 0.9 times the matchline. In fast mode EVAL holds VGW at
-* VSS through the evaluation.
+* In low-energy mode EVAL is high only in the reset window just before PCC
+* leaves VSS, and VGW floats while the matchline evaluates, so a mismatching
+* matchline falls only until it has shared its charge with VGW and the
+* bucket. N7 and N8 stop filling VGW near VDD less a threshold (about 0.48 V
+* at slow_cold), so the bucket is about 0.9 times the matchline. In fast mode
+* EVAL holds VGW at VSS through the evaluation.
 XMFOOT   VGW EVAL VSS VSS sg13_lv_nmos w=1.5u l=0.13u  $ clears VGW and the bucket within the reset cycle at slow_cold
 XMBUCKET VGW VDD  VGW VSS sg13_lv_nmos w=4u   l=0.13u  $ VGW wire and N7 already hold about the matchline, this tops it up
 

@@ -127,9 +127,15 @@ write       any  9                  PCW through T2 to VDDPC,     none   none
                                     PCC at VSS
 =========== ==== ========== ======= ============================ ====== =========
 
-In low-energy mode the word ground VGW is reset to VSS in cycle 21 and floats
-during evaluation, so a mismatching matchline shares its charge with VGW
-instead of discharging fully. In fast mode the footer (EVAL) holds VGW at VSS
+In low-energy mode the word ground VGW is reset to VSS in cycle 4, one cycle
+before PCC leaves VSS, and floats from then to the end of the search, so a
+mismatching matchline shares its charge with VGW instead of discharging
+fully. Between operations EVAL is low and leakage lifts the floating VGW to
+0.32 V to 0.49 V at typ and 0.51 V to 0.69 V at slow_cold (idle operating
+point of the extracted rows), which would leave a mismatching matchline
+near VDD. The reset therefore comes in every low-energy frame just before
+the evaluation, whatever the time since the last operation or since RSTN.
+In fast mode the footer (EVAL) holds VGW at VSS
 during evaluation, and CLR clears both compare nodes of every cell while PCC
 is at VSS. A fast search that follows a low-energy one takes one
 turn cycle more. MODE is sampled at the start of each operation.
@@ -174,31 +180,37 @@ CI's time (design note 52), and those cells read "not run".
 The figures of the specification's rows are listed below, against their
 limits.
 
-========================================= ===== ======== ========= ======== ======== ======== =============
-figure                                    limit typ      slow_cold fast_hot sf_cold  fs_hot   source
-========================================= ===== ======== ========= ======== ======== ======== =============
-wrong words, fast, 16 writes, 8 searches  0     0        27        not run  13       3        extracted row
-fast search time (ns)                     5.0   4.66     5.06      not run  4.93     5.01     extracted row
-sense margin, fast (mV)                   200   507.1    -32.2     not run  197.4    101.3    extracted row
-wrong words, low energy, 8 searches       0     0        14        not run  not run  3        extracted row
-sense margin, low energy (mV)             200   539.1    -22.2     not run  not run  198.9    extracted row
-wrong words, macro bench, both modes      0     0                                             extracted row
-low-energy energy a search (pJ)           3.5   24.20 (1)                                     extracted row
-power-clock energy, low energy over fast  0.75  0.463                                         extracted row
-fast-mode power (mW)                      1.0   2.09 (1)                                      extracted row
-sense-amplifier offset, 3 sigma (mV)      30    23.7     20.0      29.3     20.6     24.3     schematic
-tank settling, discharged start (cycles)  100   15       18        13       15       14       schematic
-standby leakage, stretch (uA)             3                        8.14                       extracted row
-wrong words at 160 MS/s, stretch          0     not run  not run   not run  not run  not run
-model energy against transistors (%)      15    not run  not run   not run  not run  not run
-                                                (2)      (2)       (2)      (2)      (2)
-========================================= ===== ======== ========= ======== ======== ======== =============
+========================================= ===== ========= ========= ======== ======== ======== =============
+figure                                    limit typ       slow_cold fast_hot sf_cold  fs_hot   source
+========================================= ===== ========= ========= ======== ======== ======== =============
+wrong words, fast, 16 writes, 8 searches  0     0         27        not run  13       3        extracted row
+fast search time (ns)                     5.0   4.66      5.06      not run  4.93     5.01     extracted row
+sense margin, fast (mV)                   200   507.1     -32.2     not run  197.4    101.3    extracted row
+wrong words, low energy, 9 searches (3)   0     0         17        0        0        0        extracted row
+sense margin, low energy (mV) (3)         200   604.4     -50.9     822.0    241.5    101.8    extracted row
+wrong words, macro bench, both modes      0     0                                              extracted row
+low-energy energy a search (pJ)           3.5   24.20 (1)                                      extracted row
+power-clock energy, low energy over fast  0.75  0.463                                          extracted row
+fast-mode power (mW)                      1.0   2.09 (1)                                       extracted row
+sense-amplifier offset, 3 sigma (mV)      30    23.7      20.0      29.3     20.6     24.3     schematic
+tank settling, discharged start (cycles)  100   15        18        13       15       14       schematic
+standby leakage, stretch (uA)             3                         8.14                       extracted row
+wrong words at 160 MS/s, stretch          0     not run   not run   not run  not run  not run
+model energy against transistors (%)      15    not run   not run   not run  not run  not run
+                                                (2)       (2)       (2)      (2)      (2)
+========================================= ===== ========= ========= ======== ======== ======== =============
 
 (1) With the sequencer's registers and clock gates, simulated as the
 synthesised netlist on the kit's standard-cell SPICE (section 6).
 
 (2) A sign-off run leaves out the model's block decks for the CI's time, and
 ``make model`` runs them. One run by hand at typ gave 2.99% (section 9).
+
+(3) The first low-energy search after an idle period, started from the idle
+operating point of the rows, and the eight measured searches, with the
+bucket reset in cycle 4. These figures come from ``lowe_every_corner``
+(``scripts/records.toml``) run by ``signoff sim`` at the five corners on
+the sources described here, outside CI.
 
 The offset is taken over 30 seeds a corner. The project's own rows and the
 drawn row's rows are listed below.
@@ -390,7 +402,7 @@ best figure. The figures are from the CI run of 4b87e31 unless the row says
 otherwise. The floor of the low-energy search that the islqcam architecture,
 section 5, computes for this plan is about 7.4 pJ, above the 3.5 pJ limit.
 The energy is pursued toward that floor, and the attempts so far on energy,
-power and the corner rows are in design notes 42, 48, 49, 53 and 54.
+power and the corner rows are in design notes 42, 48, 49, 53, 54 and 55.
 
 .. list-table::
    :header-rows: 1
@@ -420,14 +432,13 @@ power and the corner rows are in design notes 42, 48, 49, 53 and 54.
      - The amplifier takes 0.89 ns from SAE to MATCH at slow_cold against a
        0.5 ns budget (``sa_delay``, schematic, design note 46).
    * - search_le, sense_margin_le
-     - 12 wrong words and -87.4 mV at typ in the first low-energy search
-       after an idle period, 14 wrong words and -22.2 mV at slow_cold and
-       3 words and 198.9 mV at fs_hot in the searches that follow
-     - The first low-energy search after an idle period or RSTN reads every
-       mismatching word as a match, because VGW floats between searches
-       and leaks up to about half a volt, and it is reset only after the
-       evaluation (``lowe`` at typ, outside CI). The other wrong words are
-       at slow_cold and fs_hot, the two 1.08 V corners that were run.
+     - 17 wrong words and -50.9 mV at slow_cold, 0 words and 101.8 mV at
+       fs_hot (section 5, note 3)
+     - At slow_cold PCC reaches its top step late (design note 48). At
+       fs_hot a full match that follows a full mismatch of the same word
+       under the all-X key droops to 0.958 V, because the masked columns
+       keep MIS at the falling ramp's residue until PCCBj rises (design
+       note 55). The other three corners meet both rows.
    * - row_margin (drawn row)
      - 184.3 mV at slow_cold on mismatch sample 3 against 200 mV
      - The other 14 runs give 200.6 mV to 1280.4 mV, with no wrong search.
@@ -438,11 +449,12 @@ power and the corner rows are in design notes 42, 48, 49, 53 and 54.
        sign-off run cannot take beside the long runs, so the lowe bench of
        a sign-off run does not print the figure (design note 54).
    * - seq_setup_slow
-     - -0.352 ns at the slow corner
+     - -0.303 ns at the slow corner (``scripts/seq_flow.sh`` by hand on
+       the sources described here)
      - The clock-gate enables are launched behind each gate and due at the
        gate's own CLK pin, which leaves about two gate levels at slow
-       (design note 54). Routing, hold at both corners and setup at fast
-       are met.
+       (design notes 54 and 55). Routing, hold at both corners and setup
+       at fast are met.
    * - standby_leakage (stretch)
      - 8.14 uA at fast_hot against 3 uA
      - Printed only, the row gates nothing.
@@ -477,9 +489,6 @@ the same list.
      - The cell is 16.40 um by 14.54 um in two tiers, not about 8 um by
        6 um, and MIS and MAT carry 5.4 fF and 4.2 fF of wire against 1.5 fF
        (design note 45).
-   * - bucket reset after RSTN
-     - The sequencer runs no bucket reset window before its first
-       low-energy search. The benches start with VGW at VSS.
    * - corner crossings
      - Not rerun on the two-tier row, the clear, the bucket and the
        two-cycle frame.

@@ -1331,3 +1331,61 @@ macro bench's register decks share their folder names with its halves (the
 fast registers deck and the fast half both write kit_cells.spice in
 registers_fast), and the run came through only because the registers deck
 had read its copy first; the folders are to be renamed.
+
+55. Word ground after an idle period
+------------------------------------
+
+In low-energy mode VGW was reset in cycle 21, after the evaluation, and
+floated from then until the next evaluation. Between operations the N7 and
+N8 stacks under the precharged matchline lift the floating VGW until the
+footer's own leakage balances them. The stored rows alone at that operating
+point (PRE_N low, EVAL low, column lines at VSS) put VGW at 0.32 V to 0.49 V
+at typ, 0.51 V to 0.69 V at slow_cold, 0.51 V to 0.60 V at sf_cold, 0.10 V
+to 0.22 V at fast_hot and 0.08 V to 0.13 V at fs_hot, the lowest values on
+the all-X word. A mismatching matchline then shares its charge with a bucket
+that is already full, so the first low-energy search after an idle period or
+RSTN read mismatches as matches. The benches had not shown it, because they
+start from VGW at VSS and run warm-up searches first.
+
+The lowe bench now starts its first search from that idle operating point
+and checks it. The rows alone agree with the whole idle core within 1 mV at
+typ and take about 35 s of CPU against 480 s, but only without rshunt, whose
+1 Tohm bleeds VGW (0.32 V instead of 0.69 V at slow_cold). The transient
+starts with uic, and a floating node on PSP devices drifts from its .ic in
+the first femtoseconds (a 40 fF node on the bucket device alone went from
+0.486 V to 0.608 V in a four-line deck, and stayed at 0.486 V from an
+operating point). VGW therefore reaches the first search 0.07 V to 0.30 V
+above its idle level, which makes the case harder than an idle row, and the
+bench fails if any VGW starts below its idle level. With the cycle-21 reset
+``lowe`` at typ gave 12 wrong words and -87.4 mV, all in that first search,
+in which every mismatching word of key 2 read as a match (highest
+single-bit mismatch 1.334 V against a lowest full match of 1.298 V).
+
+The reset window moved to cycle 4, after PRE_N has risen and one cycle
+before PCC leaves VSS, so every low-energy evaluation starts from VGW at VSS
+whatever the time since the last operation, and the missing reset after
+RSTN is no longer needed. Cycle 3 would give the compare stacks one cycle
+less with SL at T2 to clear the residue before the footer turns on. The
+sequencer decodes the window from the T2 select and the phase, and its other
+registers see the same edges as before except one more sense-group clocking.
+In the stock flow it gave violations 0, hold slack +0.263 ns slow and
++0.137 ns fast, setup +0.270 ns fast and -0.303 ns slow. A first version
+gated by the low-energy search flag, with the sense group clocked only at
+cycle 23, gave -0.393 ns slow, so the gate enables are at the mercy of
+synthesis here.
+
+On the extracted row at the five corners (``lowe_every_corner`` by
+``signoff sim``) VGW stood at 0.4 mV to 3.0 mV where PCC leaves VSS in
+every search. The first search after the idle period gave no wrong word at
+any corner. The bench gave 0 wrong words and 604.4 mV at typ, 822.0 mV at
+fast_hot, 241.5 mV at sf_cold, and 0 wrong words and 101.8 mV at fs_hot,
+where the cycle-21 reset had given 3 wrong words and 198.9 mV. At slow_cold
+it gave 17 wrong words and -50.9 mV (one in the first search), against 14
+and -22.2 mV before, the misses of the slow PCC steps of note 48. The margin
+at fs_hot is set by word 0 under the all-X key after its full mismatch. The
+masked columns keep MIS at the falling ramp's residue until PCCBj rises with
+PCC, so the matchline loses 54 mV through the footer in the reset cycle and
+137 mV more into the empty bucket before SAE, to 0.958 V. With the cycle-21
+reset VGW started the evaluation above VSS (up to 0.09 V at typ in the run
+above), which limits that droop and, for the same reason, the fall of the
+single-bit mismatches.

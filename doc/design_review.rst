@@ -180,7 +180,7 @@ landing, not from a clean-clone CI run.
    * - E4
      - The footer does not limit the swing, and a bucket reset while PRE_N is low fights the MIS residue.
      - major
-     - VGW as a charge bucket in low-energy mode, reset in cycle 21 while PRE_N is high and PCC at VSS, floating otherwise.
+     - VGW as a charge bucket in low-energy mode, reset while PRE_N is high and PCC at VSS, floating otherwise.
      - ``seq_reset`` checks the window at every edge. In ``lowe`` (run of this landing) VGW is back at VSS before every evaluation at slow_cold. The 37 to 82 wrong words at the 1.08 V corners come from PCC reaching its top step after SAE (design note 48, open).
    * - E5
      - One-cycle low-energy steps lift the gate drive and do not settle at slow_cold.
@@ -237,3 +237,8 @@ landing, not from a clean-clone CI run.
      - minor
      - Two steps behind on the way up, one ahead on the way down.
      - ``seq_reset`` checks the two-step lag on the way up and the table's one-step lead on the way down (0 failures).
+   * - G1
+     - A low-energy search after idling reads mismatches as matches, since VGW leaks up to about 0.5 V.
+     - critical
+     - Bucket reset in cycle 4, before PCC leaves VSS.
+     - ``lowe`` starts from the idle rows, 0 wrong words in that search (design note 55).

@@ -34,7 +34,7 @@
       1: begin row.pcs = T1; row.pcc = VSS; row.fast = 1'b0; row.wr_en = 1'b0; row.wl_en = 1'b0; row.pre_n = 1'b0; row.eval = 1'b0; row.sae = 1'b0; row.clr = 1'b0; row.sl_en = 1'b1; row.valid = 1'b0; end
       2: begin row.pcs = T1; row.pcc = VSS; row.fast = 1'b0; row.wr_en = 1'b0; row.wl_en = 1'b0; row.pre_n = 1'b0; row.eval = 1'b0; row.sae = 1'b0; row.clr = 1'b0; row.sl_en = 1'b1; row.valid = 1'b0; end
       3: begin row.pcs = T2; row.pcc = VSS; row.fast = 1'b0; row.wr_en = 1'b0; row.wl_en = 1'b0; row.pre_n = 1'b1; row.eval = 1'b0; row.sae = 1'b0; row.clr = 1'b0; row.sl_en = 1'b1; row.valid = 1'b0; end
-      4: begin row.pcs = T2; row.pcc = VSS; row.fast = 1'b0; row.wr_en = 1'b0; row.wl_en = 1'b0; row.pre_n = 1'b1; row.eval = 1'b0; row.sae = 1'b0; row.clr = 1'b0; row.sl_en = 1'b1; row.valid = 1'b0; end
+      4: begin row.pcs = T2; row.pcc = VSS; row.fast = 1'b0; row.wr_en = 1'b0; row.wl_en = 1'b0; row.pre_n = 1'b1; row.eval = 1'b1; row.sae = 1'b0; row.clr = 1'b0; row.sl_en = 1'b1; row.valid = 1'b0; end
       5: begin row.pcs = T3; row.pcc = T1; row.fast = 1'b0; row.wr_en = 1'b0; row.wl_en = 1'b0; row.pre_n = 1'b1; row.eval = 1'b0; row.sae = 1'b0; row.clr = 1'b0; row.sl_en = 1'b1; row.valid = 1'b0; end
       6: begin row.pcs = T3; row.pcc = T1; row.fast = 1'b0; row.wr_en = 1'b0; row.wl_en = 1'b0; row.pre_n = 1'b1; row.eval = 1'b0; row.sae = 1'b0; row.clr = 1'b0; row.sl_en = 1'b1; row.valid = 1'b0; end
       7: begin row.pcs = VDDPC; row.pcc = T2; row.fast = 1'b0; row.wr_en = 1'b0; row.wl_en = 1'b0; row.pre_n = 1'b1; row.eval = 1'b0; row.sae = 1'b0; row.clr = 1'b0; row.sl_en = 1'b1; row.valid = 1'b0; end
@@ -51,7 +51,7 @@
       18: begin row.pcs = T2; row.pcc = T1; row.fast = 1'b0; row.wr_en = 1'b0; row.wl_en = 1'b0; row.pre_n = 1'b1; row.eval = 1'b0; row.sae = 1'b0; row.clr = 1'b0; row.sl_en = 1'b1; row.valid = 1'b0; end
       19: begin row.pcs = T1; row.pcc = VSS; row.fast = 1'b0; row.wr_en = 1'b0; row.wl_en = 1'b0; row.pre_n = 1'b1; row.eval = 1'b0; row.sae = 1'b0; row.clr = 1'b0; row.sl_en = 1'b1; row.valid = 1'b0; end
       20: begin row.pcs = T1; row.pcc = VSS; row.fast = 1'b0; row.wr_en = 1'b0; row.wl_en = 1'b0; row.pre_n = 1'b1; row.eval = 1'b0; row.sae = 1'b0; row.clr = 1'b0; row.sl_en = 1'b1; row.valid = 1'b0; end
-      21: begin row.pcs = VSS; row.pcc = VSS; row.fast = 1'b0; row.wr_en = 1'b0; row.wl_en = 1'b0; row.pre_n = 1'b1; row.eval = 1'b1; row.sae = 1'b0; row.clr = 1'b0; row.sl_en = 1'b1; row.valid = 1'b0; end
+      21: begin row.pcs = VSS; row.pcc = VSS; row.fast = 1'b0; row.wr_en = 1'b0; row.wl_en = 1'b0; row.pre_n = 1'b1; row.eval = 1'b0; row.sae = 1'b0; row.clr = 1'b0; row.sl_en = 1'b1; row.valid = 1'b0; end
       22: begin row.pcs = VSS; row.pcc = VSS; row.fast = 1'b0; row.wr_en = 1'b0; row.wl_en = 1'b0; row.pre_n = 1'b1; row.eval = 1'b0; row.sae = 1'b0; row.clr = 1'b0; row.sl_en = 1'b1; row.valid = 1'b0; end
       23: begin row.pcs = VSS; row.pcc = VSS; row.fast = 1'b0; row.wr_en = 1'b0; row.wl_en = 1'b0; row.pre_n = 1'b0; row.eval = 1'b0; row.sae = 1'b0; row.clr = 1'b0; row.sl_en = 1'b1; row.valid = 1'b0; end
       24: begin row.pcs = VSS; row.pcc = VSS; row.fast = 1'b0; row.wr_en = 1'b0; row.wl_en = 1'b0; row.pre_n = 1'b0; row.eval = 1'b0; row.sae = 1'b0; row.clr = 1'b0; row.sl_en = 1'b0; row.valid = 1'b0; end

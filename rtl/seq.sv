@@ -131,7 +131,7 @@ module seq (
   // The flag down is set only in a low-energy search, so it needs no decode.
   assign control_change =
       (pcs_t1 && !down && !phase)
-   || (pcs_vss && down && !EVAL)
+   || (pcs_vss && down && !(phase && PRE_N))
    || (tail_busy && !phase && (tail == TAIL_LAST))
    || (write_busy && pcs_vss && phase)
    || (fast_busy && (pcs_t2 || (pcs_vss && !PRE_N && !phase)));
@@ -139,7 +139,7 @@ module seq (
   assign sense_change =
       EVAL || SAE || VALID
    || (pcc_top && phase)
-   || (pcs_t1 && down && !phase)
+   || (!FAST && pcs_t2 && !down && phase)
    || (pcs_vss && down && phase)
    || (tail_busy && phase)
    || (write_busy && pcs_top && !phase)
@@ -208,7 +208,10 @@ module seq (
   logic       eval_next, sae_next, valid_next, down_next, wl_en_next;
   logic [1:0] tail_next;
 
-  assign eval_next  = fast_busy ? (EVAL ? !phase : (pcc_t2 && pcs_top && !VALID)) : pcs_t1;
+  // The low-energy bucket reset sits in cycle 4, just before PCC leaves VSS,
+  // because a floating VGW leaks up to about half a volt between searches.
+  assign eval_next  = fast_busy ? (EVAL ? !phase : (pcc_t2 && pcs_top && !VALID))
+                    : (!FAST && pcs_t2 && !down && phase);
   assign sae_next   = fast_busy ? EVAL : (pcc_top && !SAE);
   assign valid_next = fast_busy ? (EVAL && phase) : SAE;
   assign down_next  = !fast_busy && (pcc_top || (down && PRE_N));

@@ -279,7 +279,7 @@ def test_low_frame_follows_the_table():
     assert [row["pcc"] for row in low[:14]] == (["VSS"] * 5 + ["T1"] * 2 + ["T2"] * 2 + ["T3"] * 2
                                                 + ["VDDPC"] * 2 + ["T3"])
     assert [cycle for cycle, row in enumerate(low) if row["sae"]] == [12]
-    assert [cycle for cycle, row in enumerate(low) if row["eval"]] == [21]
+    assert [cycle for cycle, row in enumerate(low) if row["eval"]] == [4]
     assert not any(row["clr"] for row in low)
     # PCS_S1 is high from the edge of cycle 1 to that of cycle 3, and from 19 to 21
     points = generator.pwl_points(generator.select_waveform(low, "pcs", 1))
