@@ -107,8 +107,11 @@ fs_hot    fs      1.08     105          typical
 4. Modes and timing
 -------------------
 
-Every operation starts at the CLK edge of its cycle 0, at which SRCH (or WE)
-is sampled and the key latch closes. The three frames are summarised below.
+Every operation starts at the CLK edge of its cycle 0. SRCH (or WE) is
+sampled at the CLK edge of cycle 0, and the key latch closes when SL_EN rises
+after that edge. WADDR, WDATA and WCARE are not latched. They must be valid
+at the cycle-0 edge of a write and stay stable until its frame ends. The
+three frames are summarised below.
 The cycle-by-cycle levels of PCS, PCC, PRE_N, EVAL and SAE are the frame
 tables of the islqcam architecture, section 2.3, which are typed once in
 ``islqcam/frames.py`` and written from there into ``rtl/frame_tables.svh``
@@ -143,26 +146,45 @@ turn cycle more. MODE is sampled at the start of each operation.
 The timing figures are listed below. The search time runs from the cycle-0
 edge to MATCH crossing half of VDD.
 
-================================================ =========== ========================== =============
-figure                                           value       run                        source
-================================================ =========== ========================== =============
-fast search time, typ                            4.66 ns     CI run of 4b87e31          extracted row
-fast search time, worst corner (slow_cold)       5.06 ns     CI run of 4b87e31          extracted row
-key setup before the cycle-0 edge, worst corner  -0.35 ns    key_setup bench outside CI schematic
-key hold after the cycle-0 edge                  not
-                                                 measured
-                                                 yet
-================================================ =========== ========================== =============
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 22 18
+
+   * - figure
+     - value
+     - run
+     - source
+   * - fast search time, typ
+     - 4.66 ns
+     - CI run of 4b87e31
+     - extracted row
+   * - fast search time, worst corner (slow_cold)
+     - 5.06 ns
+     - CI run of 4b87e31
+     - extracted row
+   * - key setup before the cycle-0 edge, worst corner
+     - -0.35 ns
+     - key_setup bench outside CI
+     - schematic
+   * - key hold after the cycle-0 edge
+     - until the key latch closes, at least as long as the key setup time
+       is negative; a key that changes at the cycle-0 edge can be taken
+       into the search
+     - from the key setup figure
+     - schematic
 
 The key setup time is negative because the key latch closes when SL_EN rises
 behind the sequencer's register and output buffer, after the cycle-0 edge. The
 key must therefore be valid no later than 0.35 ns after that edge. The bench
 steps the key's lead by 25 ps and gave -0.35 ns at typ and fast_hot and
--0.40 ns at slow_cold, sf_cold and fs_hot. It was run with ``signoff sim`` at
-the five corners outside CI, with a key path (``col_in``, ``ecrl_buf``, the
-sequencer's RTL and its SL_EN buffer) equal to that of commit 088110a. The
-sequencer's RTL has been restructured since, with the same outputs at every
-edge. The bench is not part of a sign-off run, so no CI run has this figure.
+-0.40 ns at slow_cold, sf_cold and fs_hot. The bench uses the slow_cold
+register delay at every corner, so at typ and fast_hot the latch closes
+earlier than these figures show and the key must arrive earlier. It was run
+with ``signoff sim`` at the five corners outside CI, with a key path
+(``col_in``, ``ecrl_buf``, the sequencer's RTL and its SL_EN buffer) equal to
+that of commit 088110a. The sequencer's RTL has changed since, with the
+same SL_EN at every edge. The bench is not part of a sign-off run, so no
+CI run has this figure.
 
 5. Results
 ----------
@@ -221,11 +243,14 @@ figure                                    limit typ      slow_cold fast_hot sf_c
 sense margin, drawn row, worst of 3 (mV)  200   969.3    184.3     1274.3   555.2    376.3    extracted row
 wrong searches, drawn row, 3 samples      0     0        0         0        0        0        extracted row
 largest pc_driver device voltage (V)      1.65  1.612    1.568     1.646    1.501    1.441    schematic
-sequencer in d_cosim, failures            0     0        0         0        0        0        schematic
+sequencer in d_cosim, failures            0     0        0         0        0        0        RTL in d_cosim
 periphery, failures                       0     0        0         0        0        0        schematic
 sequencer frame tables, failures          0     0                                             RTL
 unknown outputs after reset               0     0                                             RTL
 ========================================= ===== ======== ========= ======== ======== ======== =============
+
+The sequencer row in d_cosim does not include the registers' timing, which
+has negative setup slack at the slow corner (section 9).
 
 The low-energy searches at slow_cold and fs_hot drew 7.71 pJ and 7.72 pJ a
 search in the ``lowe`` bench of the same run, without the sequencer's
