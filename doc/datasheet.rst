@@ -156,11 +156,11 @@ edge to MATCH crossing half of VDD.
      - source
    * - fast search time, typ
      - 4.66 ns
-     - CI run of 4b87e31
+     - CI run of 9d219f7
      - extracted row
    * - fast search time, worst corner (slow_cold)
      - 5.06 ns
-     - CI run of 4b87e31
+     - CI run of 9d219f7
      - extracted row
    * - key setup before the cycle-0 edge, worst corner
      - -0.35 ns
@@ -189,8 +189,8 @@ CI run has this figure.
 5. Results
 ----------
 
-The figures below come from the clean-clone CI run of commit 4b87e31
-(``.ci/run`` in an empty clone on this machine, 81 minutes, both
+The figures below come from the clean-clone CI run of commit 9d219f7
+(``.ci/run`` in an empty clone on this machine, 58 minutes, both
 configurations SIGNOFF OPEN). In the whole-macro benches (macro, fast, lowe, leakage) the
 extracted two-tier row stands in every word and every other block is a
 schematic with estimated wire loads, so those figures are marked "extracted
@@ -211,8 +211,8 @@ sense margin, fast (mV)                   200   507.1     -32.2     not run  197
 wrong words, low energy, 9 searches (3)   0     0         17        0        0        0        extracted row
 sense margin, low energy (mV) (3)         200   604.4     -50.9     822.0    241.5    101.8    extracted row
 wrong words, macro bench, both modes      0     0                                              extracted row
-low-energy energy a search (pJ)           3.5   24.20 (1)                                      extracted row
-power-clock energy, low energy over fast  0.75  0.463                                          extracted row
+low-energy energy a search (pJ)           3.5   23.90 (1)                                      extracted row
+power-clock energy, low energy over fast  0.75  0.483                                          extracted row
 fast-mode power (mW)                      1.0   2.09 (1)                                       extracted row
 sense-amplifier offset, 3 sigma (mV)      30    23.7      20.0      29.3     20.6     24.3     schematic
 tank settling, discharged start (cycles)  100   15        18        13       15       14       schematic
@@ -230,9 +230,11 @@ synthesised netlist on the kit's standard-cell SPICE (section 6).
 
 (3) The first low-energy search after an idle period, started from the idle
 operating point of the rows, and the eight measured searches, with the
-bucket reset in cycle 4. These figures come from ``lowe_every_corner``
-(``scripts/records.toml``) run by ``signoff sim`` at the five corners on
-the sources described here, outside CI.
+bucket reset in cycle 4. The CI run gives typ, slow_cold and fs_hot.
+``lowe_every_corner`` (``scripts/records.toml``) gives fast_hot and
+sf_cold, run by ``signoff sim`` outside CI on the sequencer and decks of
+commit f4a1d7a, and it gave the same figures as the CI run at the other
+three corners.
 
 The offset is taken over 30 seeds a corner. The project's own rows and the
 drawn row's rows are listed below.
@@ -252,7 +254,7 @@ unknown outputs after reset               0     0                               
 The sequencer row in d_cosim does not include the registers' timing, which
 has negative setup slack at the slow corner (section 9).
 
-The low-energy searches at slow_cold and fs_hot drew 7.71 pJ and 7.72 pJ a
+The low-energy searches at slow_cold and fs_hot drew 7.79 pJ and 7.51 pJ a
 search in the ``lowe`` bench of the same run, without the sequencer's
 registers. No row binds these figures. The planted fault on the sense
 amplifier's latch length was caught by the offset row (38.5 mV at fast_hot,
@@ -270,7 +272,7 @@ full match and the margin is negative.
 
 .. figure:: plots/matchline_slow_cold.png
 
-   Matchline at the sampling edge, fast mode, slow_cold (CI run of 4b87e31,
+   Matchline at the sampling edge, fast mode, slow_cold (CI run of 9d219f7,
    ``fast`` bench, extracted row).
 
 The offsets of the 30 seeds at each corner are shown below, with the three
@@ -278,7 +280,7 @@ sigma bounds that the sign-off tool computed from them.
 
 .. figure:: plots/sa_offset.png
 
-   Sense-amplifier offset (CI run of 4b87e31, ``sa_offset`` bench,
+   Sense-amplifier offset (CI run of 9d219f7, ``sa_offset`` bench,
    schematic).
 
 6. Energy by block
@@ -287,7 +289,7 @@ sigma bounds that the sign-off tool computed from them.
 The energy of one search at typ is split below by block and mode. Each block
 has its own bench source, and the energy counts the supply energy less the
 change of energy in the tanks over the eight measured searches of each mode
-(CI run of 4b87e31, macro bench, extracted row). The budgets are those of the
+(CI run of 9d219f7, macro bench, extracted row). The budgets are those of the
 islqcam architecture, section 5. The sequencer's registers and clock gates
 are its synthesised netlist (Yosys on the typical Liberty, 24 flip-flops and
 four sg13g2_lgcp_1) simulated on the kit's standard-cell SPICE in a deck of
@@ -299,18 +301,18 @@ adds.
 block                                       pin   low energy share    budget fast
                                                   (pJ)                (pJ)   (pJ)
 =========================================== ===== ========== ======== ====== ==========
-sense amplifiers                            VDD   2.16       8.9%     1.10   2.01
-matchline restore and cell latches          VDD   0.79       3.3%     0.50   1.08
-sequencer output buffers                    VDD   2.46       10.2%    1.05   3.85
-power-clock ladder                          VDDPC 2.17       9.0%     1.00   5.52
-step-switch gate drive                      VDDPC 0.76       3.1%     0.65   0.83
+sense amplifiers                            VDD   2.10       8.8%     1.10   2.01
+matchline restore and cell latches          VDD   0.68       2.8%     0.50   1.08
+sequencer output buffers                    VDD   2.44       10.2%    1.05   3.85
+power-clock ladder                          VDDPC 2.30       9.6%     1.00   5.52
+step-switch gate drive                      VDDPC 0.76       3.2%     0.65   0.83
 column inputs                               VDD   0.69       2.9%     0.60   0.69
 word-line drivers                           VDD   0.00       0.0%            0.00
-drawn from the tanks                              0.02       0.1%            0.04
-sequencer registers and clock gates         VDD   15.14      62.6%    2.50   6.86
+drawn from the tanks                              0.03       0.1%            0.04
+sequencer registers and clock gates         VDD   14.90      62.4%    2.50   6.84
                                                                       (fast
                                                                       2.20)
-total                                             24.20      100%     7.45   20.88
+total                                             23.90      100%     7.45   20.86
                                                                       (limit
                                                                       3.5)
 =========================================== ===== ========== ======== ====== ==========
@@ -319,7 +321,7 @@ The sequencer's output buffers drive PRE_N, EVAL, SAE, CLR, SL_EN and the
 step selects into the core. Leakage is contained in each line, and its
 budget of 0.05 pJ a search is in the budget total. The fast search at
 100 MS/s gives 2.09 mW. The sense amplifiers, the sequencer and the column
-inputs (20.4 pJ) are not power-clocked, so none of their charge can be
+inputs (20.1 pJ) are not power-clocked, so none of their charge can be
 recovered by the ladder. The sequencer's registers take six times their
 budget, because every register that sees an 800 MHz edge draws about 20 fJ
 holding and 45 fJ toggling, and each clock gate on CLK about 0.5 pJ over a
@@ -327,7 +329,7 @@ low-energy frame (design note 53).
 
 .. figure:: plots/energy_split.png
 
-   Energy per search by block (CI run of 4b87e31, macro bench at typ,
+   Energy per search by block (CI run of 9d219f7, macro bench at typ,
    extracted row).
 
 7. Against a one-step drive
@@ -336,7 +338,7 @@ low-energy frame (design note 53).
 The tanks bench has a one-step frame that drives the same power-clocked loads
 (search lines, compare nodes and PCCj lines) from VSS to VDDPC in one step, as
 a plain CMOS driver would. Its figures below come from the tanks bench at
-typ in the CI run of 4b87e31, with the schematic column loads of that bench.
+typ in the CI run of 9d219f7, with the schematic column loads of that bench.
 
 ========================================= =========== ==============================
 frame of the tanks bench, typ             energy (pJ) against the one-step frame
@@ -347,12 +349,12 @@ low energy, four steps                    2.0463      52.30% less
 ========================================= =========== ==============================
 
 The ladder thus saves 2.24 pJ a frame on these loads in low-energy mode. In
-the whole macro the power-clocked loads take 2.93 pJ (ladder and gate drive)
-of the 24.20 pJ of a low-energy search, a share of 12%, and 6.35 pJ of the
-20.88 pJ of a fast search, a share of 30% (CI run of 4b87e31, macro bench,
+the whole macro the power-clocked loads take 3.06 pJ (ladder and gate drive)
+of the 23.90 pJ of a low-energy search, a share of 13%, and 6.35 pJ of the
+20.86 pJ of a fast search, a share of 30% (CI run of 9d219f7, macro bench,
 extracted row). If the macro's power-clocked loads kept the tanks bench's
 ratio of 2.10 between a one-step and a four-step drive, a one-step search
-would take about 27.4 pJ, and the ladder saves about 12% of it (26% of the
+would take about 27.3 pJ, and the ladder saves about 12% of it (27% of the
 12.3 pJ that the search would take without the sequencer's registers). That
 is an estimate from the two runs above, not a simulation of the macro with a
 one-step driver.
@@ -417,13 +419,13 @@ with the once-per-cycle sample, the step voltages and their 5% bands.
 
 .. figure:: plots/tanks_startup.png
 
-   Tank start-up (CI run of 4b87e31, ``tanks`` bench at typ, schematic).
+   Tank start-up (CI run of 9d219f7, ``tanks`` bench at typ, schematic).
 
 9. Rows not met
 ---------------
 
 The rows below are not met, and each stands in ``signoff/pending`` with its
-best figure. The figures are from the CI run of 4b87e31 unless the row says
+best figure. The figures are from the CI run of 9d219f7 unless the row says
 otherwise. The floor of the low-energy search that the islqcam architecture,
 section 5, computes for this plan is about 7.4 pJ, above the 3.5 pJ limit.
 The energy is pursued toward that floor, and the attempts so far on energy,
@@ -437,16 +439,16 @@ power and the corner rows are in design notes 42, 48, 49, 53, 54 and 55.
      - best figure
      - reason
    * - energy_le
-     - 24.20 pJ at typ against 3.5 pJ
-     - The sequencer's registers take 15.14 pJ against a 2.50 pJ budget,
+     - 23.90 pJ at typ against 3.5 pJ
+     - The sequencer's registers take 14.90 pJ against a 2.50 pJ budget,
        and with the amplifiers, the sequencer's buffers and the column
-       inputs 20.4 pJ is not power-clocked (section 6, design note 53).
+       inputs 20.1 pJ is not power-clocked (section 6, design note 53).
    * - power_fast
      - 2.09 mW at typ against 1.0 mW
-     - 20.88 pJ a fast search, of which the sequencer's registers take
-       6.86 pJ, the ladder 5.52 pJ and the sequencer's buffers 3.85 pJ.
+     - 20.86 pJ a fast search, of which the sequencer's registers take
+       6.84 pJ, the ladder 5.52 pJ and the sequencer's buffers 3.85 pJ.
    * - search_fast, sense_margin_fast
-     - 27 wrong words and -32.2 mV at slow_cold, 13 words and 197.3 mV at
+     - 27 wrong words and -32.2 mV at slow_cold, 13 words and 197.4 mV at
        sf_cold, 3 words and 101.3 mV at fs_hot
      - At slow_cold every single-bit mismatch still stands above 1.10 V
        when SAE rises, against a lowest full match of 1.158 V (section 5).
@@ -458,7 +460,7 @@ power and the corner rows are in design notes 42, 48, 49, 53, 54 and 55.
        0.5 ns budget (``sa_delay``, schematic, design note 46).
    * - search_le, sense_margin_le
      - 17 wrong words and -50.9 mV at slow_cold, 0 words and 101.8 mV at
-       fs_hot (section 5, note 3)
+       fs_hot (CI run of 9d219f7)
      - At slow_cold PCC reaches its top step late (design note 48). At
        fs_hot a full match that follows a full mismatch of the same word
        under the all-X key droops to 0.958 V, because the masked columns
@@ -474,8 +476,7 @@ power and the corner rows are in design notes 42, 48, 49, 53, 54 and 55.
        sign-off run cannot take beside the long runs, so the lowe bench of
        a sign-off run does not print the figure (design note 54).
    * - seq_setup_slow
-     - -0.303 ns at the slow corner (``scripts/seq_flow.sh`` by hand on
-       the sources described here)
+     - -0.303 ns at the slow corner
      - The clock-gate enables are launched behind each gate and due at the
        gate's own CLK pin, which leaves about two gate levels at slow
        (design notes 54 and 55). Routing, hold at both corners and setup
@@ -533,5 +534,5 @@ The plots in ``doc/plots`` are made by ``scripts/make_plots.py`` from the
 bench outputs in a sign-off run folder, and ``make plots`` runs it on
 ``build/signoff`` unless PLOT_RUN names another folder. The script stops with
 an error on a missing or garbled input. The plots above were made by the
-script on a copy of the run folder of the CI run of 4b87e31, and each names
+script on a copy of the run folder of the CI run of 9d219f7, and each names
 that run in its title. The layout picture comes from ``make layout``.

@@ -1389,3 +1389,12 @@ PCC, so the matchline loses 54 mV through the footer in the reset cycle and
 reset VGW started the evaluation above VSS (up to 0.09 V at typ in the run
 above), which limits that droop and, for the same reason, the fall of the
 single-bit mismatches.
+
+The clean-clone CI run of 9d219f7 on this machine (empty HOME) passed in 58
+minutes, both configurations SIGNOFF OPEN with 14 of the 23 specification
+items of islqcam met and both planted faults caught. ``lowe`` gave the
+figures above at typ, slow_cold and fs_hot, in 36.2 to 40.4 minutes of CPU
+a corner. The macro bench gave 0 wrong words, 23.90 pJ a low-energy search
+with 14.90 pJ in the sequencer's registers, 2.09 mW in fast mode and a
+power-clock ratio of 0.483 (0.463 before), and seq_flow gave -0.303 ns of
+setup slack at slow.

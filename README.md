@@ -33,7 +33,7 @@ The datasheet, with every figure's run and source, is `doc/datasheet.rst`.
 
 ## 1. Results
 
-The clean-clone CI run of 4b87e31 on this machine (empty HOME, 81 minutes)
+The clean-clone CI run of 9d219f7 on this machine (empty HOME, 58 minutes)
 ended SIGNOFF OPEN for both configurations: every row that failed stands in
 `signoff/pending` with its best figure. Only SIGNOFF PASS is signed off. The
 datasheet gives every figure by corner with its run and source; the main
@@ -42,10 +42,10 @@ ones at typ are listed below (macro bench, extracted two-tier row).
 | figure | limit | typ |
 |---|---|---|
 | wrong words, 16 writes then 8 searches a mode | 0 | 0 |
-| energy of a low-energy search (pJ) | 3.5 | 24.20, of it 15.14 in the sequencer's registers |
-| fast-mode power at 100 MS/s (mW) | 1.0 | 2.09, of it 0.69 in the sequencer's registers |
-| power-clock energy, low energy over fast | 0.75 | 0.463 |
-| sequencer setup slack at 800 MHz, slow and fast corner (ns) | 0 | -0.352 and +0.268 |
+| energy of a low-energy search (pJ) | 3.5 | 23.90, of it 14.90 in the sequencer's registers |
+| fast-mode power at 100 MS/s (mW) | 1.0 | 2.09, of it 0.68 in the sequencer's registers |
+| power-clock energy, low energy over fast | 0.75 | 0.483 |
+| sequencer setup slack at 800 MHz, slow and fast corner (ns) | 0 | -0.303 and +0.270 |
 
 The sequencer's registers are its synthesised netlist on the kit's
 standard-cell SPICE, without the clock tree and repair buffers of the stock
@@ -53,7 +53,7 @@ flow (design note 53). On the power-clocked loads alone the four-step
 ladder saves 52.3% against a one-step drive (tanks bench, schematic loads),
 which is about 12% of a whole low-energy search as it stands. The fast mode
 still gives wrong words at slow_cold, sf_cold and fs_hot, and the low-energy
-mode at slow_cold and fs_hot. The real-number model's figure comes only from
+mode at slow_cold. The real-number model's figure comes only from
 `make model`, because its block decks do not fit the CI's time.
 
 ## 2. Use
