@@ -267,6 +267,14 @@ def header_lines(title, corner, includes, folder):
     return lines
 
 
+def row_source(netlist_text):
+    """Include for the row where the netlist lacks it, and the text that defines the row."""
+    if "qat_row" in defined_subcircuits(netlist_text):
+        return [], netlist_text
+    row = ROOT / "cells/qat_row.sp"
+    return [row], row.read_text()
+
+
 def core_instance(words):
     nets = {"VSS": "0"}
     return ports.wrap([nets.get(port, port.lower()) for port in ports.core_ports(words)]
@@ -347,8 +355,7 @@ def main_deck(name, bench, corner, folder, pattern, words, tanks, capacitors, id
     operations = bench_schedule(name, pattern)
     sources, stop = source_lines(operations, pattern, period, clock=bench.clock)
     netlist_text = corner.netlist.read_text()
-    row = [] if "qat_row" in defined_subcircuits(netlist_text) else [ROOT / "cells/qat_row.sp"]
-    row_text = row[0].read_text() if row else netlist_text
+    row, row_text = row_source(netlist_text)
     lines = header_lines(f"islqcam {name} bench", corner,
                          row + [core_netlist(words, folder), sequencer_include(folder)], folder)
     lines += [f"VREF vref_src 0 {{vdd-{VREF_BELOW}}}", f"RVREF vref_src vref {VREF_OHMS}", ""]
@@ -571,8 +578,7 @@ IDLE_OPTIONS = ".options klu reltol=1e-3 method=trap"
 def idle_deck(corner, folder, pattern, words):
     """The stored rows alone at their idle operating point."""
     netlist_text = corner.netlist.read_text()
-    row = [] if "qat_row" in defined_subcircuits(netlist_text) else [ROOT / "cells/qat_row.sp"]
-    row_text = row[0].read_text() if row else netlist_text
+    row, row_text = row_source(netlist_text)
     lines = ["islqcam idle rows", f".include {corner.header}", f".include {corner.netlist}"]
     lines += [f".include {path}" for path in row]
     lines += [IDLE_OPTIONS, "", "* supplies and idle controls", "VDD vdd 0 {vdd}",
@@ -583,9 +589,10 @@ def idle_deck(corner, folder, pattern, words):
         nets = [(controls | {"MATCH": f"match{word}"})[port] for port in ports.ROW_CONTROLS]
         lines += ports.wrap(nets + ["0"] * len(ports.row_columns()) + ["qat_row"],
                             first=f"Xrow{word} ", indent="+ ")
+    separator = cell_separator(row_text)
     lines += ["", "* stored words"]
-    lines += latch_lines(pattern.words, words, corner.vdd, cell_separator(row_text), prefix="")
-    vectors = [f"v({node})" for node in idle_nodes(words, cell_separator(row_text))]
+    lines += latch_lines(pattern.words, words, corner.vdd, separator, prefix="")
+    vectors = [f"v({node})" for node in idle_nodes(words, separator)]
     lines += ["", ".control", "set num_threads=1", "save " + " ".join(vectors),
               f"tran {IDLE_STOP / 10:.3g} {IDLE_STOP:.3g}",
               "set wr_singlescale", "set wr_vecnames", "wrdata idle.txt " + " ".join(vectors),
@@ -753,11 +760,16 @@ def per_search(split, supplies=("vdd", "vddpc")):
     return (sum(split["supply"][s] for s in supplies) - split["tanks"]) / split["searches"]
 
 
-def ground_levels(data, operations, words, period):
-    """Highest VGW at the first search's cycle-0 edge and where PCC leaves VSS in any search."""
+def checked_low_searches(operations):
     searches = [op for op in operations if op.kind == "low" and op.checked]
     if not searches:
         raise MeasurementError("no checked low-energy search")
+    return searches
+
+
+def ground_levels(data, operations, words, period):
+    """Highest VGW at the first search's cycle-0 edge and where PCC leaves VSS in any search."""
+    searches = checked_low_searches(operations)
     rising = EVALUATION_START["low"]
     missing = [w for w in range(words) if f"v(xcore.xrow{w}.vgw)" not in data]
     if missing:
@@ -783,10 +795,7 @@ IDLE_TOLERANCE = 1e-3
 
 def idle_start_check(data, operations, idle, words, period):
     """Fail unless every VGW stands at or above its idle level when the first search starts."""
-    searches = [op for op in operations if op.kind == "low" and op.checked]
-    if not searches:
-        raise MeasurementError("no checked low-energy search")
-    instant = edge_time(searches[0].edge, period)
+    instant = edge_time(checked_low_searches(operations)[0].edge, period)
     for word in range(words):
         node = f"xrow{word}.vgw"
         if node not in idle or f"v(xcore.{node})" not in data:

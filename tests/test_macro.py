@@ -375,3 +375,10 @@ def test_idle_start_below_the_idle_level_fails():
             macro.idle_start_check(data, LOW, lifted, 2, CYCLE)
     with pytest.raises(MeasurementError, match="no idle level"):
         macro.idle_start_check(data, LOW, {"xrow0.vgw": 0.45}, 2, CYCLE)
+
+
+def test_row_source_of_drawn_and_schematic_netlists():
+    assert macro.row_source(EXTRACTED_ROW) == ([], EXTRACTED_ROW)
+    rows, text = macro.row_source(".subckt other A\n.ends other\n")
+    assert rows == [macro.ROOT / "cells/qat_row.sp"]
+    assert ".subckt qat_row" in text
